@@ -1,0 +1,40 @@
+* gain-bench fixture around one skirl macro; the deck drives node emf and sets tramp
+
+.param code=8
+.param bit3={floor(code/8)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+.csparam vdd_corner={vdd}
+
+* supply, full value for ac and a ramp from 0 V for the transient
+vsupply vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rsupply vsup vdd 0.5
+
+* 100 ohm differential source, side n driven in antiphase
+eantiphase emfn 0 emf 0 -1
+rsourcep emf srcp 50
+rsourcen emfn srcn 50
+cblockp srcp inp 100p
+cblockn srcn inn 100p
+
+* reference, 20 uA into the pin
+iref vdd iref 20u
+rrefpar vdd iref 1meg
+crefpar vdd iref 1p
+
+* trim pins from 0 or vdd through 10 kohm
+vtrim3 t3 0 dc {vdd*bit3} pwl(0 0 {tramp} {vdd*bit3})
+vtrim2 t2 0 dc {vdd*bit2} pwl(0 0 {tramp} {vdd*bit2})
+vtrim1 t1 0 dc {vdd*bit1} pwl(0 0 {tramp} {vdd*bit1})
+vtrim0 t0 0 dc {vdd*bit0} pwl(0 0 {tramp} {vdd*bit0})
+rtrim3 t3 trim3 10k
+rtrim2 t2 trim2 10k
+rtrim1 t1 trim1 10k
+rtrim0 t0 trim0 10k
+
+xdut inp inn outp outn iref trim3 trim2 trim1 trim0 vdd 0 skirl
+
+* mixer gate load, about 150 fF each at the output level
+xloadp 0 outp 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=26.68u ps=26.68u
+xloadn 0 outn 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=26.68u ps=26.68u

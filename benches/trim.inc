@@ -1,0 +1,33 @@
+* production trim step, run first by every deck placed in the gain fixture
+* the code is chosen at the tester's 27 C and 1.20 V, then held at the corner's own supply and temperature
+.control
+set vdd_corner = $&const.vdd_corner
+alterparam vdd = 1.2
+alterparam code = 8
+reset
+option temp = 27
+ac lin 1 2.44g 2.44g
+let trim_g8 = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
+
+* gain offsets from code 8, from the code sweep at typical
+* each value is bracketed, because compose reads a space before a minus as a subtraction
+compose trim_offset values (-3.203) (-2.637) (-2.155) (-1.719) (-1.253) (-0.909) (-0.603) (-0.318) (0.000) (0.234) (0.444) (0.642) (0.860) (1.026) (1.177) (1.319)
+let trim_target = 14
+
+* nearest predicted gain, lowest code on a tie
+let trim_code = 0
+let trim_index = 1
+while trim_index < 16
+  if abs(trim_g8 + trim_offset[trim_index] - trim_target) < abs(trim_g8 + trim_offset[trim_code] - trim_target)
+    let trim_code = trim_index
+  end
+  let trim_index = trim_index + 1
+end
+
+echo "trim_code = $&trim_code"
+echo "gain_code8_db = $&trim_g8"
+set trim_code = $&trim_code
+alterparam code = $trim_code
+alterparam vdd = $vdd_corner
+reset
+.endc

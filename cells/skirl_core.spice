@@ -1,0 +1,61 @@
+* capacitor cross-coupled common-gate pair with its replica bias and trim dac
+.subckt skirl_core sp sn dp dn iref trim3 trim2 trim1 trim0 vbuf vdd vss
+
+* input pair
+* gm near 7.5 mS at 0.7 mA, short l keeps cgd small against cgs
+xm1p dp gp sp vss sg13_lv_nmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
+xm1n dn gn sn vss sg13_lv_nmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
+
+* source resistors, 220 ohm sets v_s near 0.15 V
+xr1p sp vss vss rsil w=2u l=62u
+xr1n sn vss vss rsil w=2u l=62u
+
+* cross-coupling, each gate to the opposite source, about ten times cgs
+xccp gp sn cap_cmim w=20u l=20u
+xccn gn sp cap_cmim w=20u l=20u
+
+* gate feeds from the replica, 24 kohm each
+xrgp vb gp vss rhigh w=0.5u l=8u
+xrgn vb gn vss rhigh w=0.5u l=8u
+
+* reference diode, its gate also biases the buffer sinks
+xm0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=8.76u ps=9.36u
+
+* dac base leg, five units, so code 15 over code 0 is four
+xmb0 db0 iref vss vss sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xsb0 pd vdd db0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* dac binary legs, a mirror and its series switch each
+xmu0 du0 iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsu0 pd trim0 du0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmu1 du1 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsu1 pd trim1 du1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmu2 du2 iref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsu2 pd trim2 du2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3 du3 iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=8.76u ps=9.36u
+xsu3 pd trim3 du3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* pmos mirror, 2 into the replica
+* wide devices keep the output's v_dssat low, since vb comes near vdd at slow_hot
+xmp0 pd pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=33.52u ps=34.72u
+xmp1 vb pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=67.04u ps=68.24u
+
+* replica of one pair device at a tenth of its width over ten times r1
+xmr vb vb sr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrr sr vss vss rsil w=0.5u l=155u
+
+* buffer sink gate, filtered from the reference node
+xrbf iref vbuf vss rppd w=0.5u l=19u
+xcbf vbuf vss cap_cmim w=20u l=20u
+
+* vb decoupling
+xcvb vb vss cap_cmim w=20u l=20u
+
+* wire load estimates
+cwsp sp vss 15f
+cwsn sn vss 15f
+cwgp gp vss 5f
+cwgn gn vss 5f
+cwdp dp vss 10f
+cwdn dn vss 10f
+.ends skirl_core
