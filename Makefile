@@ -1,0 +1,21 @@
+PYTHON ?= python3
+CONFIG := signoff/skirl.toml
+
+.PHONY: setup test signoff sweep pending
+
+setup:
+	@command -v make >/dev/null && command -v patch >/dev/null || \
+		{ apt-get update && apt-get install -y make patch; }
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+sweep:
+	$(PYTHON) -m skirl.sweep runs/code_sweep.md
