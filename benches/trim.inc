@@ -11,7 +11,7 @@ let trim_g8 = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
 
 * gain offsets from code 8, from the code sweep at typical
 * each value is bracketed, because compose reads a space before a minus as a subtraction
-compose trim_offset values (-3.203) (-2.637) (-2.155) (-1.719) (-1.253) (-0.909) (-0.603) (-0.318) (0.000) (0.234) (0.444) (0.642) (0.860) (1.026) (1.177) (1.319)
+compose trim_offset values (-3.276) (-2.698) (-2.205) (-1.759) (-1.283) (-0.931) (-0.618) (-0.326) (0.000) (0.239) (0.455) (0.658) (0.883) (1.053) (1.208) (1.354)
 let trim_target = 14
 
 * nearest predicted gain, lowest code on a tie

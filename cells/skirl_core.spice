@@ -19,7 +19,7 @@ xrgp vb gp vss rhigh w=0.5u l=8u
 xrgn vb gn vss rhigh w=0.5u l=8u
 
 * reference diode, its gate also biases the buffer sinks
-xm0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=8.76u ps=9.36u
+xm0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
 * dac base leg, five units, so code 15 over code 0 is four
 xmb0 db0 iref vss vss sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
@@ -32,20 +32,20 @@ xmu1 du1 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 xsu1 pd trim1 du1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmu2 du2 iref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsu2 pd trim2 du2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmu3 du3 iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=8.76u ps=9.36u
+xmu3 du3 iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xsu3 pd trim3 du3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * pmos mirror, 2 into the replica
 * wide devices keep the output's v_dssat low, since vb comes near vdd at slow_hot
-xmp0 pd pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=33.52u ps=34.72u
-xmp1 vb pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=67.04u ps=68.24u
+xmp0 pd pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xmp1 vb pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 
 * replica of one pair device at a tenth of its width over ten times r1
 xmr vb vb sr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrr sr vss vss rsil w=0.5u l=155u
 
-* buffer sink gate, filtered from the reference node
-xrbf iref vbuf vss rppd w=0.5u l=19u
+* buffer sink gate, filtered from the reference node, 2.2 kohm keeps the settling near 10 ns
+xrbf iref vbuf vss rppd w=0.5u l=4u
 xcbf vbuf vss cap_cmim w=20u l=20u
 
 * vb decoupling

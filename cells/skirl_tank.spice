@@ -5,10 +5,10 @@
 xlp vdd dp skirl_coil l=7n q=10
 xln vdd dn skirl_coil l=7n q=10
 
-* rsil damping, 1.5 kohm, loads the tank to about 630 ohm
+* rsil damping, 1 kohm, loads the tank to about 520 ohm
 * its positive tc raises the load at hot, against the fall of gm
-xrdp vdd dp vss rsil w=1u l=214u
-xrdn vdd dn vss rsil w=1u l=214u
+xrdp vdd dp vss rsil w=1u l=142u
+xrdn vdd dn vss rsil w=1u l=142u
 
 * drain capacitance to vss on each side, so the common mode resonates near 2.44 GHz too
 xctp dp vss cap_cmim w=18.6u l=18.6u

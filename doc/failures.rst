@@ -1,0 +1,32 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. Figures are from the schematic at the named corner.
+
+Tank tuned high
+---------------
+The first cut (7 nH, 0.43 pF per side) peaked at 2.63 GHz with 15.7 dB at 2.44 GHz at typ. The drain parasitics were smaller than assumed. Ct was raised to 0.52 pF, which puts the typical peak near 2.46 GHz, between the slow (2.36 GHz) and fast (2.57 GHz) capacitor corners.
+
+Gain too high for the trim to reach 14 dB
+-----------------------------------------
+With the tank at 2.44 GHz the undamped 7 nH coil gave a load near 960 ohm and 19.5 dB at code 8 (typ), 17.5 dB at code 0. No code reached 14 dB. A 4.5 nH coil fixed the gain but left a large drift with temperature. The tank now keeps 7 nH and has an rsil damping resistor from each drain to vdd (see below), and the DAC span was widened from a code-15 to code-0 ratio of 2.9 to 4 (design value).
+
+Gain drift with the code held from 27 C
+---------------------------------------
+The production code is chosen at 27 C and 1.20 V and then held. With a temperature-flat load the code-8 gain of a slow die fell 1.2 dB from 27 C, 1.20 V to 85 C, 1.08 V, because gm at a fixed current falls with temperature, and the trimmed gain reached 12.8 dB at slow_hot. The damping resistors are rsil, whose +3100 ppm/K raises the load at hot, and at 1 kohm they cut the slow-die drift to about 0.8 dB. The trimmed gain at slow_hot and slow_cold is now just above 13 dB, which leaves little margin (see the results table).
+
+Noise figure over 6.5 dB at slow_hot
+------------------------------------
+With 1.5 kohm damping and 250 ohm follower gate stoppers, the trim picked code 3 to 4 (about 0.55 mA per side) and NF was 6.71 dB at slow_hot. The stoppers alone gave a tenth of the output noise, and the low pair current raised the pair's share. The stoppers were cut to about 90 ohm, the damping to 1 kohm, so the code-8 gain fell by 1.5 dB and the trim now runs the pair near code 7 to 8. NF is 6.2 dB at slow_hot.
+
+Buffer current above its design value
+-------------------------------------
+The follower sinks ran at 0.78 to 0.89 mA instead of 0.65 mA, because their drains sit 0.2 V above the reference diode and channel-length modulation adds current. The sinks were narrowed from 130 um to 100 um.
+
+Slow bias settling after power-up
+---------------------------------
+The buffer sink gates (several pF) behind a 10 kohm filter settled with a time constant near 40 ns, so a transient read 100 ns after the ramp saw the bias 10 % off. The filter resistor is now 2.2 kohm.
+
+Bench traps met
+---------------
+``compose`` in an ngspice control block reads a space before a minus sign as a subtraction, so a table of negative offsets collapsed into fewer values. Each value in the trim table is bracketed. A vector made with ``let`` lives in the plot that was current, so it is gone after ``reset``, and loops across a reset use control variables. ``meas`` does not take ``v(a,b)``, so differences are made with ``let`` first.

@@ -1,0 +1,74 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from skirl import rawfile, spectrum
+
+F1 = 2.44e9
+F2 = 2.45e9
+WINDOW = 200e-9
+START = 50e-9
+RESISTANCE = 100.0
+
+
+def waveform(plot, name):
+    # a let copy of a node voltage keeps its type, and ngspice then writes it as v(name)
+    for candidate in (name, f"v({name})"):
+        if candidate in plot.vectors:
+            return plot.vectors[candidate]
+    return plot.vector(name)
+
+
+def transient_plot(plots):
+    for plot in plots:
+        if "time" in plot.vectors:
+            return plot
+    raise rawfile.RawFileError("no plot holds a transient (vector time)")
+
+
+def figures(plot, start=START):
+    t = plot.vector("time").real
+    vin = waveform(plot, "vin")
+    vout = waveform(plot, "vout")
+
+    iip3 = spectrum.iip3_dbm(t, vin, vout, F1, F2, start, WINDOW, RESISTANCE)
+    tones_in = spectrum.tone_amplitudes(t, vin, (F1, F2), start, WINDOW)
+    tones_out = spectrum.tone_amplitudes(t, vout, (F1, F2), start, WINDOW)
+    pin = spectrum.power_dbm(tones_in[0], RESISTANCE)
+    gain = 10 * np.log10(np.mean(np.abs(tones_out) ** 2) / np.mean(np.abs(tones_in) ** 2))
+    return {"iip3_dbm": iip3, "pin_dbm": pin, "gain_db": gain}
+
+
+def default_path():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise FileNotFoundError("no raw file given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, "twotone.raw")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m skirl.twotone",
+                                     description="input intercept from a coherent two-tone transient")
+    parser.add_argument("rawfile", nargs="?", help="ngspice raw file (default $SIGNOFF_DIR/twotone.raw)")
+    parser.add_argument("--start", type=float, default=START, help="window start in seconds (default 50e-9)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        path = arguments.rawfile or default_path()
+        results = figures(transient_plot(rawfile.read(path)), arguments.start)
+        for name, value in results.items():
+            if not np.isfinite(value):
+                raise ValueError(f"{name} is {value}")
+    except (OSError, ValueError) as error:
+        print(f"twotone: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
