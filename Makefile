@@ -4,8 +4,6 @@ CONFIG := signoff/skirl.toml
 .PHONY: setup test signoff sweep pending
 
 setup:
-	@command -v make >/dev/null && command -v patch >/dev/null || \
-		{ apt-get update && apt-get install -y make patch; }
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
 test:

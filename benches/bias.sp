@@ -11,15 +11,15 @@ save v(vdd) v(xdut.xcore.vb) v(xdut.sp) v(xdut.dp) v(xdut.dn) v(xdut.xtank.xlp.m
 foreach code 0 8 15
   alterparam code = $code
   reset
-  tran 50p 100n 0 100p
-  meas tran vdd_c{$code} avg v(vdd) from=80n to=100n
-  meas tran vb_c{$code} avg v(xdut.xcore.vb) from=80n to=100n
-  meas tran vs_c{$code} avg v(xdut.sp) from=80n to=100n
+  tran 50p 200n 0 100p
+  meas tran vdd_c{$code} avg v(vdd) from=150n to=200n
+  meas tran vb_c{$code} avg v(xdut.xcore.vb) from=150n to=200n
+  meas tran vs_c{$code} avg v(xdut.sp) from=150n to=200n
   let dropp = v(xdut.xtank.xlp.mid)-v(xdut.dp)
   let dropn = v(xdut.xtank.xln.mid)-v(xdut.dn)
-  meas tran dropp_c{$code} avg dropp from=80n to=100n
-  meas tran dropn_c{$code} avg dropn from=80n to=100n
-  meas tran pd_c{$code} avg v(xdut.xcore.pd) from=80n to=100n
+  meas tran dropp_c{$code} avg dropp from=150n to=200n
+  meas tran dropn_c{$code} avg dropn from=150n to=200n
+  meas tran pd_c{$code} avg v(xdut.xcore.pd) from=150n to=200n
   let vb_margin = vdd_c{$code} - vb_c{$code}
   let pair_ma = 1000*(dropp_c{$code} + dropn_c{$code})/2/(2*3.14159265*2.44e9*7e-9/10)
   let pair_ratio = pair_ma/1000/(50e-6*(5+$code))

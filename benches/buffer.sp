@@ -1,6 +1,6 @@
 SKIRL buffer block at 2.44 GHz
 .param tramp=10n
-.param pair_current=0.5m
+.param pair_current=0.7m
 
 vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vfollowers vdd followers 0
@@ -9,11 +9,11 @@ vfollowers vdd followers 0
 iref vdd iref 20u
 rrefpar vdd iref 1meg
 crefpar vdd iref 1p
-xm0 iref iref 0 0 sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=8.76u ps=9.36u
-xrbf iref vbuf 0 rppd w=0.5u l=19u
+xm0 iref iref 0 0 sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xrbf iref vbuf 0 rppd w=0.5u l=4u
 xcbf vbuf 0 cap_cmim w=20u l=20u
 
-* drains on the tank, carrying the trimmed pair current of the macro at typ
+* drains on the tank, carrying about the trimmed pair current of the macro at typ
 * noiseless current sources stand in for the pair and also make the differential drive
 xtank dp dn vdd 0 skirl_tank
 ipairp dp 0 dc {pair_current} ac 1m
@@ -21,16 +21,17 @@ ipairn dn 0 dc {pair_current} ac 1m 180
 
 xbuf dp dn outp outn vbuf followers 0 skirl_buffer
 
-* mixer gate load, as in the gain fixture
-xloadp 0 outp 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=26.68u ps=26.68u
-xloadn 0 outn 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=26.68u ps=26.68u
+* mixer gate loads, as in the gain fixture
+.include benches/load.inc
+xloadp outp skirl_mixer_gate
+xloadn outn skirl_mixer_gate
 
 * the noise analysis refuses klu
 .option sparse
 
 .control
 * bias from a power-up transient
-* the sink gates settle behind the rppd filter with a time constant near 40 ns, so the average is taken late
+* the sink gates settle slowly behind the reference diode and its filter, so the average is taken late
 tran 50p 400n
 let follower_ma = 500*i(vfollowers)
 let output_level = (v(outp)+v(outn))/2

@@ -35,6 +35,7 @@ rtrim0 t0 trim0 10k
 
 xdut inp inn outp outn iref trim3 trim2 trim1 trim0 vdd 0 skirl
 
-* mixer gate load, about 150 fF each at the output level
-xloadp 0 outp 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=25.68u ps=25.68u
-xloadn 0 outn 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=25.68u ps=25.68u
+* mixer gate loads
+.include benches/load.inc
+xloadp outp skirl_mixer_gate
+xloadn outn skirl_mixer_gate

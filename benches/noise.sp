@@ -46,8 +46,8 @@ let share_mfp = onoise_n.xdut.xbuf.xmfp.nsg13_lv_nmos[1]^2/output_noise
 let share_mfn = onoise_n.xdut.xbuf.xmfn.nsg13_lv_nmos[1]^2/output_noise
 let share_msp = onoise_n.xdut.xbuf.xmsp.nsg13_lv_nmos[1]^2/output_noise
 let share_msn = onoise_n.xdut.xbuf.xmsn.nsg13_lv_nmos[1]^2/output_noise
-let share_loadp = onoise_n.xloadp.nsg13_lv_nmos[1]^2/output_noise
-let share_loadn = onoise_n.xloadn.nsg13_lv_nmos[1]^2/output_noise
+let share_loadp = onoise_n.xloadp.xgate.nsg13_lv_nmos[1]^2/output_noise
+let share_loadn = onoise_n.xloadn.xgate.nsg13_lv_nmos[1]^2/output_noise
 let share_rsourcep = onoise_rsourcep[1]^2/output_noise
 let share_rsourcen = onoise_rsourcen[1]^2/output_noise
 let share_listed = share_m1p + share_m1n + share_r1p + share_r1n + share_rgp + share_rgn + share_ccp + share_ccn

@@ -15,8 +15,8 @@ rtrimport2 t2 trimport2 10k
 rtrimport1 t1 trimport1 10k
 rtrimport0 t0 trimport0 10k
 xport pinp pinn poutp poutn irefport trimport3 trimport2 trimport1 trimport0 vddport 0 skirl
-xloadportp 0 poutp 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=25.68u ps=25.68u
-xloadportn 0 poutn 0 0 sg13_lv_nmos w=12.5u l=1u ng=1 ad=4.25p as=4.25p pd=25.68u ps=25.68u
+xloadportp poutp skirl_mixer_gate
+xloadportn poutn skirl_mixer_gate
 
 * 50 ohm ports behind dc blocks
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50

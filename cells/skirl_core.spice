@@ -44,7 +44,7 @@ xmp1 vb pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps
 xmr vb vb sr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrr sr vss vss rsil w=0.5u l=155u
 
-* buffer sink gate, filtered from the reference node, 2.2 kohm keeps the settling near 10 ns
+* buffer sink gate, filtered from the reference node through 2.2 kohm
 xrbf iref vbuf vss rppd w=0.5u l=4u
 xcbf vbuf vss cap_cmim w=20u l=20u
 

@@ -25,7 +25,7 @@ The follower sinks ran at 0.78 to 0.89 mA instead of 0.65 mA, because their drai
 
 Slow bias settling after power-up
 ---------------------------------
-The buffer sink gates (several pF) behind a 10 kohm filter settled with a time constant near 40 ns, so a transient read 100 ns after the ramp saw the bias 10 % off. The filter resistor is now 2.2 kohm.
+The buffer sink gates (several pF) sat behind a 10 kohm filter on the reference node, so a transient read 100 ns after the supply ramp saw the bias 10 % off and the two-tone window picked up the drift as false third-order products. The filter resistor is now 2.2 kohm. The reference node still starts about 0.2 V high, because the ramp couples through the reference source's 1 pF, and it discharges through the 20 uA diode in about 150 ns. The transient benches measure from 150 ns (tone) and 250 ns (two-tone) on, where the figures are within 0.01 dB of settled.
 
 Bench traps met
 ---------------

@@ -1,0 +1,94 @@
+# SKIRL
+
+SKIRL is a 2.4 GHz differential low-noise amplifier hard macro for an IEEE 802.15.4 receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. The input is a common-gate pair with capacitor cross-coupling, so each gate moves against its own source. A lumped coil La in series with each source node resonates that node's capacitance, which sets the input match without fixing gm. The drains drive a parallel LC tank, and a source-follower pair drives the mixer's gate capacitance. A replica mirror sets the pair current from an outside reference, and a 4-bit binary code scales it so that the gain can be trimmed to 14 dB after production.
+
+```
+ skirl (cells/skirl.spice)
+
+                 ┌─ skirl_core ───────────────────┐          ┌─ skirl_buffer ──┐
+ inp ──[La]──────┤ sp   M1p, M1n common gate   dp ├───┬──────┤ follower pair   ├── outp
+ inn ──[La]──────┤ sn   Cc cross-coupling, R1  dn ├───┼──┬───┤ current sinks   ├── outn
+ iref ───────────┤ iref replica mirror       vbuf ├───┼──┼───┤ vbuf            │   150 fF gate
+ trim3..0 ───────┤ trim binary trim DAC           │   │  │   └─────────────────┘   load on each
+                 └────────────────────────────────┘ ┌─┴──┴──────────────┐
+                                                    │ skirl_tank        │
+                                                    │ Lt to vdd, damping│
+                                                    │ rsil, Ct to vss   │
+                                                    └───────────────────┘
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | RF input, 100 ohm differential; carries the source-node DC level (about 0.15 V), so the source must be AC-coupled |
+| outp, outn | output | buffered RF output at about 0.6 V DC, each driving a 150 fF mixer gate |
+| iref | input | 20 uA reference current sunk into the pin |
+| trim3, trim2, trim1, trim0 | input | binary gain trim code, trim3 the most significant bit, at vdd or vss levels |
+| vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
+
+## Trim
+
+The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14 dB. The table of 16 offsets was taken from a code sweep at typical and lives in `benches/trim.inc`, which every bench runs first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet), from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-23 (verdict SIGNOFF OPEN). The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks of the design review's findings. Stretch rows gate nothing.
+
+| row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
+|---|---|---|---|---|---|---|---|
+| gain | ≥ 12 | dB | 13.87 | 13.39 | 13.32 | 14.02 | schematic |
+| s11 | ≤ -8 | dB | -18.1 | -16.86 | -19.65 | -14.75 | schematic |
+| nf | ≤ 6.5 | dB |  | 6.196 |  |  | schematic |
+| iip3 | ≥ -16 | dBm | -2.051 | -1.663 | 0.06827 | -2.245 | schematic |
+| iip3_typ | ≥ -12 (stretch) | dBm | -2.051 |  |  |  | schematic |
+| mu | ≥ 1 |  | 1.701 | 1.673 | 1.837 | 1.748 | schematic |
+| trimmed_gain | ≥ 13 and ≤ 15 | dB | 13.82 to 14.14 | 13.14 to 13.48 | 13.09 to 13.49 | 13.85 to 14.1 | schematic |
+| untrimmed_gain | none (stretch) | dB | 14.03 to 14.4 | 13.58 to 13.89 | 13.55 to 14.02 | 12.97 to 13.43 | schematic |
+| power | ≤ 6 | mW | 3.346 |  |  |  | schematic |
+| function_typ | ≥ 12 | dB | 13.87 |  |  |  | schematic |
+| function | ≥ 12 | dB | 13.87 | 13.32 | 13.27 | 14.05 | schematic |
+| model_gain | ≤ 0.5 | dB |  |  |  |  | not measured |
+| p1db | ≥ -26 (stretch) | dBm |  |  |  |  | not measured |
+| vb_margin | ≥ 0.2 | V | 0.3483 | 0.1819 | 0.2201 | 0.5361 | schematic |
+| mu_cm | ≥ 1 |  | 1.758 | 1.722 | 1.911 | 1.817 | schematic |
+| buffer_gain | ≥ -2.6 | dB | -2.093 | -2.176 | -1.79 | -1.911 | schematic |
+| poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic |
+| code_gain | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
+| code_sparam | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
+| code_noise | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
+| code_twotone | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
+| code_tone | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
+| cm_decay | ≤ 1 | mV | 0.1034 | 0.09527 | 0.07804 | 0.08203 | schematic |
+
+Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks. The gain against code at three corners is in `runs/code_sweep.md` (`make sweep`).
+
+Open items are in `signoff/pending`, which CI prints. At this commit they are the model and its agreement row, the vb headroom row at slow_hot, the drawn and extracted core, the layout rule script, the remaining planted faults, the datasheet and the runs at the crossings of the corners.
+
+## Sign-off and tests
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs the benches at every corner, holds each figure to the specification and plants the faults in `tests/faults/`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Set up a fresh machine and run the sign-off:
+
+    make setup signoff
+
+Set up a fresh machine and run the tests:
+
+    make setup test
+
+`.ci/run` does both, prints the pending list and fails on SIGNOFF FAIL or ERROR. `make sweep` records the 16-code gain sweep.
+
+The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure, worst of a band, S-parameter post, trim procedure) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a block, and the top level |
+| benches/ | ngspice decks, the shared fixture, the trim step |
+| skirl/ | measurement code, the trim procedure, the code sweep and the results table |
+| signoff/ | the locked limits copy, the configuration, the pending list |
+| tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
+| doc/ | design review table, design failure notes |
+| runs/ | results of make targets that CI does not run, and recorded attempts |
