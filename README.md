@@ -52,7 +52,7 @@ All figures are from the schematic (no layout is drawn yet), from one whole `sig
 | p1db | ≥ -26 (stretch) | dBm |  |  |  |  | not measured |
 | vb_margin | ≥ 0.2 | V | 0.3483 | 0.1819 | 0.2201 | 0.5361 | schematic |
 | mu_cm | ≥ 1 |  | 1.758 | 1.722 | 1.911 | 1.817 | schematic |
-| buffer_gain | ≥ -2.6 | dB | -2.093 | -2.176 | -1.79 | -1.911 | schematic |
+| buffer_gain | ≥ -2.6 | dB | -2.093 | -2.176 | -1.789 | -1.911 | schematic |
 | poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic |
 | code_gain | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
 | code_sparam | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
