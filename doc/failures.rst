@@ -13,7 +13,7 @@ With the tank at 2.44 GHz the undamped 7 nH coil gave a load near 960 ohm and 19
 
 Gain drift with the code held from 27 C
 ---------------------------------------
-The production code is chosen at 27 C and 1.20 V and then held. With a temperature-flat load the code-8 gain of a slow die fell 1.2 dB from 27 C, 1.20 V to 85 C, 1.08 V, because gm at a fixed current falls with temperature, and the trimmed gain reached 12.8 dB at slow_hot. The damping resistors are rsil, whose +3100 ppm/K raises the load at hot, and at 1 kohm they cut the slow-die drift to about 0.8 dB. The trimmed gain at slow_hot and slow_cold is now just above 13 dB, which leaves little margin (see the results table).
+The production code is chosen at 27 C and 1.20 V and then held. With a temperature-flat load (the undamped 7 nH tank) the code-8 gain of a slow die fell 1.2 dB from 27 C, 1.20 V to 85 C, 1.08 V, because gm at a fixed current falls with temperature. The tank was then damped with rsil, whose +3100 ppm/K raises the load at hot. At 1.5 kohm the drift was 0.8 dB and the trimmed gain still reached 12.8 dB at slow_hot over 20 draws. At 1 kohm the drift at code 8 is 0.6 dB (14.38 dB at the tester's conditions, 13.75 dB at slow_hot), and the trimmed gain at slow_hot and slow_cold is 13.1 dB at worst, which leaves little margin.
 
 Noise figure over 6.5 dB at slow_hot
 ------------------------------------
