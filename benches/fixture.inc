@@ -1,4 +1,4 @@
-* gain-bench fixture around one skirl macro; the deck drives node emf and sets tramp
+* gain-bench fixture around one skirl macro, driven at node emf by the deck, which also sets tramp
 
 .param code=8
 .param bit3={floor(code/8)}

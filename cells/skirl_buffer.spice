@@ -6,7 +6,7 @@
 xrsp dp gp vss rppd w=2u l=0.4u
 xrsn dn gn vss rppd w=2u l=0.4u
 
-* followers, gm near 12 mS at 0.65 mA
+* followers, gm near 9 mS at 0.65 mA
 xmfp vdd gp outp vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 xmfn vdd gn outn vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
 

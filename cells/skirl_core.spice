@@ -21,7 +21,8 @@ xrgn vb gn vss rhigh w=0.5u l=8u
 * reference diode, its gate also biases the buffer sinks
 xm0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* dac base leg, five units, so code 15 over code 0 is four
+* dac base leg, five units, so the dac current at code 15 is four times that at code 0
+* its switch is always on, to match the drop of the binary legs
 xmb0 db0 iref vss vss sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 xsb0 pd vdd db0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

@@ -1,11 +1,10 @@
 import argparse
-import os
 import sys
 
 import numpy as np
 import skrf
 
-from skirl import band, rawfile
+from skirl import band, post, rawfile
 
 PORT_IMPEDANCE = 50.0
 DIFFERENTIAL_IMPEDANCE = 100.0
@@ -88,32 +87,17 @@ def figures(plot):
     return {"s11_db": s11_db, "mu_min": mu_min, "mu_cm_min": mu_cm_min, "sdd21_db": sdd21_db}
 
 
-def default_path():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise FileNotFoundError("no raw file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "sparam.raw")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skirl.sparam",
                                      description="mixed-mode match and stability of a 4-port .sp run")
     parser.add_argument("rawfile", nargs="?", help="ngspice raw file (default $SIGNOFF_DIR/sparam.raw)")
     arguments = parser.parse_args(argv)
 
-    try:
-        path = arguments.rawfile or default_path()
-        results = figures(sparameter_plot(rawfile.read(path)))
-        for name, value in results.items():
-            if not np.isfinite(value):
-                raise ValueError(f"{name} is {value}")
-    except (OSError, ValueError) as error:
-        print(f"sparam: {error}", file=sys.stderr)
-        return 1
+    def compute():
+        path = arguments.rawfile or post.default_raw("sparam.raw")
+        return figures(sparameter_plot(rawfile.read(path)))
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("sparam", compute)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from skirl import rawfile, spectrum
+from skirl import post, rawfile, spectrum
 
 F1 = 2.44e9
 F2 = 2.45e9
@@ -41,13 +40,6 @@ def figures(plot, start=START):
     return {"iip3_dbm": iip3, "pin_dbm": pin, "gain_db": gain}
 
 
-def default_path():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise FileNotFoundError("no raw file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "twotone.raw")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skirl.twotone",
                                      description="input intercept from a coherent two-tone transient")
@@ -55,19 +47,11 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=START, help="window start in seconds (default 50e-9)")
     arguments = parser.parse_args(argv)
 
-    try:
-        path = arguments.rawfile or default_path()
-        results = figures(transient_plot(rawfile.read(path)), arguments.start)
-        for name, value in results.items():
-            if not np.isfinite(value):
-                raise ValueError(f"{name} is {value}")
-    except (OSError, ValueError) as error:
-        print(f"twotone: {error}", file=sys.stderr)
-        return 1
+    def compute():
+        path = arguments.rawfile or post.default_raw("twotone.raw")
+        return figures(transient_plot(rawfile.read(path)), arguments.start)
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report("twotone", compute)
 
 
 if __name__ == "__main__":
