@@ -11,7 +11,7 @@ let trim_g8 = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
 
 * gain offsets from code 8, from the code sweep at typical
 * each value is bracketed, because compose reads a space before a minus as a subtraction
-compose trim_offset values (-3.276) (-2.698) (-2.205) (-1.759) (-1.283) (-0.931) (-0.618) (-0.326) (0.000) (0.239) (0.455) (0.658) (0.883) (1.053) (1.208) (1.354)
+compose trim_offset values (-3.297) (-2.716) (-2.220) (-1.772) (-1.293) (-0.938) (-0.623) (-0.329) (0.000) (0.241) (0.459) (0.664) (0.891) (1.063) (1.220) (1.368)
 let trim_target = 14
 
 * nearest predicted gain, lowest code on a tie

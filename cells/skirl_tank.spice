@@ -13,4 +13,8 @@ xrdn vdd dn vss rsil w=1u l=142u
 * drain capacitance to vss on each side, so the common mode resonates near 2.44 GHz too
 xctp dp vss cap_cmim w=18.6u l=18.6u
 xctn dn vss cap_cmim w=18.6u l=18.6u
+
+* wire load estimates, the leads to the coils outside the core
+cwlp dp vss 10f
+cwln dn vss 10f
 .ends skirl_tank

@@ -13,11 +13,11 @@ With the tank at 2.44 GHz the undamped 7 nH coil gave a load near 960 ohm and 19
 
 Gain drift with the code held from 27 C
 ---------------------------------------
-The production code is chosen at 27 C and 1.20 V and then held. With a temperature-flat load (the undamped 7 nH tank) the code-8 gain of a slow die fell 1.2 dB from 27 C, 1.20 V to 85 C, 1.08 V, because gm at a fixed current falls with temperature. The tank was then damped with rsil, whose +3100 ppm/K raises the load at hot. At 1.5 kohm the drift was 0.8 dB and the trimmed gain still reached 12.8 dB at slow_hot over 20 draws. At 1 kohm the drift at code 8 is 0.6 dB (14.38 dB at the tester's conditions, 13.75 dB at slow_hot), and the trimmed gain at slow_hot and slow_cold is 13.1 dB at worst, which leaves little margin.
+The production code is chosen at 27 C and 1.20 V and then held. With a temperature-flat load (the undamped 7 nH tank) the code-8 gain of a slow die fell 1.2 dB from 27 C, 1.20 V to 85 C, 1.08 V, because gm at a fixed current falls with temperature. The tank was then damped with rsil, whose +3100 ppm/K raises the load at hot. At 1.5 kohm the drift was 0.8 dB and the trimmed gain still reached 12.8 dB at slow_hot over 20 draws. At 1 kohm the drift at code 8 is 0.7 dB (14.16 dB at the tester's conditions, 13.50 dB at slow_hot), and the trimmed gain at slow_hot and slow_cold is 13.1 dB at worst, which leaves little margin.
 
 Noise figure over 6.5 dB at slow_hot
 ------------------------------------
-With 1.5 kohm damping and 250 ohm follower gate stoppers, the trim picked code 3 to 4 (about 0.55 mA per side) and NF was 6.71 dB at slow_hot. The stoppers alone gave a tenth of the output noise, and the low pair current raised the pair's share. The stoppers were cut to about 90 ohm, the damping to 1 kohm, so the code-8 gain fell by 1.5 dB and the trim now runs the pair near code 7 to 8. NF is 6.2 dB at slow_hot.
+With 1.5 kohm damping and 250 ohm follower gate stoppers, the trim picked code 3 to 4 (about 0.55 mA per side) and NF was 6.71 dB at slow_hot. The stoppers alone gave a tenth of the output noise, and the low pair current raised the pair's share. The stoppers were cut to about 90 ohm, the damping to 1 kohm, so the code-8 gain fell by 1.5 dB and the trim now runs the pair near code 7 to 8. NF is 6.1 dB at slow_hot.
 
 Buffer current above its design value
 -------------------------------------

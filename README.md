@@ -21,7 +21,7 @@ SKIRL is a 2.4 GHz differential low-noise amplifier hard macro for an IEEE 802.1
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | input | RF input, 100 ohm differential; carries the source-node DC level (about 0.15 V), so the source must be AC-coupled |
+| inp, inn | input | RF input, 100 ohm differential, at the source-node DC level of about 0.15 V, so the source must be AC-coupled |
 | outp, outn | output | buffered RF output at about 0.6 V DC, each driving a 150 fF mixer gate |
 | iref | input | 20 uA reference current sunk into the pin |
 | trim3, trim2, trim1, trim0 | input | binary gain trim code, trim3 the most significant bit, at vdd or vss levels |
@@ -37,29 +37,29 @@ All figures are from the schematic (no layout is drawn yet), from one whole `sig
 
 | row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 12 | dB | 13.87 | 13.39 | 13.32 | 14.02 | schematic |
-| s11 | ≤ -8 | dB | -18.1 | -16.86 | -19.65 | -14.75 | schematic |
-| nf | ≤ 6.5 | dB |  | 6.196 |  |  | schematic |
-| iip3 | ≥ -16 | dBm | -2.051 | -1.663 | 0.06827 | -2.245 | schematic |
-| iip3_typ | ≥ -12 (stretch) | dBm | -2.051 |  |  |  | schematic |
-| mu | ≥ 1 |  | 1.701 | 1.673 | 1.837 | 1.748 | schematic |
-| trimmed_gain | ≥ 13 and ≤ 15 | dB | 13.82 to 14.14 | 13.14 to 13.48 | 13.09 to 13.49 | 13.85 to 14.1 | schematic |
-| untrimmed_gain | none (stretch) | dB | 14.03 to 14.4 | 13.58 to 13.89 | 13.55 to 14.02 | 12.97 to 13.43 | schematic |
+| gain | ≥ 12 | dB | 13.86 | 13.5 | 13.57 | 13.96 | schematic |
+| s11 | ≤ -8 | dB | -18.48 | -18.14 | -19.45 | -15.21 | schematic |
+| nf | ≤ 6.5 | dB |  | 6.07 |  |  | schematic |
+| iip3 | ≥ -16 | dBm | -2.07 | -1.877 | -0.2402 | -2.207 | schematic |
+| iip3_typ | ≥ -12 (stretch) | dBm | -2.07 |  |  |  | schematic |
+| mu | ≥ 1 |  | 1.702 | 1.674 | 1.838 | 1.75 | schematic |
+| trimmed_gain | ≥ 13 and ≤ 15 | dB | 13.81 to 14.13 | 13.13 to 13.51 | 13.11 to 13.56 | 13.84 to 14.09 | schematic |
+| untrimmed_gain | none (stretch) | dB | 14.02 to 14.4 | 13.33 to 13.65 | 13.35 to 13.82 | 13.11 to 13.57 | schematic |
 | power | ≤ 6 | mW | 3.346 |  |  |  | schematic |
-| function_typ | ≥ 12 | dB | 13.87 |  |  |  | schematic |
-| function | ≥ 12 | dB | 13.87 | 13.32 | 13.27 | 14.05 | schematic |
+| function_typ | ≥ 12 | dB | 13.86 |  |  |  | schematic |
+| function | ≥ 12 | dB | 13.86 | 13.43 | 13.51 | 13.99 | schematic |
 | model_gain | ≤ 0.5 | dB |  |  |  |  | not measured |
 | p1db | ≥ -26 (stretch) | dBm |  |  |  |  | not measured |
 | vb_margin | ≥ 0.2 | V | 0.3483 | 0.1819 | 0.2201 | 0.5361 | schematic |
-| mu_cm | ≥ 1 |  | 1.758 | 1.722 | 1.911 | 1.817 | schematic |
+| mu_cm | ≥ 1 |  | 1.759 | 1.723 | 1.912 | 1.819 | schematic |
 | buffer_gain | ≥ -2.6 | dB | -2.093 | -2.176 | -1.789 | -1.911 | schematic |
 | poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic |
-| code_gain | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
-| code_sparam | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
-| code_noise | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
-| code_twotone | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
-| code_tone | none (stretch) |  | 7 | 7 | 7 | 12 | schematic |
-| cm_decay | ≤ 1 | mV | 0.1034 | 0.09527 | 0.07804 | 0.08203 | schematic |
+| code_gain | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
+| code_sparam | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
+| code_noise | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
+| code_twotone | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
+| code_tone | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
+| cm_decay | ≤ 1 | mV | 0.1024 | 0.09293 | 0.07816 | 0.08286 | schematic |
 
 Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks. The gain against code at three corners is in `runs/code_sweep.md` (`make sweep`).
 

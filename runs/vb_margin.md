@@ -7,4 +7,4 @@ Project row vb_margin: the replica gate vb must stay 0.2 V below vdd at code 15 
 | 1 | R1 of 220 ohm, replica pmos 32 um at l = 0.5 um | 0.182 V | pair current at code 15 is 0.88 of its design value | vb = V_S + V_GS is about 0.29 V + 0.61 V at 1.08 V supply |
 | 2 | R1 and the replica resistor 10 % lower (200 ohm) | 0.199 V | NF at slow_hot rose from 6.20 to 6.27 dB | V_S fell by only 20 mV because the pair current rose; reverted, since it costs noise margin and still misses |
 
-The row stays in the pending list. The trim uses code 7 at slow_hot, where the margin is above the 0.29 V of code 8.
+The row stays in the pending list. The trim uses code 8 at slow_hot, where the margin is 0.29 V.
