@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work started, and 
      - Bias headroom at slow_hot on the top codes: vb within 0.2 V of vdd, replica pmos out of saturation.
      - medium
      - R1 of 220 ohm, a 32 um replica pmos at l = 0.5 um, headroom held by a project row.
-     - The bias bench runs codes 0, 8 and 15 at every corner. Row vb_margin misses at slow_hot (0.18 V against 0.2 V), and the pair current at code 15 falls to 0.88 of its design value there. Listed in the pending list. The trim picks code 8 at slow_hot, where the margin is 0.29 V. Two attempts are recorded under runs/.
+     - The bias bench runs codes 0, 8 and 15 at every corner. Row vb_margin misses at slow_hot (0.18 V against 0.2 V), and the pair current at code 15 falls to 0.88 of its design value there. Listed in the pending list. The trim picks code 8 at slow_hot, where the margin is 0.29 V. Three attempts are recorded under runs/, the best at 0.199 V.
    * - DR4
      - A straight-line trim cannot follow the gain against code, which flattens at the top codes.
      - high
