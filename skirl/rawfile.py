@@ -125,7 +125,8 @@ def read_plot(data, position, path):
         if position >= len(data):
             raise RawFileError(f"{where}: file ends inside the variable list")
         line, position = next_line(data, position)
-        words = line.split()
+        # ngspice separates the fields with tabs, and a device's noise vector can hold spaces
+        words = [word.strip() for word in line.split("\t") if word.strip()] if "\t" in line else line.split()
         if not words:
             continue
         if words[0].lower() in ("values:", "binary:"):

@@ -179,3 +179,14 @@ def test_non_numeric_value(folder, name):
 def test_point_numbered_wrong(folder, name):
     with pytest.raises(RawFileError, match="numbered"):
         rawfile.read(corrupt(folder, name, b"\n 2\t", b"\n 9\t"))
+
+
+def test_vector_names_with_spaces_read_from_tab_fields(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text("Title: noise names\nDate: now\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+                    "No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tfrequency\tfrequency\tgrid=3\n"
+                    "\t1\tonoise_n.xr.nr1_body thermal noise\tvoltage-density\nValues:\n"
+                    " 0\t1e9\n\t2e-9\n\n 1\t2e9\n\t3e-9\n\n")
+    plot = rawfile.read(path)[0]
+    assert list(plot.vectors) == ["frequency", "onoise_n.xr.nr1_body thermal noise"]
+    assert plot.vectors["onoise_n.xr.nr1_body thermal noise"].tolist() == [2e-9, 3e-9]
