@@ -1,7 +1,8 @@
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/skirl.toml
 
-.PHONY: setup test signoff sweep pending
+.PHONY: setup test signoff sweep pending layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -17,3 +18,14 @@ pending:
 
 sweep:
 	$(PYTHON) -m skirl.sweep runs/code_sweep.md
+
+layout: build/skirl_core.gds
+
+build/skirl_core.gds: layout/skirl_core.tcl
+	mkdir -p build
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/skirl_core.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
+	! grep -i -B2 -A2 "^error" build/magic.log
+	test -s $@
+
+layout-png: build/skirl_core.gds
+	$(PYTHON) layout/plot.py build/skirl_core.gds doc/skirl_core_layout.png
