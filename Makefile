@@ -2,6 +2,8 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/skirl.toml
 
+.DELETE_ON_ERROR:
+
 .PHONY: setup test signoff sweep pending layout layout-png
 
 setup:

@@ -35,16 +35,16 @@ set sw_w {2.0 0.5 0.5 1.0 2.0}
 set sw_gates {vdd trim0 trim1 trim2 trim3}
 set sw_sources {db0 du0 du1 du2 du3}
 
-# pmos mirror, fingers of mp_w
-set mp_w 4.0
-set mp_l 0.5
+# pmos mirror, in units of two fingers
+set mp0_w 16.0
 set mp0_ng 4
+set mp1_w 32.0
 set mp1_ng 8
+set mp_l 0.5
 
 # spacings
 set gap 0.42
 set track 0.6
-set wire 0.3
 
 random seed 1
 
@@ -72,9 +72,9 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 # a mos cell with gate contacts on one side only has its origin off the channel centre
 proc mos {kind w l nf side {viagate 100}} {
     global lift
-    set top [expr {$side eq "top"}]
-    set cell [magic::gencell_makecell sg13g2::$kind w $w l $l nf $nf guard 0 topc $top botc [expr {!$top}] viagate $viagate]
-    set lift($cell) [expr {$top ? 0.095 : -0.095}]
+    set up [expr {$side eq "top"}]
+    set cell [magic::gencell_makecell sg13g2::$kind w $w l $l nf $nf guard 0 topc $up botc [expr {!$up}] viagate $viagate]
+    set lift($cell) [expr {$up ? 0.095 : -0.095}]
     return $cell
 }
 
@@ -114,6 +114,11 @@ proc tie {x1 y1 x2 y2} {
     rect ptapc [expr {min($x1, $x2) + 0.15}] [expr {min($y1, $y2) + 0.15}] [expr {max($x1, $x2) - 0.15}] [expr {max($y1, $y2) - 0.15}]
 }
 
+# a layer over the psd of a generated rhigh or rppd
+proc implant {layer x y w l} {
+    list $layer [expr {$x - $w / 2.0 - 0.18}] [expr {$y - $l / 2.0 - 0.61}] [expr {$x + $w / 2.0 + 0.18}] [expr {$y + $l / 2.0 + 0.61}]
+}
+
 # gate contact pad half width of the kit's mos generator
 proc padhalf {l} {expr {$l >= 0.42 ? ($l - 0.22) / 2.0 : 0.1}}
 
@@ -145,9 +150,11 @@ proc centroid {rows cols counts} {
         lset left [lindex $odd 0] [expr {[lindex $left [lindex $odd 0]] - 1}]
         set odd [lrange $odd 1 end]
     }
+    # a lone odd unit goes to the row end, so that its empty partner needs no gate
     while {[llength $odd]} {
-        lassign [lindex $pairs 0] far r c rr cc
-        set pairs [lrange $pairs 1 end]
+        set slot [expr {[llength $odd] > 1 ? 0 : "end"}]
+        lassign [lindex $pairs $slot] far r c rr cc
+        set pairs [lreplace $pairs $slot $slot]
         set one [lindex $odd 0]
         set two [expr {[llength $odd] > 1 ? [lindex $odd 1] : -1}]
         dict set map [list $r $c] $one
@@ -180,20 +187,23 @@ proc centroid {rows cols counts} {
 }
 
 # device cells
-set fw [expr {$pair_w / $pair_ng}]
-set pp [expr {$pair_l + 0.38}]
-set pair_top [mos sg13_lv_nmos $fw $pair_l 2 top]
-set pair_bottom [mos sg13_lv_nmos $fw $pair_l 2 bottom]
+if {$pair_ng % 2 || $mp0_ng % 2 || $mp1_ng % 2} {error "the pair and the pmos mirror are drawn in units of two fingers"}
+set mp_w [expr {double($mp0_w) / $mp0_ng}]
+if {abs(double($mp1_w) / $mp1_ng - $mp_w) > 0.001} {error "mp0 and mp1 need fingers of one width"}
+set finger_w [expr {double($pair_w) / $pair_ng}]
+set pair_step [expr {$pair_l + 0.38}]
+set pair_gate_up [mos sg13_lv_nmos $finger_w $pair_l 2 top]
+set pair_gate_down [mos sg13_lv_nmos $finger_w $pair_l 2 bottom]
 set rep_cell [mos sg13_lv_nmos $rep_w $rep_l 1 top]
-set pd [expr {$dac_l + 0.38}]
-set dac_top [mos sg13_lv_nmos $dac_w $dac_l 1 top]
-set dac_bottom [mos sg13_lv_nmos $dac_w $dac_l 1 bottom]
-set ps [expr {$sw_l + 0.38}]
+set dac_step [expr {$dac_l + 0.38}]
+set dac_gate_up [mos sg13_lv_nmos $dac_w $dac_l 1 top]
+set dac_gate_down [mos sg13_lv_nmos $dac_w $dac_l 1 bottom]
+set sw_step [expr {$sw_l + 0.38}]
 set sw_cells {}
 foreach w $sw_w {
     lappend sw_cells [mos sg13_lv_nmos $w $sw_l 1 top 0]
 }
-set pm [expr {$mp_l + 0.38}]
+set mp_step [expr {$mp_l + 0.38}]
 set mp_cell [mos sg13_lv_pmos $mp_w $mp_l 2 top]
 set rsil_cell [magic::gencell_makecell sg13g2::rsil w $rsil_w l $rsil_l bar 0 guard 0]
 set rg_cell [magic::gencell_makecell sg13g2::rhigh w $rg_w l $rg_l bar 0 guard 0]
@@ -206,136 +216,140 @@ cellname create skirl_core
 load skirl_core
 drc off
 
-# pair row, p and n units alternating about x = 0, then a dummy, the replica and a dummy
-set unit [expr {2 * $pp + 0.3}]
+# pair row, p and n units alternating about x = 0 between dummies, then the replica and a dummy
+set unit [expr {2 * $pair_step + 0.3}]
 set pitch [expr {$unit + $gap}]
-set top [expr {$fw / 2.0}]
+set y_top [expr {$finger_w / 2.0}]
 for {set i -1} {$i <= $pair_ng} {incr i} {
     set x($i) [expr {($i - ($pair_ng - 1) / 2.0) * $pitch}]
 }
 set rep_unit [expr {$rep_l + 0.68}]
 set x_rep [expr {$x($pair_ng) + $unit / 2.0 + $gap + $rep_unit / 2.0}]
 set x_end [expr {$x_rep + $rep_unit / 2.0 + $gap + $unit / 2.0}]
-set y_rep [expr {$rep_w / 2.0 - $top}]
+set y_rep [expr {$rep_w / 2.0 - $y_top}]
 set x_vb [expr {$x_end + $unit / 2.0 + 0.9}]
-set x_sr [expr {$x_vb + 1.3}]
-set x_sl [expr {-$x_sr}]
+set x_right [expr {$x_vb + 1.3}]
+set x_left [expr {-$x_right}]
 
-# the generator leaves the two gate contacts of a short unit 0.08 um apart in metal1
+# the generator leaves the two gate contacts of a short unit 0.08 um apart in metal1, so they are bridged
 for {set i -1} {$i <= $pair_ng + 1} {incr i} {
-    set xu [expr {$i > $pair_ng ? $x_end : $x($i)}]
+    set x_unit [expr {$i > $pair_ng ? $x_end : $x($i)}]
     set up [expr {$i >= $pair_ng || ($i >= 0 && $i % 2 == 0)}]
-    place [expr {$up ? $pair_top : $pair_bottom}] $xu 0
+    place [expr {$up ? $pair_gate_up : $pair_gate_down}] $x_unit 0
     if {$pair_l < 0.3} {
-        set yp [expr {$up ? $top + 0.22 : -$top - 0.22}]
-        rect m1 [expr {$xu - 0.15}] [expr {$yp - 0.105}] [expr {$xu + 0.15}] [expr {$yp + 0.105}]
+        set y_pad [expr {$up ? $y_top + 0.22 : -$y_top - 0.22}]
+        rect m1 [expr {$x_unit - 0.15}] [expr {$y_pad - 0.105}] [expr {$x_unit + 0.15}] [expr {$y_pad + 0.105}]
     }
 }
 place $rep_cell $x_rep $y_rep
 
 # buses over the pair: sp, dp, dn, sn from the top
-set bus [expr {min(0.8, ($fw - 1.4) / 4.0)}]
+# each unit has its drain in the middle, so the drain area is that of the schematic
+set bus [expr {min(0.8, ($finger_w - 1.4) / 4.0)}]
 foreach net {sp dp dn sn} k {0 1 2 3} {
-    set hi($net) [expr {$top - 0.25 - $k * ($bus + 0.3)}]
-    set lo($net) [expr {$hi($net) - $bus}]
-    set yc($net) [expr {($hi($net) + $lo($net)) / 2.0}]
+    set bus_top($net) [expr {$y_top - 0.25 - $k * ($bus + 0.3)}]
+    set bus_bottom($net) [expr {$bus_top($net) - $bus}]
+    set bus_y($net) [expr {($bus_top($net) + $bus_bottom($net)) / 2.0}]
 }
-set x_first [expr {$x(0) - $pp - 0.3}]
-set x_last [expr {$x([expr {$pair_ng - 1}]) + $pp + 0.3}]
-rect m3 $x_first $lo(dp) $x_last $hi(dp)
-rect m3 $x_first $lo(dn) $x_last $hi(dn)
-rect m3 $x_first $lo(sp) [expr {$x_sr + 0.21}] $hi(sp)
-rect m3 [expr {$x_sl - 0.21}] $lo(sn) $x_last $hi(sn)
+set x_bus1 [expr {$x(0) - $pair_step - 0.3}]
+set x_bus2 [expr {$x([expr {$pair_ng - 1}]) + $pair_step + 0.3}]
+rect m3 $x_bus1 $bus_bottom(dp) $x_bus2 $bus_top(dp)
+rect m3 $x_bus1 $bus_bottom(dn) $x_bus2 $bus_top(dn)
+rect m3 $x_bus1 $bus_bottom(sp) [expr {$x_right + 0.21}] $bus_top(sp)
+rect m3 [expr {$x_left - 0.21}] $bus_bottom(sn) $x_bus2 $bus_top(sn)
 for {set i 0} {$i < $pair_ng} {incr i} {
     set side [expr {$i % 2 ? "n" : "p"}]
-    foreach dx [list -$pp $pp] {
-        via2 [expr {$x($i) + $dx}] [expr {$lo(d$side) + 0.05}] [expr {$hi(d$side) - 0.05}]
+    foreach dx [list -$pair_step $pair_step] {
+        via2 [expr {$x($i) + $dx}] [expr {$bus_bottom(s$side) + 0.05}] [expr {$bus_top(s$side) - 0.05}]
     }
-    via2 $x($i) [expr {$lo(s$side) + 0.05}] [expr {$hi(s$side) - 0.05}]
+    via2 $x($i) [expr {$bus_bottom(d$side) + 0.05}] [expr {$bus_top(d$side) - 0.05}]
 }
 
 # gate buses, gp above the row and gn below
-set y_gp [expr {$top + 0.4}]
-set y_gn [expr {-$top - 0.4}]
+set y_gp [expr {$y_top + 0.4}]
+set y_gn [expr {-$y_top - 0.4}]
 set h [expr {[padhalf $pair_l] + 0.2}]
-rect m2 [expr {$x_sl - 0.21}] [expr {$top + 0.2}] [expr {$x([expr {$pair_ng - 2}]) + $pp / 2.0 + $h}] [expr {$top + 0.6}]
-rect m2 [expr {$x(1) - $pp / 2.0 - $h}] [expr {-$top - 0.6}] [expr {$x_sr + 0.21}] [expr {-$top - 0.2}]
+rect m2 [expr {$x_left - 0.21}] [expr {$y_top + 0.2}] [expr {$x([expr {$pair_ng - 2}]) + $pair_step / 2.0 + $h}] [expr {$y_top + 0.6}]
+rect m2 [expr {$x(1) - $pair_step / 2.0 - $h}] [expr {-$y_top - 0.6}] [expr {$x_right + 0.21}] [expr {-$y_top - 0.2}]
 
 # pair dummies, drain, source and gate tied to the tie row below
-set y_t1 [expr {-$top - 1.5}]
+set y_tie1 [expr {-$y_top - 1.5}]
 foreach i [list -1 $pair_ng end] {
-    set xd [expr {$i eq "end" ? $x_end : $x($i)}]
+    set x_dummy [expr {$i eq "end" ? $x_end : $x($i)}]
     if {$i == -1} {
-        rect m2 [expr {$xd - $pp - 0.1}] [expr {-$top - 0.365}] [expr {$xd + $pp + 0.1}] [expr {$top - 0.2}]
+        rect m2 [expr {$x_dummy - $pair_step - 0.1}] [expr {-$y_top - 0.365}] [expr {$x_dummy + $pair_step + 0.1}] [expr {$y_top - 0.2}]
     } else {
-        rect m2 [expr {$xd - $pp - 0.1}] [expr {-$top + 0.2}] [expr {$xd + $pp + 0.1}] [expr {$top + 0.365}]
+        rect m2 [expr {$x_dummy - $pair_step - 0.1}] [expr {-$y_top + 0.2}] [expr {$x_dummy + $pair_step + 0.1}] [expr {$y_top + 0.365}]
     }
-    vwire m1 [expr {$xd - $pp}] $y_t1 [expr {-$top + 0.3}] 0.26
+    vwire m1 [expr {$x_dummy - $pair_step}] $y_tie1 [expr {-$y_top + 0.3}] 0.26
 }
 
 # replica, diode connected to vb above it, source sr from its foot
-set x_rd [expr {$x_rep - ($rep_l + 0.38) / 2.0}]
-set x_rs [expr {$x_rep + ($rep_l + 0.38) / 2.0}]
-set rep_top [expr {$rep_w - $top}]
-rect m2 [expr {$x_rd - 0.1}] [expr {$rep_top + 0.075}] [expr {$x_rep + [padhalf $rep_l]}] [expr {$rep_top + 0.9}]
-rect m2 [expr {$x_rd - 0.1}] [expr {$rep_top - 0.4}] [expr {$x_rd + 0.1}] [expr {$rep_top + 0.2}]
-set y_vbt [expr {$rep_top + 0.7}]
-stack $x_rd $y_vbt 2 3
-hwire m3 $x_rd $x_vb $y_vbt
-stack $x_vb $y_vbt 3 4
-set y_srv [expr {-$top + 0.5}]
-via2 $x_rs [expr {$y_srv - 0.1}] [expr {$y_srv + 0.1}]
-stack $x_rs $y_srv 3 4
+set x_rep_drain [expr {$x_rep - ($rep_l + 0.38) / 2.0}]
+set x_rep_source [expr {$x_rep + ($rep_l + 0.38) / 2.0}]
+set y_rep_top [expr {$rep_w - $y_top}]
+rect m2 [expr {$x_rep_drain - 0.1}] [expr {$y_rep_top + 0.075}] [expr {$x_rep + [padhalf $rep_l]}] [expr {$y_rep_top + 0.9}]
+rect m2 [expr {$x_rep_drain - 0.1}] [expr {$y_rep_top - 0.4}] [expr {$x_rep_drain + 0.1}] [expr {$y_rep_top + 0.2}]
+set y_rep_vb [expr {$y_rep_top + 0.7}]
+stack $x_rep_drain $y_rep_vb 2 3
+hwire m3 $x_rep_drain $x_vb $y_rep_vb
+stack $x_vb $y_rep_vb 3 4
+set y_rep_source [expr {-$y_top + 0.5}]
+via2 $x_rep_source [expr {$y_rep_source - 0.1}] [expr {$y_rep_source + 0.1}]
+stack $x_rep_source $y_rep_source 3 4
 
 # cross-coupling capacitors, mirrored about x = 0
-set x_ccn [expr {$x_sr + 2.1 + $cc_w / 2.0}]
+set cap_w [expr {max($cc_w, $cbf_w, $cvb_w)}]
+set x_ccn [expr {$x_right + 2.1 + $cap_w / 2.0}]
 set x_ccp [expr {-$x_ccn}]
 place $cc_cell $x_ccp 0
 place $cc_cell $x_ccn 0
-stack $x_sl $y_gp 2 6
-stack $x_sr $y_gn 2 6
-rect m6 [expr {$x_sl + 0.9}] [expr {$y_gp - 0.9}] [expr {$x_ccp + $cc_w / 2.0 - 1.0}] [expr {$y_gp + 0.9}]
-rect m6 [expr {$x_sr - 0.9}] [expr {$y_gn - 0.9}] [expr {$x_ccn - $cc_w / 2.0 + 1.0}] [expr {$y_gn + 0.9}]
-stack $x_sl $yc(sn) 3 5
-stack $x_sr $yc(sp) 3 5
-hwire m5 $x_sl [expr {$x_ccp + $cc_w / 2.0}] $yc(sn) 0.6
-hwire m5 $x_sr [expr {$x_ccn - $cc_w / 2.0}] $yc(sp) 0.6
+foreach {x_stack y_stack} [list $x_left $y_gp $x_right $y_gn] {
+    via2 $x_stack [expr {$y_stack - 0.1}] [expr {$y_stack + 0.1}]
+    stack $x_stack $y_stack 3 6
+}
+rect m6 [expr {$x_left + 0.9}] [expr {$y_gp - 0.9}] [expr {$x_ccp + $cc_w / 2.0 - 1.0}] [expr {$y_gp + 0.9}]
+rect m6 [expr {$x_right - 0.9}] [expr {$y_gn - 0.9}] [expr {$x_ccn - $cc_w / 2.0 + 1.0}] [expr {$y_gn + 0.9}]
+stack $x_left $bus_y(sn) 3 5
+stack $x_right $bus_y(sp) 3 5
+hwire m5 $x_left [expr {$x_ccp + $cc_w / 2.0}] $bus_y(sn) 0.6
+hwire m5 $x_right [expr {$x_ccn - $cc_w / 2.0}] $bus_y(sp) 0.6
 
 # resistor row: r1p units, replica units, r1n units
 set n_res [expr {2 * $r1_units + $rr_units}]
 set res_pitch [expr {$rsil_w + 0.7}]
-set y_sr [expr {$y_t1 - 1.0}]
-set y_rt [expr {$y_sr - 1.0}]
-set y_rb [expr {$y_rt - $rsil_l - 0.4}]
+set y_sr [expr {$y_tie1 - 1.0}]
+set y_res_top [expr {$y_sr - 1.0}]
+set y_res_bottom [expr {$y_res_top - $rsil_l - 0.4}]
 for {set k 0} {$k < $n_res} {incr k} {
     set xr($k) [expr {($k - ($n_res - 1) / 2.0) * $res_pitch}]
-    place $rsil_cell $xr($k) [expr {$y_rt - $rsil_l / 2.0 - 0.2}]
+    place $rsil_cell $xr($k) [expr {$y_res_top - $rsil_l / 2.0 - 0.2}]
 }
-set y_rg [expr {$y_rt - $rg_l / 2.0 - 0.28}]
-set y_rgb [expr {$y_rt - $rg_l - 0.56}]
+set y_rg_middle [expr {$y_res_top - $rg_l / 2.0 - 0.28}]
+set y_rg_bottom [expr {$y_res_top - $rg_l - 0.56}]
 set x_rgn [expr {$xr([expr {$n_res - 1}]) + $res_pitch + 0.6}]
 set x_rgp [expr {-$x_rgn}]
-place $rg_cell $x_rgp $y_rg
-place $rg_cell $x_rgn $y_rg
-set y_t2 [expr {min($y_rb, $y_rgb) - 1.2}]
+place $rg_cell $x_rgp $y_rg_middle
+place $rg_cell $x_rgn $y_rg_middle
+set y_tie2 [expr {min($y_res_bottom, $y_rg_bottom) - 1.2}]
 
 # r1 tops to the sources, bottoms to the tie row below
 set last [expr {$n_res - 1}]
 set r1n_first [expr {$n_res - $r1_units}]
-hwire m2 $xr(0) $xr([expr {$r1_units - 1}]) $y_rt 0.29
-hwire m2 $xr($r1n_first) $xr($last) $y_rt 0.29
+hwire m2 $xr(0) $xr([expr {$r1_units - 1}]) $y_res_top 0.29
+hwire m2 $xr($r1n_first) $xr($last) $y_res_top 0.29
 set x_r1p [expr {($xr(0) + $xr([expr {$r1_units - 1}])) / 2.0}]
 set x_r1n [expr {-$x_r1p}]
-stack $x_r1p $y_rt 2 4
-stack $x_r1n $y_rt 2 4
-vwire m4 $x_r1p $y_rt $yc(sp)
-vwire m4 $x_r1n $y_rt $yc(sn)
-stack $x_r1p $yc(sp) 3 4
-stack $x_r1n $yc(sn) 3 4
+stack $x_r1p $y_res_top 2 4
+stack $x_r1n $y_res_top 2 4
+vwire m4 $x_r1p $y_res_top $bus_y(sp)
+vwire m4 $x_r1n $y_res_top $bus_y(sn)
+stack $x_r1p $bus_y(sp) 3 4
+stack $x_r1n $bus_y(sn) 3 4
 for {set k 0} {$k < $n_res} {incr k} {
     if {$k < $r1_units || $k >= $r1n_first} {
-        vwire m1 $xr($k) $y_rb $y_t2 0.46
-        rect m2 [expr {$xr($k) - 0.21}] [expr {$y_rb - 0.21}] [expr {$xr($k) + 0.21}] [expr {$y_rb + 0.21}]
+        vwire m1 $xr($k) $y_res_bottom $y_tie2 0.46
+        rect m2 [expr {$xr($k) - 0.21}] [expr {$y_res_bottom - 0.21}] [expr {$xr($k) + 0.21}] [expr {$y_res_bottom + 0.21}]
     }
 }
 
@@ -343,121 +357,124 @@ for {set k 0} {$k < $n_res} {incr k} {
 set j 0
 for {set k [expr {$r1n_first - 1}]} {$k >= $r1_units} {incr k -1} {
     if {$j == 0} {
-        vwire m2 $xr($k) $y_rt $y_sr 0.2
+        vwire m2 $xr($k) $y_res_top $y_sr 0.2
         stack $xr($k) $y_sr 2 3
     }
     if {$k > $r1_units} {
-        set y_link [expr {$j % 2 ? $y_rt : $y_rb}]
+        set y_link [expr {$j % 2 ? $y_res_top : $y_res_bottom}]
         hwire m2 $xr($k) $xr([expr {$k - 1}]) $y_link 0.29
     } else {
-        set y_end [expr {$j % 2 ? $y_rt : $y_rb}]
-        vwire m1 $xr($k) $y_end [expr {$j % 2 ? $y_t1 : $y_t2}] 0.46
+        set y_end [expr {$j % 2 ? $y_res_top : $y_res_bottom}]
+        vwire m1 $xr($k) $y_end [expr {$j % 2 ? $y_tie1 : $y_tie2}] 0.46
         rect m2 [expr {$xr($k) - 0.21}] [expr {$y_end - 0.21}] [expr {$xr($k) + 0.21}] [expr {$y_end + 0.21}]
     }
     incr j
 }
-set x_rr [expr {$xr([expr {$r1n_first - 1}])}]
-hwire m3 $x_rr $x_rs $y_sr
-vwire m4 $x_rs $y_srv $y_sr
-stack $x_rs $y_sr 3 4
+set x_rr_end [expr {$xr([expr {$r1n_first - 1}])}]
+hwire m3 $x_rr_end $x_rep_source $y_sr
+vwire m4 $x_rep_source $y_rep_source $y_sr
+stack $x_rep_source $y_sr 3 4
 
 # gate feed resistors, gp and gn above, vb below
-stack $x_rgp $y_rt 2 4
-stack $x_rgn $y_rt 2 4
-vwire m4 $x_rgp $y_rt $y_gp
-vwire m4 $x_rgn $y_rt $y_gn
-stack $x_rgp $y_gp 2 4
-stack $x_rgn $y_gn 2 4
-stack $x_rgp $y_rgb 2 3
-stack $x_rgn $y_rgb 2 3
-hwire m3 $x_rgp $x_vb $y_rgb
-stack $x_vb $y_rgb 3 4
+stack $x_rgp $y_res_top 2 4
+stack $x_rgn $y_res_top 2 4
+vwire m4 $x_rgp $y_res_top $y_gp
+vwire m4 $x_rgn $y_res_top $y_gn
+foreach {x_stack y_stack} [list $x_rgp $y_gp $x_rgn $y_gn] {
+    via2 $x_stack [expr {$y_stack - 0.1}] [expr {$y_stack + 0.1}]
+    stack $x_stack $y_stack 3 4
+}
+stack $x_rgp $y_rg_bottom 2 3
+stack $x_rgn $y_rg_bottom 2 3
+hwire m3 $x_rgp $x_vb $y_rg_bottom
+stack $x_vb $y_rg_bottom 3 4
 
 # filter and decoupling capacitors under the cross-coupling ones
 set y_cbf [expr {-$cc_l / 2.0 - 2.5 - $cbf_l / 2.0}]
 set y_cvb [expr {-$cc_l / 2.0 - 2.5 - $cvb_l / 2.0}]
 place $cbf_cell $x_ccp $y_cbf
 place $cvb_cell $x_ccn $y_cvb
-stack $x_sl $y_cbf 4 6
-stack $x_sr $y_cvb 3 6
-rect m6 [expr {$x_sl + 0.9}] [expr {$y_cbf - 0.9}] [expr {$x_ccp + $cbf_w / 2.0 - 1.0}] [expr {$y_cbf + 0.9}]
-rect m6 [expr {$x_sr - 0.9}] [expr {$y_cvb - 0.9}] [expr {$x_ccn - $cvb_w / 2.0 + 1.0}] [expr {$y_cvb + 0.9}]
-hwire m3 $x_vb $x_sr $y_cvb
+stack $x_left $y_cbf 4 6
+stack $x_right $y_cvb 3 6
+rect m6 [expr {$x_left + 0.9}] [expr {$y_cbf - 0.9}] [expr {$x_ccp + $cbf_w / 2.0 - 1.0}] [expr {$y_cbf + 0.9}]
+rect m6 [expr {$x_right - 0.9}] [expr {$y_cvb - 0.9}] [expr {$x_ccn - $cvb_w / 2.0 + 1.0}] [expr {$y_cvb + 0.9}]
+hwire m3 $x_vb $x_right $y_cvb
 stack $x_vb $y_cvb 3 4
 
 # bottom band: pmos row top edge, then row a, the channel and row b of the dac
-set nwell_top [expr {$y_t2 - 1.6}]
+set nwell_top [expr {$y_tie2 - 1.6}]
 set y_ntap [expr {$nwell_top - 0.61}]
 set y_mp [expr {$y_ntap - 1.2 - 0.365 - $mp_w / 2.0}]
-set y_a [expr {$y_mp - $mp_w / 2.0}]
+set y_row_a [expr {$y_mp - $mp_w / 2.0}]
 set tracks {{iref pd} vdd vb du3 du2 du1 du0 db0 vss}
 set k 0
 foreach names $tracks {
-    foreach net $names {set y_track($net) [expr {$y_a - 0.65 - $k * $track}]}
+    foreach net $names {set y_track($net) [expr {$y_row_a - 0.65 - $k * $track}]}
     incr k
 }
-set y_b [expr {$y_track(vss) - 0.65}]
+set y_row_b [expr {$y_track(vss) - 0.65}]
+set channel [concat {*}$tracks]
 
 # dac units in common centroid, dummies at the row ends and in empty places
 set total 0
 foreach n $dac_units {incr total $n}
 set cols [expr {($total + 1) / 2}]
 set map [centroid 2 $cols $dac_units]
-set px [expr {2 * $pd}]
-set x_rbf [expr {$x_ccp - $cc_w / 2.0 + 0.3}]
-set x_dac0 [expr {$x_rbf + 2.0 + $px}]
-foreach net {iref pd vdd vb du3 du2 du1 du0 db0 vss} {set at($net) {}}
+set dac_pitch [expr {2 * $dac_step}]
+set x_rbf [expr {$x_ccp - $cap_w / 2.0 + 0.3}]
+set x_dac0 [expr {$x_rbf + 2.0 + $dac_pitch}]
+foreach net $channel {set at($net) {}}
 for {set r 0} {$r < 2} {incr r} {
     set used {}
     for {set c -1} {$c <= $cols} {incr c} {
         set leg -1
         if {[dict exists $map [list $r $c]]} {set leg [dict get $map [list $r $c]]}
-        set xc [expr {$x_dac0 + $c * $px + $r * $pd / 2.0}]
+        set x_unit [expr {$x_dac0 + $c * $dac_pitch + $r * $dac_step / 2.0}]
         if {$r == 0} {
-            set yc0 [expr {$y_a + $dac_w / 2.0}]
-            place $dac_top $xc $yc0
-            set edge [expr {$y_a + 0.2}]
-            set pad [expr {$y_a + $dac_w}]
+            set y_unit [expr {$y_row_a + $dac_w / 2.0}]
+            place $dac_gate_up $x_unit $y_unit
+            set edge [expr {$y_row_a + 0.2}]
+            set pad [expr {$y_row_a + $dac_w}]
         } else {
-            set yc0 [expr {$y_b - $dac_w / 2.0}]
-            place $dac_bottom $xc $yc0
-            set edge [expr {$y_b - 0.2}]
-            set pad [expr {$y_b - $dac_w}]
+            set y_unit [expr {$y_row_b - $dac_w / 2.0}]
+            place $dac_gate_down $x_unit $y_unit
+            set edge [expr {$y_row_b - 0.2}]
+            set pad [expr {$y_row_b - $dac_w}]
         }
-        set xd [expr {$xc - $pd / 2.0}]
-        set xs [expr {$xc + $pd / 2.0}]
+        set x_drain [expr {$x_unit - $dac_step / 2.0}]
+        set x_source [expr {$x_unit + $dac_step / 2.0}]
         if {$leg < 0} {
             set drain vss
             set s [expr {$r == 0 ? 1 : -1}]
-            rect m2 [expr {$xc - [padhalf $dac_l]}] [expr {$pad + $s * 0.075}] [expr {$xs + 0.1}] [expr {$pad + $s * 0.365}]
-            rect m2 [expr {$xs - 0.1}] [expr {$pad - $s * 0.1}] [expr {$xs + 0.1}] [expr {$pad + $s * 0.365}]
+            rect m2 [expr {$x_unit - [padhalf $dac_l]}] [expr {$pad + $s * 0.075}] [expr {$x_source + 0.1}] [expr {$pad + $s * 0.365}]
+            rect m2 [expr {$x_source - 0.1}] [expr {$pad - $s * 0.1}] [expr {$x_source + 0.1}] [expr {$pad + $s * 0.365}]
         } else {
             set drain [lindex $dac_nets $leg]
-            lappend used $xc
+            lappend used $x_unit
         }
-        foreach xx [list $xd $xs] net [list $drain vss] {
-            vwire m2 $xx $edge $y_track($net) 0.2
-            via2 $xx [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
-            lappend at($net) $xx
+        foreach x_strip [list $x_drain $x_source] net [list $drain vss] {
+            vwire m2 $x_strip $edge $y_track($net) 0.2
+            via2 $x_strip [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
+            lappend at($net) $x_strip
         }
     }
-    set x_g1 [expr {[tcl::mathfunc::min {*}$used] - [padhalf $dac_l] - 0.1}]
-    set x_g2 [expr {[tcl::mathfunc::max {*}$used] + [padhalf $dac_l] + 0.1}]
+    set x_gate1 [expr {[tcl::mathfunc::min {*}$used] - [padhalf $dac_l] - 0.1}]
+    set x_gate2 [expr {[tcl::mathfunc::max {*}$used] + [padhalf $dac_l] + 0.1}]
     if {$r == 0} {
-        rect m2 $x_g1 [expr {$y_a + $dac_w + 0.2}] $x_g2 [expr {$y_a + $dac_w + 0.6}]
+        rect m2 $x_gate1 [expr {$y_row_a + $dac_w + 0.2}] $x_gate2 [expr {$y_row_a + $dac_w + 0.6}]
         set x_tie [lindex $used 0]
-        stack $x_tie [expr {$y_a + $dac_w + 0.4}] 2 3
-        vwire m3 $x_tie [expr {$y_a + $dac_w + 0.4}] $y_track(iref)
+        stack $x_tie [expr {$y_row_a + $dac_w + 0.4}] 2 3
+        vwire m3 $x_tie [expr {$y_row_a + $dac_w + 0.4}] $y_track(iref)
     } else {
-        rect m2 $x_g1 [expr {$y_b - $dac_w - 0.6}] $x_g2 [expr {$y_b - $dac_w - 0.2}]
+        rect m2 $x_gate1 [expr {$y_row_b - $dac_w - 0.6}] $x_gate2 [expr {$y_row_b - $dac_w - 0.2}]
         set x_tie [lindex $used end]
-        stack $x_tie [expr {$y_b - $dac_w - 0.4}] 2 4
-        vwire m4 $x_tie [expr {$y_b - $dac_w - 0.4}] $y_track(iref)
+        stack $x_tie [expr {$y_row_b - $dac_w - 0.4}] 2 4
+        vwire m4 $x_tie [expr {$y_row_b - $dac_w - 0.4}] $y_track(iref)
         stack $x_tie $y_track(iref) 3 4
     }
     lappend at(iref) $x_tie
 }
-set x_dac_end [expr {$x_dac0 + $cols * $px + $pd}]
+set x_dac_end [expr {$x_dac0 + $cols * $dac_pitch + $dac_step}]
 
 # buffer sink filter resistor, iref below and vbuf above
 set y_rbf [expr {$y_track(iref) + $rbf_l / 2.0 + 0.28}]
@@ -466,78 +483,78 @@ place $rbf_cell $x_rbf $y_rbf
 stack $x_rbf $y_track(iref) 2 3
 lappend at(iref) $x_rbf
 stack $x_rbf $y_vbuf 2 3
-hwire m3 $x_rbf $x_sl $y_vbuf
-stack $x_sl $y_vbuf 3 4
-vwire m4 $x_sl $y_vbuf $y_cbf
+hwire m3 $x_rbf $x_left $y_vbuf
+stack $x_left $y_vbuf 3 4
+vwire m4 $x_left $y_vbuf $y_cbf
 
 # leg switches, drains to pd, gates up to their pins
 # their gate contacts get no via from the generator, which would sit too close to a narrow switch's drain
-set xw [expr {$x_dac_end + 1.5}]
+set x_switch [expr {$x_dac_end + 1.5}]
 foreach cell $sw_cells w $sw_w gate $sw_gates source $sw_sources {
-    set xw [expr {$xw + ($ps + 0.3) / 2.0}]
-    place $cell $xw [expr {$y_a + $w / 2.0}]
-    foreach xx [list [expr {$xw - $ps / 2.0}] [expr {$xw + $ps / 2.0}]] net [list pd $source] {
-        vwire m2 $xx [expr {$y_a + 0.2}] $y_track($net) 0.2
-        via2 $xx [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
-        lappend at($net) $xx
+    set x_switch [expr {$x_switch + ($sw_step + 0.3) / 2.0}]
+    place $cell $x_switch [expr {$y_row_a + $w / 2.0}]
+    foreach x_strip [list [expr {$x_switch - $sw_step / 2.0}] [expr {$x_switch + $sw_step / 2.0}]] net [list pd $source] {
+        vwire m2 $x_strip [expr {$y_row_a + 0.2}] $y_track($net) 0.2
+        via2 $x_strip [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
+        lappend at($net) $x_strip
     }
-    set y_pad [expr {$y_a + $w + 0.22}]
-    vwire m1 $xw [expr {$y_pad + 0.1}] [expr {$y_pad + 0.6}] 0.2
-    stack $xw [expr {$y_pad + 0.6}] 1 2
+    set y_pad [expr {$y_row_a + $w + 0.22}]
+    vwire m1 $x_switch [expr {$y_pad + 0.1}] [expr {$y_pad + 0.6}] 0.2
+    stack $x_switch [expr {$y_pad + 0.6}] 1 2
     set gate_top($gate) [expr {$y_pad + 1.4}]
     if {$gate eq "vdd"} {set gate_top($gate) $y_ntap}
-    vwire m2 $xw [expr {$y_pad + 0.6}] $gate_top($gate) 0.2
-    set x_gate($gate) $xw
-    set xw [expr {$xw + ($ps + 0.3) / 2.0 + 1.0}]
+    vwire m2 $x_switch [expr {$y_pad + 0.6}] $gate_top($gate) 0.2
+    set x_gate($gate) $x_switch
+    set x_switch [expr {$x_switch + ($sw_step + 0.3) / 2.0 + 1.0}]
 }
 
 # pmos mirror, mp0 and mp1 units interleaved, sources to vdd
 set mp_units [expr {($mp0_ng + $mp1_ng) / 2}]
 set mp_map [centroid 1 $mp_units [list [expr {$mp0_ng / 2}] [expr {$mp1_ng / 2}]]]
-set mp_pitch [expr {2 * $pm + 0.3 + $gap}]
-set x_mp0 [expr {$xw + 1.2 + $pm + 0.15}]
+set mp_pitch [expr {2 * $mp_step + 0.3 + $gap}]
+set x_mp_first [expr {$x_switch + 1.2 + $mp_step + 0.15}]
 set used {}
 for {set c 0} {$c < $mp_units} {incr c} {
-    set xc [expr {$x_mp0 + $c * $mp_pitch}]
-    place $mp_cell $xc $y_mp
+    set x_unit [expr {$x_mp_first + $c * $mp_pitch}]
+    place $mp_cell $x_unit $y_mp
     set drain [expr {[dict get $mp_map [list 0 $c]] == 0 ? "pd" : "vb"}]
-    foreach dx [list -$pm 0 $pm] net [list $drain vdd $drain] {
-        set xx [expr {$xc + $dx}]
-        vwire m2 $xx [expr {$y_a + 0.2}] $y_track($net) 0.2
-        via2 $xx [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
-        lappend at($net) $xx
+    foreach dx [list -$mp_step 0 $mp_step] net [list $drain vdd $drain] {
+        set x_strip [expr {$x_unit + $dx}]
+        vwire m2 $x_strip [expr {$y_row_a + 0.2}] $y_track($net) 0.2
+        via2 $x_strip [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
+        lappend at($net) $x_strip
     }
-    lappend used $xc
+    lappend used $x_unit
 }
-set x_mp_end [expr {[lindex $used end] + $pm + 0.15}]
-set y_mpg [expr {$y_mp + $mp_w / 2.0 + 0.4}]
-rect m2 [expr {$x_mp0 - $pm / 2.0 - [padhalf $mp_l] - 0.1}] [expr {$y_mpg - 0.2}] [expr {[lindex $used end] + $pm / 2.0 + [padhalf $mp_l] + 0.1}] [expr {$y_mpg + 0.2}]
-set x_mpg [expr {$x_mp0 + $pm / 2.0}]
-stack $x_mpg $y_mpg 2 3
-vwire m3 $x_mpg $y_mpg $y_track(pd)
+set x_mp_last [expr {[lindex $used end] + $mp_step + 0.15}]
+set y_mp_gate [expr {$y_mp + $mp_w / 2.0 + 0.4}]
+rect m2 [expr {$x_mp_first - $mp_step / 2.0 - [padhalf $mp_l] - 0.1}] [expr {$y_mp_gate - 0.2}] [expr {[lindex $used end] + $mp_step / 2.0 + [padhalf $mp_l] + 0.1}] [expr {$y_mp_gate + 0.2}]
+set x_mp_gate [expr {$x_mp_first + $mp_step / 2.0}]
+stack $x_mp_gate $y_mp_gate 2 3
+vwire m3 $x_mp_gate $y_mp_gate $y_track(pd)
 
 # n well with its tie strip on top, tied to vdd at the right end
-set x_nw1 [expr {$x_mp0 - $pm - 0.15 - 0.8}]
-set x_nw2 [expr {$x_mp_end + 1.6}]
-rect nwell $x_nw1 [expr {$y_a - 0.31}] $x_nw2 $nwell_top
-rect ntap [expr {$x_nw1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_nw2 - 0.5}] [expr {$y_ntap + 0.3}]
-rect m1 [expr {$x_nw1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_nw2 - 0.5}] [expr {$y_ntap + 0.3}]
-rect ntapc [expr {$x_nw1 + 0.65}] [expr {$y_ntap - 0.15}] [expr {$x_nw2 - 0.65}] [expr {$y_ntap + 0.15}]
-set x_vdd [expr {$x_nw2 - 0.8}]
+set x_well1 [expr {$x_mp_first - $mp_step - 0.15 - 0.8}]
+set x_well2 [expr {$x_mp_last + 1.6}]
+rect nwell $x_well1 [expr {$y_row_a - 0.31}] $x_well2 $nwell_top
+rect ntap [expr {$x_well1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_well2 - 0.5}] [expr {$y_ntap + 0.3}]
+rect m1 [expr {$x_well1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_well2 - 0.5}] [expr {$y_ntap + 0.3}]
+rect ntapc [expr {$x_well1 + 0.65}] [expr {$y_ntap - 0.15}] [expr {$x_well2 - 0.65}] [expr {$y_ntap + 0.15}]
+set x_vdd [expr {$x_well2 - 0.8}]
 vwire m1 $x_vdd $y_ntap $y_track(vdd)
 stack $x_vdd $y_track(vdd) 1 3
 lappend at(vdd) $x_vdd
 stack $x_gate(vdd) $y_ntap 2 3
-hwire m3 $x_gate(vdd) [expr {$x_nw1 + 0.8}] $y_ntap
-stack [expr {$x_nw1 + 0.8}] $y_ntap 1 3
+hwire m3 $x_gate(vdd) [expr {$x_well1 + 0.8}] $y_ntap
+stack [expr {$x_well1 + 0.8}] $y_ntap 1 3
 
 # vb down to the channel
-vwire m4 $x_vb $y_vbt $y_track(vb)
+vwire m4 $x_vb $y_rep_vb $y_track(vb)
 stack $x_vb $y_track(vb) 3 4
 lappend at(vb) $x_vb
 
 # channel tracks
-foreach net {iref pd vdd vb du3 du2 du1 du0 db0 vss} {
+foreach net $channel {
     if {![llength $at($net)]} continue
     set x1 [tcl::mathfunc::min {*}$at($net)]
     set x2 [tcl::mathfunc::max {*}$at($net)]
@@ -546,51 +563,50 @@ foreach net {iref pd vdd vb du3 du2 du1 du0 db0 vss} {
 
 # outer tie ring and tie rows across
 select top cell
-lassign [box values] bx1 by1 bx2 by2
-set rx1 [expr {$bx1 - 1.8}]
-set rx2 [expr {$bx2 + 1.8}]
-set ry1 [expr {$by1 - 1.8}]
-set ry2 [expr {$by2 + 1.8}]
-tie $rx1 $ry1 $rx2 [expr {$ry1 + 0.8}]
-tie $rx1 [expr {$ry2 - 0.8}] $rx2 $ry2
-tie $rx1 $ry1 [expr {$rx1 + 0.8}] $ry2
-tie [expr {$rx2 - 0.8}] $ry1 $rx2 $ry2
-tie $rx1 [expr {$y_t1 - 0.3}] $rx2 [expr {$y_t1 + 0.3}]
-tie $rx1 [expr {$y_t2 - 0.3}] $rx2 [expr {$y_t2 + 0.3}]
+lassign [box values] box_x1 box_y1 box_x2 box_y2
+set ring_x1 [expr {$box_x1 - 1.8}]
+set ring_x2 [expr {$box_x2 + 1.8}]
+set ring_y1 [expr {$box_y1 - 1.8}]
+set ring_y2 [expr {$box_y2 + 1.8}]
+tie $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.8}]
+tie $ring_x1 [expr {$ring_y2 - 0.8}] $ring_x2 $ring_y2
+tie $ring_x1 $ring_y1 [expr {$ring_x1 + 0.8}] $ring_y2
+tie [expr {$ring_x2 - 0.8}] $ring_y1 $ring_x2 $ring_y2
+tie $ring_x1 [expr {$y_tie1 - 0.3}] $ring_x2 [expr {$y_tie1 + 0.3}]
+tie $ring_x1 [expr {$y_tie2 - 0.3}] $ring_x2 [expr {$y_tie2 + 0.3}]
 
 # channel vss to the ring, filter and decoupling capacitor bottoms to the ring
-set x_ring_l [expr {$rx1 + 0.4}]
-set x_ring_r [expr {$rx2 - 0.4}]
-hwire m3 $x_ring_l [tcl::mathfunc::min {*}$at(vss)] $y_track(vss)
-stack $x_ring_l $y_track(vss) 1 3
-stack $x_ring_l $y_cbf 1 5
-stack $x_ring_r $y_cvb 1 5
-hwire m5 $x_ring_l $x_ccp $y_cbf 0.6
-hwire m5 $x_ring_r $x_ccn $y_cvb 0.6
+set x_ring_left [expr {$ring_x1 + 0.4}]
+set x_ring_right [expr {$ring_x2 - 0.4}]
+hwire m3 $x_ring_left [tcl::mathfunc::min {*}$at(vss)] $y_track(vss)
+stack $x_ring_left $y_track(vss) 1 3
+stack $x_ring_left $y_cbf 1 5
+stack $x_ring_right $y_cvb 1 5
+hwire m5 $x_ring_left $x_ccp $y_cbf 0.6
+hwire m5 $x_ring_right $x_ccn $y_cvb 0.6
 
 # pins
-pin sp m3 0 $yc(sp)
-pin dp m3 0 $yc(dp)
-pin dn m3 0 $yc(dn)
-pin sn m3 0 $yc(sn)
-pin gp m2 [expr {$x_sl + 1.0}] $y_gp
-pin gn m2 [expr {$x_sr - 1.0}] $y_gn
+pin sp m3 0 $bus_y(sp)
+pin dp m3 0 $bus_y(dp)
+pin dn m3 0 $bus_y(dn)
+pin sn m3 0 $bus_y(sn)
+pin gp m2 [expr {$x_left + 1.0}] $y_gp
+pin gn m2 [expr {$x_right - 1.0}] $y_gn
 pin iref m3 $x_rbf $y_track(iref)
-pin vbuf m3 [expr {($x_rbf + $x_sl) / 2.0}] $y_vbuf
+pin vbuf m3 [expr {($x_rbf + $x_left) / 2.0}] $y_vbuf
 pin vdd m3 $x_vdd $y_track(vdd)
-pin vss m1 [expr {($rx1 + $rx2) / 2.0}] [expr {$ry1 + 0.4}]
+pin vss m1 [expr {($ring_x1 + $ring_x2) / 2.0}] [expr {$ring_y1 + 0.4}]
 foreach gate {trim0 trim1 trim2 trim3} {
     pin $gate m2 $x_gate($gate) [expr {$gate_top($gate) - 0.1}]
 }
 
-# magic leaves the implant block and, on rhigh, nsd out of the gds
+# magic writes rhigh and rppd without extblock (111/0) and rhigh without nsd (7/0), so both are added here
 gds write skirl_core.gds
 set marks {}
-foreach xc [list $x_rgp $x_rgn] {
-    lappend marks [list 7 [expr {$xc - $rg_w / 2 - 0.18}] [expr {$y_rg - $rg_l / 2 - 0.61}] [expr {$xc + $rg_w / 2 + 0.18}] [expr {$y_rg + $rg_l / 2 + 0.61}]]
-    lappend marks [list 111 [expr {$xc - $rg_w / 2 - 0.18}] [expr {$y_rg - $rg_l / 2 - 0.61}] [expr {$xc + $rg_w / 2 + 0.18}] [expr {$y_rg + $rg_l / 2 + 0.61}]]
+foreach x_rg [list $x_rgp $x_rgn] {
+    lappend marks [implant 7 $x_rg $y_rg_middle $rg_w $rg_l] [implant 111 $x_rg $y_rg_middle $rg_w $rg_l]
 }
-lappend marks [list 111 [expr {$x_rbf - $rbf_w / 2 - 0.18}] [expr {$y_rbf - $rbf_l / 2 - 0.61}] [expr {$x_rbf + $rbf_w / 2 + 0.18}] [expr {$y_rbf + $rbf_l / 2 + 0.61}]]
+lappend marks [implant 111 $x_rbf $y_rbf $rbf_w $rbf_l]
 exec python3 -c {
 import sys
 import klayout.db as db
