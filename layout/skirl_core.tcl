@@ -94,7 +94,7 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# vias from metal lo up to metal hi; a TopMetal1 pad must be 1.64 um wide
+# vias from metal lo up to metal hi, with a topmetal1 pad of at least 1.64 um
 proc stack {x y lo hi} {
     for {set k $lo} {$k <= $hi} {incr k} {
         set h [expr {$k == 6 ? 0.9 : ($k == 5 && $hi == 6 ? 0.4 : 0.21)}]
@@ -122,7 +122,7 @@ proc implant {layer x y w l} {
 # gate contact pad half width of the kit's mos generator
 proc padhalf {l} {expr {$l >= 0.42 ? ($l - 0.22) / 2.0 : 0.1}}
 
-# common centroid: {row col} -> leg index, or -1 for a dummy
+# common-centroid map from {row col} to a leg index, -1 for a dummy
 proc centroid {rows cols counts} {
     set pairs {}
     set middle {}
@@ -243,7 +243,7 @@ for {set i -1} {$i <= $pair_ng + 1} {incr i} {
 }
 place $rep_cell $x_rep $y_rep
 
-# buses over the pair: sp, dp, dn, sn from the top
+# buses over the pair, sp, dp, dn and sn from the top
 # each unit has its drain in the middle, so the drain area is that of the schematic
 set bus [expr {min(0.8, ($finger_w - 1.4) / 4.0)}]
 foreach net {sp dp dn sn} k {0 1 2 3} {
@@ -315,7 +315,7 @@ stack $x_right $bus_y(sp) 3 5
 hwire m5 $x_left [expr {$x_ccp + $cc_w / 2.0}] $bus_y(sn) 0.6
 hwire m5 $x_right [expr {$x_ccn - $cc_w / 2.0}] $bus_y(sp) 0.6
 
-# resistor row: r1p units, replica units, r1n units
+# resistor row of r1p units, replica units and r1n units
 set n_res [expr {2 * $r1_units + $rr_units}]
 set res_pitch [expr {$rsil_w + 0.7}]
 set y_sr [expr {$y_tie1 - 1.0}]
@@ -401,7 +401,7 @@ rect m6 [expr {$x_right - 0.9}] [expr {$y_cvb - 0.9}] [expr {$x_ccn - $cvb_w / 2
 hwire m3 $x_vb $x_right $y_cvb
 stack $x_vb $y_cvb 3 4
 
-# bottom band: pmos row top edge, then row a, the channel and row b of the dac
+# bottom band, from the top the pmos row, dac row a, the channel and dac row b
 set nwell_top [expr {$y_tie2 - 1.6}]
 set y_ntap [expr {$nwell_top - 0.61}]
 set y_mp [expr {$y_ntap - 1.2 - 0.365 - $mp_w / 2.0}]
@@ -585,7 +585,7 @@ stack $x_ring_right $y_cvb 1 5
 hwire m5 $x_ring_left $x_ccp $y_cbf 0.6
 hwire m5 $x_ring_right $x_ccn $y_cvb 0.6
 
-# pins
+# pins, and the gate nets that the gain bench probes
 pin sp m3 0 $bus_y(sp)
 pin dp m3 0 $bus_y(dp)
 pin dn m3 0 $bus_y(dn)
