@@ -79,6 +79,8 @@ Set up a fresh machine and run the tests:
 
 `.ci/run` does both, prints the pending list and fails on SIGNOFF FAIL or ERROR. `make sweep` records the 16-code gain sweep.
 
+`make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check.
+
 The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure, worst of a band, S-parameter post, trim procedure) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 
 ## Files
