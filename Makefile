@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: setup test signoff sweep pending rules
+.PHONY: setup test signoff sweep table mismatch supply crossings pending rules
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -20,3 +20,15 @@ sweep:
 
 rules:
 	$(PYTHON) -m layout.rules build/skirl_core.gds --cell skirl_core
+
+table:
+	$(PYTHON) -m skirl.sweep --table
+
+mismatch:
+	$(PYTHON) -m skirl.records mismatch --corner slow_hot --samples 300
+
+supply:
+	$(PYTHON) -m skirl.records supply
+
+crossings:
+	$(PYTHON) -m skirl.records crossings

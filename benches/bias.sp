@@ -22,7 +22,7 @@ foreach code 0 8 15
   meas tran pd_c{$code} avg v(xdut.xcore.pd) from=150n to=200n
   let vb_margin = vdd_c{$code} - vb_c{$code}
   let pair_ma = 1000*(dropp_c{$code} + dropn_c{$code})/2/(2*3.14159265*2.44e9*7e-9/10)
-  let pair_ratio = pair_ma/1000/(50e-6*(5+$code))
+  let pair_ratio = pair_ma/1000/(40e-6*(12+$code))
   echo "vb_margin_c{$code} = $&vb_margin"
   echo "pair_current_c{$code}_ma = $&pair_ma"
   echo "pair_ratio_c{$code} = $&pair_ratio"

@@ -1,6 +1,6 @@
 SKIRL buffer block at 2.44 GHz
 .param tramp=10n
-.param pair_current=0.7m
+.param pair_current=0.72m
 
 vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vfollowers vdd followers 0
@@ -9,8 +9,12 @@ vfollowers vdd followers 0
 iref vdd iref 20u
 rrefpar vdd iref 1meg
 crefpar vdd iref 1p
-xm0 iref iref 0 0 sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xrbf iref vbuf 0 rppd w=0.5u l=4u
+xm0 iref iref 0 0 sg13_lv_nmos w=10u l=1u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+xmv0 dv iref 0 0 sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xmv1 dv dv vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmv4 vbr dv vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmbr vbr vbr 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrbf vbr vbuf 0 rppd w=0.5u l=4u
 xcbf vbuf 0 cap_cmim w=20u l=20u
 
 * drains on the tank, carrying about the trimmed pair current of the macro at typ

@@ -9,10 +9,10 @@ option temp = 27
 ac lin 1 2.44g 2.44g
 let trim_g8 = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
 
-* gain offsets from code 8, from the code sweep at typical
+* gain offsets from code 8, written by python3 -m skirl.sweep --table from the typical sweep
 * each value is bracketed, because compose reads a space before a minus as a subtraction
-compose trim_offset values (-3.297) (-2.716) (-2.220) (-1.772) (-1.293) (-0.938) (-0.623) (-0.329) (0.000) (0.241) (0.459) (0.664) (0.891) (1.063) (1.220) (1.368)
-let trim_target = 14
+compose trim_offset values (-1.719) (-1.445) (-1.193) (-0.958) (-0.741) (-0.537) (-0.347) (-0.168) (0.000) (0.159) (0.307) (0.448) (0.581) (0.707) (0.826) (0.940)
+let trim_target = 14.2
 
 * nearest predicted gain, lowest code on a tie
 let trim_code = 0

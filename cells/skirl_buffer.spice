@@ -1,18 +1,19 @@
 * source-follower pair into the mixer's gate capacitance
 .subckt skirl_buffer dp dn outp outn vbuf vdd vss
 
-* gate stoppers against a common-mode resonance of the drains, about 90 ohm
+* gate stoppers against a common-mode resonance of the drains, about 45 ohm
 * kept small, because their noise reaches the output almost unattenuated
-xrsp dp gp vss rppd w=2u l=0.4u
-xrsn dn gn vss rppd w=2u l=0.4u
+xrsp dp gp vss rppd w=4u l=0.4u
+xrsn dn gn vss rppd w=4u l=0.4u
 
-* followers, gm near 9 mS at 0.65 mA
-xmfp vdd gp outp vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
-xmfn vdd gn outn vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u
+* followers, gm near 11 mS at 0.94 mA after body effect
+xmfp vdd gp outp vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=85.76u ps=96.36u
+xmfn vdd gn outn vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=85.76u ps=96.36u
 
-* sinks mirrored from the 20 uA reference diode, 0.65 mA each with their drains near 0.6 V
-xmsp outp vbuf vss vss sg13_lv_nmos w=100u l=1u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
-xmsn outn vbuf vss vss sg13_lv_nmos w=100u l=1u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u
+* sinks at a high overdrive, gm near 0.6 of the followers', to keep their noise down
+* mirrored from the buffer reference diode in the core, 0.94 mA each with their drains near 0.6 V
+xmsp outp vbuf vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=8.8p pd=43.8u ps=52.4u
+xmsn outn vbuf vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=7.6p as=8.8p pd=43.8u ps=52.4u
 
 * wire load estimates
 cwop outp vss 10f

@@ -2,51 +2,64 @@
 .subckt skirl_core sp sn dp dn iref trim3 trim2 trim1 trim0 vbuf vdd vss
 
 * input pair
-* gm near 7.5 mS at 0.7 mA, short l keeps cgd small against cgs
-xm1p dp gp sp vss sg13_lv_nmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
-xm1n dn gn sn vss sg13_lv_nmos w=40u l=0.13u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
+* gm near 9 mS at 0.8 mA, l of 0.2 um to cut the pull of the drain voltage on the current
+xm1p dp gp sp vss sg13_lv_nmos w=60u l=0.2u ng=10 ad=11.4p as=13.2p pd=64.2u ps=76.6u
+xm1n dn gn sn vss sg13_lv_nmos w=60u l=0.2u ng=10 ad=11.4p as=13.2p pd=64.2u ps=76.6u
 
 * source resistors, 220 ohm sets v_s near 0.15 V
 xr1p sp vss vss rsil w=2u l=62u
 xr1n sn vss vss rsil w=2u l=62u
 
-* cross-coupling, each gate to the opposite source, about ten times cgs
-xccp gp sn cap_cmim w=20u l=20u
-xccn gn sp cap_cmim w=20u l=20u
+* cross-coupling, each gate to the opposite source, about 1.2 pF for a boost near 1.75
+xccp gp sn cap_cmim w=28u l=28u
+xccn gn sp cap_cmim w=28u l=28u
 
-* gate feeds from the replica, 24 kohm each
-xrgp vb gp vss rhigh w=0.5u l=8u
-xrgn vb gn vss rhigh w=0.5u l=8u
+* gate feeds from the replica, 12 kohm each, so vb settles within about 120 ns of power-up
+xrgp vb gp vss rhigh w=0.5u l=4u
+xrgn vb gn vss rhigh w=0.5u l=4u
 
-* reference diode, its gate also biases the buffer sinks
-xm0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* reference diode, ten units of 2 uA
+xm0 iref iref vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
 
-* dac base leg, five units, so the dac current at code 15 is four times that at code 0
-* its switch is always on, to match the drop of the binary legs
-xmb0 db0 iref vss vss sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xsb0 pd vdd db0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* dac base leg, twelve units, so code 15 carries 2.25 times the current of code 0
+xmb0 db0 iref vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+xsb0 dc vdd db0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * dac binary legs, a mirror and its series switch each
-xmu0 du0 iref vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsu0 pd trim0 du0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmu1 du1 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsu1 pd trim1 du1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmu2 du2 iref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsu2 pd trim2 du2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmu3 du3 iref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xsu3 pd trim3 du3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmu0 du0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsu0 dc trim0 du0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmu1 du1 iref vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xsu1 dc trim1 du1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmu2 du2 iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xsu2 dc trim2 du2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3 du3 iref vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
+xsu3 dc trim3 du3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* pmos mirror, 2 into the replica
+* dac cascode, so the legs' drains sit near 0.3 V whatever the supply
+xmc pd vc dc vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+
+* side branch from four reference units, for the cascode gate and the buffer reference
+* fed forward from iref, so it needs no start-up
+xmv0 dv iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xmv1 dv dv vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xmv2 vc dv vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmv3 vc vc vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmv4 vbr dv vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+
+* buffer reference diode at the sinks' current density
+xmbr vbr vbr vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* pmos mirror, 2 into the replica, the pair current is 40 uA times 12 plus the code
 * wide devices keep the output's v_dssat low, since vb comes near vdd at slow_hot
-xmp0 pd pd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-xmp1 vb pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
+xmp0 pd pd vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u
+xmp1 vb pd vdd vdd sg13_lv_pmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u ps=217.7u
 
 * replica of one pair device at a tenth of its width over ten times r1
-xmr vb vb sr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmr vb vb sr vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrr sr vss vss rsil w=0.5u l=155u
 
-* buffer sink gate, filtered from the reference node through 2.2 kohm
-xrbf iref vbuf vss rppd w=0.5u l=4u
+* buffer sink gate, filtered through 2.2 kohm
+xrbf vbr vbuf vss rppd w=0.5u l=4u
 xcbf vbuf vss cap_cmim w=20u l=20u
 
 * vb decoupling

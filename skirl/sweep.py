@@ -1,9 +1,14 @@
-"""Gain against trim code at typ, slow_hot and fast_cold, without mismatch, for runs/."""
+"""Gain against trim code at typ, slow_hot and fast_cold, without mismatch, for runs/.
+
+With --table it writes the trim table of benches/trim.inc from the typical sweep instead.
+"""
 
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from skirl.trim import TABLE, read_table
 
 CORNERS = ("typ", "slow_hot", "fast_cold")
 CODES = range(16)
@@ -36,5 +41,25 @@ def main(path):
     print(Path(path).read_text())
 
 
+def write_table(path=TABLE):
+    gains, _ = corner_gains("typ")
+    offsets = [gain - gains[8] for gain in gains]
+    text = Path(path).read_text()
+    # brackets keep compose from reading a space before a minus as a subtraction
+    values = " ".join(f"({offset:.3f})" for offset in offsets)
+    text, count = re.subn(r"(?m)^\* gain offsets from code 8.*\n(\*.*\n)*compose trim_offset values .*$",
+                          "* gain offsets from code 8, written by python3 -m skirl.sweep --table from the typical sweep\n"
+                          "* each value is bracketed, because compose reads a space before a minus as a subtraction\n"
+                          f"compose trim_offset values {values}", text)
+    if count != 1:
+        sys.exit(f"sweep: {path} has no trim table to replace")
+    Path(path).write_text(text)
+    read_table(path)
+    print(f"trim table: {values}")
+
+
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "runs/code_sweep.md")
+    if sys.argv[1:] == ["--table"]:
+        write_table()
+    else:
+        main(sys.argv[1] if len(sys.argv) > 1 else "runs/code_sweep.md")

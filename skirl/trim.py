@@ -80,11 +80,13 @@ def simulate(folder, header, netlist):
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, tester_vdd=TESTER_VDD,
                                 tester_temp=TESTER_TEMP, codes=" ".join(map(str, range(CODES)))))
     log = Path(folder) / "trim_sweep.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    notes = Path(folder) / "trim_sweep.err"
+    # ngspice's notes go to stderr, apart, because a note can land inside an echoed line
+    with open(log, "w") as output, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=errors)
     text = log.read_text()
-    if done.returncode != 0 or re.search(r"(?m)^Error", text):
-        raise TrimError(f"ngspice failed on {deck}, see {log}")
+    if done.returncode != 0 or re.search(r"(?m)^Error", text + notes.read_text()):
+        raise TrimError(f"ngspice failed on {deck}, see {log} and {notes}")
     return parse(text)
 
 
