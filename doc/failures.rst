@@ -30,3 +30,19 @@ The buffer sink gates (several pF) sat behind a 10 kohm filter on the reference 
 Bench traps met
 ---------------
 ``compose`` in an ngspice control block reads a space before a minus sign as a subtraction, so a table of negative offsets collapsed into fewer values. Each value in the trim table is bracketed. A vector made with ``let`` lives in the plot that was current, so it is gone after ``reset``, and loops across a reset use control variables. ``meas`` does not take ``v(a,b)``, so differences are made with ``let`` first.
+
+Gain with the code held followed the supply
+-------------------------------------------
+With the code held from 27 C and 1.20 V, the first circuit gained 3 dB/V at typ, so the slow corners at 1.08 V lost 0.36 dB of their trim. At l = 1 um the dac legs' current rose 7 % from 1.08 to 1.32 V, because their drains sat at vdd minus the pmos diode's V_SG. Lengthening them to 3 um only cut this to 5 %, since the kit's lv devices keep much of their output conductance at long l. A shared cascode fixed the legs' drains. Its first gate bias, a long diode fed from vdd through 150 kohm of rhigh, moved 76 mV with the supply and left 3 %. The gate now comes from a side branch fed from the reference, and the gain moves 2.0 dB/V (runs/supply.md).
+
+Cold corners lost gain with heavy rsil damping
+----------------------------------------------
+Running the pair at more current into a lighter load took the rsil damping from 1 kohm to about 600 ohm. Its +3100 ppm/K then outweighed the fall of gm with temperature, and the gain with the code held fell 0.62 dB from 27 C to -40 C at typ while it rose 0.10 dB at 85 C. With rppd alone (170 ppm/K) it rose 0.64 dB at -40 C and fell 0.71 dB at 85 C. About three quarters rsil and one quarter rppd in series gives -0.26 and -0.09 dB.
+
+Buffer current fell with the new reference
+------------------------------------------
+The ten-unit reference diode runs in weak inversion near 0.35 V, so the buffer sinks mirrored from it dropped to a third of their current and the buffer lost 1.1 dB. The sinks now mirror a diode of their own current density (0.5/0.5 um), fed by the side branch.
+
+Trim bench lines broken by ngspice notes
+----------------------------------------
+One draw at slow_cold needed gmin stepping, and ngspice's notes on stderr landed inside an echoed gain line, because the trim command wrote both streams into one log. The draw was lost as a failed run. The trim command now keeps stderr in a file of its own and reads only stdout.
