@@ -4,7 +4,7 @@ CONFIG := signoff/skirl.toml
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff sweep pending layout layout-png
+.PHONY: setup test signoff sweep table mismatch supply crossings pending layout layout-png rules
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -31,3 +31,18 @@ build/skirl_core.gds: layout/skirl_core.tcl
 
 layout-png: build/skirl_core.gds
 	$(PYTHON) layout/plot.py build/skirl_core.gds doc/skirl_core_layout.png
+
+rules:
+	$(PYTHON) -m layout.rules build/skirl_core.gds --cell skirl_core
+
+table:
+	$(PYTHON) -m skirl.sweep --table
+
+mismatch:
+	$(PYTHON) -m skirl.records mismatch --corner slow_hot --samples 300
+
+supply:
+	$(PYTHON) -m skirl.records supply
+
+crossings:
+	$(PYTHON) -m skirl.records crossings
