@@ -7,8 +7,11 @@ xm1p dp gp sp vss sg13_lv_nmos w=60u l=0.2u ng=10 ad=11.4p as=13.2p pd=64.2u ps=
 xm1n dn gn sn vss sg13_lv_nmos w=60u l=0.2u ng=10 ad=11.4p as=13.2p pd=64.2u ps=76.6u
 
 * source resistors, 220 ohm sets v_s near 0.15 V
-xr1p sp vss vss rsil w=2u l=62u
-xr1n sn vss vss rsil w=2u l=62u
+* two rsil units in parallel each, the unit of the replica resistor
+xr1p1 sp vss vss rsil w=0.5u l=31u
+xr1p2 sp vss vss rsil w=0.5u l=31u
+xr1n1 sn vss vss rsil w=0.5u l=31u
+xr1n2 sn vss vss rsil w=0.5u l=31u
 
 * cross-coupling, each gate to the opposite source, about 1.2 pF for a boost near 1.75
 xccp gp sn cap_cmim w=28u l=28u
@@ -19,20 +22,53 @@ xrgp vb gp vss rhigh w=0.5u l=4u
 xrgn vb gn vss rhigh w=0.5u l=4u
 
 * reference diode, ten units of 2 uA
-xm0 iref iref vss vss sg13_lv_nmos w=10u l=1u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+* the reference, the dac mirrors and the side branch mirror are 1 um units in one common-centroid group
+xm0_1 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_2 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_3 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_4 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_5 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_6 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_7 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_8 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_9 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm0_10 iref iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * dac base leg, twelve units, so code 15 carries 2.25 times the current of code 0
-xmb0 db0 iref vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+* its switch is always on, to match the drop of the binary legs
+xmb0_1 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_2 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_3 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_4 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_5 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_6 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_7 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_8 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_9 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_10 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_11 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmb0_12 db0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsb0 dc vdd db0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * dac binary legs, a mirror and its series switch each
-xmu0 du0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu0_1 du0 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsu0 dc trim0 du0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmu1 du1 iref vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmu1_1 du1 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu1_2 du1 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsu1 dc trim1 du1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmu2 du2 iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xmu2_1 du2 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu2_2 du2 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu2_3 du2 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu2_4 du2 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsu2 dc trim2 du2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmu3 du3 iref vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
+xmu3_1 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3_2 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3_3 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3_4 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3_5 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3_6 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3_7 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmu3_8 du3 iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsu3 dc trim3 du3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * dac cascode, so the legs' drains sit near 0.3 V whatever the supply
@@ -40,7 +76,10 @@ xmc pd vc dc vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.
 
 * side branch from four reference units, for the cascode gate and the buffer reference
 * fed forward from iref, so it needs no start-up
-xmv0 dv iref vss vss sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+xmv0_1 dv iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmv0_2 dv iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmv0_3 dv iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmv0_4 dv iref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmv1 dv dv vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 xmv2 vc dv vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmv3 vc vc vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -56,7 +95,12 @@ xmp1 vb pd vdd vdd sg13_lv_pmos w=192u l=1u ng=24 ad=36.48p as=38.88p pd=201.1u 
 
 * replica of one pair device at a tenth of its width over ten times r1
 xmr vb vb sr vss sg13_lv_nmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xrr sr vss vss rsil w=0.5u l=155u
+* five rsil units in series
+xrr1 sr rr1 vss rsil w=0.5u l=31u
+xrr2 rr1 rr2 vss rsil w=0.5u l=31u
+xrr3 rr2 rr3 vss rsil w=0.5u l=31u
+xrr4 rr3 rr4 vss rsil w=0.5u l=31u
+xrr5 rr4 vss vss rsil w=0.5u l=31u
 
 * buffer sink gate, filtered through 2.2 kohm
 xrbf vbr vbuf vss rppd w=0.5u l=4u
@@ -64,12 +108,4 @@ xcbf vbuf vss cap_cmim w=20u l=20u
 
 * vb decoupling
 xcvb vb vss cap_cmim w=20u l=20u
-
-* wire load estimates
-cwsp sp vss 15f
-cwsn sn vss 15f
-cwgp gp vss 5f
-cwgn gn vss 5f
-cwdp dp vss 10f
-cwdn dn vss 10f
 .ends skirl_core

@@ -1,12 +1,12 @@
 # sizes, as in cells/skirl_core.spice
-set pair_w 40.0
-set pair_l 0.13
+set pair_w 60.0
+set pair_l 0.2
 set pair_ng 10
-set rep_w 4.0
-set rep_l 0.13
+set rep_w 6.0
+set rep_l 0.2
 
-set cc_w 20.0
-set cc_l 20.0
+set cc_w 28.0
+set cc_l 28.0
 set cbf_w 20.0
 set cbf_l 20.0
 set cvb_w 20.0
@@ -19,28 +19,43 @@ set r1_units 2
 set rr_units 5
 
 set rg_w 0.5
-set rg_l 8.0
+set rg_l 4.0
 set rbf_w 0.5
 set rbf_l 4.0
 
-# reference diode, base leg and binary legs, in units of dac_w
-set dac_w 0.5
+# reference diode, base leg, binary legs and side branch leg, in units of dac_w
+set dac_w 1.0
 set dac_l 1.0
-set dac_units {8 5 1 2 4 8}
-set dac_nets {iref db0 du0 du1 du2 du3}
+set dac_units {10 12 1 2 4 8 4}
+set dac_nets {iref db0 du0 du1 du2 du3 dv}
 
 # leg switches, base leg first
 set sw_l 0.13
-set sw_w {2.0 0.5 0.5 1.0 2.0}
+set sw_w {4.0 0.5 0.5 1.0 2.0}
 set sw_gates {vdd trim0 trim1 trim2 trim3}
 set sw_sources {db0 du0 du1 du2 du3}
 
+# dac cascode
+set mc_w 20.0
+set mc_l 0.5
+set mc_ng 4
+
+# side branch, pmos mv4, mv1 and mv2 from the left, nmos diodes mbr and mv3
+set mv_l 1.0
+set mv_w {4.0 4.0 1.0}
+set mv_ng {2 2 1}
+set mv_drains {vbr dv vc}
+set mbr_w 0.5
+set mbr_l 0.5
+set mv3_w 0.5
+set mv3_l 8.0
+
 # pmos mirror, in units of two fingers
-set mp0_w 16.0
-set mp0_ng 4
-set mp1_w 32.0
-set mp1_ng 8
-set mp_l 0.5
+set mp0_w 96.0
+set mp0_ng 12
+set mp1_w 192.0
+set mp1_ng 24
+set mp_l 1.0
 
 # spacings
 set gap 0.42
@@ -70,10 +85,11 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 }
 
 # a mos cell with gate contacts on one side only has its origin off the channel centre
-proc mos {kind w l nf side {viagate 100}} {
+proc mos {kind w l nf side {viagate 100} {viasrc 100} {viadrn 100}} {
     global lift
     set up [expr {$side eq "top"}]
-    set cell [magic::gencell_makecell sg13g2::$kind w $w l $l nf $nf guard 0 topc $up botc [expr {!$up}] viagate $viagate]
+    set cell [magic::gencell_makecell sg13g2::$kind w $w l $l nf $nf guard 0 topc $up botc [expr {!$up}] \
+        viagate $viagate viasrc $viasrc viadrn $viadrn]
     set lift($cell) [expr {$up ? 0.095 : -0.095}]
     return $cell
 }
@@ -107,6 +123,8 @@ proc stack {x y lo hi} {
 }
 
 proc via2 {x y1 y2} {rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2}
+
+proc via3 {x y1 y2} {rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2}
 
 proc tie {x1 y1 x2 y2} {
     rect ptap $x1 $y1 $x2 $y2
@@ -186,14 +204,34 @@ proc centroid {rows cols counts} {
     return $map
 }
 
+# strip x and role from the left of an nf-finger device, the kit's generator alternates them
+proc strips {x step nf} {
+    set out {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend out [expr {$x + ($k - $nf / 2.0) * $step}] [expr {($k + $nf) % 2 ? "drain" : "source"}]
+    }
+    return $out
+}
+
+# diode link over a gate-up device, from its drain strip on the left to its gate pad
+proc diode {x_drain x_gate l y_top} {
+    rect m2 [expr {$x_drain - 0.1}] [expr {$y_top + 0.075}] [expr {$x_gate + [padhalf $l]}] [expr {$y_top + 0.9}]
+    rect m2 [expr {$x_drain - 0.1}] [expr {$y_top - 0.4}] [expr {$x_drain + 0.1}] [expr {$y_top + 0.2}]
+}
+
 # device cells
 if {$pair_ng % 2 || $mp0_ng % 2 || $mp1_ng % 2} {error "the pair and the pmos mirror are drawn in units of two fingers"}
 set mp_w [expr {double($mp0_w) / $mp0_ng}]
 if {abs(double($mp1_w) / $mp1_ng - $mp_w) > 0.001} {error "mp0 and mp1 need fingers of one width"}
 set finger_w [expr {double($pair_w) / $pair_ng}]
 set pair_step [expr {$pair_l + 0.38}]
-set pair_gate_up [mos sg13_lv_nmos $finger_w $pair_l 2 top]
-set pair_gate_down [mos sg13_lv_nmos $finger_w $pair_l 2 bottom]
+
+# pair buses over the fingers, dn and dp in metal4 over the top part, sn and sp in metal3 over the bottom part
+# the kit's generator takes each strip to metal2 only where its bus lies, which keeps drain and source metal apart
+set bus [expr {min(0.8, ($finger_w - 2.4) / 4.0)}]
+set via_cover [expr {int(ceil(100.0 * (2 * $bus + 0.45) / ($finger_w - 0.07)))}]
+set pair_gate_up [mos sg13_lv_nmos $finger_w $pair_l 2 top 100 -$via_cover +$via_cover]
+set pair_gate_down [mos sg13_lv_nmos $finger_w $pair_l 2 bottom 100 -$via_cover +$via_cover]
 set rep_cell [mos sg13_lv_nmos $rep_w $rep_l 1 top]
 set dac_step [expr {$dac_l + 0.38}]
 set dac_gate_up [mos sg13_lv_nmos $dac_w $dac_l 1 top]
@@ -201,8 +239,18 @@ set dac_gate_down [mos sg13_lv_nmos $dac_w $dac_l 1 bottom]
 set sw_step [expr {$sw_l + 0.38}]
 set sw_cells {}
 foreach w $sw_w {
-    lappend sw_cells [mos sg13_lv_nmos $w $sw_l 1 top 0]
+    lappend sw_cells [mos sg13_lv_nmos $w $sw_l 1 bottom 0]
 }
+set mc_finger [expr {double($mc_w) / $mc_ng}]
+set mc_step [expr {$mc_l + 0.38}]
+set mc_cell [mos sg13_lv_nmos $mc_finger $mc_l $mc_ng bottom]
+set mv_step [expr {$mv_l + 0.38}]
+set mv_cells {}
+foreach w $mv_w nf $mv_ng {
+    lappend mv_cells [mos sg13_lv_pmos [expr {double($w) / $nf}] $mv_l $nf top]
+}
+set mbr_cell [mos sg13_lv_nmos $mbr_w $mbr_l 1 top]
+set mv3_cell [mos sg13_lv_nmos $mv3_w $mv3_l 1 top]
 set mp_step [expr {$mp_l + 0.38}]
 set mp_cell [mos sg13_lv_pmos $mp_w $mp_l 2 top]
 set rsil_cell [magic::gencell_makecell sg13g2::rsil w $rsil_w l $rsil_l bar 0 guard 0]
@@ -243,18 +291,21 @@ for {set i -1} {$i <= $pair_ng + 1} {incr i} {
 }
 place $rep_cell $x_rep $y_rep
 
-# buses over the pair, sp, dp, dn and sn from the top
-# each unit has its drain in the middle, so the drain area is that of the schematic
-set bus [expr {min(0.8, ($finger_w - 1.4) / 4.0)}]
-foreach net {sp dp dn sn} k {0 1 2 3} {
-    set bus_top($net) [expr {$y_top - 0.25 - $k * ($bus + 0.3)}]
+# dn, dp, sn and sp from the top, each unit has its drain in the middle
+# so the drain area is that of the schematic, and the own drain and source buses are never neighbours
+foreach net {dn dp sn sp} k {0 1 2 3} {
+    if {$k < 2} {
+        set bus_top($net) [expr {$y_top - 0.25 - $k * ($bus + 0.3)}]
+    } else {
+        set bus_top($net) [expr {-$y_top + 0.25 + (4 - $k) * $bus + (3 - $k) * 0.3}]
+    }
     set bus_bottom($net) [expr {$bus_top($net) - $bus}]
     set bus_y($net) [expr {($bus_top($net) + $bus_bottom($net)) / 2.0}]
 }
 set x_bus1 [expr {$x(0) - $pair_step - 0.3}]
 set x_bus2 [expr {$x([expr {$pair_ng - 1}]) + $pair_step + 0.3}]
-rect m3 $x_bus1 $bus_bottom(dp) $x_bus2 $bus_top(dp)
-rect m3 $x_bus1 $bus_bottom(dn) $x_bus2 $bus_top(dn)
+rect m4 $x_bus1 $bus_bottom(dp) $x_bus2 $bus_top(dp)
+rect m4 $x_bus1 $bus_bottom(dn) $x_bus2 $bus_top(dn)
 rect m3 $x_bus1 $bus_bottom(sp) [expr {$x_right + 0.21}] $bus_top(sp)
 rect m3 [expr {$x_left - 0.21}] $bus_bottom(sn) $x_bus2 $bus_top(sn)
 for {set i 0} {$i < $pair_ng} {incr i} {
@@ -263,6 +314,8 @@ for {set i 0} {$i < $pair_ng} {incr i} {
         via2 [expr {$x($i) + $dx}] [expr {$bus_bottom(s$side) + 0.05}] [expr {$bus_top(s$side) - 0.05}]
     }
     via2 $x($i) [expr {$bus_bottom(d$side) + 0.05}] [expr {$bus_top(d$side) - 0.05}]
+    via3 $x($i) [expr {$bus_bottom(d$side) + 0.05}] [expr {$bus_top(d$side) - 0.05}]
+    rect m3 [expr {$x($i) - 0.15}] [expr {$bus_bottom(d$side) + 0.05}] [expr {$x($i) + 0.15}] [expr {$bus_top(d$side) - 0.05}]
 }
 
 # gate buses, gp above the row and gn below
@@ -284,17 +337,16 @@ foreach i [list -1 $pair_ng end] {
     vwire m1 [expr {$x_dummy - $pair_step}] $y_tie1 [expr {-$y_top + 0.3}] 0.26
 }
 
-# replica, diode connected to vb above it, source sr from its foot
+# replica, diode connected to vb above it, source sr taken down from between the buses
 set x_rep_drain [expr {$x_rep - ($rep_l + 0.38) / 2.0}]
 set x_rep_source [expr {$x_rep + ($rep_l + 0.38) / 2.0}]
 set y_rep_top [expr {$rep_w - $y_top}]
-rect m2 [expr {$x_rep_drain - 0.1}] [expr {$y_rep_top + 0.075}] [expr {$x_rep + [padhalf $rep_l]}] [expr {$y_rep_top + 0.9}]
-rect m2 [expr {$x_rep_drain - 0.1}] [expr {$y_rep_top - 0.4}] [expr {$x_rep_drain + 0.1}] [expr {$y_rep_top + 0.2}]
+diode $x_rep_drain $x_rep $rep_l $y_rep_top
 set y_rep_vb [expr {$y_rep_top + 0.7}]
 stack $x_rep_drain $y_rep_vb 2 3
 hwire m3 $x_rep_drain $x_vb $y_rep_vb
 stack $x_vb $y_rep_vb 3 4
-set y_rep_source [expr {-$y_top + 0.5}]
+set y_rep_source [expr {($bus_bottom(dp) + $bus_top(sn)) / 2.0}]
 via2 $x_rep_source [expr {$y_rep_source - 0.1}] [expr {$y_rep_source + 0.1}]
 stack $x_rep_source $y_rep_source 3 4
 
@@ -325,9 +377,11 @@ for {set k 0} {$k < $n_res} {incr k} {
     set xr($k) [expr {($k - ($n_res - 1) / 2.0) * $res_pitch}]
     place $rsil_cell $xr($k) [expr {$y_res_top - $rsil_l / 2.0 - 0.2}]
 }
+
+# gate feed resistors outside the drain buses, so that their leads do not cross them
 set y_rg_middle [expr {$y_res_top - $rg_l / 2.0 - 0.28}]
 set y_rg_bottom [expr {$y_res_top - $rg_l - 0.56}]
-set x_rgn [expr {$xr([expr {$n_res - 1}]) + $res_pitch + 0.6}]
+set x_rgn [expr {max($xr([expr {$n_res - 1}]) + $res_pitch + 0.6, $x_bus2 + 0.8)}]
 set x_rgp [expr {-$x_rgn}]
 place $rg_cell $x_rgp $y_rg_middle
 place $rg_cell $x_rgn $y_rg_middle
@@ -375,14 +429,14 @@ hwire m3 $x_rr_end $x_rep_source $y_sr
 vwire m4 $x_rep_source $y_rep_source $y_sr
 stack $x_rep_source $y_sr 3 4
 
-# gate feed resistors, gp and gn above, vb below
-stack $x_rgp $y_res_top 2 4
-stack $x_rgn $y_res_top 2 4
-vwire m4 $x_rgp $y_res_top $y_gp
-vwire m4 $x_rgn $y_res_top $y_gn
+# gate feeds, gp and gn above in metal5, vb below
+stack $x_rgp $y_res_top 2 5
+stack $x_rgn $y_res_top 2 5
+vwire m5 $x_rgp $y_res_top $y_gp
+vwire m5 $x_rgn $y_res_top $y_gn
 foreach {x_stack y_stack} [list $x_rgp $y_gp $x_rgn $y_gn] {
     via2 $x_stack [expr {$y_stack - 0.1}] [expr {$y_stack + 0.1}]
-    stack $x_stack $y_stack 3 4
+    stack $x_stack $y_stack 3 5
 }
 stack $x_rgp $y_rg_bottom 2 3
 stack $x_rgn $y_rg_bottom 2 3
@@ -401,19 +455,167 @@ rect m6 [expr {$x_right - 0.9}] [expr {$y_cvb - 0.9}] [expr {$x_ccn - $cvb_w / 2
 hwire m3 $x_vb $x_right $y_cvb
 stack $x_vb $y_cvb 3 4
 
-# bottom band, from the top the pmos row, dac row a, the channel and dac row b
+# bottom band, from the top the pmos row, channel a, nmos row a, channel b and nmos row b
+# row a has its gates up and row b its gates down, both with their strips into channel b
 set nwell_top [expr {$y_tie2 - 1.6}]
 set y_ntap [expr {$nwell_top - 0.61}]
-set y_mp [expr {$y_ntap - 1.2 - 0.365 - $mp_w / 2.0}]
-set y_row_a [expr {$y_mp - $mp_w / 2.0}]
-set tracks {{iref pd} vdd vb du3 du2 du1 du0 db0 vss}
+set y_pmos [expr {$y_ntap - 1.565 - $mp_w}]
+set tracks_a {dv pd vdd vb vc vbr}
 set k 0
-foreach names $tracks {
-    foreach net $names {set y_track($net) [expr {$y_row_a - 0.65 - $k * $track}]}
+foreach net $tracks_a {
+    set y_a($net) [expr {$y_pmos - 0.65 - $k * $track}]
+    set at_a($net) {}
     incr k
 }
-set y_row_b [expr {$y_track(vss) - 0.65}]
-set channel [concat {*}$tracks]
+set y_row_a [expr {$y_a(vbr) - $dac_w - 1.1}]
+set tracks_b {{iref pd} dv dc db0 du3 du2 du1 du0 vss}
+set k 0
+foreach names $tracks_b {
+    foreach net $names {
+        set y_b($net) [expr {$y_row_a - 0.65 - $k * $track}]
+        set at_b($net) {}
+    }
+    incr k
+}
+set y_row_b [expr {$y_b(vss) - 0.65}]
+
+# strips down into channel a, or into channel b from either row
+proc strip_a {x y net} {
+    global y_a at_a
+    vwire m2 $x $y $y_a($net) 0.2
+    via2 $x [expr {$y_a($net) - 0.15}] [expr {$y_a($net) + 0.15}]
+    lappend at_a($net) $x
+}
+proc strip_b {x y net} {
+    global y_b at_b
+    vwire m2 $x $y $y_b($net) 0.2
+    via2 $x [expr {$y_b($net) - 0.15}] [expr {$y_b($net) + 0.15}]
+    lappend at_b($net) $x
+}
+
+# metal4 drop from a channel a track to a pad below it
+proc drop {x net y} {
+    global y_a at_a
+    stack $x $y_a($net) 3 4
+    vwire m4 $x $y_a($net) $y
+    lappend at_a($net) $x
+}
+
+# filter resistor at the left end, vbr below and vbuf above
+set x_rbf [expr {$x_ccp - $cap_w / 2.0 + 0.3}]
+set y_rbf [expr {$y_a(vbr) + $rbf_l / 2.0 + 0.28}]
+set y_vbuf [expr {$y_a(vbr) + $rbf_l + 0.56}]
+place $rbf_cell $x_rbf $y_rbf
+stack $x_rbf $y_a(vbr) 2 3
+lappend at_a(vbr) $x_rbf
+stack $x_rbf $y_vbuf 2 4
+hwire m4 $x_rbf $x_left $y_vbuf
+vwire m4 $x_left $y_vbuf $y_cbf
+
+# side branch pmos, drains in the middle, gates on one bus to dv
+set x_well1 [expr {$x_rbf + 1.6}]
+set x_cursor [expr {$x_well1 + 0.8}]
+set side {}
+foreach cell $mv_cells w $mv_w nf $mv_ng drain $mv_drains {
+    set half [expr {$nf * $mv_step / 2.0 + 0.15}]
+    set x_unit [expr {$x_cursor + $half}]
+    set finger [expr {double($w) / $nf}]
+    place $cell $x_unit [expr {$y_pmos + $finger / 2.0}]
+    foreach {x_strip role} [strips $x_unit $mv_step $nf] {
+        strip_a $x_strip [expr {$y_pmos + 0.2}] [expr {$role eq "drain" ? $drain : "vdd"}]
+    }
+    lappend side $x_unit $finger $nf $drain
+    set x_cursor [expr {$x_unit + $half + $gap}]
+}
+set mv_top [expr {$y_pmos + [tcl::mathfunc::max {*}[lmap w $mv_w nf $mv_ng {expr {double($w) / $nf}}]]}]
+set y_dv [expr {$mv_top + 0.4}]
+set x_side1 [expr {[lindex $side 0] - ([lindex $side 2] - 1) * $mv_step / 2.0 - [padhalf $mv_l] - 0.1}]
+set x_side2 [expr {[lindex $side end-3] + ([lindex $side end-1] - 1) * $mv_step / 2.0 + [padhalf $mv_l] + 0.1}]
+rect m2 $x_side1 [expr {$y_dv - 0.21}] $x_side2 [expr {$y_dv + 0.21}]
+foreach {x_unit finger nf drain} $side {
+    for {set f 0} {$f < $nf} {incr f} {
+        set x_finger [expr {$x_unit + ($f - ($nf - 1) / 2.0) * $mv_step}]
+        vwire m2 $x_finger [expr {$y_pmos + $finger + 0.22}] $y_dv 0.2
+    }
+    if {$drain eq "dv"} {
+        stack $x_unit $y_dv 2 3
+        vwire m3 $x_unit $y_dv $y_a(dv)
+        set x_mv1 $x_unit
+    }
+}
+
+# pmos mirror, mp0 and mp1 units interleaved, sources to vdd
+set mp_units [expr {($mp0_ng + $mp1_ng) / 2}]
+set mp_map [centroid 1 $mp_units [list [expr {$mp0_ng / 2}] [expr {$mp1_ng / 2}]]]
+set mp_pitch [expr {2 * $mp_step + 0.3 + $gap}]
+set x_mp_first [expr {$x_cursor + $mp_step + 0.15}]
+set used {}
+for {set c 0} {$c < $mp_units} {incr c} {
+    set x_unit [expr {$x_mp_first + $c * $mp_pitch}]
+    place $mp_cell $x_unit [expr {$y_pmos + $mp_w / 2.0}]
+    set drain [expr {[dict get $mp_map [list 0 $c]] == 0 ? "pd" : "vb"}]
+    foreach dx [list -$mp_step 0 $mp_step] net [list $drain vdd $drain] {
+        strip_a [expr {$x_unit + $dx}] [expr {$y_pmos + 0.2}] $net
+    }
+    lappend used $x_unit
+}
+set x_mp_last [expr {[lindex $used end] + $mp_step + 0.15}]
+set y_mp_gate [expr {$y_pmos + $mp_w + 0.4}]
+rect m2 [expr {$x_mp_first - $mp_step / 2.0 - [padhalf $mp_l] - 0.1}] [expr {$y_mp_gate - 0.2}] [expr {[lindex $used end] + $mp_step / 2.0 + [padhalf $mp_l] + 0.1}] [expr {$y_mp_gate + 0.2}]
+set x_mp_gate [expr {$x_mp_first + $mp_step / 2.0}]
+stack $x_mp_gate $y_mp_gate 2 3
+vwire m3 $x_mp_gate $y_mp_gate $y_a(pd)
+lappend at_a(pd) $x_mp_gate
+
+# n well over both pmos groups, with its tie strip on top, tied to vdd at the right end
+set x_well2 [expr {$x_mp_last + 1.6}]
+rect nwell $x_well1 [expr {$y_pmos - 0.31}] $x_well2 $nwell_top
+rect ntap [expr {$x_well1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_well2 - 0.5}] [expr {$y_ntap + 0.3}]
+rect m1 [expr {$x_well1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_well2 - 0.5}] [expr {$y_ntap + 0.3}]
+rect ntapc [expr {$x_well1 + 0.65}] [expr {$y_ntap - 0.15}] [expr {$x_well2 - 0.65}] [expr {$y_ntap + 0.15}]
+set x_vdd [expr {$x_well2 - 0.8}]
+vwire m1 $x_vdd $y_ntap $y_a(vdd)
+stack $x_vdd $y_a(vdd) 1 3
+lappend at_a(vdd) $x_vdd
+
+# vb down to channel a
+vwire m4 $x_vb $y_rep_vb $y_a(vb)
+stack $x_vb $y_a(vb) 3 4
+lappend at_a(vb) $x_vb
+
+# row a left end, the buffer reference diode
+set x_br [expr {$x_rbf + ($mbr_l + 0.38) / 2.0 + 0.15}]
+set x_br_drain [expr {$x_br - ($mbr_l + 0.38) / 2.0}]
+set x_br_source [expr {$x_br + ($mbr_l + 0.38) / 2.0}]
+set y_br_top [expr {$y_row_a + $mbr_w}]
+place $mbr_cell $x_br [expr {$y_row_a + $mbr_w / 2.0}]
+strip_b $x_br_source [expr {$y_row_a + 0.2}] vss
+diode $x_br_drain $x_br $mbr_l $y_br_top
+stack $x_br_drain [expr {$y_br_top + 0.6}] 2 4
+drop $x_br_drain vbr [expr {$y_br_top + 0.6}]
+
+# row b left end, the dac cascode with its gate bus below, its strips clear of the diode's
+set mc_half [expr {$mc_ng * $mc_step / 2.0 + 0.15}]
+set x_mc [expr {$x_br_source + $mc_ng * $mc_step / 2.0 + 0.5}]
+place $mc_cell $x_mc [expr {$y_row_b - $mc_finger / 2.0}]
+foreach {x_strip role} [strips $x_mc $mc_step $mc_ng] {
+    strip_b $x_strip [expr {$y_row_b - 0.2}] [expr {$role eq "drain" ? "pd" : "dc"}]
+}
+set y_mc_gate [expr {$y_row_b - $mc_finger - 0.4}]
+set h [expr {($mc_ng - 1) * $mc_step / 2.0 + [padhalf $mc_l] + 0.1}]
+rect m2 [expr {$x_mc - $h}] [expr {$y_mc_gate - 0.21}] [expr {$x_mc + $h}] [expr {$y_mc_gate + 0.21}]
+stack $x_mc $y_mc_gate 2 4
+drop $x_mc vc $y_mc_gate
+
+# pd and dv from channel a to channel b, left of the dac
+set x_link_pd [expr {$x_mc + 1.3}]
+set x_link_dv [expr {$x_mc + 2.6}]
+drop $x_link_pd pd $y_b(pd)
+stack $x_link_pd $y_b(pd) 3 4
+lappend at_b(pd) $x_link_pd
+drop $x_link_dv dv $y_b(dv)
+stack $x_link_dv $y_b(dv) 3 4
+lappend at_b(dv) $x_link_dv
 
 # dac units in common centroid, dummies at the row ends and in empty places
 set total 0
@@ -421,9 +623,7 @@ foreach n $dac_units {incr total $n}
 set cols [expr {($total + 1) / 2}]
 set map [centroid 2 $cols $dac_units]
 set dac_pitch [expr {2 * $dac_step}]
-set x_rbf [expr {$x_ccp - $cap_w / 2.0 + 0.3}]
-set x_dac0 [expr {$x_rbf + 2.0 + $dac_pitch}]
-foreach net $channel {set at($net) {}}
+set x_dac0 [expr {$x_mc + $mc_half + 0.65 + $dac_pitch + $dac_step / 2.0}]
 for {set r 0} {$r < 2} {incr r} {
     set used {}
     for {set c -1} {$c <= $cols} {incr c} {
@@ -452,11 +652,8 @@ for {set r 0} {$r < 2} {incr r} {
             set drain [lindex $dac_nets $leg]
             lappend used $x_unit
         }
-        foreach x_strip [list $x_drain $x_source] net [list $drain vss] {
-            vwire m2 $x_strip $edge $y_track($net) 0.2
-            via2 $x_strip [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
-            lappend at($net) $x_strip
-        }
+        strip_b $x_drain $edge $drain
+        strip_b $x_source $edge vss
     }
     set x_gate1 [expr {[tcl::mathfunc::min {*}$used] - [padhalf $dac_l] - 0.1}]
     set x_gate2 [expr {[tcl::mathfunc::max {*}$used] + [padhalf $dac_l] + 0.1}]
@@ -464,101 +661,62 @@ for {set r 0} {$r < 2} {incr r} {
         rect m2 $x_gate1 [expr {$y_row_a + $dac_w + 0.2}] $x_gate2 [expr {$y_row_a + $dac_w + 0.6}]
         set x_tie [lindex $used 0]
         stack $x_tie [expr {$y_row_a + $dac_w + 0.4}] 2 3
-        vwire m3 $x_tie [expr {$y_row_a + $dac_w + 0.4}] $y_track(iref)
+        vwire m3 $x_tie [expr {$y_row_a + $dac_w + 0.4}] $y_b(iref)
     } else {
         rect m2 $x_gate1 [expr {$y_row_b - $dac_w - 0.6}] $x_gate2 [expr {$y_row_b - $dac_w - 0.2}]
         set x_tie [lindex $used end]
         stack $x_tie [expr {$y_row_b - $dac_w - 0.4}] 2 4
-        vwire m4 $x_tie [expr {$y_row_b - $dac_w - 0.4}] $y_track(iref)
-        stack $x_tie $y_track(iref) 3 4
+        vwire m4 $x_tie [expr {$y_row_b - $dac_w - 0.4}] $y_b(iref)
+        stack $x_tie $y_b(iref) 3 4
     }
-    lappend at(iref) $x_tie
+    lappend at_b(iref) $x_tie
 }
 set x_dac_end [expr {$x_dac0 + $cols * $dac_pitch + $dac_step}]
 
-# buffer sink filter resistor, iref below and vbuf above
-set y_rbf [expr {$y_track(iref) + $rbf_l / 2.0 + 0.28}]
-set y_vbuf [expr {$y_track(iref) + $rbf_l + 0.56}]
-place $rbf_cell $x_rbf $y_rbf
-stack $x_rbf $y_track(iref) 2 3
-lappend at(iref) $x_rbf
-stack $x_rbf $y_vbuf 2 3
-hwire m3 $x_rbf $x_left $y_vbuf
-stack $x_left $y_vbuf 3 4
-vwire m4 $x_left $y_vbuf $y_cbf
+# row a right end, the cascode gate diode, taken up to vc from its right end
+set mv3_half [expr {($mv3_l + 0.38) / 2.0 + 0.15}]
+set x_mv3 [expr {$x_dac_end + 0.5 + $mv3_half}]
+set x_mv3_drain [expr {$x_mv3 - ($mv3_l + 0.38) / 2.0}]
+set x_mv3_source [expr {$x_mv3 + ($mv3_l + 0.38) / 2.0}]
+set y_mv3_top [expr {$y_row_a + $mv3_w}]
+place $mv3_cell $x_mv3 [expr {$y_row_a + $mv3_w / 2.0}]
+strip_b $x_mv3_source [expr {$y_row_a + 0.2}] vss
+diode $x_mv3_drain $x_mv3 $mv3_l $y_mv3_top
+set x_mv3_up [expr {$x_mv3 + [padhalf $mv3_l] - 0.21}]
+stack $x_mv3_up [expr {$y_mv3_top + 0.6}] 2 4
+drop $x_mv3_up vc [expr {$y_mv3_top + 0.6}]
 
-# leg switches, drains to pd, gates up to their pins
+# leg switches at the right end of row b, clear of the diode's source strip, drains to dc, gates down to their pins
 # their gate contacts get no via from the generator, which would sit too close to a narrow switch's drain
-set x_switch [expr {$x_dac_end + 1.5}]
+# the base switch's gate goes up to vdd in channel a
+set x_switch [expr {max($x_dac_end + 1.5, $x_mv3_source + 0.5)}]
 foreach cell $sw_cells w $sw_w gate $sw_gates source $sw_sources {
     set x_switch [expr {$x_switch + ($sw_step + 0.3) / 2.0}]
-    place $cell $x_switch [expr {$y_row_a + $w / 2.0}]
-    foreach x_strip [list [expr {$x_switch - $sw_step / 2.0}] [expr {$x_switch + $sw_step / 2.0}]] net [list pd $source] {
-        vwire m2 $x_strip [expr {$y_row_a + 0.2}] $y_track($net) 0.2
-        via2 $x_strip [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
-        lappend at($net) $x_strip
+    place $cell $x_switch [expr {$y_row_b - $w / 2.0}]
+    strip_b [expr {$x_switch - $sw_step / 2.0}] [expr {$y_row_b - 0.2}] dc
+    strip_b [expr {$x_switch + $sw_step / 2.0}] [expr {$y_row_b - 0.2}] $source
+    set y_pad [expr {$y_row_b - $w - 0.22}]
+    vwire m1 $x_switch [expr {$y_pad - 0.1}] [expr {$y_pad - 0.6}] 0.2
+    stack $x_switch [expr {$y_pad - 0.6}] 1 2
+    set gate_bottom($gate) [expr {$y_pad - 1.4}]
+    if {$gate eq "vdd"} {
+        stack $x_switch [expr {$y_pad - 0.6}] 2 4
+        drop $x_switch vdd [expr {$y_pad - 0.6}]
+    } else {
+        vwire m2 $x_switch [expr {$y_pad - 0.6}] $gate_bottom($gate) 0.2
     }
-    set y_pad [expr {$y_row_a + $w + 0.22}]
-    vwire m1 $x_switch [expr {$y_pad + 0.1}] [expr {$y_pad + 0.6}] 0.2
-    stack $x_switch [expr {$y_pad + 0.6}] 1 2
-    set gate_top($gate) [expr {$y_pad + 1.4}]
-    if {$gate eq "vdd"} {set gate_top($gate) $y_ntap}
-    vwire m2 $x_switch [expr {$y_pad + 0.6}] $gate_top($gate) 0.2
     set x_gate($gate) $x_switch
     set x_switch [expr {$x_switch + ($sw_step + 0.3) / 2.0 + 1.0}]
 }
 
-# pmos mirror, mp0 and mp1 units interleaved, sources to vdd
-set mp_units [expr {($mp0_ng + $mp1_ng) / 2}]
-set mp_map [centroid 1 $mp_units [list [expr {$mp0_ng / 2}] [expr {$mp1_ng / 2}]]]
-set mp_pitch [expr {2 * $mp_step + 0.3 + $gap}]
-set x_mp_first [expr {$x_switch + 1.2 + $mp_step + 0.15}]
-set used {}
-for {set c 0} {$c < $mp_units} {incr c} {
-    set x_unit [expr {$x_mp_first + $c * $mp_pitch}]
-    place $mp_cell $x_unit $y_mp
-    set drain [expr {[dict get $mp_map [list 0 $c]] == 0 ? "pd" : "vb"}]
-    foreach dx [list -$mp_step 0 $mp_step] net [list $drain vdd $drain] {
-        set x_strip [expr {$x_unit + $dx}]
-        vwire m2 $x_strip [expr {$y_row_a + 0.2}] $y_track($net) 0.2
-        via2 $x_strip [expr {$y_track($net) - 0.15}] [expr {$y_track($net) + 0.15}]
-        lappend at($net) $x_strip
-    }
-    lappend used $x_unit
-}
-set x_mp_last [expr {[lindex $used end] + $mp_step + 0.15}]
-set y_mp_gate [expr {$y_mp + $mp_w / 2.0 + 0.4}]
-rect m2 [expr {$x_mp_first - $mp_step / 2.0 - [padhalf $mp_l] - 0.1}] [expr {$y_mp_gate - 0.2}] [expr {[lindex $used end] + $mp_step / 2.0 + [padhalf $mp_l] + 0.1}] [expr {$y_mp_gate + 0.2}]
-set x_mp_gate [expr {$x_mp_first + $mp_step / 2.0}]
-stack $x_mp_gate $y_mp_gate 2 3
-vwire m3 $x_mp_gate $y_mp_gate $y_track(pd)
-
-# n well with its tie strip on top, tied to vdd at the right end
-set x_well1 [expr {$x_mp_first - $mp_step - 0.15 - 0.8}]
-set x_well2 [expr {$x_mp_last + 1.6}]
-rect nwell $x_well1 [expr {$y_row_a - 0.31}] $x_well2 $nwell_top
-rect ntap [expr {$x_well1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_well2 - 0.5}] [expr {$y_ntap + 0.3}]
-rect m1 [expr {$x_well1 + 0.5}] [expr {$y_ntap - 0.3}] [expr {$x_well2 - 0.5}] [expr {$y_ntap + 0.3}]
-rect ntapc [expr {$x_well1 + 0.65}] [expr {$y_ntap - 0.15}] [expr {$x_well2 - 0.65}] [expr {$y_ntap + 0.15}]
-set x_vdd [expr {$x_well2 - 0.8}]
-vwire m1 $x_vdd $y_ntap $y_track(vdd)
-stack $x_vdd $y_track(vdd) 1 3
-lappend at(vdd) $x_vdd
-stack $x_gate(vdd) $y_ntap 2 3
-hwire m3 $x_gate(vdd) [expr {$x_well1 + 0.8}] $y_ntap
-stack [expr {$x_well1 + 0.8}] $y_ntap 1 3
-
-# vb down to the channel
-vwire m4 $x_vb $y_rep_vb $y_track(vb)
-stack $x_vb $y_track(vb) 3 4
-lappend at(vb) $x_vb
-
 # channel tracks
-foreach net $channel {
-    if {![llength $at($net)]} continue
-    set x1 [tcl::mathfunc::min {*}$at($net)]
-    set x2 [tcl::mathfunc::max {*}$at($net)]
-    hwire m3 $x1 $x2 $y_track($net)
+foreach net $tracks_a {
+    if {![llength $at_a($net)]} continue
+    hwire m3 [tcl::mathfunc::min {*}$at_a($net)] [tcl::mathfunc::max {*}$at_a($net)] $y_a($net)
+}
+foreach net [concat {*}$tracks_b] {
+    if {![llength $at_b($net)]} continue
+    hwire m3 [tcl::mathfunc::min {*}$at_b($net)] [tcl::mathfunc::max {*}$at_b($net)] $y_b($net)
 }
 
 # outer tie ring and tie rows across
@@ -578,8 +736,8 @@ tie $ring_x1 [expr {$y_tie2 - 0.3}] $ring_x2 [expr {$y_tie2 + 0.3}]
 # channel vss to the ring, filter and decoupling capacitor bottoms to the ring
 set x_ring_left [expr {$ring_x1 + 0.4}]
 set x_ring_right [expr {$ring_x2 - 0.4}]
-hwire m3 $x_ring_left [tcl::mathfunc::min {*}$at(vss)] $y_track(vss)
-stack $x_ring_left $y_track(vss) 1 3
+hwire m3 $x_ring_left [tcl::mathfunc::min {*}$at_b(vss)] $y_b(vss)
+stack $x_ring_left $y_b(vss) 1 3
 stack $x_ring_left $y_cbf 1 5
 stack $x_ring_right $y_cvb 1 5
 hwire m5 $x_ring_left $x_ccp $y_cbf 0.6
@@ -587,17 +745,17 @@ hwire m5 $x_ring_right $x_ccn $y_cvb 0.6
 
 # pins, and the gate nets that the gain bench probes
 pin sp m3 0 $bus_y(sp)
-pin dp m3 0 $bus_y(dp)
-pin dn m3 0 $bus_y(dn)
+pin dp m4 0 $bus_y(dp)
+pin dn m4 0 $bus_y(dn)
 pin sn m3 0 $bus_y(sn)
 pin gp m2 [expr {$x_left + 1.0}] $y_gp
 pin gn m2 [expr {$x_right - 1.0}] $y_gn
-pin iref m3 $x_rbf $y_track(iref)
-pin vbuf m3 [expr {($x_rbf + $x_left) / 2.0}] $y_vbuf
-pin vdd m3 $x_vdd $y_track(vdd)
+pin iref m3 [expr {[lindex $at_b(iref) 0] + 0.5}] $y_b(iref)
+pin vbuf m4 [expr {($x_rbf + $x_left) / 2.0}] $y_vbuf
+pin vdd m3 [expr {$x_vdd - 0.5}] $y_a(vdd)
 pin vss m1 [expr {($ring_x1 + $ring_x2) / 2.0}] [expr {$ring_y1 + 0.4}]
 foreach gate {trim0 trim1 trim2 trim3} {
-    pin $gate m2 $x_gate($gate) [expr {$gate_top($gate) - 0.1}]
+    pin $gate m2 $x_gate($gate) [expr {$gate_bottom($gate) + 0.1}]
 }
 
 # magic writes rhigh and rppd without extblock (111/0) and rhigh without nsd (7/0), so both are added here
