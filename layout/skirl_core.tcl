@@ -219,6 +219,30 @@ proc diode {x_drain x_gate l y_top} {
     rect m2 [expr {$x_drain - 0.1}] [expr {$y_top - 0.4}] [expr {$x_drain + 0.1}] [expr {$y_top + 0.2}]
 }
 
+# a strip down into channel a from the pmos row
+proc strip_a {x y net} {
+    global y_a at_a
+    vwire m2 $x $y $y_a($net) 0.2
+    via2 $x [expr {$y_a($net) - 0.15}] [expr {$y_a($net) + 0.15}]
+    lappend at_a($net) $x
+}
+
+# a strip into channel b from either nmos row
+proc strip_b {x y net} {
+    global y_b at_b
+    vwire m2 $x $y $y_b($net) 0.2
+    via2 $x [expr {$y_b($net) - 0.15}] [expr {$y_b($net) + 0.15}]
+    lappend at_b($net) $x
+}
+
+# metal4 drop from a channel a track to a pad below it
+proc drop {x net y} {
+    global y_a at_a
+    stack $x $y_a($net) 3 4
+    vwire m4 $x $y_a($net) $y
+    lappend at_a($net) $x
+}
+
 # device cells
 if {$pair_ng % 2 || $mp0_ng % 2 || $mp1_ng % 2} {error "the pair and the pmos mirror are drawn in units of two fingers"}
 set mp_w [expr {double($mp0_w) / $mp0_ng}]
@@ -229,6 +253,7 @@ set pair_step [expr {$pair_l + 0.38}]
 # pair buses over the fingers, dn and dp in metal4 over the top part, sn and sp in metal3 over the bottom part
 # the kit's generator takes each strip to metal2 only where its bus lies, which keeps drain and source metal apart
 set bus [expr {min(0.8, ($finger_w - 2.4) / 4.0)}]
+# the coverage is a percentage of the contact length, 0.07 um short of the finger
 set via_cover [expr {int(ceil(100.0 * (2 * $bus + 0.45) / ($finger_w - 0.07)))}]
 set pair_gate_up [mos sg13_lv_nmos $finger_w $pair_l 2 top 100 -$via_cover +$via_cover]
 set pair_gate_down [mos sg13_lv_nmos $finger_w $pair_l 2 bottom 100 -$via_cover +$via_cover]
@@ -479,28 +504,6 @@ foreach names $tracks_b {
 }
 set y_row_b [expr {$y_b(vss) - 0.65}]
 
-# strips down into channel a, or into channel b from either row
-proc strip_a {x y net} {
-    global y_a at_a
-    vwire m2 $x $y $y_a($net) 0.2
-    via2 $x [expr {$y_a($net) - 0.15}] [expr {$y_a($net) + 0.15}]
-    lappend at_a($net) $x
-}
-proc strip_b {x y net} {
-    global y_b at_b
-    vwire m2 $x $y $y_b($net) 0.2
-    via2 $x [expr {$y_b($net) - 0.15}] [expr {$y_b($net) + 0.15}]
-    lappend at_b($net) $x
-}
-
-# metal4 drop from a channel a track to a pad below it
-proc drop {x net y} {
-    global y_a at_a
-    stack $x $y_a($net) 3 4
-    vwire m4 $x $y_a($net) $y
-    lappend at_a($net) $x
-}
-
 # filter resistor at the left end, vbr below and vbuf above
 set x_rbf [expr {$x_ccp - $cap_w / 2.0 + 0.3}]
 set y_rbf [expr {$y_a(vbr) + $rbf_l / 2.0 + 0.28}]
@@ -540,7 +543,6 @@ foreach {x_unit finger nf drain} $side {
     if {$drain eq "dv"} {
         stack $x_unit $y_dv 2 3
         vwire m3 $x_unit $y_dv $y_a(dv)
-        set x_mv1 $x_unit
     }
 }
 
@@ -596,7 +598,7 @@ drop $x_br_drain vbr [expr {$y_br_top + 0.6}]
 
 # row b left end, the dac cascode with its gate bus below, its strips clear of the diode's
 set mc_half [expr {$mc_ng * $mc_step / 2.0 + 0.15}]
-set x_mc [expr {$x_br_source + $mc_ng * $mc_step / 2.0 + 0.5}]
+set x_mc [expr {$x_br_source + 0.35 + $mc_half}]
 place $mc_cell $x_mc [expr {$y_row_b - $mc_finger / 2.0}]
 foreach {x_strip role} [strips $x_mc $mc_step $mc_ng] {
     strip_b $x_strip [expr {$y_row_b - 0.2}] [expr {$role eq "drain" ? "pd" : "dc"}]
