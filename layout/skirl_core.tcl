@@ -40,11 +40,13 @@ set mc_w 20.0
 set mc_l 0.5
 set mc_ng 4
 
-# side branch, pmos mv4, mv1 and mv2 from the left, nmos diodes mbr and mv3
+# side branch pmos from the left, mv4, mv1 and mv2
 set mv_l 1.0
 set mv_w {4.0 4.0 1.0}
 set mv_ng {2 2 1}
 set mv_drains {vbr dv vc}
+
+# side branch nmos diodes
 set mbr_w 0.5
 set mbr_l 0.5
 set mv3_w 0.5
@@ -204,7 +206,7 @@ proc centroid {rows cols counts} {
     return $map
 }
 
-# strip x and role from the left of an nf-finger device, the kit's generator alternates them
+# strips of an nf-finger device from the left
 proc strips {x step nf} {
     set out {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -213,13 +215,13 @@ proc strips {x step nf} {
     return $out
 }
 
-# diode link over a gate-up device, from its drain strip on the left to its gate pad
+# drain to gate over a gate-up device
 proc diode {x_drain x_gate l y_top} {
     rect m2 [expr {$x_drain - 0.1}] [expr {$y_top + 0.075}] [expr {$x_gate + [padhalf $l]}] [expr {$y_top + 0.9}]
     rect m2 [expr {$x_drain - 0.1}] [expr {$y_top - 0.4}] [expr {$x_drain + 0.1}] [expr {$y_top + 0.2}]
 }
 
-# a strip down into channel a from the pmos row
+# strip into channel a
 proc strip_a {x y net} {
     global y_a at_a
     vwire m2 $x $y $y_a($net) 0.2
@@ -227,7 +229,7 @@ proc strip_a {x y net} {
     lappend at_a($net) $x
 }
 
-# a strip into channel b from either nmos row
+# strip into channel b
 proc strip_b {x y net} {
     global y_b at_b
     vwire m2 $x $y $y_b($net) 0.2
@@ -235,7 +237,7 @@ proc strip_b {x y net} {
     lappend at_b($net) $x
 }
 
-# metal4 drop from a channel a track to a pad below it
+# metal4 drop from channel a
 proc drop {x net y} {
     global y_a at_a
     stack $x $y_a($net) 3 4
@@ -317,7 +319,7 @@ for {set i -1} {$i <= $pair_ng + 1} {incr i} {
 place $rep_cell $x_rep $y_rep
 
 # dn, dp, sn and sp from the top, each unit has its drain in the middle
-# so the drain area is that of the schematic, and the own drain and source buses are never neighbours
+# so the drain area is that of the schematic, and neither half has its drain bus next to its source bus
 foreach net {dn dp sn sp} k {0 1 2 3} {
     if {$k < 2} {
         set bus_top($net) [expr {$y_top - 0.25 - $k * ($bus + 0.3)}]
@@ -585,7 +587,7 @@ vwire m4 $x_vb $y_rep_vb $y_a(vb)
 stack $x_vb $y_a(vb) 3 4
 lappend at_a(vb) $x_vb
 
-# row a left end, the buffer reference diode
+# buffer reference diode
 set x_br [expr {$x_rbf + ($mbr_l + 0.38) / 2.0 + 0.15}]
 set x_br_drain [expr {$x_br - ($mbr_l + 0.38) / 2.0}]
 set x_br_source [expr {$x_br + ($mbr_l + 0.38) / 2.0}]
@@ -596,7 +598,7 @@ diode $x_br_drain $x_br $mbr_l $y_br_top
 stack $x_br_drain [expr {$y_br_top + 0.6}] 2 4
 drop $x_br_drain vbr [expr {$y_br_top + 0.6}]
 
-# row b left end, the dac cascode with its gate bus below, its strips clear of the diode's
+# dac cascode, strips clear of the diode's
 set mc_half [expr {$mc_ng * $mc_step / 2.0 + 0.15}]
 set x_mc [expr {$x_br_source + 0.35 + $mc_half}]
 place $mc_cell $x_mc [expr {$y_row_b - $mc_finger / 2.0}]
@@ -609,7 +611,7 @@ rect m2 [expr {$x_mc - $h}] [expr {$y_mc_gate - 0.21}] [expr {$x_mc + $h}] [expr
 stack $x_mc $y_mc_gate 2 4
 drop $x_mc vc $y_mc_gate
 
-# pd and dv from channel a to channel b, left of the dac
+# pd and dv into channel b
 set x_link_pd [expr {$x_mc + 1.3}]
 set x_link_dv [expr {$x_mc + 2.6}]
 drop $x_link_pd pd $y_b(pd)
@@ -675,7 +677,7 @@ for {set r 0} {$r < 2} {incr r} {
 }
 set x_dac_end [expr {$x_dac0 + $cols * $dac_pitch + $dac_step}]
 
-# row a right end, the cascode gate diode, taken up to vc from its right end
+# cascode gate diode
 set mv3_half [expr {($mv3_l + 0.38) / 2.0 + 0.15}]
 set x_mv3 [expr {$x_dac_end + 0.5 + $mv3_half}]
 set x_mv3_drain [expr {$x_mv3 - ($mv3_l + 0.38) / 2.0}]
@@ -688,7 +690,8 @@ set x_mv3_up [expr {$x_mv3 + [padhalf $mv3_l] - 0.21}]
 stack $x_mv3_up [expr {$y_mv3_top + 0.6}] 2 4
 drop $x_mv3_up vc [expr {$y_mv3_top + 0.6}]
 
-# leg switches at the right end of row b, clear of the diode's source strip, drains to dc, gates down to their pins
+# leg switches, drains to dc, gates down to their pins
+# they start past the diode's source strip, which runs down through channel b
 # their gate contacts get no via from the generator, which would sit too close to a narrow switch's drain
 # the base switch's gate goes up to vdd in channel a
 set x_switch [expr {max($x_dac_end + 1.5, $x_mv3_source + 0.5)}]
