@@ -1,7 +1,10 @@
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/skirl.toml
 
-.PHONY: setup test signoff sweep table mismatch supply crossings pending rules
+.DELETE_ON_ERROR:
+
+.PHONY: setup test signoff sweep table mismatch supply crossings pending layout layout-png rules
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -17,6 +20,17 @@ pending:
 
 sweep:
 	$(PYTHON) -m skirl.sweep runs/code_sweep.md
+
+layout: build/skirl_core.gds
+
+build/skirl_core.gds: layout/skirl_core.tcl
+	mkdir -p build
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/skirl_core.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
+	! grep -i -B2 -A2 "^error" build/magic.log
+	test -s $@
+
+layout-png: build/skirl_core.gds
+	$(PYTHON) layout/plot.py build/skirl_core.gds doc/skirl_core_layout.png
 
 rules:
 	$(PYTHON) -m layout.rules build/skirl_core.gds --cell skirl_core
