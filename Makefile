@@ -12,7 +12,8 @@ setup:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout rules
+	signoff run signoff/skirl_core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -11,7 +11,7 @@ let trim_g8 = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
 
 * gain offsets from code 8, written by python3 -m skirl.sweep --table from the typical sweep
 * each value is bracketed, because compose reads a space before a minus as a subtraction
-compose trim_offset values (-1.719) (-1.445) (-1.193) (-0.958) (-0.741) (-0.537) (-0.347) (-0.168) (0.000) (0.159) (0.307) (0.448) (0.581) (0.707) (0.826) (0.940)
+compose trim_offset values (-1.714) (-1.440) (-1.189) (-0.955) (-0.738) (-0.534) (-0.345) (-0.167) (0.000) (0.158) (0.305) (0.445) (0.577) (0.702) (0.820) (0.932)
 let trim_target = 14.2
 
 * nearest predicted gain, lowest code on a tie

@@ -46,3 +46,15 @@ The ten-unit reference diode runs in weak inversion near 0.35 V, so the buffer s
 Trim bench lines broken by ngspice notes
 ----------------------------------------
 One draw at slow_cold needed gmin stepping, and ngspice's notes on stderr landed inside an echoed gain line, because the trim command wrote both streams into one log. The draw was lost as a failed run. The trim command now keeps stderr in a file of its own and reads only stdout.
+
+Noise shares lost with the extracted core
+-----------------------------------------
+The noise bench named each device's noise vector (xm1p, xr1p and so on), and the extracted core names its devices x0, x1 and upward, so the bench failed once the core was extracted. The deck now writes the noise raw file, and ``skirl/noiseshare.py`` places every device in its group from the run's netlists by block, kind and nets. ngspice names two flicker parts of one device alike, which the raw-file reader refused, so the reader can now keep such repeats apart when asked.
+
+Planted Cc fault not caught on the extracted core
+--------------------------------------------------
+The cross-coupling fault patched the core's schematic only. Once every bench took the extracted core, the gain did not move and the fault was not caught. A slip that a designer makes in the schematic is drawn the same way, so the patch now swaps the gate ends of the two capacitors in the schematic and in the layout script, LVS still matches, and the gain falls to -5.6 to -4.8 dB.
+
+Layout traps of the kit's Magic generators
+------------------------------------------
+A MOS with its gate contacted on one side only has its channel 0.095 um off the cell origin, which gave metal2 spacing errors and open gate buses until placement allowed for it. Two-finger units at l below 0.3 um have their gate contacts 0.08 um apart in metal1, and the script bridges them. The gate via of a 0.5/0.13 um switch sits too close to its drain, so the switches are drawn without it. Lone metal2 pads at resistor ends broke the minimum area, and a via stack on a 0.40 um gate bus left a 0.01 um notch. Where strips of the two nmos rows met in the channel between them, dc shorted to vss until the rows' strips were kept apart. Magic exits with 0 after a script error, so ``make layout`` reads its log for errors.

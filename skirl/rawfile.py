@@ -29,7 +29,12 @@ FLAGS = {"real", "complex", "padded", "unpadded"}
 HEADER = re.compile(r"([A-Za-z. ]+):(.*)")
 
 
-def read(path):
+def read(path, duplicates=False):
+    """Every plot of an ngspice raw file.
+
+    A name listed twice fails, unless duplicates is set: ngspice's noise analysis can name two
+    parts of one device alike, and then the later ones are kept as NAME#2, NAME#3 and so on.
+    """
     try:
         with open(path, "rb") as stream:
             data = stream.read()
@@ -39,7 +44,7 @@ def read(path):
     plots = []
     position = 0
     while position < len(data):
-        plot, position = read_plot(data, position, path)
+        plot, position = read_plot(data, position, path, duplicates)
         if plot is None:
             break
         plots.append(plot)
@@ -55,7 +60,7 @@ def next_line(data, position):
     return data[position:end].decode("latin-1").rstrip("\r"), end + 1
 
 
-def read_plot(data, position, path):
+def read_plot(data, position, path, duplicates=False):
     header = {}
     title = None
     started = False
@@ -140,7 +145,13 @@ def read_plot(data, position, path):
     if len(names) != variables:
         raise RawFileError(f"{where}: header gives {variables} variables but {len(names)} are listed")
     if len(set(names)) != len(names):
-        raise RawFileError(f"{where}: a vector name is listed twice")
+        if not duplicates:
+            raise RawFileError(f"{where}: a vector name is listed twice")
+        seen = {}
+        for index, vector in enumerate(names):
+            seen[vector] = seen.get(vector, 0) + 1
+            if seen[vector] > 1:
+                names[index] = f"{vector}#{seen[vector]}"
 
     if encoding == "binary":
         table, position = binary_values(data, position, points, variables, complex_data, where)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from skirl.results import netlist_words
+
 CONFIG = "signoff/skirl.toml"
 VALUES = Path("build/signoff/skirl.sim.trim/spec/values.csv")
 
@@ -38,7 +40,7 @@ def mismatch(corner, samples, path):
         failed.append(f"{samples - len(trimmed)} of {samples} draws gave no trimmed gain")
     inside = np.count_nonzero((trimmed >= 13) & (trimmed <= 15))
     lines = [f"# Trimmed gain over {samples} mismatch draws at {corner}", "",
-             f"Schematic, from `{command}` (`make mismatch`).", "",
+             f"{netlist_words()}, from `{command}` (`make mismatch`).", "",
              "| figure | least | mean | greatest | sigma |", "|---|---|---|---|---|"]
     for name, values in (("trimmed gain (dB)", trimmed), ("gain at code 8 (dB)", untrimmed)):
         lines.append(f"| {name} | {values.min():.3f} | {values.mean():.3f} | {values.max():.3f} | {values.std():.3f} |")
@@ -51,7 +53,7 @@ def mismatch(corner, samples, path):
 def supply(path):
     command, output = simulate("gain", "--corner", "typ", "--at", "vdd=1.08,1.2,1.32")
     lines = ["# Gain against supply with the code held", "",
-             f"Schematic, from `{command}` (`make supply`). The code is chosen at 27 C and 1.20 V, then held.", "",
+             f"{netlist_words()}, from `{command}` (`make supply`). The code is chosen at 27 C and 1.20 V, then held.", "",
              "| supply | trim code | gain (dB) | source step-up (dB) | drain step-up (dB) | buffer (dB) |",
              "|---|---|---|---|---|---|"]
     gains = []
@@ -79,7 +81,7 @@ def crossings(path, config="runs/crossings.toml"):
     if not table.exists():
         sys.exit(f"records: {' '.join(command)} left no table:\n{done.stdout}{done.stderr}")
     lines = ["# Corners at the crossings", "",
-             f"Schematic, from `{' '.join(command)}` (`make crossings`), which ended: {verdict}", "",
+             f"{netlist_words(config)}, from `{' '.join(command)}` (`make crossings`), which ended: {verdict}", "",
              "| corner | process | supply | temperature | passives |", "|---|---|---|---|---|"]
     for corner in tomllib.loads(Path(config).read_text())["corner"]:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {corner['res']} |")

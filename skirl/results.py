@@ -27,7 +27,32 @@ def limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def drawn_cells(config):
+    text = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in text.get("cell", []) if cell.get("layout")]
+
+
+def netlist_words(config="signoff/skirl.toml"):
+    """How a record's netlist is described, from the cells that the configuration draws."""
+    drawn = drawn_cells(config)
+    if not drawn:
+        return "Schematic"
+    return f"{' and '.join(drawn)} extracted from its layout, the other blocks schematic"
+
+
+def holds_macro(config, bench_name):
+    """True where the bench simulates the whole macro, and so the drawn core."""
+    for bench in tomllib.loads(Path(config).read_text()).get("bench", []):
+        if bench["name"] == bench_name:
+            if "deck" in bench:
+                return "cells/skirl.spice" in Path(bench["deck"]).read_text()
+            return bool(bench.get("cell"))
+    return False
+
+
 def table(values_path, config="signoff/skirl.toml"):
+    # signoff labels a run "schematic" while any of its cells is one, so the drawn cells are named here
+    drawn = drawn_cells(config)
     values = defaultdict(lambda: defaultdict(list))
     with open(values_path) as source:
         for record in csv.DictReader(source):
@@ -37,10 +62,12 @@ def table(values_path, config="signoff/skirl.toml"):
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows(config):
         found = values.get(row["name"], {})
+        extracted = drawn if holds_macro(config, row["figure"].split(".")[0]) else []
         cells, netlists = [], set()
         for corner in CORNERS:
             measured = found.get(corner, [])
-            netlists.update(netlist for _, netlist in measured)
+            netlists.update(f"{netlist}, {' and '.join(extracted)} extracted" if extracted and netlist == "schematic"
+                            else netlist for _, netlist in measured)
             figures = [value for value, _ in measured]
             if not figures:
                 cells.append("")

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from skirl.results import netlist_words
 from skirl.trim import TABLE, read_table
 
 CORNERS = ("typ", "slow_hot", "fast_cold")
@@ -30,7 +31,7 @@ def corner_gains(corner, config="signoff/skirl.toml"):
 def main(path):
     results = {corner: corner_gains(corner) for corner in CORNERS}
     lines = ["# Gain against trim code", "",
-             "Schematic, no mismatch, from `make sweep` (the trim bench at each corner, `--samples 0`).",
+             f"{netlist_words()}, no mismatch, from `make sweep` (the trim bench at each corner, `--samples 0`).",
              "The trim code is the one chosen at 27 C and 1.20 V for that process corner.", "",
              "| code | " + " | ".join(f"{corner} (dB)" for corner in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
