@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, again for the production trim, then the first circuit was reviewed for margin (RV rows), and the changed bias scheme that answered it was reviewed before it was taken (B rows). Each finding below has the test or run that covers it and its result. Figures are from the schematic and come from the whole ``signoff run signoff/skirl.toml`` recorded in the README, unless a row names another run. Rows DR1 to DR7 and T1 keep the figures of the first circuit, where they say so.
+The plan was reviewed against the specification before design work started, again for the production trim, then the first circuit was reviewed for margin (RV rows), and the changed bias scheme that answered it was reviewed before it was taken (B rows). Each finding below has the test or run that covers it and its result. Figures of the RV and B rows come from the whole ``signoff run signoff/skirl.toml`` recorded in the README, with skirl_core extracted from its layout and the other blocks as schematics, unless a row names another run. Rows DR1 to DR7 and T1 keep the schematic figures of the first circuit, where they say so.
 
 .. list-table::
    :header-rows: 1
@@ -56,27 +56,27 @@ The plan was reviewed against the specification before design work started, agai
      - Gain with the code held followed the supply at 3 dB/V at typ, because the pair current followed vdd (dac legs' drains at vdd minus the pmos diode's V_SG, pmos mirror at l = 0.5 um, pair at l = 0.13 um). One of 300 draws at slow_cold gave 12.999 dB.
      - high
      - A shared dac cascode whose gate comes from a side branch fed forward from iref, the pmos mirror at l = 1 um, the pair and replica at l = 0.2 um. The tank damping is part rsil and part rppd, so the gain with the code held moves about 0.25 dB over -40 to 85 C at typ. The trim table was renewed from the typical sweep by ``make table``, and the trim aims at 14.2 dB, the middle of the drift from the tester's conditions to the corners (about -0.5 dB at the slow corners, 0 dB at fast_cold).
-     - ``make supply``: 13.87, 14.14 and 14.36 dB at 1.08, 1.20 and 1.32 V, 2.0 dB/V (runs/supply.md). Row trimmed_gain: 13.59 to 14.30 dB over every corner and 20 draws. ``make mismatch``: 300 draws at slow_hot give 13.51 to 13.79 dB (runs/mismatch_slow_hot.md). The slope is cut by a third, not removed: the pmos mirror, the buffer current and the pair's own drain voltage still follow vdd.
+     - ``make supply``: 13.89, 14.15 and 14.37 dB at 1.08, 1.20 and 1.32 V, 2.0 dB/V (runs/supply.md). Row trimmed_gain: 13.52 to 14.33 dB over every corner and 20 draws, inside the 13.4 to 14.6 dB aimed at. ``make mismatch``: 300 draws at slow_hot give 13.52 to 13.82 dB (runs/mismatch_slow_hot.md). The slope is cut by a third, not removed: the pmos mirror, the buffer current and the pair's own drain voltage still follow vdd.
    * - RV2
      - The trim span reached -3.3 and +1.4 dB from code 8 while the codes used lay between 7 and 11, and the replica pmos had no headroom on code 15 at slow_hot.
      - medium
      - A dac base of 12 units and binary legs of 1, 2, 4 and 8 units (a code-15 to code-0 current ratio of 2.25), so the span is -1.72 to +0.94 dB and the steps are 0.11 to 0.27 dB.
-     - The code sweep (``make sweep``, runs/code_sweep.md). The codes chosen lie between 5 and 11 over the corners and 20 draws. Row vb_margin is met, 0.213 V at slow_hot on code 15 (runs/vb_margin.md).
+     - The code sweep (``make sweep``, runs/code_sweep.md). The benches choose codes 6 (typ), 8 (slow_hot, slow_cold) and 9 (fast_cold). Row vb_margin is met, 0.205 V at slow_hot on code 15 (runs/vb_margin.md).
    * - RV3
      - NF 6.07 dB at slow_hot left too little margin for a drawn core, with 40 % of the output noise from after the pair.
      - high
      - Followers at 0.94 mA (80 um), sinks at a higher overdrive (40/0.5 um), gate stoppers halved to about 45 ohm, Cc doubled to about 1.2 pF (boost 1.76), and more damping with the trim running the pair at codes 6 to 10.
-     - Row nf: 5.67 dB at slow_hot on the schematic, against the goal of 5.8 dB. Higher pair current was tried (codes 11 and 15 with more damping) and gave 5.76 and 5.86 dB, because the source step-up falls as the node conductance nears the match limit.
+     - Row nf: 5.60 dB at slow_hot with the extracted core (5.67 dB on the schematic before the layout), against the goal of 5.8 dB. Of the output noise, the source gives 28 %, the pair 23 %, the damping 13 %, the tank coils 10 %, the followers 10 %, R1 8 %, the sinks 5 % and the gate stoppers 3 %. Higher pair current was tried on the schematic (codes 11 and 15 with more damping) and gave 5.76 and 5.86 dB, because the source step-up falls as the node conductance nears the match limit.
    * - B1
      - In the changed plan, the replica pmos xmp1 and the dac cascode xmc sat at the edge of saturation at slow_hot on code 15 (V_SD 0.225 V against V_DSsat 0.226 V).
      - medium
      - The pmos mirror was widened to 96 and 192 um at l = 1 um.
-     - An operating point of the bias deck at slow_hot, code 15: xmp1 has 44 mV of V_SD over V_DSsat and xmc 99 mV. Row vb_margin: 0.213 V. The 50 mV that the finding asked for is not reached on code 15, which no slow die uses (they choose codes 6 to 8).
+     - An operating point of the bias deck at slow_hot, code 15, on the schematic: xmp1 has 44 mV of V_SD over V_DSsat and xmc 99 mV. Row vb_margin: 0.205 V with the extracted core. The 50 mV that the finding asked for is not reached on code 15, which no slow die uses (they choose codes 6 to 8).
    * - B2
      - The dac legs' drain node follows the cascode gate, which rises with temperature while the reference diode's voltage falls, so the legs' current moves -7 % to +6 % against the reference from -40 to 85 C.
      - medium
      - No circuit change. The effect is part of the gain drift from the tester's conditions, which the trim target and the rows hold.
-     - Row trimmed_gain at every corner and 20 draws (13.59 dB at worst), and the crossings (runs/crossings.md).
+     - Row trimmed_gain at every corner and 20 draws (13.52 dB at worst), and the crossings (runs/crossings.md).
    * - B3
      - The pair gate bias settled only at about 190 ns after the ramp at slow_cold on code 15, behind 24 kohm gate feeds and the doubled Cc.
      - low
@@ -86,4 +86,4 @@ The plan was reviewed against the specification before design work started, agai
      - The plan gave 4.1 mW at typ, the whole macro draws 4.4 mW, and several device comments were stale.
      - low
      - The comments were renewed.
-     - Row power: 4.34 mW at typ.
+     - Row power: 4.39 mW at typ.

@@ -45,37 +45,41 @@ The schematic of the core is written in the same units, so that LVS compares dev
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-23 (verdict SIGNOFF OPEN). The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks of the design review's findings. Stretch rows gate nothing.
+The figures below come from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-24 (verdict SIGNOFF OPEN, the model row being pending), with `make layout` run before it. Every bench that holds the whole macro simulates skirl_core from its capacitance-only extraction and the coils, tank and buffer from their schematics. The buffer row comes from a block bench of the buffer and tank schematics alone. The sign-off's own tables call these figures "schematic", because some cells of each run are schematics, so the netlist column names the extracted core. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks of the design review's findings. Stretch rows gate nothing.
 
 | row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 12 | dB | 13.86 | 13.5 | 13.57 | 13.96 | schematic |
-| s11 | ≤ -8 | dB | -18.48 | -18.14 | -19.45 | -15.21 | schematic |
-| nf | ≤ 6.5 | dB |  | 6.07 |  |  | schematic |
-| iip3 | ≥ -16 | dBm | -2.07 | -1.877 | -0.2402 | -2.207 | schematic |
-| iip3_typ | ≥ -12 (stretch) | dBm | -2.07 |  |  |  | schematic |
-| mu | ≥ 1 |  | 1.702 | 1.674 | 1.838 | 1.75 | schematic |
-| trimmed_gain | ≥ 13 and ≤ 15 | dB | 13.81 to 14.13 | 13.13 to 13.51 | 13.11 to 13.56 | 13.84 to 14.09 | schematic |
-| untrimmed_gain | none (stretch) | dB | 14.02 to 14.4 | 13.33 to 13.65 | 13.35 to 13.82 | 13.11 to 13.57 | schematic |
-| power | ≤ 6 | mW | 3.346 |  |  |  | schematic |
-| function_typ | ≥ 12 | dB | 13.86 |  |  |  | schematic |
-| function | ≥ 12 | dB | 13.86 | 13.43 | 13.51 | 13.99 | schematic |
+| gain | ≥ 12 | dB | 14.15 | 13.72 | 13.91 | 14.08 | schematic, skirl_core extracted |
+| s11 | ≤ -8 | dB | -20.73 | -26.07 | -16.59 | -14.03 | schematic, skirl_core extracted |
+| nf | ≤ 6.5 | dB |  | 5.603 |  |  | schematic, skirl_core extracted |
+| iip3 | ≥ -16 | dBm | 2.834 | 2.708 | 2.85 | 3.02 | schematic, skirl_core extracted |
+| iip3_typ | ≥ -12 (stretch) | dBm | 2.834 |  |  |  | schematic, skirl_core extracted |
+| mu | ≥ 1 |  | 2.18 | 2.105 | 2.458 | 2.281 | schematic, skirl_core extracted |
+| trimmed_gain | ≥ 13 and ≤ 15 | dB | 14.1 to 14.33 | 13.52 to 13.77 | 13.69 to 14.01 | 14.03 to 14.16 | schematic, skirl_core extracted |
+| untrimmed_gain | none (stretch) | dB | 14.32 to 14.63 | 13.54 to 13.83 | 13.71 to 14.09 | 13.77 to 14.1 | schematic, skirl_core extracted |
+| power | ≤ 6 | mW | 4.392 |  |  |  | schematic, skirl_core extracted |
+| function_typ | ≥ 12 | dB | 14.13 |  |  |  | schematic, skirl_core extracted |
+| function | ≥ 12 | dB | 14.13 | 13.66 | 13.87 | 14.1 | schematic, skirl_core extracted |
 | model_gain | ≤ 0.5 | dB |  |  |  |  | not measured |
 | p1db | ≥ -26 (stretch) | dBm |  |  |  |  | not measured |
-| vb_margin | ≥ 0.2 | V | 0.3483 | 0.1819 | 0.2201 | 0.5361 | schematic |
-| mu_cm | ≥ 1 |  | 1.759 | 1.723 | 1.912 | 1.819 | schematic |
-| buffer_gain | ≥ -2.6 | dB | -2.093 | -2.176 | -1.789 | -1.911 | schematic |
-| poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic |
-| code_gain | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
-| code_sparam | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
-| code_noise | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
-| code_twotone | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
-| code_tone | none (stretch) |  | 7 | 8 | 8 | 11 | schematic |
-| cm_decay | ≤ 1 | mV | 0.1024 | 0.09293 | 0.07816 | 0.08286 | schematic |
+| vb_margin | ≥ 0.2 | V | 0.4231 | 0.2047 | 0.2976 | 0.6444 | schematic, skirl_core extracted |
+| mu_cm | ≥ 1 |  | 2.22 | 2.139 | 2.513 | 2.332 | schematic, skirl_core extracted |
+| buffer_gain | ≥ -2.6 | dB | -1.711 | -1.798 | -1.509 | -1.559 | schematic |
+| poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic, skirl_core extracted |
+| code_gain | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
+| code_sparam | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
+| code_noise | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
+| code_twotone | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
+| code_tone | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
+| cm_decay | ≤ 1 | mV | 0.0518 | 0.04717 | 0.04547 | 0.04394 | schematic, skirl_core extracted |
 
-Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks. The gain against code at three corners is in `runs/code_sweep.md` (`make sweep`).
+Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks.
 
-Open items are in `signoff/pending`, which CI prints. At this commit they are the model and its agreement row, the vb headroom row at slow_hot, the drawn and extracted core, the layout rule script, the remaining planted faults, the datasheet and the runs at the crossings of the corners.
+The whole `signoff run signoff/skirl_core.toml` of the same commit ended SIGNOFF PASS: no DRC violation, an LVS match of 73 devices and 12 ports, 435.5 fF of extracted wiring, an area of 8483 um2, and the row core_gain at 14.15 dB (typ), 13.72 dB (slow_hot) and 14.08 dB (fast_cold), with the layout fault caught by LVS. `make rules` on the same layout found no violation, with every N+ area within 13.7 um of a tie.
+
+The records under `runs/` were made from the same circuits: the gain moves 2.0 dB/V with the code held (runs/supply.md), 300 mismatch draws at slow_hot trim to 13.52 to 13.82 dB (runs/mismatch_slow_hot.md), and every row of the crossings is met (runs/crossings.md).
+
+Open items are in `signoff/pending`, which CI prints. At this commit they are the model with its agreement row and the stretch row p1db, the trim-weight fault that needs the model, the record of an extracted two-tone, and the datasheet.
 
 ## Sign-off and tests
 
@@ -89,11 +93,21 @@ Set up a fresh machine and run the tests:
 
     make setup test
 
-`.ci/run` does both, prints the pending list and fails on SIGNOFF FAIL or ERROR. `make sweep` records the 16-code gain sweep.
+`make signoff` builds the core's layout, measures it with `make rules`, and runs `signoff/skirl_core.toml` (DRC, LVS, extraction and the core's own gain row) and then `signoff/skirl.toml` (every row of the specification, with the extracted core). `.ci/run` runs the tests, prints the pending list, builds and measures the layout, and fails unless both configurations end SIGNOFF PASS or SIGNOFF OPEN.
 
-`make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check.
+Records that CI does not make are kept under `runs/`, each with the command that made it:
 
-The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure, worst of a band, S-parameter post, trim procedure) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
+| Target | Record |
+|---|---|
+| `make sweep` | gain against trim code at typ, slow_hot and fast_cold (runs/code_sweep.md) |
+| `make table` | renews the trim table in `benches/trim.inc` from the typical sweep |
+| `make supply` | gain against supply with the code held (runs/supply.md) |
+| `make mismatch` | trimmed gain over 300 mismatch draws at slow_hot (runs/mismatch_slow_hot.md) |
+| `make crossings` | the shortest benches at the crossings of the corners, from `runs/crossings.toml` (runs/crossings.md) |
+
+`make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. The kit's KLayout deck was run on the same small test layouts and flagged none of the wide-metal pairs that break these rules (its space checks leave out a gap between a wide part and the line it belongs to), and its LU.b check passes an N+ strip whose far end lies 25 um from the tie, so the script measures both itself.
+
+The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 
 ## Files
 
@@ -101,8 +115,9 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
 | benches/ | ngspice decks, the shared fixture, the trim step |
-| skirl/ | measurement code, the trim procedure, the code sweep and the results table |
-| signoff/ | the locked limits copy, the configuration, the pending list |
+| skirl/ | measurement code, the trim procedure, the code sweep, the records and the results table |
+| layout/ | the core's Magic script, its picture and the rule measurement |
+| signoff/ | the locked limits copies, the two configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
-| doc/ | design review table, design failure notes |
-| runs/ | results of make targets that CI does not run, and recorded attempts |
+| doc/ | design review table, design failure notes, the layout picture |
+| runs/ | results of make targets that CI does not run, the crossings configuration, and recorded attempts |

@@ -12,4 +12,4 @@ Three attempts miss it, so the row stays in the pending list with its best figur
 
 ## After the bias change
 
-The DAC was narrowed (a base of 12 units and binary legs of 1, 2, 4 and 8 units), so code 15 carries 1.08 mA of pair current at typ instead of 1.0 mA at a code-15 to code-0 ratio of 2.25 instead of 4. The pair and its replica went to l = 0.2 um at 60 and 6 um, and the pmos mirror to 96 and 192 um at l = 1 um. The row is met: 0.213 V at slow_hot on code 15 in the whole run of this commit (`signoff run signoff/skirl.toml`, schematic). The replica pmos keeps 44 mV of V_SD over its V_DSsat there (from an operating point of the bias deck at code 15), and the dac cascode 99 mV.
+The DAC was narrowed (a base of 12 units and binary legs of 1, 2, 4 and 8 units), so code 15 carries 1.08 mA of pair current at typ instead of 1.0 mA at a code-15 to code-0 ratio of 2.25 instead of 4. The pair and its replica went to l = 0.2 um at 60 and 6 um, and the pmos mirror to 96 and 192 um at l = 1 um. The row is met: 0.213 V at slow_hot on code 15 on the schematic, and 0.205 V with the extracted core in the whole run that the README records (`signoff run signoff/skirl.toml`). The replica pmos keeps 44 mV of V_SD over its V_DSsat there (from an operating point of the bias deck at code 15), and the dac cascode 99 mV.
