@@ -55,7 +55,7 @@ The plan was reviewed against the specification before design work started, agai
    * - RV1
      - Gain with the code held followed the supply at 3 dB/V at typ, because the pair current followed vdd (dac legs' drains at vdd minus the pmos diode's V_SG, pmos mirror at l = 0.5 um, pair at l = 0.13 um). One of 300 draws at slow_cold gave 12.999 dB.
      - high
-     - A shared dac cascode whose gate comes from a side branch fed forward from iref, the pmos mirror at l = 1 um, the pair and replica at l = 0.2 um. The tank damping is part rsil and part rppd, so the gain with the code held moves about 0.25 dB over -40 to 85 C at typ. The trim table was renewed from the typical sweep by ``make table``, and the trim aims at 14.2 dB, the middle of the drift from the tester's conditions to the corners (about -0.5 dB at the slow corners, 0 dB at fast_cold).
+     - A shared dac cascode whose gate comes from a side branch fed forward from iref, the pmos mirror at l = 1 um, the pair and replica at l = 0.2 um. The tank damping is part rsil and part rppd, so the gain with the code held moves about 0.25 dB over -40 to 85 C at typ. The trim table was renewed from the typical sweep by ``make table``, and the trim aims at 14.2 dB, the middle of the drift from the tester's conditions to the corners (-0.53 dB to slow_hot, -0.33 dB to slow_cold and -0.08 dB to fast_cold at code 8, runs/code_sweep.md).
      - ``make supply``: 13.89, 14.15 and 14.37 dB at 1.08, 1.20 and 1.32 V, 2.0 dB/V (runs/supply.md). Row trimmed_gain: 13.52 to 14.33 dB over every corner and 20 draws, inside the 13.4 to 14.6 dB aimed at. ``make mismatch``: 300 draws at slow_hot give 13.52 to 13.82 dB (runs/mismatch_slow_hot.md). The slope is cut by a third, not removed: the pmos mirror, the buffer current and the pair's own drain voltage still follow vdd.
    * - RV2
      - The trim span reached -3.3 and +1.4 dB from code 8 while the codes used lay between 7 and 11, and the replica pmos had no headroom on code 15 at slow_hot.

@@ -1,29 +1,30 @@
-"""Gain against trim code at typ, slow_hot and fast_cold, without mismatch, for runs/.
+"""Gain against trim code at the four corners, without mismatch, for runs/.
 
 With --table it writes the trim table of benches/trim.inc from the typical sweep instead.
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from skirl.records import simulate
 from skirl.results import netlist_words
 from skirl.trim import TABLE, read_table
 
-CORNERS = ("typ", "slow_hot", "fast_cold")
+CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 CODES = range(16)
 
 
-def corner_gains(corner, config="signoff/skirl.toml"):
-    done = subprocess.run(["signoff", "sim", config, "trim", "--corner", corner, "--samples", "0"],
-                          capture_output=True, text=True)
-    line = next((line for line in done.stdout.splitlines() if line.startswith(f"trim {corner}:")), None)
-    if done.returncode != 0 or line is None:
-        sys.exit(f"sweep: the trim bench failed at {corner}:\n{done.stdout}{done.stderr}")
+def corner_gains(corner):
+    """Gains at every code, the chosen code and the tester's code-8 gain, from the trim bench."""
+    _, output = simulate("trim", "--corner", corner, "--samples", "0")
+    line = next((line for line in output.splitlines() if line.startswith(f"trim {corner}:")), None)
+    if line is None:
+        sys.exit(f"sweep: the trim bench printed no figures at {corner}:\n{output}")
     figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
     try:
-        return [float(figures[f"gain_code{code}_db"]) for code in CODES], int(float(figures["trim_code"]))
+        gains = [float(figures[f"gain_code{code}_db"]) for code in CODES]
+        return gains, int(float(figures["trim_code"])), float(figures["tester_gain_code8_db"])
     except KeyError as missing:
         sys.exit(f"sweep: the trim bench printed no {missing} at {corner}")
 
@@ -38,12 +39,15 @@ def main(path):
     for code in CODES:
         cells = [f"{results[corner][0][code]:.2f}" + (" (trim)" if results[corner][1] == code else "") for corner in CORNERS]
         lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    lines += ["", "Drift of the gain with the code held, from the tester's 27 C and 1.20 V to the corner's own supply "
+              "and temperature, at code 8 (dB): " + ", ".join(
+                  f"{corner} {results[corner][0][8] - results[corner][2]:+.2f}" for corner in CORNERS) + "."]
     Path(path).write_text("\n".join(lines) + "\n")
     print(Path(path).read_text())
 
 
 def write_table(path=TABLE):
-    gains, _ = corner_gains("typ")
+    gains, _, _ = corner_gains("typ")
     offsets = [gain - gains[8] for gain in gains]
     text = Path(path).read_text()
     # brackets keep compose from reading a space before a minus as a subtraction

@@ -2,7 +2,7 @@
 
 SKIRL is a 2.4 GHz differential low-noise amplifier hard macro for an IEEE 802.15.4 receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. The input is a common-gate pair with capacitor cross-coupling, so each gate moves against its own source. A lumped coil La in series with each source node resonates that node's capacitance, which sets the input match without fixing gm. The drains drive a parallel LC tank, and a source-follower pair drives the mixer's gate capacitance. A replica mirror sets the pair current from an outside reference, and a 4-bit binary code scales it so that the gain can be trimmed to 14 dB after production.
 
-The bias is fed forward from the reference pin. Ten units of the reference diode are mirrored into a DAC of a 12-unit base leg and switched legs of 1, 2, 4 and 8 units, whose drains share one cascode, so that the DAC current does not follow the supply. A PMOS mirror doubles that current into the replica, a tenth of one pair device over ten times R1, whose gate vb feeds the pair gates through 12 kohm. The pair then carries 40 uA times 12 plus the code (0.48 to 1.08 mA at typ). A side branch from four reference units sets the cascode gate and feeds the buffer's own reference diode, so the buffer current does not move with the code.
+The bias is fed forward from the reference pin. Ten units of the reference diode are mirrored into a DAC of a 12-unit base leg and switched legs of 1, 2, 4 and 8 units, whose drains share one cascode, so that the DAC current does not follow the supply. A PMOS mirror doubles that current into the replica, a tenth of one pair device over ten times R1, whose gate vb feeds the pair gates through 12 kohm. The pair then carries 40 uA times 12 plus the code by design (0.48 to 1.08 mA). A side branch from four reference units sets the cascode gate and feeds the buffer's own reference diode, so the buffer current does not move with the code.
 
 ```
  skirl (cells/skirl.spice)
@@ -31,7 +31,7 @@ The bias is fed forward from the reference pin. Ten units of the reference diode
 
 ## Trim
 
-The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.2 dB. The aim lies 0.2 dB above 14 dB because the gain with the code held drifts about -0.5 dB from the tester's conditions to the slow corners at 1.08 V and about 0 dB to fast_cold. The table of 16 offsets is written into `benches/trim.inc` by `make table` from a code sweep at typical, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
+The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.2 dB. The aim lies 0.2 dB above 14 dB because the gain with the code held drifts from the tester's conditions by -0.53 dB to slow_hot, -0.33 dB to slow_cold and -0.08 dB to fast_cold (code 8, extracted core, no mismatch, runs/code_sweep.md). The table of 16 offsets is written into `benches/trim.inc` by `make table` from a code sweep at typical, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
 
 ## Layout
 
@@ -39,7 +39,7 @@ The core (skirl_core: the pair, R1, Cc, the gate feeds and the whole bias) is dr
 
 ![skirl_core layout](doc/skirl_core_layout.png)
 
-The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom, which keeps the extracted drain-to-source coupling near 7 fF a side. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um (two in parallel for R1, five in series for the replica). The two Cc capacitors are mirrored about the pair's axis, and every N+ area lies within 13.7 um of a substrate tie.
+The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom, which keeps the drain-to-source coupling at 7.1 fF a side in the extraction of the run recorded below. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um (two in parallel for R1, five in series for the replica). The two Cc capacitors are mirrored about the pair's axis, and every N+ area lies within 13.7 um of a substrate tie.
 
 The schematic of the core is written in the same units, so that LVS compares device for device. `signoff/skirl_core.toml` holds DRC, LVS, the capacitance-only extraction and the row core_gain, and `signoff/skirl.toml` simulates every bench with the extracted core.
 
@@ -99,7 +99,7 @@ Records that CI does not make are kept under `runs/`, each with the command that
 
 | Target | Record |
 |---|---|
-| `make sweep` | gain against trim code at typ, slow_hot and fast_cold (runs/code_sweep.md) |
+| `make sweep` | gain against trim code at the four corners, and the drift of the code-8 gain from the tester's conditions (runs/code_sweep.md) |
 | `make table` | renews the trim table in `benches/trim.inc` from the typical sweep |
 | `make supply` | gain against supply with the code held (runs/supply.md) |
 | `make mismatch` | trimmed gain over 300 mismatch draws at slow_hot (runs/mismatch_slow_hot.md) |
