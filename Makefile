@@ -4,7 +4,7 @@ CONFIG := signoff/skirl.toml
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff sweep table mismatch supply crossings pending layout layout-png rules
+.PHONY: setup test signoff sweep table mismatch supply crossings twotone-extracted curves pending layout layout-png rules
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -47,3 +47,9 @@ supply:
 
 crossings:
 	$(PYTHON) -m skirl.records crossings
+
+twotone-extracted: layout
+	$(PYTHON) -m skirl.records twotone
+
+curves: layout
+	$(PYTHON) -m skirl.records curves

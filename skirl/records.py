@@ -1,7 +1,9 @@
-"""Records under runs/ that CI does not make: a long mismatch run of the trim, gain against supply, the crossings."""
+"""Records under runs/ that CI does not make: a long mismatch run of the trim, gain against supply, the crossings,
+the two-tone with the extracted core and the frequency curves."""
 
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -9,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from skirl import curves, rawfile, twotone
 from skirl.results import netlist_words
 
 CONFIG = "signoff/skirl.toml"
@@ -92,9 +95,185 @@ def crossings(path, config="runs/crossings.toml"):
         sys.exit("records: a row failed at a crossing, see the record")
 
 
+class RecordError(Exception):
+    pass
+
+
+def bench_figures(output, bench, corner):
+    """Figures that signoff sim prints for one bench at one corner, on its line 'BENCH CORNER: name=value, ...'."""
+    line = next((line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")), None)
+    if line is None:
+        raise RecordError(f"signoff sim printed no figures of {bench} at {corner}")
+    figures = {}
+    for part in line.split(": ", 1)[1].split(", "):
+        match = re.fullmatch(r"(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", part.strip())
+        if match is None:
+            raise RecordError(f"unreadable figure {part!r} of {bench} at {corner}")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def figure(figures, name, bench):
+    if name not in figures:
+        raise RecordError(f"{bench} printed no {name}")
+    return figures[name]
+
+
+def post_start(config, bench):
+    for entry in tomllib.loads(Path(config).read_text())["bench"]:
+        if entry["name"] == bench:
+            match = re.search(r"--start[ =](\S+)", entry.get("post", ""))
+            if match is None:
+                raise RecordError(f"the post script of {bench} in {config} names no --start")
+            return float(match.group(1))
+    raise RecordError(f"{config} has no bench {bench}")
+
+
+def extracted_twotone(path, corner="typ"):
+    command = ["signoff", "sim", CONFIG, "twotone", "--corner", corner]
+    folder = Path("build/signoff/skirl.sim.twotone/spec/twotone") / corner
+    lines = ["# Two-tone intercept with the extracted core", "",
+             f"{netlist_words()}, from `{' '.join(command)}` (`make twotone-extracted`).", ""]
+    output = ""
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+        output = done.stdout + done.stderr
+        if done.returncode != 0:
+            raise RecordError(f"signoff sim ended with status {done.returncode}")
+        figures = bench_figures(done.stdout, "twotone", corner)
+        code = int(figure(figures, "trim_code", "twotone"))
+        iip3 = figure(figures, "iip3_dbm", "twotone")
+        start = post_start(CONFIG, "twotone")
+        available = re.search(r"(?m)^\.param tone_dbm=(\S+)", Path("benches/twotone.sp").read_text())
+        if available is None:
+            raise RecordError("benches/twotone.sp sets no tone_dbm")
+        plot = twotone.transient_plot(rawfile.read(folder / "twotone.raw"))
+        spectrum_lines = curves.spectrum_lines(plot, start)
+        tones = [line["input_dbm"] for line in spectrum_lines if line["line"] == "tone"]
+
+        # the table must give back the bench's own intercept, or it was read from another run
+        if abs(curves.intercept(spectrum_lines) - iip3) > 0.01:
+            raise RecordError(f"the lines give an intercept of {curves.intercept(spectrum_lines):.3f} dBm, "
+                              f"the bench {iip3:.3f} dBm")
+    except (RecordError, OSError, ValueError) as error:
+        lines += [f"The run failed: {error}."]
+        if output.strip():
+            lines += ["", "Last lines of its output:", "", "```", *output.strip().splitlines()[-20:], "```"]
+        Path(path).write_text("\n".join(lines) + "\n")
+        print(Path(path).read_text())
+        sys.exit(f"records: the two-tone record holds a failure ({error})")
+
+    stop = start + twotone.WINDOW
+    lines += ["| figure | value |", "|---|---|",
+              f"| corner | {corner} |",
+              f"| trim code | {code} |",
+              f"| IIP3 | {iip3:.2f} dBm |",
+              f"| tone levels at the input port | {tones[0]:.2f} and {tones[1]:.2f} dBm "
+              f"({float(available.group(1)):g} dBm available each) |",
+              "",
+              f"The lines below are read from twotone.raw, which the bench writes into {folder}, over the coherent "
+              f"{twotone.WINDOW * 1e9:.0f} ns window from {start * 1e9:.0f} to {stop * 1e9:.0f} ns that its post "
+              "script also uses (skirl.rawfile and skirl.spectrum). Levels are in dBm into 100 ohm differential, "
+              "at the input port (v(inp) - v(inn)) and at the output (v(outp) - v(outn)). The intercept is the first "
+              "tone's input level plus half the difference in dB between the mean output power of the two tones "
+              "and that of the two third-order products.",
+              "",
+              "| frequency (GHz) | line | input (dBm) | output (dBm) |", "|---|---|---|---|"]
+    for line in spectrum_lines:
+        lines.append(f"| {line['frequency'] / 1e9:.2f} | {line['line']} | {line['input_dbm']:.2f} | {line['output_dbm']:.2f} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(Path(path).read_text())
+
+
+def value_at(frequency, values, where=2.44e9):
+    index = np.flatnonzero(np.isclose(frequency, where, rtol=1e-9))
+    if index.size != 1:
+        raise RecordError(f"a sweep has no point at {where / 1e9:g} GHz")
+    return values[index[0]]
+
+
+CURVES_CONFIG = "runs/curves.toml"
+CURVES_OUT = Path("build/signoff/curves")
+
+
+def frequency_curves(path):
+    command = ["signoff", "sim", CURVES_CONFIG, "gain_curve", "sparam_curve", "noise_curve", "-j", "2",
+               "--out", str(CURVES_OUT)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"records: {' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+
+    def raw(bench, corner, name):
+        return curves.single_plot(CURVES_OUT / "spec" / bench / corner / name)
+
+    try:
+        printed = {(bench, corner): bench_figures(done.stdout, bench, corner)
+                   for bench, corner in (("gain_curve", "typ"), ("sparam_curve", "typ"),
+                                         ("noise_curve", "typ"), ("noise_curve", "slow_hot"))}
+        codes = {key: int(figure(figures, "trim_code", key[0])) for key, figures in printed.items()}
+        if len({codes["gain_curve", "typ"], codes["sparam_curve", "typ"], codes["noise_curve", "typ"]}) != 1:
+            raise RecordError(f"the benches chose different codes at typ: {codes}")
+        tables = {}
+        for sweep in ("wide", "band"):
+            frequency, gain = curves.gain_curve(raw("gain_curve", "typ", f"gain_{sweep}.raw"))
+            s_frequency, s11 = curves.s11_curve(raw("sparam_curve", "typ", f"sparam_{sweep}.raw"))
+            if not np.allclose(frequency, s_frequency, rtol=1e-9):
+                raise RecordError(f"the {sweep} sweeps of gain and S11 differ in frequency")
+            tables[sweep] = (frequency, gain, s11)
+        noise = {corner: curves.nf_curve(raw("noise_curve", corner, "noise_curve.raw")) for corner in ("typ", "slow_hot")}
+        if not np.allclose(noise["typ"][0], noise["slow_hot"][0], rtol=1e-9):
+            raise RecordError("the noise sweeps at typ and slow_hot differ in frequency")
+
+        # the decks print their own figure at 2.44 GHz, which the curves read here must match
+        band_frequency, band_gain, band_s11 = tables["band"]
+        noise_frequency = noise["typ"][0]
+        centre = {"gain": value_at(band_frequency, band_gain), "s11": value_at(band_frequency, band_s11)}
+        for corner in noise:
+            centre[corner] = value_at(noise_frequency, noise[corner][1])
+        checks = [(centre["gain"], "gain_curve", "typ", "gain_db")]
+        checks += [(centre[corner], "noise_curve", corner, "nf_db") for corner in noise]
+        for value, bench, corner, name in checks:
+            deck = figure(printed[bench, corner], name, bench)
+            if abs(value - deck) > 0.01:
+                raise RecordError(f"{name} of {value:.3f} from the raw file at {corner} differs from the deck's {deck:.3f}")
+    except (RecordError, OSError, ValueError) as error:
+        sys.exit(f"records: the curves could not be read: {error}")
+
+    lines = ["# Gain, S11 and noise figure against frequency", "",
+             f"{netlist_words(CURVES_CONFIG)}, from `{' '.join(command)}` (`make curves`), with the decks "
+             "benches/gain_curve.sp, benches/sparam_curve.sp and benches/noise_curve.sp in the gain fixture. "
+             f"Each bench runs the trim step first, which chose code {codes['gain_curve', 'typ']} at typ and code "
+             f"{codes['noise_curve', 'slow_hot']} at slow_hot.", "",
+             "The gain is the differential output over the differential input port voltage, into the 150 fF gate loads. "
+             "S11 is the differential S11 against 100 ohm, from the four-port S-parameters of a second macro between "
+             "50 ohm ports. The noise figure is referred to the 2 x 50 ohm source at 290 K. The figures at 2.44 GHz "
+             "agree within 0.01 dB with those that the gain and noise decks print themselves.", "",
+             "| figure at 2.44 GHz | typ | slow_hot |", "|---|---|---|",
+             f"| gain (dB) | {centre['gain']:.2f} | |",
+             f"| S11 (dB) | {centre['s11']:.2f} | |",
+             f"| noise figure (dB) | {centre['typ']:.2f} | {centre['slow_hot']:.2f} |",
+             "",
+             f"From 2.40 to 2.48 GHz the gain lies between {band_gain.min():.2f} and {band_gain.max():.2f} dB and "
+             f"S11 is at most {band_s11.max():.2f} dB at typ.", "",
+             "## Gain and S11 at typ, 1.5 to 3.5 GHz", "",
+             "| frequency (GHz) | gain (dB) | S11 (dB) |", "|---|---|---|"]
+    for frequency, gain, s11 in zip(*tables["wide"]):
+        lines.append(f"| {frequency / 1e9:.2f} | {gain:.2f} | {s11:.2f} |")
+    lines += ["", "## Gain and S11 at typ, 2.40 to 2.48 GHz", "",
+              "| frequency (GHz) | gain (dB) | S11 (dB) |", "|---|---|---|"]
+    for frequency, gain, s11 in zip(*tables["band"]):
+        lines.append(f"| {frequency / 1e9:.3f} | {gain:.3f} | {s11:.2f} |")
+    lines += ["", "## Noise figure, 2.0 to 2.9 GHz", "",
+              "| frequency (GHz) | typ (dB) | slow_hot (dB) |", "|---|---|---|"]
+    for frequency, typical, slow in zip(noise_frequency, noise["typ"][1], noise["slow_hot"][1]):
+        lines.append(f"| {frequency / 1e9:.2f} | {typical:.2f} | {slow:.2f} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(Path(path).read_text())
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=("mismatch", "supply", "crossings"))
+    parser.add_argument("record", choices=("mismatch", "supply", "crossings", "twotone", "curves"))
     parser.add_argument("--corner", default="slow_hot")
     parser.add_argument("--samples", type=int, default=300)
     parser.add_argument("--output")
@@ -103,8 +282,12 @@ def main():
         mismatch(arguments.corner, arguments.samples, arguments.output or f"runs/mismatch_{arguments.corner}.md")
     elif arguments.record == "supply":
         supply(arguments.output or "runs/supply.md")
-    else:
+    elif arguments.record == "crossings":
         crossings(arguments.output or "runs/crossings.md")
+    elif arguments.record == "twotone":
+        extracted_twotone(arguments.output or "runs/twotone_extracted.md")
+    else:
+        frequency_curves(arguments.output or "runs/curves.md")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,23 @@
+# Two-tone intercept with the extracted core
+
+skirl_core extracted from its layout, the other blocks schematic, from `signoff sim signoff/skirl.toml twotone --corner typ` (`make twotone-extracted`).
+
+| figure | value |
+|---|---|
+| corner | typ |
+| trim code | 6 |
+| IIP3 | 2.83 dBm |
+| tone levels at the input port | -30.26 and -30.28 dBm (-30 dBm available each) |
+
+The lines below are read from twotone.raw, which the bench writes into build/signoff/skirl.sim.twotone/spec/twotone/typ, over the coherent 200 ns window from 250 to 450 ns that its post script also uses (skirl.rawfile and skirl.spectrum). Levels are in dBm into 100 ohm differential, at the input port (v(inp) - v(inn)) and at the output (v(outp) - v(outn)). The intercept is the first tone's input level plus half the difference in dB between the mean output power of the two tones and that of the two third-order products.
+
+| frequency (GHz) | line | input (dBm) | output (dBm) |
+|---|---|---|---|
+| 2.41 | seventh-order product | -170.84 | -152.21 |
+| 2.42 | fifth-order product | -154.01 | -137.56 |
+| 2.43 | third-order product | -102.84 | -80.22 |
+| 2.44 | tone | -30.26 | -16.14 |
+| 2.45 | tone | -30.28 | -16.19 |
+| 2.46 | third-order product | -104.09 | -86.68 |
+| 2.47 | fifth-order product | -155.13 | -134.58 |
+| 2.48 | seventh-order product | -169.96 | -153.54 |
