@@ -1,0 +1,79 @@
+import shutil
+import struct
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, quiet_environment
+
+RECORDS = ("curves.md", "code_sweep.md", "twotone_extracted.md")
+PICTURES = ("gain_s11.png", "gain_code.png", "noise_figure.png", "twotone.png")
+
+
+@pytest.fixture
+def records(tmp_path):
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    for name in RECORDS:
+        shutil.copy(ROOT / "runs" / name, folder / name)
+    return folder
+
+
+def draw(records, output):
+    output.mkdir(exist_ok=True)
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "--records", str(records),
+                           "--output", str(output)], cwd=ROOT, env=quiet_environment(output),
+                          capture_output=True, text=True, timeout=120)
+
+
+def spoil(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} not in {path.name}"
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_every_picture_is_drawn_small(records, tmp_path):
+    result = draw(records, tmp_path / "doc")
+    assert result.returncode == 0, result.stderr
+    for name in PICTURES:
+        data = (tmp_path / "doc" / name).read_bytes()
+        assert data[:8] == b"\x89PNG\r\n\x1a\n"
+        assert struct.unpack(">II", data[16:24]) == (600, 400)
+        assert len(data) < 60_000
+
+
+@pytest.mark.parametrize("name", RECORDS)
+def test_a_missing_record_fails(records, tmp_path, name):
+    (records / name).unlink()
+    result = draw(records, tmp_path / "doc")
+    assert result.returncode != 0
+    assert name in result.stderr
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("curves.md", "| 2.440 | ", "| 2.44O | "),
+    ("curves.md", "## Noise figure", "## Noise"),
+    ("curves.md", "| 2.00 | ", "| 2.00 | 1 | "),
+    ("code_sweep.md", " (trim)", ""),
+    ("code_sweep.md", "| 3 | ", "| 4 | "),
+    ("twotone_extracted.md", "| third-order product |", "| product |"),
+    ("twotone_extracted.md", "| IIP3 | ", "| IIP3 | 1"),
+    ("twotone_extracted.md", "`make twotone-extracted`", "the make target"),
+])
+def test_a_garbled_record_fails(records, tmp_path, name, old, new):
+    spoil(records / name, old, new)
+    result = draw(records, tmp_path / "doc")
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_a_failed_twotone_record_fails(records, tmp_path):
+    (records / "twotone_extracted.md").write_text(
+        "# Two-tone intercept with the extracted core\n\nskirl_core extracted from its layout, the other blocks "
+        "schematic, from `signoff sim signoff/skirl.toml twotone --corner typ` (`make twotone-extracted`).\n\n"
+        "The run failed: signoff sim ended with status 1.\n")
+    result = draw(records, tmp_path / "doc")
+    assert result.returncode != 0
+    assert "no table" in result.stderr

@@ -79,6 +79,8 @@ The whole `signoff run signoff/skirl_core.toml` of the same commit ended SIGNOFF
 
 The records under `runs/` were made from the same circuits: the gain moves 2.0 dB/V with the code held (runs/supply.md), 300 mismatch draws at slow_hot trim to 13.52 to 13.82 dB (runs/mismatch_slow_hot.md), and every row of the crossings is met (runs/crossings.md).
 
+The two-tone at typ gives an IIP3 of 2.83 dBm at code 6 (runs/twotone_extracted.md). At 2.44 GHz the curves give a gain of 14.15 dB and an S11 of -21.6 dB at typ, and a noise figure of 5.60 dB at slow_hot (runs/curves.md). Both records simulate the extracted core, and `make plots` draws them with the code sweep into doc/.
+
 Open items are in `signoff/pending`, which CI prints. At this commit they are the model with its agreement row and the stretch row p1db, the trim-weight fault that needs the model, the record of an extracted two-tone, and the datasheet.
 
 ## Sign-off and tests
@@ -104,6 +106,9 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make supply` | gain against supply with the code held (runs/supply.md) |
 | `make mismatch` | trimmed gain over 300 mismatch draws at slow_hot (runs/mismatch_slow_hot.md) |
 | `make crossings` | the shortest benches at the crossings of the corners, from `runs/crossings.toml` (runs/crossings.md) |
+| `make twotone-extracted` | the sign-off's two-tone bench at typ with the extracted core: trim code, IIP3 and the spectrum lines from the bench's raw file (runs/twotone_extracted.md) |
+| `make curves` | gain and differential S11 against frequency at typ, and the noise figure against frequency at typ and slow_hot, from `runs/curves.toml` (runs/curves.md) |
+| `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
 `make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. The kit's KLayout deck was run on the same small test layouts and flagged none of the wide-metal pairs that break these rules (its space checks leave out a gap between a wide part and the line it belongs to), and its LU.b check passes an N+ strip whose far end lies 25 um from the tie, so the script measures both itself.
 
@@ -119,5 +124,5 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 | layout/ | the core's Magic script, its picture and the rule measurement |
 | signoff/ | the locked limits copies, the two configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
-| doc/ | design review table, design failure notes, the layout picture |
-| runs/ | results of make targets that CI does not run, the crossings configuration, and recorded attempts |
+| doc/ | design review table, design failure notes, the layout picture, the plot script and its pictures |
+| runs/ | results of make targets that CI does not run, the crossings and curves configurations, and recorded attempts |
