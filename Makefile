@@ -4,7 +4,7 @@ CONFIG := signoff/skirl.toml
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff sweep table mismatch supply crossings twotone-extracted curves plots pending layout layout-png rules
+.PHONY: setup test signoff sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current plots pending layout layout-png rules
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -53,6 +53,15 @@ twotone-extracted: layout
 
 curves: layout
 	$(PYTHON) -m skirl.records curves
+
+model-sweep: layout
+	$(PYTHON) -m skirl.records model
+
+trimmed: layout
+	$(PYTHON) -m skirl.records trimmed
+
+current: layout
+	$(PYTHON) -m skirl.records current
 
 plots:
 	$(PYTHON) doc/plots.py

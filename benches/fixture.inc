@@ -1,10 +1,6 @@
 * gain-bench fixture around one skirl macro, driven at node emf by the deck, which also sets tramp
 
-.param code=8
-.param bit3={floor(code/8)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit0={code-2*floor(code/2)}
+.include code.inc
 .csparam vdd_corner={vdd}
 
 * supply, full value for ac and a ramp from 0 V for the transient

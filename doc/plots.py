@@ -217,11 +217,62 @@ def two_tone(records):
     return figure
 
 
+def trimmed_gain(records):
+    path = records / "trimmed_gain.md"
+    rows = table(path, ["corner", "draw", "trim code", "gain at code 8 (dB)", "trimmed gain (dB)"])
+    corners = ("typ", "slow_hot", "slow_cold", "fast_cold")
+    if sorted({row[0] for row in rows}) != sorted(corners):
+        raise RecordError(f"{path}: corners are {sorted({row[0] for row in rows})}, not {sorted(corners)}")
+
+    figure = new_figure("Gain before and after trim, 20 mismatch draws a corner", source(path))
+    axes = figure.add_axes((0.13, 0.14, 0.83, 0.74))
+    axes.axhspan(13, 15, color="0.92")
+    for place, corner in enumerate(corners):
+        picked = [row for row in rows if row[0] == corner]
+        before = [number(row[3], path) for row in picked]
+        after = [number(row[4], path) for row in picked]
+        spread = [place + 0.3 * (index / max(len(picked) - 1, 1) - 0.5) for index in range(len(picked))]
+        axes.plot([x - 0.18 for x in spread], before, ".", color="0.55", label="code 8" if place == 0 else None)
+        axes.plot([x + 0.18 for x in spread], after, ".", color="tab:blue", label="trimmed" if place == 0 else None)
+    axes.set_xticks(range(len(corners)), corners)
+    axes.set_ylabel("gain at 2.44 GHz (dB)")
+    axes.grid(alpha=0.3, axis="y")
+    axes.legend(fontsize=8, loc="lower right")
+    return figure
+
+
+def model_conditions(records):
+    path = records / "model_sweep.md"
+    columns = ["trim code", "gain, transistors (dB)", "gain, model (dB)", "NF, model (dB)", "P1dB, model (dBm)",
+               "IIP3, model (dBm)", "S11, model (dB)"]
+    supply = columns_of(table(path, ["supply (V)"] + columns), path)
+    temperature = columns_of(table(path, ["temperature (C)"] + columns), path)
+
+    figure = new_figure("Gain and NF against supply and temperature, typ, code held", source(path) + ", model")
+    for place, (values, label) in enumerate(((supply, "supply (V)"), (temperature, "temperature (C)"))):
+        axes = figure.add_axes((0.11 + 0.5 * place, 0.14, 0.30, 0.72))
+        noise_axes = axes.twinx()
+        axes.plot(values[0], values[3], marker=".", color="tab:blue", label="gain, model")
+        axes.plot(values[0], values[2], "x", color="k", markersize=5, label="gain, transistors")
+        noise_axes.plot(values[0], values[4], marker=".", color="tab:red", label="NF, model")
+        axes.set_xlabel(label)
+        axes.set_ylim(12.5, 15.5)
+        noise_axes.set_ylim(3.5, 6.5)
+        axes.set_ylabel("gain (dB)", color="tab:blue")
+        noise_axes.set_ylabel("NF (dB)", color="tab:red")
+        axes.grid(alpha=0.3)
+        if place == 0:
+            axes.legend(fontsize=7, loc="lower right")
+    return figure
+
+
 FIGURES = {
     "gain_s11.png": gain_and_s11,
     "gain_code.png": gain_against_code,
     "noise_figure.png": noise_figure,
     "twotone.png": two_tone,
+    "trimmed_gain.png": trimmed_gain,
+    "model_conditions.png": model_conditions,
 }
 
 

@@ -1,5 +1,6 @@
 """Records under runs/ that CI does not make: a long mismatch run of the trim, gain against supply, the crossings,
-the two-tone with the extracted core and the frequency curves."""
+the two-tone with the extracted core, the frequency curves, the trimmed gain over corners and draws, and the model
+against supply and temperature."""
 
 import argparse
 import csv
@@ -271,23 +272,128 @@ def frequency_curves(path):
     print(Path(path).read_text())
 
 
+MODEL_FIGURES = (("trim code", "trim_code", "{:.0f}"), ("gain, transistors (dB)", "gain_db", "{:.2f}"),
+                 ("gain, model (dB)", "model_gain_db", "{:.2f}"), ("NF, model (dB)", "model_nf_db", "{:.2f}"),
+                 ("P1dB, model (dBm)", "p1db_dbm", "{:.1f}"), ("IIP3, model (dBm)", "model_iip3_dbm", "{:.1f}"),
+                 ("S11, model (dB)", "model_s11_db", "{:.1f}"))
+
+
+def command_figures(path):
+    """Every name = value line of a command bench's log."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line.strip())
+        if match is None:
+            raise RecordError(f"{path}: unreadable line {line!r}")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def model_runs(setting, values):
+    """The model bench at typ with one setting moved, a row of figures for each value."""
+    out = Path(f"build/signoff/model_{setting}")
+    command = ["signoff", "sim", CONFIG, "model", "--corner", "typ", "--at", f"{setting}=" + ",".join(values),
+               "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    rows = []
+    for value in values:
+        log = out / "spec" / "model" / f"typ_{setting}_{float(value):.1f}" / "command.log"
+        if not log.exists():
+            log = out / "spec" / "model" / f"typ_{setting}_{value}" / "command.log"
+        if not log.exists():
+            raise RecordError(f"no model log for {setting} = {value} under {out}")
+        figures = command_figures(log)
+        rows.append([value] + [fmt.format(figure(figures, name, "model")) for _, name, fmt in MODEL_FIGURES])
+    return " ".join(command), rows
+
+
+def model_sweep(path):
+    lines = ["# Model against supply and temperature", "",
+             f"{netlist_words()}, from the model bench at typical process without mismatch (`make model-sweep`). "
+             "The code is chosen at 27 C and 1.20 V, then held. The transistor gain is the model bench's own "
+             "whole-macro AC run, and the other figures come from the model.", ""]
+    for setting, unit, values in (("vdd", "V", ("1.08", "1.14", "1.2", "1.26", "1.32")),
+                                  ("temp", "C", ("-40", "0", "27", "55", "85"))):
+        command, rows = model_runs(setting, values)
+        lines += [f"From `{command}`:", "",
+                  f"| {'supply' if setting == 'vdd' else 'temperature'} ({unit}) | "
+                  + " | ".join(label for label, _, _ in MODEL_FIGURES) + " |",
+                  "|---|" + "---|" * len(MODEL_FIGURES)]
+        lines += ["| " + " | ".join(row) + " |" for row in rows]
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
+    print(Path(path).read_text())
+
+
+def trimmed(path, samples=20):
+    corners = ("typ", "slow_hot", "slow_cold", "fast_cold")
+    lines = ["# Trimmed gain over corners and mismatch draws", "",
+             f"{netlist_words()}, from the trim bench with {samples} fixed-seed mismatch draws at each corner "
+             "(`make trimmed`).", ""]
+    table = ["| corner | draw | trim code | gain at code 8 (dB) | trimmed gain (dB) |", "|---|---|---|---|---|"]
+    for corner in corners:
+        out = Path(f"build/signoff/trimmed_{corner}")
+        command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(samples), "--out", str(out)]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+        lines.append(f"- {corner}: `{' '.join(command)}`")
+        for sample in range(1, samples + 1):
+            log = out / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log"
+            if not log.exists():
+                raise RecordError(f"no trim log for {corner} draw {sample} under {out}")
+            figures = command_figures(log)
+            table.append(f"| {corner} | {sample} | {figure(figures, 'trim_code', 'trim'):.0f} "
+                         f"| {figure(figures, 'gain_code8_db', 'trim'):.3f} | {figure(figures, 'gain_db', 'trim'):.3f} |")
+    Path(path).write_text("\n".join(lines + [""] + table) + "\n")
+    print(Path(path).read_text())
+
+
+def supply_current(path):
+    corners = ("typ", "slow_hot", "slow_cold", "fast_cold")
+    command = ["signoff", "sim", CONFIG, "current", "--out", "build/signoff/current"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    currents = {corner: bench_figures(done.stdout, "current", corner) for corner in corners}
+    lines = ["# Supply current against trim code", "",
+             f"{netlist_words()}, from `{' '.join(command)}` (`make current`), the operating point at each code "
+             "with the corner's own supply and temperature, the 20 uA reference included.", "",
+             "| code | " + " | ".join(f"{corner} (mA)" for corner in corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    for code in range(16):
+        lines.append(f"| {code} | " + " | ".join(
+            f"{figure(currents[corner], f'supply_c{code}_ma', 'current'):.3f}" for corner in corners) + " |")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(Path(path).read_text())
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=("mismatch", "supply", "crossings", "twotone", "curves"))
+    parser.add_argument("record", choices=("mismatch", "supply", "crossings", "twotone", "curves", "model", "trimmed",
+                                           "current"))
     parser.add_argument("--corner", default="slow_hot")
     parser.add_argument("--samples", type=int, default=300)
     parser.add_argument("--output")
     arguments = parser.parse_args()
+    try:
+        record(arguments)
+    except RecordError as error:
+        sys.exit(f"records: {error}")
+
+
+def record(arguments):
     if arguments.record == "mismatch":
         mismatch(arguments.corner, arguments.samples, arguments.output or f"runs/mismatch_{arguments.corner}.md")
-    elif arguments.record == "supply":
-        supply(arguments.output or "runs/supply.md")
-    elif arguments.record == "crossings":
-        crossings(arguments.output or "runs/crossings.md")
-    elif arguments.record == "twotone":
-        extracted_twotone(arguments.output or "runs/twotone_extracted.md")
-    else:
-        frequency_curves(arguments.output or "runs/curves.md")
+        return
+    writers = {"supply": (supply, "supply"), "crossings": (crossings, "crossings"),
+               "twotone": (extracted_twotone, "twotone_extracted"), "model": (model_sweep, "model_sweep"),
+               "current": (supply_current, "supply_current"), "trimmed": (trimmed, "trimmed_gain"),
+               "curves": (frequency_curves, "curves")}
+    write, name = writers[arguments.record]
+    write(arguments.output or f"runs/{name}.md")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-"""Results table for the README, from the values that a whole signoff run leaves."""
+"""Results table for the README and the datasheet, from the values that a whole signoff run leaves."""
 
+import argparse
 import csv
 import sys
 import tomllib
@@ -50,7 +51,14 @@ def holds_macro(config, bench_name):
     return False
 
 
-def table(values_path, config="signoff/skirl.toml"):
+def source_words(netlist, extracted, bench):
+    """Where a figure comes from: signoff's netlist word, the drawn cells, and the model for the model bench."""
+    words = f"{netlist}, {' and '.join(extracted)} extracted" if extracted and netlist == "schematic" else netlist
+    return f"model, blocks {words}" if bench == "model" else words
+
+
+def measured(values_path, config="signoff/skirl.toml"):
+    """For each row of the configuration: the row, its figure at each corner as text, and the figure's source."""
     # signoff labels a run "schematic" while any of its cells is one, so the drawn cells are named here
     drawn = drawn_cells(config)
     values = defaultdict(lambda: defaultdict(list))
@@ -58,27 +66,51 @@ def table(values_path, config="signoff/skirl.toml"):
         for record in csv.DictReader(source):
             corner = record["where"].split(" sample")[0]
             values[record["row"]][corner].append((float(record["value"]), record["netlist"]))
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | netlist |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    result = []
     for row in rows(config):
         found = values.get(row["name"], {})
-        extracted = drawn if holds_macro(config, row["figure"].split(".")[0]) else []
+        bench = row["figure"].split(".")[0]
+        extracted = drawn if holds_macro(config, bench) else []
         cells, netlists = [], set()
         for corner in CORNERS:
-            measured = found.get(corner, [])
-            netlists.update(f"{netlist}, {' and '.join(extracted)} extracted" if extracted and netlist == "schematic"
-                            else netlist for _, netlist in measured)
-            figures = [value for value, _ in measured]
+            taken = found.get(corner, [])
+            netlists.update(source_words(netlist, extracted, bench) for _, netlist in taken)
+            figures = [value for value, _ in taken]
             if not figures:
                 cells.append("")
             elif len(figures) == 1:
                 cells.append(f"{figures[0]:.4g}")
             else:
                 cells.append(f"{min(figures):.4g} to {max(figures):.4g}")
+        result.append((row, cells, ", ".join(sorted(netlists)) or "not measured"))
+    return result
+
+
+def table(values_path, config="signoff/skirl.toml"):
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | netlist |",
+             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row, cells, netlist in measured(values_path, config):
         lines.append(f"| {row['name']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(netlists)) or 'not measured'} |")
+                     + f" | {netlist} |")
     return "\n".join(lines)
 
 
+def rst_table(values_path, config="signoff/skirl.toml"):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - row", "     - limit", "     - unit"] + [f"     - {corner}" for corner in CORNERS] + ["     - source"]
+    for row, cells, netlist in measured(values_path, config):
+        lines += [f"   * - {row['name']}", f"     - {limit(row)}", f"     - {row.get('unit', '')}"]
+        lines += [f"     - {cell}" for cell in cells] + [f"     - {netlist}"]
+    return "\n".join(line.rstrip() for line in lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m skirl.results", description=__doc__)
+    parser.add_argument("values", nargs="?", default="build/signoff/skirl/spec/values.csv")
+    parser.add_argument("--rst", action="store_true", help="a list-table for the datasheet")
+    arguments = parser.parse_args(argv)
+    print(rst_table(arguments.values) if arguments.rst else table(arguments.values))
+
+
 if __name__ == "__main__":
-    print(table(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/skirl/spec/values.csv"))
+    main()

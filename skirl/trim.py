@@ -46,14 +46,17 @@ def choose(gain_code8_db, offsets, target):
     return int(np.argmin(error))
 
 
-DECK = """SKIRL trim bench, 16 codes on one macro
-.include {header}
+# the macro in the gain bench's fixture, for decks that a command writes
+FIXTURE = """.include {header}
 .include {netlist}
 .include {root}/cells/skirl.spice
 .include {root}/benches/fixture.inc
 .param tramp=10n
 vemf emf 0 dc 0 ac 1
-.control
+"""
+
+DECK = """SKIRL trim bench, 16 codes on one macro
+""" + FIXTURE + """.control
 set vdd_corner = $&const.vdd_corner
 alterparam vdd = {tester_vdd}
 alterparam code = 8
@@ -106,12 +109,16 @@ def parse(text):
     return tester_gain, gains
 
 
-def main():
+def bench_environment(program):
+    """Run folder, header and netlist that signoff gives a command bench."""
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        sys.exit(f"trim: {missing} is not set; run this as a signoff command bench")
+        sys.exit(f"{program}: {missing} is not set; run this as a signoff command bench")
+
+
+def main():
+    folder, header, netlist = bench_environment("trim")
     try:
         offsets, target = read_table()
         tester_gain, gains = simulate(folder, header, netlist)

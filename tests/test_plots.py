@@ -7,8 +7,9 @@ import pytest
 
 from conftest import ROOT, quiet_environment
 
-RECORDS = ("curves.md", "code_sweep.md", "twotone_extracted.md")
-PICTURES = ("gain_s11.png", "gain_code.png", "noise_figure.png", "twotone.png")
+RECORDS = ("curves.md", "code_sweep.md", "twotone_extracted.md", "trimmed_gain.md", "model_sweep.md")
+PICTURES = ("gain_s11.png", "gain_code.png", "noise_figure.png", "twotone.png", "trimmed_gain.png",
+            "model_conditions.png")
 
 
 @pytest.fixture
@@ -60,6 +61,10 @@ def test_a_missing_record_fails(records, tmp_path, name):
     ("twotone_extracted.md", "| third-order product |", "| product |"),
     ("twotone_extracted.md", "| IIP3 | ", "| IIP3 | 1"),
     ("twotone_extracted.md", "`make twotone-extracted`", "the make target"),
+    ("trimmed_gain.md", "| fast_cold | 1 |", "| fast | 1 |"),
+    ("trimmed_gain.md", "| typ | 1 | 6 | ", "| typ | 1 | 6 | x"),
+    ("model_sweep.md", "| 1.2 | ", "| 1.2 V | "),
+    ("model_sweep.md", "| temperature (C) |", "| temperature |"),
 ])
 def test_a_garbled_record_fails(records, tmp_path, name, old, new):
     spoil(records / name, old, new)

@@ -1,0 +1,603 @@
+"""Model of the SKIRL macro, built on block benches run at the same corner.
+
+Every quantity is per side of the differential circuit.  The core is a two-port
+(source node, drain node) measured with both ports held, so its admittances
+hold R1, the pair with the gate boost of the cross-coupling, and the core's own
+capacitances.  The coils, tank and buffer are measured alone.  The design
+equations then join them: the source network and La feed the source node, the
+core turns its voltage into drain current, the tank and the buffer input load
+the drain, and the follower drives the mixer gates.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from skirl.trim import CODES, FIXTURE, bench_environment
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+# gain fixture, per side
+SOURCE_RESISTANCE = 50.0
+BLOCK_CAPACITANCE = 100e-12
+PORT_RESISTANCE = 100.0
+
+FREQUENCIES = np.linspace(2.40e9, 2.48e9, 9)
+CENTRE = 4
+
+# design current of the dac, 40 uA a unit into the pair, twelve base units
+UNIT_CURRENT = 40e-6
+BASE_UNITS = 12
+
+# large-signal bench: source-node amplitudes per side, and the window over whole periods after settling
+AMPLITUDES = (0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.2, 0.28, 0.4)
+PERIODS = 4
+SETTLE = 3e-9
+FIT_LIMIT = 0.04
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# block benches
+
+HEAD = """{title}
+.include {header}
+.include {netlist}
+.include {root}/benches/code.inc
+vsupply vdd 0 {{vdd}}
+"""
+
+BIAS = """iref vdd iref 20u
+rrefpar vdd iref 1meg
+crefpar vdd iref 1p
+vtrim3 trim3 0 {{vdd*bit3}}
+vtrim2 trim2 0 {{vdd*bit2}}
+vtrim1 trim1 0 {{vdd*bit1}}
+vtrim0 trim0 0 {{vdd*bit0}}
+"""
+
+SWEEP = "lin 9 2.40g 2.48g"
+
+CORE = HEAD + BIAS + """
+* drains held at the supply, sources driven through 1 F so they keep their own dc level
+vdp dp 0 dc {{vdd}} ac 0
+vdn dn 0 dc {{vdd}} ac 0
+vsp drivep 0 dc 0 ac 1
+vsn driven 0 dc 0 ac 1 180
+csp drivep sp 1
+csn driven sn 1
+xcore sp sn dp dn iref trim3 trim2 trim1 trim0 vbuf vdd 0 skirl_core
+
+* differential port currents as noiseless voltages
+hdrain drain_current 0 poly(2) vdp vdn 0 1 -1
+hsource source_current 0 poly(2) vsp vsn 0 1 -1
+
+* the noise analysis refuses klu
+.option sparse
+.control
+{conditions}
+foreach code {codes}
+  alterparam code = $code
+  reset
+  op
+  let pair_current = -i(vdp)
+  let source_level = v(sp)
+  echo bias $code $&pair_current $&source_level
+
+  ac {sweep}
+  let y11 = -i(vsp)/v(sp)
+  let y21 = -i(vdp)/v(sp)
+{source_drive}
+  let boost = mag((v(xcore.gp)-v(sp))/v(sp))
+  echo boost $code $&boost
+
+  alter vsp acmag = 0
+  alter vsn acmag = 0
+  alter vdp acmag = 1
+  alter vdn acmag = 1
+  alter vdn acphase = 180
+  ac {sweep}
+  let y12 = -i(vsp)/v(dp)
+  let y22 = -i(vdp)/v(dp)
+{drain_drive}
+  alter vsp acmag = 1
+  alter vsn acmag = 1
+  alter vdp acmag = 0
+  alter vdn acmag = 0
+
+  * short-circuit noise currents, per side
+  noise v(drain_current) vsp {sweep} 1
+  setplot previous
+  let drain_noise = onoise_spectrum^2/2
+  echo drain_noise $code $&drain_noise
+  noise v(source_current) vsp {sweep} 1
+  setplot previous
+  let source_noise = onoise_spectrum^2/2
+  echo source_noise $code $&source_noise
+end
+.endc
+.end
+"""
+
+LARGE = HEAD + BIAS + """
+* sources driven through 1 F, drains on the tank and the buffer
+.param amplitude=0.01
+vsp drivep 0 dc 0 sin(0 {{amplitude}} {frequency})
+vsn driven 0 dc 0 sin(0 {{-amplitude}} {frequency})
+csp drivep sp 1
+csn driven sn 1
+xcore sp sn dp dn iref trim3 trim2 trim1 trim0 vbuf vdd 0 skirl_core
+xtank dp dn vdd 0 skirl_tank
+xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
+.include {root}/benches/load.inc
+xloadp outp skirl_mixer_gate
+xloadn outn skirl_mixer_gate
+.control
+{conditions}
+alterparam code = {code}
+foreach amplitude {amplitudes}
+  alterparam amplitude = $amplitude
+  reset
+  tran 4p {stop} 0 4p
+  let drain = (v(dp)-v(dn))/2
+  let output = (v(outp)-v(outn))/2
+  let drain_cos = drain*cos(2*pi*{frequency}*time)
+  let drain_sin = drain*sin(2*pi*{frequency}*time)
+  let output_cos = output*cos(2*pi*{frequency}*time)
+  let output_sin = output*sin(2*pi*{frequency}*time)
+  meas tran drain_cos_part integ drain_cos from={start} to={stop}
+  meas tran drain_sin_part integ drain_sin from={start} to={stop}
+  meas tran output_cos_part integ output_cos from={start} to={stop}
+  meas tran output_sin_part integ output_sin from={start} to={stop}
+  let drain_swing = 2*sqrt(drain_cos_part^2+drain_sin_part^2)/({stop}-{start})
+  let output_swing = 2*sqrt(output_cos_part^2+output_sin_part^2)/({stop}-{start})
+  echo drain $amplitude $&drain_swing
+  echo output $amplitude $&output_swing
+end
+.endc
+.end
+"""
+
+PASSIVES = HEAD + """
+* tank driven differentially at its drains, la driven alone
+xtank dp dn vdd 0 skirl_tank
+idp 0 dp dc 0 ac 1
+idn 0 dn dc 0 ac 1 180
+xla la 0 skirl_coil l={la} q={qa}
+ila 0 la dc 0 ac 1
+.control
+{conditions}
+ac {sweep}
+let tank = v(dp)
+let la = v(la)
+{passive_echo}
+.endc
+.end
+"""
+
+BUFFER = HEAD + BIAS + """
+* core for the sink bias, its drains held
+vcp dcp 0 dc {{vdd}}
+vcn dcn 0 dc {{vdd}}
+xcore csp csn dcp dcn iref trim3 trim2 trim1 trim0 vbuf vdd 0 skirl_core
+
+* buffer inputs held at the supply, which the tank's coils drop by under 10 mV
+vip dp 0 dc {{vdd}} ac 1
+vin dn 0 dc {{vdd}} ac 1 180
+xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
+.include {root}/benches/load.inc
+xloadp outp skirl_mixer_gate
+xloadn outn skirl_mixer_gate
+.option sparse
+.control
+{conditions}
+op
+ac {sweep}
+let follower = v(outp)/v(dp)
+let input = -i(vip)/v(dp)
+{buffer_echo}
+noise v(outp,outn) vip {sweep} 1
+setplot previous
+let output_noise = onoise_spectrum^2/2
+echo output_noise 0 $&output_noise
+.endc
+.end
+"""
+
+MACRO = """SKIRL model check, whole macro at the trimmed code
+""" + FIXTURE + """.include {root}/benches/trim.inc
+.control
+{conditions}
+ac {sweep}
+let gain = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
+echo macro_gain 0 $&gain
+.endc
+.end
+"""
+
+
+def echo_complex(key, *names):
+    """Control lines that print the real and imaginary parts of vectors, since echo prints only the real part."""
+    lines = []
+    for name in names:
+        lines += [f"let {name}r = real({name})", f"let {name}i = imag({name})",
+                  f"echo {name}r {key} $&{name}r", f"echo {name}i {key} $&{name}i"]
+    return "\n".join(lines)
+
+
+def conditions(vdd, temp):
+    """Control lines that move a bench off the corner's own supply and temperature."""
+    lines = []
+    if vdd is not None:
+        lines.append(f"alterparam vdd = {vdd}")
+    if temp is not None:
+        lines.append(f"option temp = {temp}")
+    if lines:
+        lines.append("reset")
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, text):
+    deck = Path(folder) / f"model_{name}.sp"
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    notes = deck.with_suffix(".err")
+    # ngspice's notes go to stderr, apart, because a note can land inside an echoed line
+    with open(log, "w") as output, open(notes, "w") as errors:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=errors)
+    text = log.read_text()
+    if done.returncode != 0 or re.search(r"(?m)^Error", text + notes.read_text()):
+        raise ModelError(f"ngspice failed on {deck}, see {log} and {notes}")
+    return text
+
+
+def parse(text, name, keys, points, bench):
+    """Rows 'name key v1 v2 ...' of one bench's echo lines, as an array with a row for each key."""
+    found = {}
+    for key, values in re.findall(rf"(?m)^{name} (\d+) (.*?)\s*$", text):
+        if int(key) in found:
+            raise ModelError(f"{bench} bench printed {name} for {key} twice")
+        try:
+            found[int(key)] = np.array([float(value) for value in values.split()])
+        except ValueError:
+            raise ModelError(f"{bench} bench printed an unreadable {name} line for {key}: {values!r}") from None
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise ModelError(f"{bench} bench printed no {name} for {missing}")
+    rows = np.array([found[key] for key in keys]) if all(found[key].size == points for key in keys) else None
+    if rows is None:
+        raise ModelError(f"{bench} bench printed {name} with other than {points} values")
+    if not np.all(np.isfinite(rows)):
+        raise ModelError(f"{bench} bench printed {name} values that are not finite")
+    return rows
+
+
+def parse_amplitudes(text, node):
+    """Swing of a node at each source amplitude of the large-signal bench, in the order of AMPLITUDES."""
+    found = re.findall(rf"(?m)^{node} (\S+) (\S+)\s*$", text)
+    try:
+        pairs = [(float(amplitude), float(drain)) for amplitude, drain in found]
+    except ValueError:
+        raise ModelError(f"large-signal bench printed an unreadable {node} line: {found}") from None
+    if [amplitude for amplitude, _ in pairs] != list(AMPLITUDES):
+        raise ModelError(f"large-signal bench printed {node} amplitudes {[a for a, _ in pairs]}, "
+                         f"not {list(AMPLITUDES)}")
+    swing = np.array([value for _, value in pairs])
+    if not np.all(np.isfinite(swing)) or np.any(swing <= 0):
+        raise ModelError(f"large-signal bench printed a {node} swing that is not positive and finite")
+    return swing / np.array(AMPLITUDES) / (swing[0] / AMPLITUDES[0])
+
+
+def complex_rows(text, name, keys, points, bench):
+    return parse(text, name + "r", keys, points, bench) + 1j * parse(text, name + "i", keys, points, bench)
+
+
+def input_coil():
+    """La and its q, as the top level places them."""
+    text = (ROOT / "cells" / "skirl.spice").read_text()
+    found = re.search(r"(?m)^xlap inp sp skirl_coil l=(\S+) q=(\S+)\s*$", text)
+    if not found:
+        raise ModelError("cells/skirl.spice places no input coil xlap")
+    return found[1], found[2]
+
+
+@dataclass
+class Blocks:
+    temperature: float
+    pair_current: np.ndarray      # code
+    source_level: np.ndarray      # code
+    y11: np.ndarray               # code x frequency
+    y12: np.ndarray
+    y21: np.ndarray
+    y22: np.ndarray
+    drain_noise: np.ndarray       # code x frequency, A2/Hz
+    source_noise: np.ndarray
+    boost: np.ndarray             # code x frequency, gate-source over source swing
+    compression: dict             # code: drain and output swings per source swing over their small-signal values
+    tank: np.ndarray              # frequency
+    coil: np.ndarray
+    follower: np.ndarray
+    buffer_input: np.ndarray
+    buffer_noise: np.ndarray
+
+
+def measure(folder, header, netlist, temperature, large_codes, vdd=None, temp=None):
+    """Run the block benches at one corner, optionally moved to another supply and temperature."""
+    codes = list(range(CODES))
+    common = dict(header=header, netlist=netlist, root=ROOT, conditions=conditions(vdd, temp), sweep=SWEEP)
+    points = len(FREQUENCIES)
+
+    core = run_deck(folder, "core", CORE.format(title="SKIRL model block bench, core", codes=" ".join(map(str, codes)),
+                                                source_drive=echo_complex("$code", "y11", "y21"),
+                                                drain_drive=echo_complex("$code", "y12", "y22"), **common))
+    bias = parse(core, "bias", codes, 2, "core")
+    y = {name: complex_rows(core, name, codes, points, "core") for name in ("y11", "y12", "y21", "y22")}
+
+    stop = SETTLE + PERIODS / FREQUENCIES[CENTRE]
+    compression = {}
+    for code in large_codes:
+        text = run_deck(folder, f"large_c{code}", LARGE.format(
+            title="SKIRL model block bench, core on its tank at large signal", code=code,
+            amplitudes=" ".join(map(str, AMPLITUDES)), frequency=FREQUENCIES[CENTRE], start=SETTLE, stop=stop,
+            **common))
+        compression[code] = (parse_amplitudes(text, "drain"), parse_amplitudes(text, "output"))
+
+    la, qa = input_coil()
+    passives = run_deck(folder, "passives", PASSIVES.format(title="SKIRL model block bench, tank and la", la=la, qa=qa,
+                                                            passive_echo=echo_complex(0, "tank", "la"), **common))
+    buffer = run_deck(folder, "buffer", BUFFER.format(title="SKIRL model block bench, buffer",
+                                                      buffer_echo=echo_complex(0, "follower", "input"), **common))
+
+    return Blocks(
+        temperature=temperature,
+        pair_current=bias[:, 0], source_level=bias[:, 1], **y,
+        drain_noise=parse(core, "drain_noise", codes, points, "core"),
+        source_noise=parse(core, "source_noise", codes, points, "core"),
+        boost=parse(core, "boost", codes, points, "core"), compression=compression,
+        tank=complex_rows(passives, "tank", [0], points, "passives")[0],
+        coil=complex_rows(passives, "la", [0], points, "passives")[0],
+        follower=complex_rows(buffer, "follower", [0], points, "buffer")[0],
+        buffer_input=complex_rows(buffer, "input", [0], points, "buffer")[0],
+        buffer_noise=parse(buffer, "output_noise", [0], points, "buffer")[0])
+
+
+def macro_gain(folder, header, netlist, vdd=None, temp=None):
+    """Transistor gain of the whole macro over the band at the code that its trim step chooses."""
+    text = run_deck(folder, "macro", MACRO.format(header=header, netlist=netlist, root=ROOT,
+                                                  conditions=conditions(vdd, temp), sweep=SWEEP))
+    codes = re.findall(r"(?m)^trim_code = (\S+)\s*$", text)
+    if len(codes) != 1:
+        raise ModelError("the whole-macro bench printed no trim code")
+    return int(float(codes[0])), parse(text, "macro_gain", [0], len(FREQUENCIES), "macro")[0]
+
+
+# the design equations
+
+class Stage:
+    """The macro at one code, from the block figures."""
+
+    def __init__(self, blocks, code):
+        self.blocks = blocks
+        self.code = code
+        omega = 2 * np.pi * FREQUENCIES
+
+        # source network and la in series feed the source node
+        self.coil = blocks.coil
+        self.source_impedance = SOURCE_RESISTANCE + 1 / (1j * omega * BLOCK_CAPACITANCE) + self.coil
+        self.source_admittance = 1 / self.source_impedance
+
+        # core two-port, the tank and the buffer input on the drain
+        self.y11 = blocks.y11[code]
+        self.y12 = blocks.y12[code]
+        self.y21 = blocks.y21[code]
+        self.y22 = blocks.y22[code]
+        self.load = 1 / blocks.tank + blocks.buffer_input
+
+        # the drain's feedback through y12 is part of the node's input admittance
+        self.input_admittance = self.y11 - self.y12 * self.y21 / (self.y22 + self.load)
+
+    def source_stepup(self):
+        """Source-node voltage over port voltage, the series resonance of la with the node."""
+        return 1 / (1 + self.coil * self.input_admittance)
+
+    def drain_stepup(self):
+        """Drain voltage over source-node voltage."""
+        return -self.y21 / (self.y22 + self.load)
+
+    def gain(self):
+        """Differential output over differential port voltage, as the gain bench reads it."""
+        return self.source_stepup() * self.drain_stepup() * self.blocks.follower
+
+    def gain_db(self):
+        return 20 * np.log10(np.abs(self.gain()))
+
+    def s11_db(self):
+        impedance = self.coil + 1 / self.input_admittance
+        reflection = (impedance - SOURCE_RESISTANCE) / (impedance + SOURCE_RESISTANCE)
+        return 20 * np.log10(np.abs(reflection))
+
+    def gate_boost(self):
+        """Gate-source swing over source swing, which the cross-coupling raises above 1."""
+        return self.blocks.boost[self.code]
+
+    def gm(self):
+        """Drain current per gate-source volt, the boost taken out."""
+        return np.abs(self.y21) / self.gate_boost()
+
+    def node_response(self, source_current, drain_current):
+        """Node voltages for currents injected into the source and drain nodes."""
+        matrix = np.array([[self.source_admittance + self.y11, self.y12],
+                           [self.y21, self.y22 + self.load]])
+        matrix = np.moveaxis(matrix, -1, 0)
+        injected = np.stack(np.broadcast_arrays(source_current, drain_current), axis=-1)[..., None]
+        return np.linalg.solve(matrix, injected)[..., 0]
+
+    def output_for(self, source_current, drain_current):
+        return self.node_response(source_current, drain_current)[:, 1] * self.blocks.follower
+
+    def noise_lines(self):
+        """Output noise of each source, V2/Hz per side, the source's at 290 K."""
+        kt = 4 * BOLTZMANN * self.blocks.temperature
+        series = np.abs(self.output_for(self.source_admittance, 0)) ** 2
+        pair = self.blocks.drain_noise[self.code]
+        resistor = self.blocks.source_noise[self.code] - pair
+        if np.any(resistor < 0):
+            raise ModelError("the source node's short-circuit noise is below the drain's, so R1 has none left")
+        return {
+            "source": 4 * BOLTZMANN * T0 * SOURCE_RESISTANCE * series,
+            "la": kt * self.coil.real * series,
+            "pair": pair * np.abs(self.output_for(1, -1)) ** 2,
+            "r1": resistor * np.abs(self.output_for(1, 0)) ** 2,
+            "tank": kt * (1 / self.blocks.tank).real * np.abs(self.output_for(0, 1)) ** 2,
+            "buffer": self.blocks.buffer_noise,
+        }
+
+    def noise_figure_db(self):
+        lines = self.noise_lines()
+        return 10 * np.log10(sum(lines.values()) / lines["source"])
+
+    def node_total(self):
+        """Admittance that the source node's own current sees, at the middle frequency."""
+        return self.source_admittance[CENTRE] + self.input_admittance[CENTRE]
+
+    def measured_compression(self):
+        try:
+            return self.blocks.compression[self.code]
+        except KeyError:
+            raise ModelError(f"the large-signal bench was not run at code {self.code}") from None
+
+    def compression(self, amplitude):
+        """Pair current and output at a source-node amplitude over their small-signal values."""
+        if not AMPLITUDES[0] <= amplitude <= AMPLITUDES[-1]:
+            raise ModelError(f"a source swing of {amplitude:.3g} V lies outside the large-signal bench's range")
+        drain, output = self.measured_compression()
+        return np.interp(amplitude, AMPLITUDES, drain), np.interp(amplitude, AMPLITUDES, output)
+
+    def iip3_dbm(self):
+        """Input intercept from the third-order terms of the pair and the buffer, with the source node's feedback."""
+        drain, output = (cubic_term(measured) for measured in self.measured_compression())
+
+        # the node's own voltage carries the pair's third-order current back
+        third = output + self.y21[CENTRE] / self.node_total() * drain
+        amplitude = np.sqrt(4 / 3 / np.abs(third))
+        port = 2 * amplitude / np.abs(self.source_stepup()[CENTRE])
+        return port_power_dbm(port)
+
+    def large_signal(self, amplitude):
+        """Source emf, port voltage and output for a source-node amplitude, the pair and buffer compressed."""
+        drain, output = self.compression(amplitude)
+        node = self.node_total() + (1 - drain) * self.y21[CENTRE]
+        emf = amplitude * node / self.source_admittance[CENTRE]
+        current = (emf - amplitude) * self.source_admittance[CENTRE]
+        port = amplitude + self.coil[CENTRE] * current
+        swing = -output * self.y21[CENTRE] * amplitude / (self.y22[CENTRE] + self.load[CENTRE]) \
+            * self.blocks.follower[CENTRE]
+        return emf, port, swing
+
+    def p1db_dbm(self):
+        """Input 1 dB compression at the middle frequency, the pair's compression against its own node."""
+        emf, _, swing = self.large_signal(AMPLITUDES[0])
+        linear = np.abs(swing / emf)
+
+        def compression_db(amplitude):
+            emf, _, output = self.large_signal(amplitude)
+            return 20 * np.log10(np.abs(output / emf) / linear) + 1
+
+        if compression_db(AMPLITUDES[-1]) > 0:
+            raise ModelError("the gain has not fallen by 1 dB at the large-signal bench's top amplitude")
+        amplitude = optimize.brentq(compression_db, AMPLITUDES[0], AMPLITUDES[-1], xtol=1e-7)
+        _, port, _ = self.large_signal(amplitude)
+        return port_power_dbm(2 * np.abs(port))
+
+
+def cubic_term(compression):
+    """Third-order over first-order term, from a describing gain at small amplitudes."""
+    amplitudes = np.array(AMPLITUDES)
+    inside = amplitudes <= FIT_LIMIT + 1e-12
+    if np.count_nonzero(inside) < 3:
+        raise ModelError("the large-signal bench has too few small amplitudes for a fit")
+    terms = np.vstack([np.ones(np.count_nonzero(inside)), amplitudes[inside] ** 2]).T
+    (level, slope), *_ = np.linalg.lstsq(terms, compression[inside], rcond=None)
+    return 4 / 3 * slope / level
+
+
+def port_power_dbm(amplitude):
+    """Power of a differential port amplitude into 100 ohm, as the two-tone bench reads it."""
+    return 10 * np.log10(amplitude ** 2 / (2 * PORT_RESISTANCE) / 1e-3)
+
+
+# command bench
+
+def figures(blocks, code, macro):
+    stage = Stage(blocks, code)
+    model = stage.gain_db()
+    lines = stage.noise_lines()
+    noise = sum(lines.values())
+    gains = np.array([Stage(blocks, each).gain_db()[CENTRE] for each in range(CODES)])
+    steps = np.diff(gains)
+    result = {
+        "trim_code": code,
+        "gain_db": macro[CENTRE],
+        "model_gain_db": model[CENTRE],
+        "gain_error_db": abs(model[CENTRE] - macro[CENTRE]),
+        "band_error_db": np.max(np.abs(model - macro)),
+        "p1db_dbm": stage.p1db_dbm(),
+        "model_iip3_dbm": stage.iip3_dbm(),
+        "model_nf_db": stage.noise_figure_db()[CENTRE],
+        "model_s11_db": np.max(stage.s11_db()),
+        "model_source_stepup_db": 20 * np.log10(np.abs(stage.source_stepup()[CENTRE])),
+        "model_gate_boost": stage.gate_boost()[CENTRE],
+        "model_drain_stepup_db": 20 * np.log10(np.abs(stage.drain_stepup()[CENTRE])),
+        "model_buffer_db": 20 * np.log10(np.abs(blocks.follower[CENTRE])),
+        "model_pair_ma": 1e3 * blocks.pair_current[code],
+        "model_pair_ratio": blocks.pair_current[code] / (UNIT_CURRENT * (BASE_UNITS + code)),
+        "model_gm_ms": 1e3 * stage.gm()[CENTRE],
+        "model_node_ohm": 1 / stage.input_admittance[CENTRE].real,
+        "model_tank_ohm": np.abs(blocks.tank[CENTRE]),
+        "model_step_min_db": steps.min(),
+        "model_step_max_db": steps.max(),
+    }
+    for name, line in lines.items():
+        result[f"model_noise_{name}_pct"] = 100 * line[CENTRE] / noise[CENTRE]
+    for each, gain in enumerate(gains):
+        result[f"model_gain_code{each}_db"] = gain
+    return result
+
+
+def corner_temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise ModelError("SIGNOFF_TEMP is not set to a temperature") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m skirl.model",
+                                     description="the SKIRL model against the transistors, as a signoff command bench")
+    parser.parse_args(argv)
+    folder, header, netlist = bench_environment("model")
+    try:
+        code, macro = macro_gain(folder, header, netlist)
+        blocks = measure(folder, header, netlist, corner_temperature(), [code])
+        result = figures(blocks, code, macro)
+    except (ModelError, ValueError, np.linalg.LinAlgError) as error:
+        sys.exit(f"model: {error}")
+    for name, value in result.items():
+        if not np.isfinite(value):
+            sys.exit(f"model: {name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

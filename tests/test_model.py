@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from skirl import model
+
+KT0 = 4 * model.BOLTZMANN * model.T0
+POINTS = len(model.FREQUENCIES)
+AMPLITUDES = np.array(model.AMPLITUDES)
+
+
+def flat(value, codes=1):
+    return np.full((codes, POINTS), value, dtype=complex)
+
+
+def matched_stage(monkeypatch, drain_noise=0.0, buffer_noise=0.0, compression=None):
+    """A matched common-gate stage: gm of 1/50 S is the whole source-node admittance, a 500 ohm tank, no coil."""
+    monkeypatch.setattr(model, "BLOCK_CAPACITANCE", 1e6)
+    if compression is None:
+        compression = (np.ones(len(model.AMPLITUDES)), np.ones(len(model.AMPLITUDES)))
+    blocks = model.Blocks(
+        temperature=model.T0,
+        pair_current=np.array([1e-3]), source_level=np.array([0.15]),
+        y11=flat(0.02), y12=flat(0), y21=flat(-0.02), y22=flat(0),
+        drain_noise=np.full((1, POINTS), drain_noise), source_noise=np.full((1, POINTS), drain_noise),
+        boost=np.full((1, POINTS), 1.0), compression={0: compression},
+        tank=np.full(POINTS, 500.0, dtype=complex), coil=np.zeros(POINTS, dtype=complex),
+        follower=np.full(POINTS, 0.8, dtype=complex), buffer_input=np.zeros(POINTS, dtype=complex),
+        buffer_noise=np.full(POINTS, buffer_noise))
+    return model.Stage(blocks, 0)
+
+
+def test_matched_stage_gain(monkeypatch):
+    stage = matched_stage(monkeypatch)
+    # port to source 1, source to drain 0.02 x 500 = 10, buffer 0.8
+    assert np.allclose(stage.gain_db(), 20 * np.log10(8.0), atol=1e-6)
+    assert np.allclose(stage.source_stepup(), 1.0)
+
+
+def test_s11_of_a_known_mismatch(monkeypatch):
+    # 100 ohm at the node against 50 ohm reflects a third
+    stage = matched_stage(monkeypatch)
+    stage.input_admittance = np.full(POINTS, 0.01, dtype=complex)
+    assert np.allclose(stage.s11_db(), 20 * np.log10(1 / 3))
+
+
+def test_matched_stage_noise_figure(monkeypatch):
+    # drain noise 4kT gamma gm with gamma 2/3 gives F = 1 + gamma + 4 Rs / R_L = 1 + 2/3 + 0.4
+    stage = matched_stage(monkeypatch, drain_noise=KT0 * 2 / 3 * 0.02)
+    lines = stage.noise_lines()
+    source = lines["source"][0]
+    assert lines["pair"][0] / source == pytest.approx(2 / 3, rel=1e-9)
+    assert lines["tank"][0] / source == pytest.approx(0.4, rel=1e-9)
+    assert lines["r1"][0] == pytest.approx(0, abs=1e-30)
+    assert stage.noise_figure_db()[0] == pytest.approx(10 * np.log10(1 + 2 / 3 + 0.4), abs=1e-9)
+
+
+def test_buffer_noise_adds_at_the_output(monkeypatch):
+    # source noise at the output is 4kT0 50 times the gain from emf, 4 squared
+    stage = matched_stage(monkeypatch, buffer_noise=KT0 * 50 * 16)
+    assert stage.noise_figure_db()[0] == pytest.approx(10 * np.log10(1 + 0.4 + 1), abs=1e-9)
+
+
+def test_p1db_of_a_known_output_compression(monkeypatch):
+    # output falls as 1/sqrt(1 + (a/k)^2), taken relative to the first amplitude a0
+    knee = 0.1
+    fine = np.linspace(model.AMPLITUDES[0], model.AMPLITUDES[-1], 20001)
+    monkeypatch.setattr(model, "AMPLITUDES", tuple(fine))
+    output = np.sqrt((1 + (fine[0] / knee) ** 2) / (1 + (fine / knee) ** 2))
+    stage = matched_stage(monkeypatch, compression=(np.ones(fine.size), output))
+    amplitude = knee * np.sqrt(10 ** 0.1 * (1 + (fine[0] / knee) ** 2) - 1)
+    # no coil, so the port carries the source-node swing
+    expected = 10 * np.log10((2 * amplitude) ** 2 / 200 / 1e-3)
+    assert stage.p1db_dbm() == pytest.approx(expected, abs=0.001)
+
+
+def test_cubic_term_of_a_known_describing_gain(monkeypatch):
+    # g1 x + g3 x^3 has the describing gain g1 + 3/4 g3 a^2
+    ratio = -2.0
+    compression = 1 + 0.75 * ratio * AMPLITUDES ** 2
+    assert model.cubic_term(compression) == pytest.approx(ratio, rel=1e-6)
+
+
+def test_iip3_without_feedback(monkeypatch):
+    # a linear pair leaves only the output's cubic term, whose intercept is sqrt(4/3 / |g3/g1|)
+    ratio = -4.0
+    output = 1 + 0.75 * ratio * AMPLITUDES ** 2
+    stage = matched_stage(monkeypatch, compression=(np.ones(AMPLITUDES.size), output))
+    amplitude = np.sqrt(4 / 3 / abs(ratio))
+    assert stage.iip3_dbm() == pytest.approx(10 * np.log10((2 * amplitude) ** 2 / 200 / 1e-3), abs=1e-6)
+
+
+CORE_TEXT = """y11r 0 1 2 3
+y11r 1 4 5 6
+"""
+
+
+def test_parse_reads_rows():
+    rows = model.parse(CORE_TEXT, "y11r", [0, 1], 3, "core")
+    assert rows.tolist() == [[1, 2, 3], [4, 5, 6]]
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("y11r 0 1 2 3\n", r"no y11r for \[1\]"),
+    ("y11r 0 1 2 3\ny11r 1 4 5\n", "other than 3"),
+    ("y11r 0 1 2 3\ny11r 1 4 x 6\n", "unreadable"),
+    ("y11r 0 1 2 3\ny11r 1 4 nan 6\n", "not finite"),
+    ("y11r 0 1 2 3\ny11r 0 1 2 3\ny11r 1 4 5 6\n", "twice"),
+    ("", "no y11r"),
+])
+def test_parse_fails_on_missing_or_garbled_output(text, problem):
+    with pytest.raises(model.ModelError, match=problem):
+        model.parse(text, "y11r", [0, 1], 3, "core")
+
+
+def test_amplitudes_must_all_be_there():
+    lines = "".join(f"drain {amplitude} {amplitude * 5}\n" for amplitude in model.AMPLITUDES)
+    assert np.allclose(model.parse_amplitudes(lines, "drain"), 1.0)
+    with pytest.raises(model.ModelError, match="amplitudes"):
+        model.parse_amplitudes(lines.split("\n", 1)[1], "drain")
+    with pytest.raises(model.ModelError, match="positive"):
+        rows = lines.splitlines()
+        rows[3] = f"drain {model.AMPLITUDES[3]} -1"
+        model.parse_amplitudes("\n".join(rows), "drain")
+
+
+def test_failed_deck_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        model.run_deck(tmp_path, "broken", "broken deck\nr1 1 0 {undefined_parameter}\n.op\n.end\n")
