@@ -58,3 +58,11 @@ The cross-coupling fault patched the core's schematic only. Once every bench too
 Layout traps of the kit's Magic generators
 ------------------------------------------
 A MOS with its gate contacted on one side only has its channel 0.095 um off the cell origin, which gave metal2 spacing errors and open gate buses until placement allowed for it. Two-finger units at l below 0.3 um have their gate contacts 0.08 um apart in metal1, and the script bridges them. The gate via of a 0.5/0.13 um switch sits too close to its drain, so the switches are drawn without it. Lone metal2 pads at resistor ends broke the minimum area, and a via stack on a 0.40 um gate bus left a 0.01 um notch. Where strips of the two nmos rows met in the channel between them, dc shorted to vss until the rows' strips were kept apart. Magic exits with 0 after a script error, so ``make layout`` reads its log for errors.
+
+Model compression from the pair's DC transfer
+---------------------------------------------
+The model's first large-signal bench swept the pair's sources differentially in DC, with the drains held and the gates at rest. The differential current of two square-law devices without a tail grows faster than linear once one side cuts off, so the transfer showed no compression up to 0.8 V and the model found no 1 dB point. The large-signal bench now drives the core on its tank and buffer at 2.44 GHz and reads the fundamental at the drains and the outputs. The buffer's output saturates near 0.55 V per side, which sets the compression point.
+
+Model intercept above the two-tone
+----------------------------------
+The model's intercept comes from the single-tone describing gain of that bench, and reads 11.5 dBm at typ against 2.83 dBm from the two-tone of the whole macro. A single tone carries no 10 MHz difference tone, and the forced source nodes carry no common-mode voltage, so the products that these make are missing. The intercept rows are judged on the two-tone bench only, and the datasheet gives the model's intercept with this note.

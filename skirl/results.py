@@ -104,12 +104,55 @@ def rst_table(values_path, config="signoff/skirl.toml"):
     return "\n".join(line.rstrip() for line in lines)
 
 
+MODEL_ROWS = (("gain, transistors", "gain_db", "dB", "{:.2f}"), ("gain, model", "model_gain_db", "dB", "{:.2f}"),
+              ("difference", "gain_error_db", "dB", "{:.3f}"), ("trim code", "trim_code", "", "{:.0f}"),
+              ("source step-up", "model_source_stepup_db", "dB", "{:.2f}"),
+              ("gate boost", "model_gate_boost", "", "{:.2f}"), ("pair current", "model_pair_ma", "mA", "{:.3f}"),
+              ("pair gm", "model_gm_ms", "mS", "{:.2f}"), ("node resistance", "model_node_ohm", "ohm", "{:.1f}"),
+              ("drain step-up", "model_drain_stepup_db", "dB", "{:.2f}"),
+              ("tank and buffer load", "model_tank_ohm", "ohm", "{:.0f}"),
+              ("buffer", "model_buffer_db", "dB", "{:.2f}"), ("S11", "model_s11_db", "dB", "{:.1f}"),
+              ("NF", "model_nf_db", "dB", "{:.2f}"), ("P1dB", "p1db_dbm", "dBm", "{:.1f}"),
+              ("IIP3", "model_iip3_dbm", "dBm", "{:.1f}"), ("least code step", "model_step_min_db", "dB", "{:.3f}"),
+              ("noise share, source", "model_noise_source_pct", "%", "{:.1f}"),
+              ("noise share, pair", "model_noise_pair_pct", "%", "{:.1f}"),
+              ("noise share, tank", "model_noise_tank_pct", "%", "{:.1f}"),
+              ("noise share, buffer", "model_noise_buffer_pct", "%", "{:.1f}"),
+              ("noise share, R1", "model_noise_r1_pct", "%", "{:.1f}"),
+              ("noise share, La", "model_noise_la_pct", "%", "{:.1f}"))
+
+
+def model_table(folder="build/signoff/skirl/spec/model"):
+    """The model bench's figures at each corner, from its logs in a whole run."""
+    figures = {}
+    for corner in CORNERS:
+        path = Path(folder) / corner / "command.log"
+        try:
+            lines = path.read_text().splitlines()
+        except OSError as error:
+            sys.exit(f"results: {path}: {error.strerror}")
+        figures[corner] = dict(line.split(" = ") for line in lines if " = " in line)
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - unit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for label, name, unit, text in MODEL_ROWS:
+        lines += [f"   * - {label}", f"     - {unit}"]
+        for corner in CORNERS:
+            if name not in figures[corner]:
+                sys.exit(f"results: the model bench printed no {name} at {corner}")
+            lines.append(f"     - {text.format(float(figures[corner][name]))}")
+    return "\n".join(line.rstrip() for line in lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skirl.results", description=__doc__)
     parser.add_argument("values", nargs="?", default="build/signoff/skirl/spec/values.csv")
     parser.add_argument("--rst", action="store_true", help="a list-table for the datasheet")
+    parser.add_argument("--model", action="store_true", help="the model's figures at each corner for the datasheet")
     arguments = parser.parse_args(argv)
-    print(rst_table(arguments.values) if arguments.rst else table(arguments.values))
+    if arguments.model:
+        print(model_table())
+    else:
+        print(rst_table(arguments.values) if arguments.rst else table(arguments.values))
 
 
 if __name__ == "__main__":

@@ -31,7 +31,13 @@ The bias is fed forward from the reference pin. Ten units of the reference diode
 
 ## Trim
 
-The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.2 dB. The aim lies 0.2 dB above 14 dB because the gain with the code held drifts from the tester's conditions by -0.53 dB to slow_hot, -0.33 dB to slow_cold and -0.08 dB to fast_cold (code 8, extracted core, no mismatch, runs/code_sweep.md). The table of 16 offsets is written into `benches/trim.inc` by `make table` from a code sweep at typical, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
+The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.2 dB. The aim lies 0.2 dB above 14 dB because the gain with the code held drifts from the tester's conditions by -0.53 dB to slow_hot, -0.33 dB to slow_cold and -0.08 dB to fast_cold (code 8, extracted core, no mismatch, runs/code_sweep.md). The table of 16 offsets is the model's gain against code at typical (27 C and 1.20 V) relative to code 8, generated into `benches/trim.inc` by `make table`, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source, the trim procedure step by step, the supply current by code, the core's area and the main curves.
+
+## Model
+
+`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression and intercept. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from a single-tone describing gain and reads about 9 dB above the two-tone bench, so the intercept rows are judged on the two-tone bench only (see the datasheet). `make model-sweep` records the model against supply and temperature.
 
 ## Layout
 
@@ -45,7 +51,7 @@ The schematic of the core is written in the same units, so that LVS compares dev
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-24 (verdict SIGNOFF OPEN, the model row being pending), with `make layout` run before it. Every bench that holds the whole macro simulates skirl_core from its capacitance-only extraction and the coils, tank and buffer from their schematics. The buffer row comes from a block bench of the buffer and tank schematics alone. The sign-off's own tables call these figures "schematic", because some cells of each run are schematics, so the netlist column names the extracted core. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks of the design review's findings. Stretch rows gate nothing.
+The figures below come from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-24 (verdict SIGNOFF PASS), with `make layout` run before it. Every bench that holds the whole macro simulates skirl_core from its capacitance-only extraction and the coils, tank and buffer from their schematics. The buffer row comes from a block bench of the buffer and tank schematics alone. The sign-off's own tables call these figures "schematic", because some cells of each run are schematics, so the netlist column names the extracted core. The rows model_gain, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the same netlists. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks, of the design review's findings and of the trim table's order. Stretch rows gate nothing.
 
 | row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
@@ -60,8 +66,8 @@ The figures below come from one whole `signoff run signoff/skirl.toml` of the ci
 | power | ≤ 6 | mW | 4.392 |  |  |  | schematic, skirl_core extracted |
 | function_typ | ≥ 12 | dB | 14.13 |  |  |  | schematic, skirl_core extracted |
 | function | ≥ 12 | dB | 14.13 | 13.66 | 13.87 | 14.1 | schematic, skirl_core extracted |
-| model_gain | ≤ 0.5 | dB |  |  |  |  | not measured |
-| p1db | ≥ -26 (stretch) | dBm |  |  |  |  | not measured |
+| model_gain | ≤ 0.5 | dB | 0.009849 | 0.01119 | 0.008801 | 0.009783 | model, blocks schematic, skirl_core extracted |
+| p1db | ≥ -26 (stretch) | dBm | -7.121 | -7.764 | -6.905 | -6.497 | model, blocks schematic, skirl_core extracted |
 | vb_margin | ≥ 0.2 | V | 0.4231 | 0.2047 | 0.2976 | 0.6444 | schematic, skirl_core extracted |
 | mu_cm | ≥ 1 |  | 2.22 | 2.139 | 2.513 | 2.332 | schematic, skirl_core extracted |
 | buffer_gain | ≥ -2.6 | dB | -1.711 | -1.798 | -1.509 | -1.559 | schematic |
@@ -72,6 +78,7 @@ The figures below come from one whole `signoff run signoff/skirl.toml` of the ci
 | code_twotone | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
 | code_tone | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
 | cm_decay | ≤ 1 | mV | 0.0518 | 0.04717 | 0.04547 | 0.04394 | schematic, skirl_core extracted |
+| trim_step | ≥ 0.05 | dB | 0.1129 | 0.1143 | 0.1148 | 0.1049 | model, blocks schematic, skirl_core extracted |
 
 Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks.
 
@@ -81,7 +88,7 @@ The records under `runs/` were made from the same circuits: the gain moves 2.0 d
 
 The two-tone at typ gives an IIP3 of 2.83 dBm at code 6 (runs/twotone_extracted.md). At 2.44 GHz the curves give a gain of 14.15 dB and an S11 of -21.6 dB at typ, and a noise figure of 5.60 dB at slow_hot (runs/curves.md). Both records simulate the extracted core, and `make plots` draws them with the code sweep into doc/.
 
-Open items are in `signoff/pending`, which CI prints. At this commit they are the model with its agreement row and the stretch row p1db, the trim-weight fault that needs the model, the record of an extracted two-tone, and the datasheet.
+Open items are in `signoff/pending`, which CI prints. At this commit the list is empty.
 
 ## Sign-off and tests
 
@@ -102,17 +109,20 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | Target | Record |
 |---|---|
 | `make sweep` | gain against trim code at the four corners, and the drift of the code-8 gain from the tester's conditions (runs/code_sweep.md) |
-| `make table` | renews the trim table in `benches/trim.inc` from the typical sweep |
+| `make table` | renews the trim table in `benches/trim.inc` from the model's gain against code at typical |
 | `make supply` | gain against supply with the code held (runs/supply.md) |
 | `make mismatch` | trimmed gain over 300 mismatch draws at slow_hot (runs/mismatch_slow_hot.md) |
 | `make crossings` | the shortest benches at the crossings of the corners, from `runs/crossings.toml` (runs/crossings.md) |
 | `make twotone-extracted` | the sign-off's two-tone bench at typ with the extracted core: trim code, IIP3 and the spectrum lines from the bench's raw file (runs/twotone_extracted.md) |
 | `make curves` | gain and differential S11 against frequency at typ, and the noise figure against frequency at typ and slow_hot, from `runs/curves.toml` (runs/curves.md) |
+| `make model-sweep` | the model bench at typ against supply and against temperature, with the code held (runs/model_sweep.md) |
+| `make trimmed` | the trim bench with 20 mismatch draws at each corner, every draw's code and gains (runs/trimmed_gain.md) |
+| `make current` | supply current at every code and corner, from the operating point of the current bench (runs/supply_current.md) |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
 `make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. The kit's KLayout deck was run on the same small test layouts and flagged none of the wide-metal pairs that break these rules (its space checks leave out a gap between a wide part and the line it belongs to), and its LU.b check passes an N+ strip whose far end lies 25 um from the tie, so the script measures both itself.
 
-The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
+The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, and its reading of block-bench output) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 
 ## Files
 
@@ -120,9 +130,9 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 |---|---|
 | cells/ | one subcircuit a block, and the top level |
 | benches/ | ngspice decks, the shared fixture, the trim step |
-| skirl/ | measurement code, the trim procedure, the code sweep, the records and the results table |
+| skirl/ | measurement code, the trim procedure, the model, the code sweep, the records and the results table |
 | layout/ | the core's Magic script, its picture and the rule measurement |
 | signoff/ | the locked limits copies, the two configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
-| doc/ | design review table, design failure notes, the layout picture, the plot script and its pictures |
+| doc/ | datasheet, design review table, design failure notes, the layout picture, the plot script and its pictures |
 | runs/ | results of make targets that CI does not run, the crossings and curves configurations, and recorded attempts |
