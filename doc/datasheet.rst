@@ -535,7 +535,7 @@ The same bench simulates the whole macro at the trimmed code, and the row model_
      - 15.21
      - 15.63
      - 16.38
-   * - tank and buffer load
+   * - tank impedance
      - ohm
      - 375
      - 467
@@ -614,7 +614,98 @@ The same bench simulates the whole macro at the trimmed code, and the row model_
      - 1.3
      - 1.3
 
-The model's noise figure reads 0.1 to 0.2 dB below the noise bench. Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone in the bias and drain networks and the common-mode voltage of the source nodes, and it reads about 9 dB above the two-tone of the whole macro at typ (11.5 dBm against 2.83 dBm, runs/model_sweep.md and runs/twotone_extracted.md). The compression point is dominated by the buffer, whose output saturates near 0.55 V per side.
+The model against trim code at typ, 27 C and 1.20 V, with its large-signal bench run at every code (``make model-sweep``, runs/model_sweep.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - gain (dB)
+     - NF (dB)
+     - P1dB (dBm)
+     - IIP3 (dBm)
+   * - 0
+     - 12.79
+     - 5.70
+     - -5.6
+     - 7.6
+   * - 1
+     - 13.07
+     - 5.58
+     - -5.9
+     - 8.8
+   * - 2
+     - 13.32
+     - 5.47
+     - -6.2
+     - 10.5
+   * - 3
+     - 13.55
+     - 5.37
+     - -6.4
+     - 13.2
+   * - 4
+     - 13.77
+     - 5.27
+     - -6.6
+     - 19.3
+   * - 5
+     - 13.97
+     - 5.18
+     - -6.9
+     - 14.7
+   * - 6
+     - 14.16
+     - 5.10
+     - -7.1
+     - 11.5
+   * - 7
+     - 14.33
+     - 5.03
+     - -7.4
+     - 9.8
+   * - 8
+     - 14.50
+     - 4.96
+     - -7.6
+     - 8.6
+   * - 9
+     - 14.66
+     - 4.89
+     - -7.8
+     - 7.7
+   * - 10
+     - 14.81
+     - 4.83
+     - -8.0
+     - 7.0
+   * - 11
+     - 14.95
+     - 4.77
+     - -8.1
+     - 6.5
+   * - 12
+     - 15.08
+     - 4.71
+     - -8.3
+     - 6.0
+   * - 13
+     - 15.20
+     - 4.66
+     - -8.4
+     - 5.6
+   * - 14
+     - 15.32
+     - 4.61
+     - -8.5
+     - 5.2
+   * - 15
+     - 15.44
+     - 4.57
+     - -8.6
+     - 4.9
+
+The model's noise figure reads 0.1 to 0.2 dB below the noise bench. Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone in the bias and drain networks and the common-mode voltage of the source nodes, and it reads about 9 dB above the two-tone of the whole macro at typ (11.5 dBm against 2.83 dBm, runs/model_sweep.md and runs/twotone_extracted.md). Against code it peaks near code 4 (19.3 dBm), where the third-order term of the single-tone gain passes through zero, which is a further sign that the figure leaves out the main products. The compression point is dominated by the buffer, whose output saturates near 0.55 V per side.
 
 Planted faults
 --------------

@@ -275,9 +275,9 @@ def parse(text, name, keys, points, bench):
     missing = [key for key in keys if key not in found]
     if missing:
         raise ModelError(f"{bench} bench printed no {name} for {missing}")
-    rows = np.array([found[key] for key in keys]) if all(found[key].size == points for key in keys) else None
-    if rows is None:
+    if any(found[key].size != points for key in keys):
         raise ModelError(f"{bench} bench printed {name} with other than {points} values")
+    rows = np.array([found[key] for key in keys])
     if not np.all(np.isfinite(rows)):
         raise ModelError(f"{bench} bench printed {name} values that are not finite")
     return rows
@@ -572,6 +572,12 @@ def figures(blocks, code, macro):
         result[f"model_noise_{name}_pct"] = 100 * line[CENTRE] / noise[CENTRE]
     for each, gain in enumerate(gains):
         result[f"model_gain_code{each}_db"] = gain
+    for each in range(CODES):
+        result[f"model_nf_code{each}_db"] = Stage(blocks, each).noise_figure_db()[CENTRE]
+    for each in sorted(blocks.compression):
+        if each != code:
+            result[f"model_p1db_code{each}_dbm"] = Stage(blocks, each).p1db_dbm()
+            result[f"model_iip3_code{each}_dbm"] = Stage(blocks, each).iip3_dbm()
     return result
 
 
@@ -585,11 +591,14 @@ def corner_temperature():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skirl.model",
                                      description="the SKIRL model against the transistors, as a signoff command bench")
-    parser.parse_args(argv)
+    parser.add_argument("--every-code", action="store_true",
+                        help="run the large-signal bench at every code too, for the records (16 times as long)")
+    arguments = parser.parse_args(argv)
     folder, header, netlist = bench_environment("model")
     try:
         code, macro = macro_gain(folder, header, netlist)
-        blocks = measure(folder, header, netlist, corner_temperature(), [code])
+        large = range(CODES) if arguments.every_code else [code]
+        blocks = measure(folder, header, netlist, corner_temperature(), large)
         result = figures(blocks, code, macro)
     except (ModelError, ValueError, np.linalg.LinAlgError) as error:
         sys.exit(f"model: {error}")

@@ -4,7 +4,9 @@ against supply and temperature."""
 
 import argparse
 import csv
+import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -309,6 +311,42 @@ def model_runs(setting, values):
     return " ".join(command), rows
 
 
+CODE_FIGURES = (("gain, model (dB)", "model_gain_code{}_db", "{:.2f}"), ("NF, model (dB)", "model_nf_code{}_db", "{:.2f}"),
+                ("P1dB, model (dBm)", "model_p1db_code{}_dbm", "{:.1f}"),
+                ("IIP3, model (dBm)", "model_iip3_code{}_dbm", "{:.1f}"))
+
+
+def model_codes():
+    """The model at every code at typ, its large-signal bench run at each, on the netlists of a typ model run."""
+    out = Path("build/signoff/model_codes")
+    command = ["signoff", "sim", CONFIG, "model", "--corner", "typ", "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    run = out / "spec" / "model" / "typ"
+    folder = out / "every_code"
+    folder.mkdir(exist_ok=True)
+    shutil.copy(out / "spice" / ".spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_TEMP="27",
+                       SIGNOFF_HEADER=str((run / "header.spice").resolve()),
+                       SIGNOFF_NETLIST=str((run / "cells.spice").resolve()))
+    model = [sys.executable, "-m", "skirl.model", "--every-code"]
+    done = subprocess.run(model, capture_output=True, text=True, env=environment)
+    if done.returncode != 0:
+        raise RecordError(f"{' '.join(model)} failed:\n{done.stdout}{done.stderr}")
+    log = folder / "every_code.log"
+    log.write_text(done.stdout)
+    figures = command_figures(log)
+    code = int(figure(figures, "trim_code", "model"))
+    # the trimmed code's large-signal figures carry the bench's own names
+    figures[f"model_p1db_code{code}_dbm"] = figure(figures, "p1db_dbm", "model")
+    figures[f"model_iip3_code{code}_dbm"] = figure(figures, "model_iip3_dbm", "model")
+    rows = [[str(each)] + [fmt.format(figure(figures, name.format(each), "model")) for _, name, fmt in CODE_FIGURES]
+            for each in range(16)]
+    return (f"`{' '.join(command)}`, then `python3 {' '.join(model[1:])}` on that run's header and netlist at 27 C",
+            rows)
+
+
 def model_sweep(path):
     lines = ["# Model against supply and temperature", "",
              f"{netlist_words()}, from the model bench at typical process without mismatch (`make model-sweep`). "
@@ -323,6 +361,12 @@ def model_sweep(path):
                   "|---|" + "---|" * len(MODEL_FIGURES)]
         lines += ["| " + " | ".join(row) + " |" for row in rows]
         lines.append("")
+    command, rows = model_codes()
+    lines += [f"Against trim code at typ, from {command}:", "",
+              "| code | " + " | ".join(label for label, _, _ in CODE_FIGURES) + " |",
+              "|---|" + "---|" * len(CODE_FIGURES)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    lines.append("")
     Path(path).write_text("\n".join(lines))
     print(Path(path).read_text())
 
