@@ -1,7 +1,7 @@
 SKIRL 2.4 GHz differential low-noise amplifier
 ===============================================
 
-SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing. A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test.
+SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.73 in the whole macro from the gain bench, 1.87 with the drains held in the model's core bench, typ, extracted core, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test.
 
 The core (the pair, R1, the cross-coupling capacitors, the gate feeds and the whole bias) is drawn and extracted. The coils, the tank and the buffer are schematic blocks with the kit's resistors and capacitors, and lumped coils of Q 10.
 
@@ -17,19 +17,21 @@ Pins
      - Description
    * - inp, inn
      - input
-     - RF input, 100 ohm differential. The pins carry the source-node DC level (about 0.18 V at typ), so the source must be AC-coupled.
+     - RF input, 100 ohm differential. The pins carry the source-node DC level, so the source must be AC-coupled.
    * - outp, outn
      - output
-     - Buffered RF output at about 0.6 V DC, each pin driving one 150 fF mixer gate.
+     - Buffered RF output, each pin driving one 150 fF mixer gate.
    * - iref
      - input
-     - 20 uA reference current sunk into the pin, which sits near 0.35 V at typ.
+     - 20 uA reference current sunk into the pin, which sits at one diode voltage.
    * - trim3 to trim0
      - input
      - Static binary gain trim code from the receiver's trim register, trim3 the most significant bit, at vdd or vss levels.
    * - vdd, vss
      - supply
      - Supply and ground.
+
+The DC levels at typ in the whole run below are 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.606 V at the outputs (the buffer bench, schematic).
 
 Operating conditions
 --------------------
@@ -705,7 +707,7 @@ The model against trim code at typ, 27 C and 1.20 V, with its large-signal bench
      - -8.6
      - 4.9
 
-The model's noise figure reads 0.1 to 0.2 dB below the noise bench. Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone in the bias and drain networks and the common-mode voltage of the source nodes, and it reads about 9 dB above the two-tone of the whole macro at typ (11.5 dBm against 2.83 dBm, runs/model_sweep.md and runs/twotone_extracted.md). Against code it peaks near code 4 (19.3 dBm), where the third-order term of the single-tone gain passes through zero, which is a further sign that the figure leaves out the main products. The compression point is dominated by the buffer, whose output saturates near 0.55 V per side.
+The model's noise figure reads 0.1 to 0.2 dB below the transistors (5.43 against 5.60 dB at slow_hot in the whole run, 5.10 against 5.24 dB at typ in runs/curves.md). Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone in the bias and drain networks and the common-mode voltage of the source nodes, and it reads about 9 dB above the two-tone of the whole macro at typ (11.5 dBm against 2.83 dBm, runs/model_sweep.md and runs/twotone_extracted.md). Against code it peaks near code 4 (19.3 dBm), where the third-order term of the single-tone gain passes through zero, which is a further sign that the figure leaves out the main products. The compression point is dominated by the buffer, whose output saturates near 0.55 V per side (large-signal bench of the whole run at typ, code 6).
 
 Planted faults
 --------------

@@ -86,7 +86,6 @@ hsource source_current 0 poly(2) vsp vsn 0 1 -1
 * the noise analysis refuses klu
 .option sparse
 .control
-{conditions}
 foreach code {codes}
   alterparam code = $code
   reset
@@ -144,7 +143,6 @@ xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
 xloadp outp skirl_mixer_gate
 xloadn outn skirl_mixer_gate
 .control
-{conditions}
 alterparam code = {code}
 foreach amplitude {amplitudes}
   alterparam amplitude = $amplitude
@@ -177,7 +175,6 @@ idn 0 dn dc 0 ac 1 180
 xla la 0 skirl_coil l={la} q={qa}
 ila 0 la dc 0 ac 1
 .control
-{conditions}
 ac {sweep}
 let tank = v(dp)
 let la = v(la)
@@ -201,7 +198,6 @@ xloadp outp skirl_mixer_gate
 xloadn outn skirl_mixer_gate
 .option sparse
 .control
-{conditions}
 op
 ac {sweep}
 let follower = v(outp)/v(dp)
@@ -218,7 +214,6 @@ echo output_noise 0 $&output_noise
 MACRO = """SKIRL model check, whole macro at the trimmed code
 """ + FIXTURE + """.include {root}/benches/trim.inc
 .control
-{conditions}
 ac {sweep}
 let gain = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
 echo macro_gain 0 $&gain
@@ -233,18 +228,6 @@ def echo_complex(key, *names):
     for name in names:
         lines += [f"let {name}r = real({name})", f"let {name}i = imag({name})",
                   f"echo {name}r {key} $&{name}r", f"echo {name}i {key} $&{name}i"]
-    return "\n".join(lines)
-
-
-def conditions(vdd, temp):
-    """Control lines that move a bench off the corner's own supply and temperature."""
-    lines = []
-    if vdd is not None:
-        lines.append(f"alterparam vdd = {vdd}")
-    if temp is not None:
-        lines.append(f"option temp = {temp}")
-    if lines:
-        lines.append("reset")
     return "\n".join(lines)
 
 
@@ -316,7 +299,6 @@ def input_coil():
 class Blocks:
     temperature: float
     pair_current: np.ndarray      # code
-    source_level: np.ndarray      # code
     y11: np.ndarray               # code x frequency
     y12: np.ndarray
     y21: np.ndarray
@@ -332,10 +314,10 @@ class Blocks:
     buffer_noise: np.ndarray
 
 
-def measure(folder, header, netlist, temperature, large_codes, vdd=None, temp=None):
-    """Run the block benches at one corner, optionally moved to another supply and temperature."""
+def measure(folder, header, netlist, temperature, large_codes):
+    """Run the block benches at one corner, the large-signal bench at the given codes."""
     codes = list(range(CODES))
-    common = dict(header=header, netlist=netlist, root=ROOT, conditions=conditions(vdd, temp), sweep=SWEEP)
+    common = dict(header=header, netlist=netlist, root=ROOT, sweep=SWEEP)
     points = len(FREQUENCIES)
 
     core = run_deck(folder, "core", CORE.format(title="SKIRL model block bench, core", codes=" ".join(map(str, codes)),
@@ -361,7 +343,7 @@ def measure(folder, header, netlist, temperature, large_codes, vdd=None, temp=No
 
     return Blocks(
         temperature=temperature,
-        pair_current=bias[:, 0], source_level=bias[:, 1], **y,
+        pair_current=bias[:, 0], **y,
         drain_noise=parse(core, "drain_noise", codes, points, "core"),
         source_noise=parse(core, "source_noise", codes, points, "core"),
         boost=parse(core, "boost", codes, points, "core"), compression=compression,
@@ -372,10 +354,9 @@ def measure(folder, header, netlist, temperature, large_codes, vdd=None, temp=No
         buffer_noise=parse(buffer, "output_noise", [0], points, "buffer")[0])
 
 
-def macro_gain(folder, header, netlist, vdd=None, temp=None):
+def macro_gain(folder, header, netlist):
     """Transistor gain of the whole macro over the band at the code that its trim step chooses."""
-    text = run_deck(folder, "macro", MACRO.format(header=header, netlist=netlist, root=ROOT,
-                                                  conditions=conditions(vdd, temp), sweep=SWEEP))
+    text = run_deck(folder, "macro", MACRO.format(header=header, netlist=netlist, root=ROOT, sweep=SWEEP))
     codes = re.findall(r"(?m)^trim_code = (\S+)\s*$", text)
     if len(codes) != 1:
         raise ModelError("the whole-macro bench printed no trim code")

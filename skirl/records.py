@@ -283,7 +283,11 @@ MODEL_FIGURES = (("trim code", "trim_code", "{:.0f}"), ("gain, transistors (dB)"
 def command_figures(path):
     """Every name = value line of a command bench's log."""
     figures = {}
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
         match = re.fullmatch(r"(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line.strip())
         if match is None:
             raise RecordError(f"{path}: unreadable line {line!r}")
@@ -294,21 +298,12 @@ def command_figures(path):
 def model_runs(setting, values):
     """The model bench at typ with one setting moved, a row of figures for each value."""
     out = Path(f"build/signoff/model_{setting}")
-    command = ["signoff", "sim", CONFIG, "model", "--corner", "typ", "--at", f"{setting}=" + ",".join(values),
-               "--out", str(out)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    command, _ = simulate("model", "--corner", "typ", "--at", f"{setting}=" + ",".join(values), "--out", str(out))
     rows = []
     for value in values:
-        log = out / "spec" / "model" / f"typ_{setting}_{float(value):.1f}" / "command.log"
-        if not log.exists():
-            log = out / "spec" / "model" / f"typ_{setting}_{value}" / "command.log"
-        if not log.exists():
-            raise RecordError(f"no model log for {setting} = {value} under {out}")
-        figures = command_figures(log)
+        figures = command_figures(out / "spec" / "model" / f"typ_{setting}_{float(value)}" / "command.log")
         rows.append([value] + [fmt.format(figure(figures, name, "model")) for _, name, fmt in MODEL_FIGURES])
-    return " ".join(command), rows
+    return command, rows
 
 
 CODE_FIGURES = (("gain, model (dB)", "model_gain_code{}_db", "{:.2f}"), ("NF, model (dB)", "model_nf_code{}_db", "{:.2f}"),
@@ -319,10 +314,7 @@ CODE_FIGURES = (("gain, model (dB)", "model_gain_code{}_db", "{:.2f}"), ("NF, mo
 def model_codes():
     """The model at every code at typ, its large-signal bench run at each, on the netlists of a typ model run."""
     out = Path("build/signoff/model_codes")
-    command = ["signoff", "sim", CONFIG, "model", "--corner", "typ", "--out", str(out)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    command, _ = simulate("model", "--corner", "typ", "--out", str(out))
     run = out / "spec" / "model" / "typ"
     folder = out / "every_code"
     folder.mkdir(exist_ok=True)
@@ -343,7 +335,7 @@ def model_codes():
     figures[f"model_iip3_code{code}_dbm"] = figure(figures, "model_iip3_dbm", "model")
     rows = [[str(each)] + [fmt.format(figure(figures, name.format(each), "model")) for _, name, fmt in CODE_FIGURES]
             for each in range(16)]
-    return (f"`{' '.join(command)}`, then `python3 {' '.join(model[1:])}` on that run's header and netlist at 27 C",
+    return (f"`{command}`, then `python3 {' '.join(model[1:])}` on that run's header and netlist at 27 C",
             rows)
 
 
@@ -379,16 +371,10 @@ def trimmed(path, samples=20):
     table = ["| corner | draw | trim code | gain at code 8 (dB) | trimmed gain (dB) |", "|---|---|---|---|---|"]
     for corner in corners:
         out = Path(f"build/signoff/trimmed_{corner}")
-        command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(samples), "--out", str(out)]
-        done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
-        lines.append(f"- {corner}: `{' '.join(command)}`")
+        command, _ = simulate("trim", "--corner", corner, "--samples", str(samples), "--out", str(out))
+        lines.append(f"- {corner}: `{command}`")
         for sample in range(1, samples + 1):
-            log = out / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log"
-            if not log.exists():
-                raise RecordError(f"no trim log for {corner} draw {sample} under {out}")
-            figures = command_figures(log)
+            figures = command_figures(out / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log")
             table.append(f"| {corner} | {sample} | {figure(figures, 'trim_code', 'trim'):.0f} "
                          f"| {figure(figures, 'gain_code8_db', 'trim'):.3f} | {figure(figures, 'gain_db', 'trim'):.3f} |")
     Path(path).write_text("\n".join(lines + [""] + table) + "\n")
@@ -397,13 +383,10 @@ def trimmed(path, samples=20):
 
 def supply_current(path):
     corners = ("typ", "slow_hot", "slow_cold", "fast_cold")
-    command = ["signoff", "sim", CONFIG, "current", "--out", "build/signoff/current"]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
-    currents = {corner: bench_figures(done.stdout, "current", corner) for corner in corners}
+    command, output = simulate("current", "--out", "build/signoff/current")
+    currents = {corner: bench_figures(output, "current", corner) for corner in corners}
     lines = ["# Supply current against trim code", "",
-             f"{netlist_words()}, from `{' '.join(command)}` (`make current`), the operating point at each code "
+             f"{netlist_words()}, from `{command}` (`make current`), the operating point at each code "
              "with the corner's own supply and temperature, the 20 uA reference included.", "",
              "| code | " + " | ".join(f"{corner} (mA)" for corner in corners) + " |",
              "|---|" + "---|" * len(corners)]

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from skirl.records import simulate
+from skirl.records import RecordError, command_figures, figure, simulate
 from skirl.results import netlist_words
 from skirl.trim import TABLE, read_table
 
@@ -51,11 +51,11 @@ def main(path):
 def model_gains(corner):
     """The model's gain at every code, from the model bench's own log."""
     simulate("model", "--corner", corner)
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", Path(MODEL_LOG.format(corner=corner)).read_text()))
     try:
-        return [float(figures[f"model_gain_code{code}_db"]) for code in CODES]
-    except (KeyError, ValueError) as error:
-        sys.exit(f"sweep: the model bench gave no readable gain for every code at {corner}: {error}")
+        figures = command_figures(MODEL_LOG.format(corner=corner))
+        return [figure(figures, f"model_gain_code{code}_db", "model") for code in CODES]
+    except RecordError as error:
+        sys.exit(f"sweep: {error}")
 
 
 def write_table(path=TABLE):

@@ -19,7 +19,7 @@ def matched_stage(monkeypatch, drain_noise=0.0, buffer_noise=0.0, compression=No
         compression = (np.ones(len(model.AMPLITUDES)), np.ones(len(model.AMPLITUDES)))
     blocks = model.Blocks(
         temperature=model.T0,
-        pair_current=np.array([1e-3]), source_level=np.array([0.15]),
+        pair_current=np.array([1e-3]),
         y11=flat(0.02), y12=flat(0), y21=flat(-0.02), y22=flat(0),
         drain_noise=np.full((1, POINTS), drain_noise), source_noise=np.full((1, POINTS), drain_noise),
         boost=np.full((1, POINTS), 1.0), compression={0: compression},
