@@ -5,17 +5,18 @@ SKIRL buffer block at 2.44 GHz
 vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vfollowers vdd followers 0
 
-* sink bias as in the core, fed like the reference pin of the gain fixture
-iref vdd iref 20u
-rrefpar vdd iref 1meg
-crefpar vdd iref 1p
-xm0 iref iref 0 0 sg13_lv_nmos w=10u l=1u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
-xmv0 dv iref 0 0 sg13_lv_nmos w=4u l=1u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-xmv1 dv dv vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xmv4 vbr dv vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-xmbr vbr vbr 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrbf vbr vbuf 0 rppd w=0.5u l=4u
-xcbf vbuf 0 cap_cmim w=20u l=20u
+* sink bias from the core itself, its drains held at the supply, its reference fed as in the gain fixture
+.include benches/code.inc
+vrefsupply refsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+iref refsup iref 20u
+rrefpar refsup iref 1meg
+crefpar refsup iref 1p
+vcore vdd coredrain 0
+xcore coresp coresn coredrain coredrain iref trim3 trim2 trim1 trim0 0 vbuf vdd 0 skirl_core
+vtrim3 trim3 0 dc {vdd*bit3} pwl(0 0 {tramp} {vdd*bit3})
+vtrim2 trim2 0 dc {vdd*bit2} pwl(0 0 {tramp} {vdd*bit2})
+vtrim1 trim1 0 dc {vdd*bit1} pwl(0 0 {tramp} {vdd*bit1})
+vtrim0 trim0 0 dc {vdd*bit0} pwl(0 0 {tramp} {vdd*bit0})
 
 * drains on the tank, carrying about the trimmed pair current of the macro at typ
 * noiseless current sources stand in for the pair and also make the differential drive

@@ -9,7 +9,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset
   op
-  let supply_ma = -1000*i(vsupply)
+  let supply_ma = -1000*(i(vsupply) + i(vrefsupply))
   echo "supply_c{$code}_ma = $&supply_ma"
 end
 .endc

@@ -14,10 +14,11 @@ rsourcen emfn srcn 50
 cblockp srcp inp 100p
 cblockn srcn inn 100p
 
-* reference, 20 uA into the pin
-iref vdd iref 20u
-rrefpar vdd iref 1meg
-crefpar vdd iref 1p
+* reference, 20 uA into the pin from a supply of its own, so the macro's own current can be read apart
+vrefsupply refsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+iref refsup iref 20u
+rrefpar refsup iref 1meg
+crefpar refsup iref 1p
 
 * trim pins from 0 or vdd through 10 kohm
 vtrim3 t3 0 dc {vdd*bit3} pwl(0 0 {tramp} {vdd*bit3})
@@ -29,7 +30,11 @@ rtrim2 t2 trim2 10k
 rtrim1 t1 trim1 10k
 rtrim0 t0 trim0 10k
 
-xdut inp inn outp outn iref trim3 trim2 trim1 trim0 vdd 0 skirl
+* power-down pin, held at vss unless a deck drives it
+vpwrdn tpd 0 dc 0
+rpwrdn tpd pwrdn 10k
+
+xdut inp inn outp outn iref trim3 trim2 trim1 trim0 pwrdn vdd 0 skirl
 
 * mixer gate loads
 .include benches/load.inc

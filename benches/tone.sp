@@ -8,7 +8,7 @@ SKIRL single tone at 2.44 GHz from power-up
 .param tone_amplitude={sqrt(0.2*pow(10, tone_dbm/10))}
 vemf emf 0 dc 0 ac 1 sin(0 {tone_amplitude} 2.44g)
 
-.save v(inp) v(inn) v(outp) v(outn) v(vdd) v(vsup) i(vsupply)
+.save v(inp) v(inn) v(outp) v(outn) v(vdd) v(vsup) i(vsupply) v(refsup) i(vrefsupply)
 .include benches/trim.inc
 .control
 * the bias needs about 150 ns after the ramp, so every figure but the early one uses 150 to 250 ns
@@ -29,7 +29,7 @@ let gain_db = db(output_phasor/port_phasor)
 echo "gain_db = $&gain_db"
 
 * supply power, the reference current included
-let supply_mw = -1000*v(vsup)*i(vsupply)
+let supply_mw = -1000*(v(vsup)*i(vsupply) + v(refsup)*i(vrefsupply))
 meas tran power_mw avg supply_mw from=150n to=250n
 
 * output levels

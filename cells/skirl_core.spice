@@ -1,5 +1,5 @@
 * capacitor cross-coupled common-gate pair with its replica bias and trim dac
-.subckt skirl_core sp sn dp dn iref trim3 trim2 trim1 trim0 vbuf vdd vss
+.subckt skirl_core sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd vss
 
 * input pair
 * gm near 9 mS at 0.8 mA, l of 0.2 um to cut the pull of the drain voltage on the current
@@ -108,4 +108,18 @@ xcbf vbuf vss cap_cmim w=20u l=20u
 
 * vb decoupling
 xcvb vb vss cap_cmim w=20u l=20u
+
+* power-down, every bias node driven to a rail
+* the iref clamp cuts the current for good, since the dac and the side branch mirror iref
+* 2 um holds the pin within about 10 mV of vss with the reference still on
+xoffi iref pwrdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xoffb vb pwrdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xoffc vc pwrdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xoffu vbuf pwrdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xoffp pd pwrdnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xoffv dv pwrdnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* other phase for the pmos switches
+xinvn pwrdnb pwrdn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xinvp pwrdnb pwrdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends skirl_core

@@ -65,6 +65,7 @@ vtrim3 trim3 0 {{vdd*bit3}}
 vtrim2 trim2 0 {{vdd*bit2}}
 vtrim1 trim1 0 {{vdd*bit1}}
 vtrim0 trim0 0 {{vdd*bit0}}
+vpwrdn pwrdn 0 0
 """
 
 SWEEP = "lin 9 2.40g 2.48g"
@@ -77,7 +78,7 @@ vsp drivep 0 dc 0 ac 1
 vsn driven 0 dc 0 ac 1 180
 csp drivep sp 1
 csn driven sn 1
-xcore sp sn dp dn iref trim3 trim2 trim1 trim0 vbuf vdd 0 skirl_core
+xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd 0 skirl_core
 
 * differential port currents as noiseless voltages
 hdrain drain_current 0 poly(2) vdp vdn 0 1 -1
@@ -136,7 +137,7 @@ vsp drivep 0 dc 0 sin(0 {{amplitude}} {frequency})
 vsn driven 0 dc 0 sin(0 {{-amplitude}} {frequency})
 csp drivep sp 1
 csn driven sn 1
-xcore sp sn dp dn iref trim3 trim2 trim1 trim0 vbuf vdd 0 skirl_core
+xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd 0 skirl_core
 xtank dp dn vdd 0 skirl_tank
 xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
 .include {root}/benches/load.inc
@@ -187,7 +188,7 @@ BUFFER = HEAD + BIAS + """
 * core for the sink bias, its drains held
 vcp dcp 0 dc {{vdd}}
 vcn dcn 0 dc {{vdd}}
-xcore csp csn dcp dcn iref trim3 trim2 trim1 trim0 vbuf vdd 0 skirl_core
+xcore csp csn dcp dcn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd 0 skirl_core
 
 * buffer inputs held at the supply, which the tank's coils drop by under 10 mV
 vip dp 0 dc {{vdd}} ac 1
