@@ -35,15 +35,15 @@ def spectrum_lines(plot, start, window=twotone.WINDOW):
 
 def intercept(lines):
     """Input intercept from the recorded lines, as skirl.spectrum takes it from the waveforms."""
-    def mean_power(label, column):
-        powers = [10 ** (line[column] / 10) for line in lines if line["line"] == label]
-        if len(powers) != 2:
-            raise ValueError(f"{len(powers)} lines are labelled {label}, not 2")
-        return np.mean(powers)
+    def powers(label):
+        found = sorted((line["frequency"], 10 ** (line["output_dbm"] / 10)) for line in lines if line["line"] == label)
+        if len(found) != 2:
+            raise ValueError(f"{len(found)} lines are labelled {label}, not 2")
+        return np.array([power for _, power in found])
 
     tone_in = next(line["input_dbm"] for line in lines if line["line"] == "tone")
-    ratio = mean_power("tone", "output_dbm") / mean_power("third-order product", "output_dbm")
-    return tone_in + 10 * np.log10(ratio) / 2
+    values = tone_in + 10 * np.log10(np.mean(powers("tone")) / powers("third-order product")) / 2
+    return spectrum.stronger_intercept(twotone.F1, twotone.F2, values)
 
 
 def frequency_of(plot):

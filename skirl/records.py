@@ -179,7 +179,7 @@ def extracted_twotone(path, corner="typ"):
               "script also uses (skirl.rawfile and skirl.spectrum). Levels are in dBm into 100 ohm differential, "
               "at the input port (v(inp) - v(inn)) and at the output (v(outp) - v(outn)). The intercept is the first "
               "tone's input level plus half the difference in dB between the mean output power of the two tones "
-              "and that of the two third-order products.",
+              "and that of the stronger third-order product.",
               "",
               "| frequency (GHz) | line | input (dBm) | output (dBm) |", "|---|---|---|---|"]
     for line in spectrum_lines:

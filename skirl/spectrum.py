@@ -1,5 +1,7 @@
 import numpy as np
 
+from skirl import band
+
 STEP = 5e-12
 BIN_TOLERANCE = 1e-6
 
@@ -61,7 +63,8 @@ def power_dbm(amplitude, resistance):
     return 10 * np.log10(power / 1e-3)
 
 
-def iip3_dbm(t, vin, vout, f1, f2, window_start, window_length, resistance=100.0, step=STEP):
+def intercepts(t, vin, vout, f1, f2, window_start, window_length, resistance=100.0, step=STEP):
+    """Input intercept and output level in dBm of each third-order product, 2 f1 - f2 first."""
     products = (2 * f1 - f2, 2 * f2 - f1)
     tones_in = tone_amplitudes(t, vin, (f1, f2), window_start, window_length, step)
     tones_out = tone_amplitudes(t, vout, (f1, f2) + products, window_start, window_length, step)
@@ -75,5 +78,18 @@ def iip3_dbm(t, vin, vout, f1, f2, window_start, window_length, resistance=100.0
             raise ValueError(f"output {label} has power {power}, so the intercept is undefined")
 
     fundamental = np.mean(powers[:2])
-    intermodulation = np.mean(powers[2:])
-    return input_dbm + 10 * np.log10(fundamental / intermodulation) / 2
+    values = input_dbm + 10 * np.log10(fundamental / powers[2:]) / 2
+    levels = np.array([power_dbm(amplitude, resistance) for amplitude in tones_out[2:]])
+    return values, levels
+
+
+def stronger_intercept(f1, f2, values):
+    """Intercept of the stronger third-order product, which is the lower of the two."""
+    products = (2 * f1 - f2, 2 * f2 - f1)
+    value, _ = band.worst(products, values, min(products), max(products), "min")
+    return value
+
+
+def iip3_dbm(t, vin, vout, f1, f2, window_start, window_length, resistance=100.0, step=STEP):
+    values, _ = intercepts(t, vin, vout, f1, f2, window_start, window_length, resistance, step)
+    return stronger_intercept(f1, f2, values)

@@ -32,17 +32,21 @@ def figures(plot, start=START):
     vin = waveform(plot, "vin")
     vout = waveform(plot, "vout")
 
-    iip3 = spectrum.iip3_dbm(t, vin, vout, F1, F2, start, WINDOW, RESISTANCE)
+    # the products can differ by several dB, and their mean would read the intercept high
+    intercepts, levels = spectrum.intercepts(t, vin, vout, F1, F2, start, WINDOW, RESISTANCE)
     tones_in = spectrum.tone_amplitudes(t, vin, (F1, F2), start, WINDOW)
     tones_out = spectrum.tone_amplitudes(t, vout, (F1, F2), start, WINDOW)
     pin = spectrum.power_dbm(tones_in[0], RESISTANCE)
     gain = 10 * np.log10(np.mean(np.abs(tones_out) ** 2) / np.mean(np.abs(tones_in) ** 2))
-    return {"iip3_dbm": iip3, "pin_dbm": pin, "gain_db": gain}
+    return {"iip3_dbm": spectrum.stronger_intercept(F1, F2, intercepts), "pin_dbm": pin, "gain_db": gain,
+            "iip3_low_dbm": intercepts[0], "iip3_high_dbm": intercepts[1],
+            "im3_low_dbm": levels[0], "im3_high_dbm": levels[1]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skirl.twotone",
-                                     description="input intercept from a coherent two-tone transient")
+                                     description="input intercept of the stronger third-order product "
+                                                 "from a coherent two-tone transient")
     parser.add_argument("rawfile", nargs="?", help="ngspice raw file (default $SIGNOFF_DIR/twotone.raw)")
     parser.add_argument("--start", type=float, default=START, help="window start in seconds (default 50e-9)")
     arguments = parser.parse_args(argv)

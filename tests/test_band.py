@@ -22,9 +22,17 @@ def test_band_edges_are_inside(order):
     assert band.worst(FREQUENCIES[order], values[order], 2.40e9, 2.46e9, "max") == (5.0, 2.40e9)
 
 
-def test_edge_point_a_hair_outside():
-    frequencies = np.array([2.3e9, 2.4799999999999995e9, 2.6e9])
-    assert band.worst(frequencies, [1.0, 2.0, 3.0], 2.40e9, 2.48e9, "max") == (2.0, frequencies[1])
+# the tolerance is 1e-9 of the edge, 2.4 Hz below 2.40 GHz and 2.48 Hz above 2.48 GHz
+@pytest.mark.parametrize("edge, counted", [
+    (2480000001.0, True), (2480000002.0, True), (2480000003.0, False), (2480001000.0, False),
+    (2399999999.0, True), (2399999998.0, True), (2399999997.0, False), (2399999000.0, False),
+])
+def test_edge_point_a_hair_outside(edge, counted):
+    frequencies = np.array([2.3e9, edge, 2.44e9, 2.6e9])
+    values = [9.0, 5.0, 2.0, 9.0]
+    expected = (5.0, edge) if counted else (2.0, 2.44e9)
+    assert band.worst(frequencies, values, 2.40e9, 2.48e9, "max") == expected
+    assert band.worst(frequencies, [-value for value in values], 2.40e9, 2.48e9, "min") == (-expected[0], expected[1])
 
 
 def test_single_point_band():

@@ -73,10 +73,10 @@ def test_intercept_of_recorded_lines():
     # 20 dB of gain and products 60 dB under the tones put the intercept 30 dB above the -40 dBm input
     assert curves.intercept(lines_of([-200, -200, -80, -20, -20, -80, -200, -200])) == pytest.approx(-10.0, abs=1e-9)
 
-    # uneven products are averaged as powers, not in dB
-    uneven = curves.intercept(lines_of([-200, -200, -77, -20, -20, -83, -200, -200]))
-    mean = 10 * math.log10((10 ** -7.7 + 10 ** -8.3) / 2)
-    assert uneven == pytest.approx(-40 + (-20 - mean) / 2, abs=1e-9)
+    # uneven products give the intercept of the stronger, -40 + (-20 + 77)/2 = -11.5 dBm on either side
+    for levels in ([-77, -83], [-83, -77]):
+        lines = lines_of([-200, -200, levels[0], -20, -20, levels[1], -200, -200])
+        assert curves.intercept(lines) == pytest.approx(-11.5, abs=1e-9)
 
 
 def test_intercept_needs_both_products():

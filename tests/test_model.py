@@ -12,18 +12,18 @@ def flat(value, codes=1):
     return np.full((codes, POINTS), value, dtype=complex)
 
 
-def matched_stage(monkeypatch, drain_noise=0.0, buffer_noise=0.0, compression=None):
-    """A matched common-gate stage: gm of 1/50 S is the whole source-node admittance, a 500 ohm tank, no coil."""
+def matched_stage(monkeypatch, drain_noise=0.0, buffer_noise=0.0, compression=None, y12=0.0, coil=0.0):
+    """A common-gate stage with gm of 1/50 S and a 500 ohm tank, matched while y12 and the coil are zero."""
     monkeypatch.setattr(model, "BLOCK_CAPACITANCE", 1e6)
     if compression is None:
         compression = (np.ones(len(model.AMPLITUDES)), np.ones(len(model.AMPLITUDES)))
     blocks = model.Blocks(
         temperature=model.T0,
         pair_current=np.array([1e-3]),
-        y11=flat(0.02), y12=flat(0), y21=flat(-0.02), y22=flat(0),
+        y11=flat(0.02), y12=flat(y12), y21=flat(-0.02), y22=flat(0),
         drain_noise=np.full((1, POINTS), drain_noise), source_noise=np.full((1, POINTS), drain_noise),
         boost=np.full((1, POINTS), 1.0), compression={0: compression},
-        tank=np.full(POINTS, 500.0, dtype=complex), coil=np.zeros(POINTS, dtype=complex),
+        tank=np.full(POINTS, 500.0, dtype=complex), coil=np.full(POINTS, coil, dtype=complex),
         follower=np.full(POINTS, 0.8, dtype=complex), buffer_input=np.zeros(POINTS, dtype=complex),
         buffer_noise=np.full(POINTS, buffer_noise))
     return model.Stage(blocks, 0)
@@ -41,6 +41,29 @@ def test_s11_of_a_known_mismatch(monkeypatch):
     stage = matched_stage(monkeypatch)
     stage.input_admittance = np.full(POINTS, 0.01, dtype=complex)
     assert np.allclose(stage.s11_db(), 20 * np.log10(1 / 3))
+
+
+# nodes s and d, port voltage vp behind a coil of j100 ohm, y12 of -1 mS
+# d: y21 vs + (y22 + 1/500) vd = 0, so vd = 0.02/0.002 vs = 10 vs
+# s: (vp - vs)/(j100) = y11 vs + y12 vd = (0.02 - 0.001 x 10) vs = 0.01 vs, so vp = (1 + j) vs
+# with y12 dropped vp = (1 + 2j) vs, and with its sign flipped vp = (1 + 3j) vs
+def test_gain_with_drain_feedback(monkeypatch):
+    stage = matched_stage(monkeypatch, y12=-1e-3, coil=100j)
+    # vd/vp = 10/(1 + j) = 5 - 5j, and the buffer's 0.8 gives 4 - 4j
+    assert np.allclose(stage.gain(), 4 - 4j, atol=1e-9)
+    assert np.allclose(stage.gain_db(), 20 * np.log10(4 * np.sqrt(2)), atol=1e-9)
+    assert np.allclose(stage.source_stepup(), 0.5 - 0.5j, atol=1e-12)
+
+
+def test_s11_with_drain_feedback(monkeypatch):
+    # the node is vs/(0.01 vs) = 100 ohm, so the port sees 100 + j100 ohm against 50 ohm
+    # (50 + j100)/(150 + j100) has |G|^2 = (2500 + 10000)/(22500 + 10000) = 5/13
+    stage = matched_stage(monkeypatch, y12=-1e-3, coil=100j)
+    assert np.allclose(stage.s11_db(), 10 * np.log10(5 / 13), atol=1e-9)
+
+    # without the coil the port sees the 100 ohm node alone, which reflects a third
+    stage = matched_stage(monkeypatch, y12=-1e-3)
+    assert np.allclose(stage.s11_db(), 20 * np.log10(1 / 3), atol=1e-9)
 
 
 def test_matched_stage_noise_figure(monkeypatch):

@@ -58,6 +58,38 @@ def test_intercept_of_a_cubic(intercept_dbm, sign):
         == pytest.approx(level, abs=0.05)
 
 
+def products(time, low, high):
+    return low * np.cos(2 * np.pi * (2 * F1 - F2) * time + 0.4) + high * np.cos(2 * np.pi * (2 * F2 - F1) * time - 2.0)
+
+
+# tones of -40 dBm in and a gain of 5, with products of 1/100 and 1/200 of a tone's input amplitude
+# A/100 against the output tone 5A is 1/500 or 53.98 dB, so the intercept is -40 + 53.98/2 = -13.01 dBm
+# A/200 is 1/1000 or 60 dB, so -40 + 60/2 = -10.00 dBm
+# at the output A/100 is -40 - 40 = -80.00 dBm and A/200 is -40 - 46.02 = -86.02 dBm
+UNEVEN = [((1 / 100, 1 / 200), (-13.01, -10.00), (-80.00, -86.02)),
+          ((1 / 200, 1 / 100), (-10.00, -13.01), (-86.02, -80.00))]
+
+
+@pytest.mark.parametrize("ratios, expected, levels", UNEVEN, ids=["stronger_low", "stronger_high"])
+def test_intercept_of_each_product(ratios, expected, levels):
+    time = uneven_time(13)
+    x = two_tone(time, -40)
+    tone = amplitude(-40)
+    y = 5 * x + products(time, ratios[0] * tone, ratios[1] * tone)
+
+    intercepts, outputs = spectrum.intercepts(time, x, y, F1, F2, START, WINDOW)
+    # a factor of 2 in power moves an intercept 1.5 dB, a swapped side 3 dB and the mean of the products 1 dB
+    assert intercepts == pytest.approx(expected, abs=0.05)
+    assert outputs == pytest.approx(levels, abs=0.05)
+    assert spectrum.iip3_dbm(time, x, y, F1, F2, START, WINDOW) == pytest.approx(-13.01, abs=0.05)
+
+
+@pytest.mark.parametrize("values", [(-13.01, -10.0), (-10.0, -13.01)])
+def test_stronger_intercept_is_the_lower(values):
+    assert spectrum.stronger_intercept(F1, F2, values) == min(values)
+    assert spectrum.stronger_intercept(F2, F1, values) == min(values)
+
+
 def test_intercept_follows_the_reference_resistance():
     time = uneven_time(5)
     x = two_tone(time, -40)

@@ -60,6 +60,55 @@ def test_rule_on_known_readings():
     assert trim.choose(target - 40, offsets, target) == 15
 
 
+# a table typed here, apart from trim.inc, with the target of 14.2 dB
+HAND_OFFSETS = (-2.0, -1.7, -1.4, -1.1, -0.85, -0.6, -0.4, -0.2, 0.0, 0.18, 0.35, 0.5, 0.65, 0.8, 0.9, 1.0)
+HAND_READINGS = [
+    (15.0, 4),   # needs -0.8: code 4 gives 14.15 (0.05 off), code 5 gives 14.40 (0.20 off)
+    (14.31, 7),  # needs -0.11: code 7 gives 14.11 (0.09 off), code 8 gives 14.31 (0.11 off)
+    (14.2, 8),   # needs 0: code 8 exactly
+    (13.9, 10),  # needs 0.3: code 10 gives 14.25 (0.05 off), code 9 gives 14.08 (0.12 off)
+    (13.5, 12),  # needs 0.7: code 12 gives 14.15 (0.05 off), code 13 gives 14.30 (0.10 off)
+    (16.5, 0),   # needs -2.3, below the table: code 0 gives 14.5
+    (12.0, 15),  # needs 2.2, above the table: code 15 gives 13.0
+]
+
+
+def hand_table(folder):
+    values = " ".join(f"({value})" for value in HAND_OFFSETS)
+    text = trim.TABLE.read_text()
+    text = re.sub(r"(?m)^compose trim_offset values .*$", f"compose trim_offset values {values}", text)
+    path = folder / "hand.inc"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("gain, code", HAND_READINGS)
+def test_rules_on_a_hand_table(tmp_path, gain, code):
+    table = hand_table(tmp_path)
+    assert deck_code(tmp_path, table, gain) == code
+    assert trim.choose(gain, HAND_OFFSETS, 14.2) == code
+    offsets, target = trim.read_table(table)
+    assert trim.choose(gain, offsets, target) == code
+
+
+@pytest.mark.parametrize("gain, code", [(14.2, 8), (54.2, 0), (-25.8, 15)])
+def test_deck_rule_on_the_product_table(tmp_path, gain, code):
+    # 0 at code 8 and a rising table give code 8 on the target, code 0 far above it and 15 far below
+    assert deck_code(tmp_path, trim.TABLE, gain) == code
+
+
+def test_product_table_and_target():
+    text = trim.TABLE.read_text()
+    lines = re.findall(r"(?m)^compose trim_offset values (.*)$", text)
+    assert len(lines) == 1
+    offsets = [float(value) for value in re.findall(r"\(([^)]*)\)", lines[0])]
+    assert len(offsets) == 16
+    assert offsets[8] == 0.0
+    assert all(upper > lower for lower, upper in zip(offsets, offsets[1:])), offsets
+    assert re.findall(r"(?m)^let trim_target = (\S+)\s*$", text) == ["14.2"]
+    assert trim.read_table()[1] == 14.2
+
+
 def test_rule_takes_the_lower_code_on_a_tie():
     offsets = np.array([-1.0, 1.0] + [2.0] * 14)
     assert trim.choose(14.0, offsets, 14.0) == 0
