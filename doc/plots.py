@@ -179,11 +179,12 @@ def two_tone(records):
         raise RecordError(f"{path}: the spectrum needs two tones and two third-order products")
 
     # the tables are rounded to 0.01 dB, so the slopes must meet within a few hundredths of the recorded intercept
+    # the intercept is taken from the stronger product
     def mean_dbm(indices):
         return 10 * math.log10(sum(10 ** (outputs[index] / 10) for index in indices) / len(indices))
 
     level = inputs[tones[0]]
-    tone_out, product_out = mean_dbm(tones), mean_dbm(products)
+    tone_out, product_out = mean_dbm(tones), max(outputs[index] for index in products)
     meeting = level + (tone_out - product_out) / 2
     if abs(meeting - iip3) > 0.05:
         raise RecordError(f"{path}: the lines meet at {meeting:.2f} dBm, the record gives IIP3 {iip3:.2f} dBm")
