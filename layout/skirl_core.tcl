@@ -35,6 +35,17 @@ set sw_w {4.0 0.5 0.5 1.0 2.0}
 set sw_gates {vdd trim0 trim1 trim2 trim3}
 set sw_sources {db0 du0 du1 du2 du3}
 
+# power-down switches and the inverter that gives pwrdnb
+set off_l 0.13
+set offi_w 2.0
+set offb_w 1.0
+set offc_w 0.5
+set offu_w 1.0
+set offp_w 2.0
+set offv_w 1.0
+set invn_w 0.5
+set invp_w 1.0
+
 # dac cascode
 set mc_w 20.0
 set mc_l 0.5
@@ -245,6 +256,16 @@ proc drop {x net y} {
     lappend at_a($net) $x
 }
 
+# power-down nmos in row b, source to vss and gate down to the pwrdn bus
+proc offswitch {cell x w} {
+    global y_row_b y_pwrdn sw_step at_pwrdn
+    place $cell $x [expr {$y_row_b - $w / 2.0}]
+    strip_b [expr {$x + $sw_step / 2.0}] [expr {$y_row_b - 0.2}] vss
+    vwire m1 $x [expr {$y_row_b - $w - 0.32}] $y_pwrdn 0.2
+    stack $x $y_pwrdn 1 3
+    lappend at_pwrdn $x
+}
+
 # device cells
 if {$pair_ng % 2 || $mp0_ng % 2 || $mp1_ng % 2} {error "the pair and the pmos mirror are drawn in units of two fingers"}
 set mp_w [expr {double($mp0_w) / $mp0_ng}]
@@ -268,6 +289,14 @@ set sw_cells {}
 foreach w $sw_w {
     lappend sw_cells [mos sg13_lv_nmos $w $sw_l 1 bottom 0]
 }
+set offi_cell [mos sg13_lv_nmos $offi_w $off_l 1 bottom 0]
+set offb_cell [mos sg13_lv_nmos $offb_w $off_l 1 bottom 0]
+set offc_cell [mos sg13_lv_nmos $offc_w $off_l 1 bottom 0]
+set offu_cell [mos sg13_lv_nmos $offu_w $off_l 1 bottom 0]
+set invn_cell [mos sg13_lv_nmos $invn_w $off_l 1 bottom 0]
+set offp_cell [mos sg13_lv_pmos $offp_w $off_l 1 top 0]
+set offv_cell [mos sg13_lv_pmos $offv_w $off_l 1 top 0]
+set invp_cell [mos sg13_lv_pmos $invp_w $off_l 1 top 0]
 set mc_finger [expr {double($mc_w) / $mc_ng}]
 set mc_step [expr {$mc_l + 0.38}]
 set mc_cell [mos sg13_lv_nmos $mc_finger $mc_l $mc_ng bottom]
@@ -714,6 +743,72 @@ foreach cell $sw_cells w $sw_w gate $sw_gates source $sw_sources {
     set x_switch [expr {$x_switch + ($sw_step + 0.3) / 2.0 + 1.0}]
 }
 
+# slots past the leg switches for xoffi, xoffb, xoffc and the inverter nmos
+# the pwrdn bus lies under the gate stacks of 2 um switches, and its riser comes down before the slots
+set off_pitch [expr {$sw_step + 0.3 + $gap}]
+for {set k 0} {$k < 4} {incr k} {
+    set x_off($k) [expr {$x_switch + ($sw_step + 0.3) / 2.0 + $k * $off_pitch}]
+}
+set y_pwrdn [expr {$y_row_b - 2.82}]
+set x_riser [expr {$x_switch - 0.45}]
+set at_pwrdn [list $x_riser]
+
+# iref clamp
+offswitch $offi_cell $x_off(0) $offi_w
+strip_b [expr {$x_off(0) - $sw_step / 2.0}] [expr {$y_row_b - 0.2}] iref
+
+# vb and vc switches, drains straight up to channel a
+offswitch $offb_cell $x_off(1) $offb_w
+strip_a [expr {$x_off(1) - $sw_step / 2.0}] [expr {$y_row_b - 0.2}] vb
+offswitch $offc_cell $x_off(2) $offc_w
+strip_a [expr {$x_off(2) - $sw_step / 2.0}] [expr {$y_row_b - 0.2}] vc
+
+# vbuf switch at the left end, its drain strip passes left of the filter resistor's vias
+set x_offu [expr {$x_rbf - 0.35}]
+offswitch $offu_cell $x_offu $offu_w
+set x_offu_drain [expr {$x_offu - $sw_step / 2.0}]
+vwire m2 $x_offu_drain [expr {$y_row_b - 0.2}] $y_vbuf 0.2
+hwire m2 $x_offu_drain $x_rbf $y_vbuf
+
+# pd and dv switches over xoffb and xoffc
+# xoffv has its drain on the right, which reaches channel b past the vc strip below
+place $offp_cell $x_off(1) [expr {$y_pmos + $offp_w / 2.0}]
+strip_a [expr {$x_off(1) - $sw_step / 2.0}] [expr {$y_pmos + 0.2}] pd
+strip_a [expr {$x_off(1) + $sw_step / 2.0}] [expr {$y_pmos + 0.2}] vdd
+place $offv_cell $x_off(2) [expr {$y_pmos + $offv_w / 2.0}]
+strip_a [expr {$x_off(2) - $sw_step / 2.0}] [expr {$y_pmos + 0.2}] vdd
+strip_b [expr {$x_off(2) + $sw_step / 2.0}] [expr {$y_pmos + 0.2}] dv
+
+# inverter in the last slot, its two drains joined by one strip across both channels
+place $invp_cell $x_off(3) [expr {$y_pmos + $invp_w / 2.0}]
+strip_a [expr {$x_off(3) + $sw_step / 2.0}] [expr {$y_pmos + 0.2}] vdd
+offswitch $invn_cell $x_off(3) $invn_w
+set x_pwrdnb [expr {$x_off(3) - $sw_step / 2.0}]
+vwire m2 $x_pwrdnb [expr {$y_row_b - 0.2}] [expr {$y_pmos + 0.2}] 0.2
+
+# pwrdnb over the pmos switch gates, pwrdn above it from the inverter gate to the riser
+set y_pwrdnb [expr {$y_pmos + max($offp_w, $offv_w, $invp_w) + 0.82}]
+set y_riser [expr {$y_pwrdnb + 0.7}]
+foreach x_unit [list $x_off(1) $x_off(2)] w [list $offp_w $offv_w] {
+    vwire m1 $x_unit [expr {$y_pmos + $w + 0.32}] $y_pwrdnb 0.2
+    stack $x_unit $y_pwrdnb 1 2
+}
+hwire m2 $x_off(1) $x_pwrdnb $y_pwrdnb
+vwire m2 $x_pwrdnb [expr {$y_pmos + $invp_w - 0.2}] $y_pwrdnb 0.2
+vwire m1 $x_off(3) [expr {$y_pmos + $invp_w + 0.32}] $y_riser 0.2
+stack $x_off(3) $y_riser 1 2
+hwire m2 $x_riser $x_off(3) $y_riser
+vwire m2 $x_riser $y_riser $y_pwrdn 0.2
+stack $x_riser $y_pwrdn 2 3
+hwire m3 [tcl::mathfunc::min {*}$at_pwrdn] [tcl::mathfunc::max {*}$at_pwrdn] $y_pwrdn
+
+# n well spur over them, its tie strip joined to the mirror's
+set x_well3 [expr {$x_off(3) + ($sw_step + 0.3) / 2.0 + 0.6}]
+rect nwell [expr {$x_well2 - 0.5}] [expr {$y_pmos - 0.31}] $x_well3 $nwell_top
+rect ntap [expr {$x_well2 - 1.0}] [expr {$y_ntap - 0.3}] [expr {$x_well3 - 0.5}] [expr {$y_ntap + 0.3}]
+rect m1 [expr {$x_well2 - 1.0}] [expr {$y_ntap - 0.3}] [expr {$x_well3 - 0.5}] [expr {$y_ntap + 0.3}]
+rect ntapc [expr {$x_well2 - 1.15}] [expr {$y_ntap - 0.15}] [expr {$x_well3 - 0.65}] [expr {$y_ntap + 0.15}]
+
 # channel tracks
 foreach net $tracks_a {
     if {![llength $at_a($net)]} continue
@@ -762,6 +857,7 @@ pin vss m1 [expr {($ring_x1 + $ring_x2) / 2.0}] [expr {$ring_y1 + 0.4}]
 foreach gate {trim0 trim1 trim2 trim3} {
     pin $gate m2 $x_gate($gate) [expr {$gate_bottom($gate) + 0.1}]
 }
+pin pwrdn m2 $x_riser [expr {$y_pwrdn + 0.5}]
 
 # magic writes rhigh and rppd without extblock (111/0) and rhigh without nsd (7/0), so both are added here
 gds write skirl_core.gds

@@ -45,7 +45,7 @@ The core (skirl_core: the pair, R1, Cc, the gate feeds and the whole bias) is dr
 
 ![skirl_core layout](doc/skirl_core_layout.png)
 
-The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom, which keeps the drain-to-source coupling at 7.1 fF a side in the extraction of the run recorded below. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um (two in parallel for R1, five in series for the replica). The two Cc capacitors are mirrored about the pair's axis, and every N+ area lies within 13.7 um of a substrate tie.
+The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom, which keeps the drain-to-source coupling at 7.1 fF a side in the extraction of the run recorded below. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um (two in parallel for R1, five in series for the replica). The power-down switches and the inverter are placed past the DAC's leg switches at the right end of the nmos rows, with their pmos in a spur of the same n-well, and the vbuf switch sits at the left end beside the filter resistor. The two Cc capacitors are mirrored about the pair's axis, and every N+ area lies within 13.7 um of a substrate tie.
 
 The schematic of the core is written in the same units, so that LVS compares device for device. `signoff/skirl_core.toml` holds DRC, LVS, the capacitance-only extraction and the row core_gain, and `signoff/skirl.toml` simulates every bench with the extracted core.
 
