@@ -77,6 +77,7 @@ def hand_table(folder):
     values = " ".join(f"({value})" for value in HAND_OFFSETS)
     text = trim.TABLE.read_text()
     text = re.sub(r"(?m)^compose trim_offset values .*$", f"compose trim_offset values {values}", text)
+    text = re.sub(r"(?m)^let trim_target = .*$", "let trim_target = 14.2", text)
     path = folder / "hand.inc"
     path.write_text(text)
     return path
@@ -91,7 +92,7 @@ def test_rules_on_a_hand_table(tmp_path, gain, code):
     assert trim.choose(gain, offsets, target) == code
 
 
-@pytest.mark.parametrize("gain, code", [(14.2, 8), (54.2, 0), (-25.8, 15)])
+@pytest.mark.parametrize("gain, code", [(14.35, 8), (54.35, 0), (-25.65, 15)])
 def test_deck_rule_on_the_product_table(tmp_path, gain, code):
     # 0 at code 8 and a rising table give code 8 on the target, code 0 far above it and 15 far below
     assert deck_code(tmp_path, trim.TABLE, gain) == code
@@ -105,8 +106,8 @@ def test_product_table_and_target():
     assert len(offsets) == 16
     assert offsets[8] == 0.0
     assert all(upper > lower for lower, upper in zip(offsets, offsets[1:])), offsets
-    assert re.findall(r"(?m)^let trim_target = (\S+)\s*$", text) == ["14.2"]
-    assert trim.read_table()[1] == 14.2
+    assert re.findall(r"(?m)^let trim_target = (\S+)\s*$", text) == ["14.35"]
+    assert trim.read_table()[1] == 14.35
 
 
 def test_rule_takes_the_lower_code_on_a_tie():
