@@ -66,3 +66,19 @@ The model's first large-signal bench swept the pair's sources differentially in 
 Model intercept above the two-tone
 ----------------------------------
 The model's intercept comes from the single-tone describing gain of that bench, and reads 11.5 dBm at typ against 2.83 dBm from the two-tone of the whole macro. A single tone carries no 10 MHz difference tone, and the forced source nodes carry no common-mode voltage, so the products that these make are missing. The intercept rows are judged on the two-tone bench only, and the datasheet gives the model's intercept with this note.
+
+Push-pull buffer gain paid for in noise
+---------------------------------------
+The first push-pull buffer (21 um sinks, each gate driven from the opposite drain through about 0.3 pF) gained 0.6 dB into the gate loads at 0.5 mA a side, 2.3 dB more than the plain follower at the same current. The trim then chose code 0 at typ and code 3 at slow_hot, and the gain at 2.48 GHz fell to 12.45 dB at slow_hot, because the coupling capacitors loaded the drains. With the damping made heavier so that the codes came back up, the noise figure at slow_hot was 6.05 dB at code 8. The gain of the whole macro is fixed by the trim, so any gain that the buffer adds must be taken back by a lower pair current or a lower load, and both raise the noise figure. The coupling was cut to about 27 fF (a 4 um cap_cmim), which keeps the landed buffer's gain and codes at half its current (runs/buffer_power.md, scratch runs with the extracted core of the previous layout).
+
+Larger drift to slow_hot with the new buffer
+--------------------------------------------
+With the push-pull buffer the gain at code 8 fell 0.69 dB from the tester's 27 C and 1.20 V to slow_hot (0.53 dB before), so the trimmed gain at slow_hot was 13.53 dB with no mismatch and would have left the 13.4 dB margin over 20 draws. The trim aim was raised from 14.2 to 14.35 dB, the middle of the drifts to the four corners.
+
+Power-down leakage at the fast, hot, high-supply crossing
+---------------------------------------------------------
+At ff, 1.32 V and 85 C the macro draws 1.90 uA from vdd in power-down on the schematic, against 1 uA at the four corners of the sign-off (schematic powerdown run of runs/crossings.toml at fast_hot_high). A split of the current by device at that crossing gave about 0.52 uA through each pair device and about 0.3 uA through each buffer sink, all at a gate-source voltage of zero with 1.3 V across them. No switch on a bias node can take a gate below vss, and a switch in the pair's or the sinks' source path would sit in the RF path, so the leakage is not fixed. Halving the sinks for the power budget cut it from 2.61 uA. The crossing is listed in the pending list.
+
+Two-tone intercept from the mean of the products
+------------------------------------------------
+The two third-order products differed by 6.5 dB at typ in the landed design, and the intercept was taken from their mean, which read 1.1 dB above the intercept of the stronger product. The post script now prints the intercept of each product and takes the row's figure from the stronger one.

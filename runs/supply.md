@@ -4,8 +4,8 @@ skirl_core extracted from its layout, the other blocks schematic, from `signoff 
 
 | supply | trim code | gain (dB) | source step-up (dB) | drain step-up (dB) | buffer (dB) |
 |---|---|---|---|---|---|
-| 1.08 V | 6 | 13.89 | 0.068783 | 15.592 | -1.7706 |
-| 1.2 V | 6 | 14.148 | 0.023754 | 15.837 | -1.7121 |
-| 1.32 V | 6 | 14.37 | -0.018328 | 16.049 | -1.6608 |
+| 1.08 V | 6 | 14.037 | 0.080752 | 15.521 | -1.5649 |
+| 1.2 V | 6 | 14.312 | 0.035359 | 15.771 | -1.4935 |
+| 1.32 V | 6 | 14.551 | -0.0070022 | 15.988 | -1.4295 |
 
-Slope from 1.08 to 1.32 V: 2.00 dB/V.
+Slope from 1.08 to 1.32 V: 2.14 dB/V.
