@@ -1,7 +1,7 @@
 SKIRL 2.4 GHz differential low-noise amplifier
 ===============================================
 
-SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.73 in the whole macro from the gain bench, 1.87 with the drains held in the model's core bench, typ, extracted core, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test.
+SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.74 in the whole macro from the gain bench, 1.87 with the drains held in the model's core bench, typ, extracted core, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. Each follower's current sink is mirrored from the bias and also driven from the opposite drain through about 27 fF, so the buffer keeps the gain of a plain follower of twice its current. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test. A power-down pin turns every current path off.
 
 The core (the pair, R1, the cross-coupling capacitors, the gate feeds and the whole bias) is drawn and extracted. The coils, the tank and the buffer are schematic blocks with the kit's resistors and capacitors, and lumped coils of Q 10.
 
@@ -27,11 +27,14 @@ Pins
    * - trim3 to trim0
      - input
      - Static binary gain trim code from the receiver's trim register, trim3 the most significant bit, at vdd or vss levels.
+   * - pwrdn
+     - input
+     - Power-down, CMOS level as the trim pins. At vdd the macro is off, at vss it runs.
    * - vdd, vss
      - supply
      - Supply and ground.
 
-The DC levels at typ in the whole run below are 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.606 V at the outputs (the buffer bench, schematic).
+The DC levels at typ in the whole run below are 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.652 V at the outputs (the tone bench, extracted core). In power-down the outputs rest at 0.78 to 1.09 V over the four corners (1.01 V at typ) and the iref pin 6 to 10 mV above vss (powerdown bench, extracted core).
 
 Operating conditions
 --------------------
@@ -91,39 +94,39 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
    * - gain
      - ≥ 12
      - dB
-     - 14.15
-     - 13.72
-     - 13.91
-     - 14.08
+     - 14.31
+     - 13.71
+     - 14.24
+     - 14.38
      - schematic, skirl_core extracted
    * - s11
      - ≤ -8
      - dB
-     - -20.73
-     - -26.07
-     - -16.59
-     - -14.03
+     - -20.15
+     - -23.81
+     - -15.84
+     - -14.17
      - schematic, skirl_core extracted
    * - nf
      - ≤ 6.5
      - dB
      -
-     - 5.603
+     - 5.651
      -
      -
      - schematic, skirl_core extracted
    * - iip3
      - ≥ -16
      - dBm
-     - 2.834
-     - 2.708
-     - 2.85
-     - 3.02
+     - -2.665
+     - -3.072
+     - -1.691
+     - -1.906
      - schematic, skirl_core extracted
    * - iip3_typ
      - ≥ -12 (stretch)
      - dBm
-     - 2.834
+     - -2.665
      -
      -
      -
@@ -131,31 +134,31 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
    * - mu
      - ≥ 1
      -
-     - 2.18
-     - 2.105
-     - 2.458
-     - 2.281
+     - 1.682
+     - 1.637
+     - 1.79
+     - 1.737
      - schematic, skirl_core extracted
    * - trimmed_gain
      - ≥ 13 and ≤ 15
      - dB
-     - 14.1 to 14.33
-     - 13.52 to 13.77
-     - 13.69 to 14.01
-     - 14.03 to 14.16
+     - 14.17 to 14.45
+     - 13.58 to 13.78
+     - 14.13 to 14.3
+     - 14.24 to 14.47
      - schematic, skirl_core extracted
    * - untrimmed_gain
      - none (stretch)
      - dB
-     - 14.32 to 14.63
-     - 13.54 to 13.83
-     - 13.71 to 14.09
-     - 13.77 to 14.1
+     - 14.47 to 14.86
+     - 13.34 to 13.71
+     - 13.82 to 14.29
+     - 14.16 to 14.59
      - schematic, skirl_core extracted
    * - power
      - ≤ 6
      - mW
-     - 4.392
+     - 3.215
      -
      -
      -
@@ -163,7 +166,7 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
    * - function_typ
      - ≥ 12
      - dB
-     - 14.13
+     - 14.28
      -
      -
      -
@@ -171,50 +174,50 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
    * - function
      - ≥ 12
      - dB
-     - 14.13
-     - 13.66
-     - 13.87
-     - 14.1
+     - 14.28
+     - 13.63
+     - 14.18
+     - 14.39
      - schematic, skirl_core extracted
    * - model_gain
      - ≤ 0.5
      - dB
-     - 0.009849
-     - 0.01119
-     - 0.008801
-     - 0.009783
+     - 0.007182
+     - 0.006288
+     - 0.004852
+     - 0.006327
      - model, blocks schematic, skirl_core extracted
    * - p1db
      - ≥ -26 (stretch)
      - dBm
-     - -7.121
-     - -7.764
-     - -6.905
-     - -6.497
+     - -11.58
+     - -12.09
+     - -10.07
+     - -10.55
      - model, blocks schematic, skirl_core extracted
    * - vb_margin
      - ≥ 0.2
      - V
-     - 0.4231
-     - 0.2047
-     - 0.2976
-     - 0.6444
+     - 0.4236
+     - 0.205
+     - 0.298
+     - 0.6449
      - schematic, skirl_core extracted
    * - mu_cm
-     - ≥ 1
+     - ≥ 1.5
      -
-     - 2.22
-     - 2.139
-     - 2.513
-     - 2.332
+     - 1.691
+     - 1.643
+     - 1.803
+     - 1.751
      - schematic, skirl_core extracted
    * - buffer_gain
      - ≥ -2.6
      - dB
-     - -1.711
-     - -1.798
-     - -1.509
-     - -1.559
+     - -1.493
+     - -1.583
+     - -1.099
+     - -1.343
      - schematic
    * - poly_noise
      - ≥ 1
@@ -228,63 +231,208 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
      - none (stretch)
      -
      - 6
-     - 8
-     - 8
      - 9
+     - 9
+     - 8
      - schematic, skirl_core extracted
    * - code_sparam
      - none (stretch)
      -
      - 6
-     - 8
-     - 8
      - 9
+     - 9
+     - 8
      - schematic, skirl_core extracted
    * - code_noise
      - none (stretch)
      -
      - 6
-     - 8
-     - 8
      - 9
+     - 9
+     - 8
      - schematic, skirl_core extracted
    * - code_twotone
      - none (stretch)
      -
      - 6
-     - 8
-     - 8
      - 9
+     - 9
+     - 8
      - schematic, skirl_core extracted
    * - code_tone
      - none (stretch)
      -
      - 6
-     - 8
-     - 8
      - 9
+     - 9
+     - 8
      - schematic, skirl_core extracted
    * - cm_decay
      - ≤ 1
      - mV
-     - 0.0518
-     - 0.04717
-     - 0.04547
-     - 0.04394
+     - 0.08418
+     - 0.07791
+     - 0.07888
+     - 0.07188
      - schematic, skirl_core extracted
    * - trim_step
      - ≥ 0.05
      - dB
-     - 0.1129
-     - 0.1143
-     - 0.1148
-     - 0.1049
+     - 0.1151
+     - 0.1176
+     - 0.1167
+     - 0.1055
      - model, blocks schematic, skirl_core extracted
+   * - power_aim
+     - ≤ 3.3
+     - mW
+     - 3.215
+     -
+     -
+     -
+     - schematic, skirl_core extracted
+   * - power_fast
+     - ≤ 4.5
+     - mW
+     -
+     -
+     -
+     - 4.011
+     - schematic, skirl_core extracted
+   * - nf_margin
+     - ≤ 5.8
+     - dB
+     -
+     - 5.651
+     -
+     -
+     - schematic, skirl_core extracted
+   * - trimmed_margin
+     - ≥ 13.4 and ≤ 14.6
+     - dB
+     - 14.17 to 14.45
+     - 13.58 to 13.78
+     - 14.13 to 14.3
+     - 14.24 to 14.47
+     - schematic, skirl_core extracted
+   * - s11_margin
+     - ≤ -12
+     - dB
+     - -20.15
+     - -23.81
+     - -15.84
+     - -14.17
+     - schematic, skirl_core extracted
+   * - band_low
+     - ≥ 13
+     - dB
+     - 14.45
+     - 14.16
+     - 14.61
+     - 14.25
+     - schematic, skirl_core extracted
+   * - band_high
+     - ≥ 13
+     - dB
+     - 14.07
+     - 13.18
+     - 13.81
+     - 14.43
+     - schematic, skirl_core extracted
+   * - iip3_margin
+     - ≥ -6
+     - dBm
+     - -2.665
+     - -3.072
+     - -1.691
+     - -1.906
+     - schematic, skirl_core extracted
+   * - mu_margin
+     - ≥ 1.5
+     -
+     - 1.682
+     - 1.637
+     - 1.79
+     - 1.737
+     - schematic, skirl_core extracted
+   * - pd_current
+     - ≤ 1
+     - uA
+     - 0.04056
+     - 0.09042
+     - 0.004321
+     - 0.02118
+     - schematic, skirl_core extracted
+   * - wake_time
+     - ≤ 500
+     - ns
+     - 129.8
+     - 145.8
+     - 135.8
+     - 89.84
+     - schematic, skirl_core extracted
+   * - wake_aim
+     - ≤ 200 (stretch)
+     - ns
+     - 129.8
+     - 145.8
+     - 135.8
+     - 89.84
+     - schematic, skirl_core extracted
+   * - pd_iref
+     - ≥ 0
+     - V
+     - 0.007038
+     - 0.009837
+     - 0.008347
+     - 0.005627
+     - schematic, skirl_core extracted
+
+Power-down
+----------
+
+With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC cascode gate and the buffer sinks' bias vbuf to vss, and pull the pmos mirror's gates to vdd. Every bias node then sits at a rail, the pair and the buffer sinks are off, and the reference, if it stays on, flows into the clamp. The switches are on bias nodes only, so the RF rows with pwrdn at vss are those of the electrical characteristics above. The figures below come from benches/powerdown.sp in the whole run above (extracted core), with the reference model (20 uA, 1 Mohm and 1 pF) fed from a supply of its own, so that the vdd current is the macro's own. The wake-up is timed from pwrdn falling (a 1 ns edge through 10 kohm) until a -40 dBm tone at 2.44 GHz lies within 0.5 dB of its gain 500 ns later and the output common mode within 10 mV of its level then, in every later window of 24 periods. The wake-up run starts from power-down entered with the supply ramp, which leaves every bias node at the rail that its switch sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - vdd current, 2 us after pwrdn rises
+     - uA
+     - 0.041
+     - 0.090
+     - 0.004
+     - 0.021
+   * - iref pin with the reference on
+     - mV
+     - 7.0
+     - 9.8
+     - 8.3
+     - 5.6
+   * - output level in power-down
+     - V
+     - 1.008
+     - 0.878
+     - 0.777
+     - 1.094
+   * - wake-up time
+     - ns
+     - 130
+     - 146
+     - 136
+     - 90
+
+The project's rows hold the current at 1 uA, the wake-up at 500 ns (200 ns is the aim) and the iref pin inside the rails. At the leakage crossing of ff, 1.32 V and 85 C, which lies outside the four corners of the sign-off, the current is 1.90 uA (1.68 uA at 1.08 V) (runs/crossings.md), because the pair and the buffer sinks leak with their gates at vss and 1.3 V across them.
 
 Supply current against trim code
 --------------------------------
 
-The supply current includes the reference current and is taken at each corner's own supply and temperature (``make current``, runs/supply_current.md, extracted core). At the typical trimmed code 6 it is 3.66 mA, or 4.39 mW.
+The supply current includes the reference current and is taken at each corner's own supply and temperature (``make current``, runs/supply_current.md, extracted core). At the typical trimmed code 6 it is 2.68 mA, or 3.22 mW, which agrees with the tone bench's 3.215 mW.
 
 .. list-table::
    :header-rows: 1
@@ -295,85 +443,85 @@ The supply current includes the reference current and is taken at each corner's 
      - slow_cold (mA)
      - fast_cold (mA)
    * - 0
-     - 3.159
-     - 2.895
-     - 2.899
-     - 3.439
+     - 2.178
+     - 2.013
+     - 1.951
+     - 2.347
    * - 1
-     - 3.245
-     - 2.977
-     - 2.973
-     - 3.528
+     - 2.263
+     - 2.095
+     - 2.025
+     - 2.436
    * - 2
-     - 3.329
-     - 3.056
-     - 3.045
-     - 3.616
+     - 2.348
+     - 2.174
+     - 2.098
+     - 2.524
    * - 3
-     - 3.413
-     - 3.136
-     - 3.117
-     - 3.703
+     - 2.432
+     - 2.254
+     - 2.171
+     - 2.611
    * - 4
-     - 3.496
-     - 3.215
-     - 3.189
-     - 3.789
+     - 2.515
+     - 2.333
+     - 2.242
+     - 2.698
    * - 5
-     - 3.579
-     - 3.294
-     - 3.260
-     - 3.875
+     - 2.598
+     - 2.412
+     - 2.314
+     - 2.784
    * - 6
-     - 3.661
-     - 3.370
-     - 3.330
-     - 3.960
+     - 2.680
+     - 2.489
+     - 2.384
+     - 2.869
    * - 7
-     - 3.743
-     - 3.448
-     - 3.401
-     - 4.045
+     - 2.762
+     - 2.566
+     - 2.455
+     - 2.954
    * - 8
-     - 3.824
-     - 3.524
-     - 3.471
-     - 4.130
+     - 2.843
+     - 2.643
+     - 2.525
+     - 3.038
    * - 9
-     - 3.905
-     - 3.600
-     - 3.541
-     - 4.214
+     - 2.924
+     - 2.719
+     - 2.595
+     - 3.123
    * - 10
-     - 3.984
-     - 3.673
-     - 3.609
-     - 4.297
+     - 3.004
+     - 2.792
+     - 2.663
+     - 3.206
    * - 11
-     - 4.064
-     - 3.747
-     - 3.677
-     - 4.380
+     - 3.084
+     - 2.866
+     - 2.731
+     - 3.289
    * - 12
-     - 4.143
-     - 3.819
-     - 3.744
-     - 4.462
+     - 3.163
+     - 2.938
+     - 2.799
+     - 3.372
    * - 13
-     - 4.222
-     - 3.890
-     - 3.812
-     - 4.544
+     - 3.242
+     - 3.010
+     - 2.867
+     - 3.454
    * - 14
-     - 4.300
-     - 3.958
-     - 3.878
-     - 4.626
+     - 3.320
+     - 3.078
+     - 2.933
+     - 3.535
    * - 15
-     - 4.378
-     - 4.026
-     - 3.945
-     - 4.707
+     - 3.398
+     - 3.146
+     - 3.000
+     - 3.617
 
 Typical curves
 --------------
@@ -412,10 +560,10 @@ The gain is trimmed once, at production test, and the code is stored in the rece
 1. Hold the part at 27 C and apply 1.20 V, the 20 uA reference and code 8 (trim3 high, trim2 to trim0 low).
 2. Drive inp and inn from a 100 ohm differential source at 2.44 GHz with each output loaded by its mixer gate, and measure the differential voltage gain from the input pins to the output pins (G8, in dB).
 3. For each code c from 0 to 15, predict the gain as G8 + D(c), with D(c) from the table below.
-4. Choose the code whose predicted gain is nearest 14.2 dB, the lowest code on a tie.
+4. Choose the code whose predicted gain is nearest 14.35 dB, the lowest code on a tie.
 5. Store that code. The part runs at it at every supply and temperature.
 
-The aim lies 0.2 dB above 14 dB because the gain with the code held falls from the tester's conditions by up to 0.53 dB at slow_hot (runs/code_sweep.md). The offsets D(c) are the model's gain against code at typical, 27 C and 1.20 V, relative to code 8, and are generated into ``benches/trim.inc`` by ``make table``. The same file is read by every bench and by ``skirl/trim.py``.
+The aim lies 0.35 dB above 14 dB, in the middle of the drift of the gain with the code held from the tester's conditions, which is -0.69 dB at slow_hot, -0.14 dB at slow_cold and +0.03 dB at fast_cold at code 8 (runs/code_sweep.md). The offsets D(c) are the model's gain against code at typical, 27 C and 1.20 V, relative to code 8, and are generated into ``benches/trim.inc`` by ``make table``. The same file is read by every bench and by ``skirl/trim.py``.
 
 .. list-table::
    :header-rows: 1
@@ -423,37 +571,37 @@ The aim lies 0.2 dB above 14 dB because the gain with the code held falls from t
    * - code c
      - D(c) (dB)
    * - 0
-     - -1.713
+     - -1.737
    * - 1
-     - -1.438
+     - -1.458
    * - 2
-     - -1.188
+     - -1.205
    * - 3
-     - -0.955
+     - -0.969
    * - 4
-     - -0.736
+     - -0.746
    * - 5
-     - -0.532
+     - -0.540
    * - 6
-     - -0.345
+     - -0.350
    * - 7
-     - -0.170
+     - -0.173
    * - 8
      - 0.000
    * - 9
-     - 0.157
+     - 0.159
    * - 10
-     - 0.304
+     - 0.309
    * - 11
-     - 0.444
+     - 0.451
    * - 12
-     - 0.575
+     - 0.585
    * - 13
-     - 0.700
+     - 0.712
    * - 14
-     - 0.821
+     - 0.835
    * - 15
-     - 0.934
+     - 0.950
 
 Model
 -----
@@ -479,63 +627,63 @@ The same bench simulates the whole macro at the trimmed code, and the row model_
      - fast_cold
    * - gain, transistors
      - dB
-     - 14.15
-     - 13.72
-     - 13.91
-     - 14.08
+     - 14.31
+     - 13.71
+     - 14.24
+     - 14.38
    * - gain, model
      - dB
-     - 14.16
-     - 13.73
-     - 13.92
-     - 14.09
+     - 14.32
+     - 13.71
+     - 14.25
+     - 14.39
    * - difference
      - dB
-     - 0.010
-     - 0.011
-     - 0.009
-     - 0.010
+     - 0.007
+     - 0.006
+     - 0.005
+     - 0.006
    * - trim code
      -
      - 6
-     - 8
-     - 8
      - 9
+     - 9
+     - 8
    * - source step-up
      - dB
-     - 0.02
-     - 0.32
-     - -0.20
-     - -0.73
+     - 0.03
+     - 0.27
+     - -0.25
+     - -0.65
    * - gate boost
      -
      - 1.87
      - 1.88
      - 1.87
-     - 1.84
+     - 1.85
    * - pair current
      - mA
      - 0.816
-     - 0.838
-     - 0.757
-     - 0.978
+     - 0.873
+     - 0.790
+     - 0.939
    * - pair gm
      - mS
      - 9.71
-     - 8.89
-     - 10.47
-     - 12.42
+     - 9.13
+     - 10.75
+     - 12.09
    * - node resistance
      - ohm
-     - 50.2
-     - 54.9
-     - 44.1
-     - 39.1
+     - 49.5
+     - 52.9
+     - 42.7
+     - 39.6
    * - drain step-up
      - dB
-     - 15.85
-     - 15.21
-     - 15.63
+     - 15.78
+     - 15.03
+     - 15.60
      - 16.38
    * - tank impedance
      - ohm
@@ -545,70 +693,70 @@ The same bench simulates the whole macro at the trimmed code, and the row model_
      - 285
    * - buffer
      - dB
-     - -1.71
-     - -1.80
-     - -1.51
-     - -1.56
+     - -1.50
+     - -1.59
+     - -1.10
+     - -1.34
    * - S11
      - dB
-     - -21.2
-     - -26.8
-     - -16.7
-     - -14.1
+     - -20.6
+     - -24.0
+     - -15.9
+     - -14.4
    * - NF
      - dB
-     - 5.10
-     - 5.42
+     - 5.14
+     - 5.45
      - 4.40
-     - 4.59
+     - 4.66
    * - P1dB
      - dBm
-     - -7.1
-     - -7.8
-     - -6.9
-     - -6.5
+     - -11.6
+     - -12.1
+     - -10.1
+     - -10.5
    * - IIP3
      - dBm
-     - 11.5
-     - 7.7
-     - 9.7
-     - 10.7
+     - -0.5
+     - -1.3
+     - 2.3
+     - 0.9
    * - least code step
      - dB
-     - 0.113
-     - 0.114
      - 0.115
-     - 0.105
+     - 0.118
+     - 0.117
+     - 0.106
    * - noise share, source
      - %
-     - 30.9
-     - 28.7
+     - 30.6
+     - 28.5
      - 36.3
-     - 34.8
+     - 34.2
    * - noise share, pair
      - %
-     - 22.7
-     - 23.7
+     - 22.5
+     - 22.9
+     - 18.7
      - 19.2
-     - 19.0
    * - noise share, tank
      - %
-     - 23.6
-     - 23.2
-     - 21.0
-     - 21.7
+     - 23.4
+     - 22.4
+     - 20.5
+     - 21.9
    * - noise share, buffer
      - %
-     - 11.7
-     - 14.8
-     - 12.4
-     - 11.0
+     - 12.5
+     - 16.6
+     - 13.4
+     - 11.4
    * - noise share, R1
      - %
      - 9.6
      - 8.0
      - 9.7
-     - 12.2
+     - 12.0
    * - noise share, La
      - %
      - 1.5
@@ -627,101 +775,102 @@ The model against trim code at typ, 27 C and 1.20 V, with its large-signal bench
      - P1dB (dBm)
      - IIP3 (dBm)
    * - 0
-     - 12.79
-     - 5.70
-     - -5.6
-     - 7.6
+     - 12.93
+     - 5.74
+     - -9.8
+     - 3.4
    * - 1
-     - 13.07
-     - 5.58
-     - -5.9
-     - 8.8
+     - 13.21
+     - 5.62
+     - -10.2
+     - 2.5
    * - 2
-     - 13.32
-     - 5.47
-     - -6.2
-     - 10.5
+     - 13.47
+     - 5.51
+     - -10.6
+     - 1.7
    * - 3
-     - 13.55
-     - 5.37
-     - -6.4
-     - 13.2
+     - 13.70
+     - 5.41
+     - -10.9
+     - 1.1
    * - 4
-     - 13.77
-     - 5.27
-     - -6.6
-     - 19.3
+     - 13.92
+     - 5.31
+     - -11.1
+     - 0.5
    * - 5
-     - 13.97
-     - 5.18
-     - -6.9
-     - 14.7
+     - 14.13
+     - 5.22
+     - -11.4
+     - -0.0
    * - 6
-     - 14.16
-     - 5.10
-     - -7.1
-     - 11.5
+     - 14.32
+     - 5.14
+     - -11.6
+     - -0.5
    * - 7
-     - 14.33
-     - 5.03
-     - -7.4
-     - 9.8
-   * - 8
      - 14.50
-     - 4.96
-     - -7.6
-     - 8.6
+     - 5.07
+     - -11.8
+     - -0.8
+   * - 8
+     - 14.67
+     - 4.99
+     - -12.0
+     - -1.2
    * - 9
-     - 14.66
-     - 4.89
-     - -7.8
-     - 7.7
+     - 14.83
+     - 4.93
+     - -12.1
+     - -1.5
    * - 10
-     - 14.81
-     - 4.83
-     - -8.0
-     - 7.0
+     - 14.98
+     - 4.86
+     - -12.3
+     - -1.8
    * - 11
-     - 14.95
-     - 4.77
-     - -8.1
-     - 6.5
+     - 15.12
+     - 4.81
+     - -12.4
+     - -2.1
    * - 12
-     - 15.08
-     - 4.71
-     - -8.3
-     - 6.0
+     - 15.26
+     - 4.75
+     - -12.5
+     - -2.3
    * - 13
-     - 15.20
-     - 4.66
-     - -8.4
-     - 5.6
+     - 15.38
+     - 4.70
+     - -12.7
+     - -2.5
    * - 14
-     - 15.32
-     - 4.61
-     - -8.5
-     - 5.2
+     - 15.51
+     - 4.65
+     - -12.8
+     - -2.7
    * - 15
-     - 15.44
-     - 4.57
-     - -8.6
-     - 4.9
+     - 15.62
+     - 4.60
+     - -12.9
+     - -2.9
 
-The model's noise figure reads 0.1 to 0.2 dB below the transistors (5.43 against 5.60 dB at slow_hot in the whole run, 5.10 against 5.24 dB at typ in runs/curves.md). Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone in the bias and drain networks and the common-mode voltage of the source nodes, and it reads about 9 dB above the two-tone of the whole macro at typ (11.5 dBm against 2.83 dBm, runs/model_sweep.md and runs/twotone_extracted.md). Against code it peaks near code 4 (19.3 dBm), where the third-order term of the single-tone gain passes through zero, which is a further sign that the figure leaves out the main products. The compression point is dominated by the buffer, whose output saturates near 0.55 V per side (large-signal bench of the whole run at typ, code 6).
+The model's noise figure reads about 0.2 dB below the transistors (5.45 against 5.65 dB at slow_hot in the whole run, 5.14 against 5.30 dB at typ in runs/curves.md). Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone, which reaches the pair's gates through the cross-coupling and the gate feeds and makes the two products unequal (runs/twotone_asymmetry.md), and it reads 1.8 to 4.0 dB above the two-tone of the whole macro over the four corners (-0.5 against -2.7 dBm at typ, runs/twotone_extracted.md). Against code it falls smoothly from 3.4 dBm at code 0 to -2.9 dBm at code 15, because the buffer, whose current does not move with the code, sees a larger drain swing at the higher codes. The compression point is set by the buffer too: its output falls 1 dB below its small-signal gain near 0.27 V per side and saturates near 0.59 V per side (large-signal bench of the whole run at typ, code 6).
 
 Planted faults
 --------------
 
-The sign-off plants three faults, each a patch in tests/faults/ applied to a copy of the project:
+The sign-off plants four faults, each a patch in tests/faults/ applied to a copy of the project. The figures are those of the faulty copies in the whole run above.
 
-- The cross-coupling capacitors wired to their own side's gate, in the schematic and the layout. The gain falls to about -5 dB and the gain row fails.
-- The 4-unit leg of the trim DAC built with two units, in the schematic and the layout. Codes 4 and 12 then carry less current than codes 3 and 11, the model's least gain step between codes falls to about -0.2 dB, and the row trim_step fails. The model still follows the transistors within 0.02 dB, because it reads the faulty core.
+- The cross-coupling capacitors wired to their own side's gate, in the schematic and the layout. The gain falls to -5.7 to -4.6 dB over the four corners and the gain row fails.
+- The 4-unit leg of the trim DAC built with two units, in the schematic and the layout. Codes 4 and 12 then carry less current than codes 3 and 11, the model's least gain step between codes falls to -0.26 to -0.21 dB, and the row trim_step fails. The model still follows the transistors within 0.01 dB, because it reads the faulty core.
 - A missing substrate tie in the core's layout, which LVS catches.
+- The iref clamp left out of the power-down switches, in the schematic and the layout. With pwrdn at vdd the reference diode keeps its current and the side branch and the DAC draw from vdd through the pmos switches, so the row pd_current fails at every corner (10.5 to 12.1 uA).
 
 Layout
 ------
 
-The core measures 97.96 x 86.60 um (8483 um2, figure skirl_core.area_um2 of ``signoff run signoff/skirl_core.toml``). Its layout is drawn by ``layout/skirl_core.tcl`` and checked by DRC and LVS in ``signoff/skirl_core.toml``. The picture is drawn by ``make layout-png``.
+The core measures 97.96 x 86.60 um (8483 um2, figure skirl_core.area_um2 of ``signoff run signoff/skirl_core.toml``). Its layout is drawn by ``layout/skirl_core.tcl`` and checked by DRC and LVS in ``signoff/skirl_core.toml``. In the whole run above, DRC found no violation and LVS matched 81 devices and 13 ports. The power-down switches and their inverter sit past the DAC's leg switches at the right end of the nmos rows, with their pmos in a spur of the mirror's n-well, and the vbuf switch at the left end beside the filter resistor. The picture is drawn by ``make layout-png``.
 
 .. figure:: skirl_core_layout.png
 

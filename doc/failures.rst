@@ -77,7 +77,7 @@ With the push-pull buffer the gain at code 8 fell 0.69 dB from the tester's 27 C
 
 Power-down leakage at the fast, hot, high-supply crossing
 ---------------------------------------------------------
-At ff, 1.32 V and 85 C the macro draws 1.90 uA from vdd in power-down on the schematic, against 1 uA at the four corners of the sign-off (schematic powerdown run of runs/crossings.toml at fast_hot_high). A split of the current by device at that crossing gave about 0.52 uA through each pair device and about 0.3 uA through each buffer sink, all at a gate-source voltage of zero with 1.3 V across them. No switch on a bias node can take a gate below vss, and a switch in the pair's or the sinks' source path would sit in the RF path, so the leakage is not fixed. Halving the sinks for the power budget cut it from 2.61 uA. The crossing is listed in the pending list.
+At ff and 85 C the macro draws 1.90 uA from vdd in power-down at 1.32 V and 1.68 uA at 1.08 V with the extracted core (runs/crossings.md), against the 1 uA that the four corners of the sign-off meet. A split of the current by device at that crossing gave about 0.52 uA through each pair device and about 0.3 uA through each buffer sink, all at a gate-source voltage of zero with 1.3 V across them. No switch on a bias node can take a gate below vss, and a switch in the pair's or the sinks' source path would sit in the RF path, so the leakage is not fixed. Halving the sinks for the power budget cut it from 2.61 uA, and a longer pair raised it (runs/powerdown_leakage.md). The crossing is listed in the pending list.
 
 Two-tone intercept from the mean of the products
 ------------------------------------------------

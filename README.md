@@ -1,8 +1,10 @@
 # SKIRL
 
-SKIRL is a 2.4 GHz differential low-noise amplifier hard macro for an IEEE 802.15.4 receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. The input is a common-gate pair with capacitor cross-coupling, so each gate moves against its own source. A lumped coil La in series with each source node resonates that node's capacitance, which sets the input match without fixing gm. The drains drive a parallel LC tank, and a source-follower pair drives the mixer's gate capacitance. A replica mirror sets the pair current from an outside reference, and a 4-bit binary code scales it so that the gain can be trimmed to 14 dB after production.
+SKIRL is a 2.4 GHz differential low-noise amplifier hard macro for an IEEE 802.15.4 receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. The input is a common-gate pair with capacitor cross-coupling, so each gate moves against its own source. A lumped coil La in series with each source node resonates that node's capacitance, which sets the input match without fixing gm. The drains drive a parallel LC tank, and a source-follower pair drives the mixer's gate capacitance. Each follower's sink is also driven from the opposite drain through a small capacitor, so the buffer keeps its gain at half the current of a plain follower. A replica mirror sets the pair current from an outside reference, and a 4-bit binary code scales it so that the gain can be trimmed to 14 dB after production.
 
-The bias is fed forward from the reference pin. Ten units of the reference diode are mirrored into a DAC of a 12-unit base leg and switched legs of 1, 2, 4 and 8 units, whose drains share one cascode, so that the DAC current does not follow the supply. A PMOS mirror doubles that current into the replica, a tenth of one pair device over ten times R1, whose gate vb feeds the pair gates through 12 kohm. The pair then carries 40 uA times 12 plus the code by design (0.48 to 1.08 mA). A side branch from four reference units sets the cascode gate and feeds the buffer's own reference diode, so the buffer current does not move with the code.
+The bias is fed forward from the reference pin. Ten units of the reference diode are mirrored into a DAC of a 12-unit base leg and switched legs of 1, 2, 4 and 8 units, whose drains share one cascode, so that the DAC current does not follow the supply. A PMOS mirror doubles that current into the replica, a tenth of one pair device over ten times R1, whose gate vb feeds the pair gates through 12 kohm. The pair then carries 40 uA times 12 plus the code by design (0.48 to 1.08 mA a side). It runs 5 to 19 % above that at typ (0.57 mA at code 0 to 1.13 mA at code 15 in the bias bench, 0.82 mA at code 6 in the model's core bench), because its drains sit near 1.0 V while the replica's sits at its own V_GS near 0.6 V, and the lv devices keep some output conductance at l = 0.2 um. A side branch from four reference units sets the cascode gate and feeds the buffer's own reference diode, so the buffer current (0.45 mA a side at typ) does not move with the code.
+
+A pin pwrdn at vdd turns the macro off. Switches in the core clamp iref to vss, pull vb, the cascode gate and vbuf to vss and pull the pmos mirror gates to vdd, so every bias node sits at a rail and no current path is left. An inverter in the core makes the pmos switches' phase. No switch sits in the RF path.
 
 ```
  skirl (cells/skirl.spice)
@@ -23,21 +25,26 @@ The bias is fed forward from the reference pin. Ten units of the reference diode
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | input | RF input, 100 ohm differential, at the source-node DC level of about 0.15 V, so the source must be AC-coupled |
-| outp, outn | output | buffered RF output at about 0.6 V DC, each driving a 150 fF mixer gate |
-| iref | input | 20 uA reference current sunk into the pin, which sits near 0.35 V at typ |
+| inp, inn | input | RF input, 100 ohm differential, at the source-node DC level (0.178 V at code 6, typ, in the model's core bench), so the source must be AC-coupled |
+| outp, outn | output | buffered RF output, each driving a 150 fF mixer gate, at 0.65 V DC at typ (tone bench) and 1.01 V in power-down (powerdown bench) |
+| iref | input | 20 uA reference current sunk into the pin, clamped to within 10 mV of vss in power-down |
 | trim3, trim2, trim1, trim0 | input | binary gain trim code, trim3 the most significant bit, at vdd or vss levels |
+| pwrdn | input | vdd turns the macro off, vss runs it, CMOS level as the trim pins |
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
 
 ## Trim
 
-The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.2 dB. The aim lies 0.2 dB above 14 dB because the gain with the code held drifts from the tester's conditions by -0.53 dB to slow_hot, -0.33 dB to slow_cold and -0.08 dB to fast_cold (code 8, extracted core, no mismatch, runs/code_sweep.md). The table of 16 offsets is the model's gain against code at typical (27 C and 1.20 V) relative to code 8, generated into `benches/trim.inc` by `make table`, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
+The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.35 dB. The aim lies 0.35 dB above 14 dB, in the middle of the drift of the gain with the code held from the tester's conditions: -0.69 dB to slow_hot, -0.14 dB to slow_cold and +0.03 dB to fast_cold (code 8, extracted core, no mismatch, runs/code_sweep.md). The table of 16 offsets is the model's gain against code at typical (27 C and 1.20 V) relative to code 8, generated into `benches/trim.inc` by `make table`, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source, the trim procedure step by step, the supply current by code, the core's area and the main curves.
+## Power-down
+
+With pwrdn at vdd the macro draws 0.004 to 0.090 uA from vdd at the four corners, read 2 us after pwrdn rises with the reference still on from a supply of its own, and the iref pin sits 6 to 10 mV above vss. After pwrdn falls, a -40 dBm tone is within 0.5 dB of its settled gain and the outputs within 10 mV of their settled level in 90 to 146 ns (benches/powerdown.sp, whole run below, extracted core). The wake-up run starts from power-down entered with the supply ramp, where the switches hold every bias node at a rail. At the leakage crossing (ff, 1.32 V, 85 C) the macro draws 1.90 uA (1.68 uA at 1.08 V), over the 1 uA held at the corners, because the pair and the buffer sinks leak at a gate-source voltage of zero (runs/crossings.md, three attempts in runs/powerdown_leakage.md, listed in `signoff/pending`).
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source, the trim procedure step by step, the supply current by code, the power-down figures, the core's area and the main curves.
 
 ## Model
 
-`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression and intercept. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from a single-tone describing gain and reads about 9 dB above the two-tone bench (11.5 against 2.83 dBm at typ, runs/model_sweep.md and runs/twotone_extracted.md, extracted core), so the intercept rows are judged on the two-tone bench only (see the datasheet). `make model-sweep` records the model against supply and temperature.
+`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression and intercept. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from a single-tone describing gain, which leaves out the products of the 10 MHz difference tone, and reads 1.8 to 4.0 dB above the two-tone bench over the four corners (-0.5 against -2.7 dBm at typ, whole run below and runs/twotone_extracted.md, extracted core), so the intercept rows are judged on the two-tone bench only (see the datasheet). `make model-sweep` records the model against supply and temperature.
 
 ## Layout
 
@@ -45,50 +52,63 @@ The core (skirl_core: the pair, R1, Cc, the gate feeds and the whole bias) is dr
 
 ![skirl_core layout](doc/skirl_core_layout.png)
 
-The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom, which keeps the drain-to-source coupling at 7.1 fF a side in the extraction of the run recorded below. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um (two in parallel for R1, five in series for the replica). The power-down switches and the inverter are placed past the DAC's leg switches at the right end of the nmos rows, with their pmos in a spur of the same n-well, and the vbuf switch sits at the left end beside the filter resistor. The two Cc capacitors are mirrored about the pair's axis, and every N+ area lies within 13.7 um of a substrate tie.
+The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom, which keeps the drain-to-source coupling at 7.1 fF a side in the extraction of the run recorded below. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um (two in parallel for R1, five in series for the replica). The power-down switches and the inverter are placed past the DAC's leg switches at the right end of the nmos rows, with their pmos in a spur of the same n-well, and the vbuf switch sits at the left end beside the filter resistor. The two Cc capacitors are mirrored about the pair's axis, and every N+ area lies within 13.7 um of a substrate tie (`make rules`).
 
 The schematic of the core is written in the same units, so that LVS compares device for device. `signoff/skirl_core.toml` holds DRC, LVS, the capacitance-only extraction and the row core_gain, and `signoff/skirl.toml` simulates every bench with the extracted core.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-24 (verdict SIGNOFF PASS), with `make layout` run before it. Every bench that holds the whole macro simulates skirl_core from its capacitance-only extraction and the coils, tank and buffer from their schematics. The buffer row comes from a block bench of the buffer and tank schematics alone. The sign-off's own tables call these figures "schematic", because some cells of each run are schematics, so the netlist column names the extracted core. The rows model_gain, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the same netlists. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks, of the design review's findings and of the trim table's order. Stretch rows gate nothing.
+The figures below come from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-24 (verdict SIGNOFF PASS), with `make layout` run before it. Every bench that holds the whole macro simulates skirl_core from its capacitance-only extraction and the coils, tank and buffer from their schematics. The buffer row comes from a block bench of the buffer and tank schematics, biased by the extracted core. The sign-off's own tables call these figures "schematic", because some cells of each run are schematics, so the netlist column names the extracted core. The rows model_gain, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the same netlists. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks: the design review's findings, the trim table's order, the margins kept from the design before the power work, the power aim and the power-down rows. Stretch rows gate nothing. The run's last line was SIGNOFF PASS, with 28 of 28 spec items and 3 of 3 planted faults passed.
 
 | row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 12 | dB | 14.15 | 13.72 | 13.91 | 14.08 | schematic, skirl_core extracted |
-| s11 | ≤ -8 | dB | -20.73 | -26.07 | -16.59 | -14.03 | schematic, skirl_core extracted |
-| nf | ≤ 6.5 | dB |  | 5.603 |  |  | schematic, skirl_core extracted |
-| iip3 | ≥ -16 | dBm | 2.834 | 2.708 | 2.85 | 3.02 | schematic, skirl_core extracted |
-| iip3_typ | ≥ -12 (stretch) | dBm | 2.834 |  |  |  | schematic, skirl_core extracted |
-| mu | ≥ 1 |  | 2.18 | 2.105 | 2.458 | 2.281 | schematic, skirl_core extracted |
-| trimmed_gain | ≥ 13 and ≤ 15 | dB | 14.1 to 14.33 | 13.52 to 13.77 | 13.69 to 14.01 | 14.03 to 14.16 | schematic, skirl_core extracted |
-| untrimmed_gain | none (stretch) | dB | 14.32 to 14.63 | 13.54 to 13.83 | 13.71 to 14.09 | 13.77 to 14.1 | schematic, skirl_core extracted |
-| power | ≤ 6 | mW | 4.392 |  |  |  | schematic, skirl_core extracted |
-| function_typ | ≥ 12 | dB | 14.13 |  |  |  | schematic, skirl_core extracted |
-| function | ≥ 12 | dB | 14.13 | 13.66 | 13.87 | 14.1 | schematic, skirl_core extracted |
-| model_gain | ≤ 0.5 | dB | 0.009849 | 0.01119 | 0.008801 | 0.009783 | model, blocks schematic, skirl_core extracted |
-| p1db | ≥ -26 (stretch) | dBm | -7.121 | -7.764 | -6.905 | -6.497 | model, blocks schematic, skirl_core extracted |
-| vb_margin | ≥ 0.2 | V | 0.4231 | 0.2047 | 0.2976 | 0.6444 | schematic, skirl_core extracted |
-| mu_cm | ≥ 1 |  | 2.22 | 2.139 | 2.513 | 2.332 | schematic, skirl_core extracted |
-| buffer_gain | ≥ -2.6 | dB | -1.711 | -1.798 | -1.509 | -1.559 | schematic |
+| gain | ≥ 12 | dB | 14.31 | 13.71 | 14.24 | 14.38 | schematic, skirl_core extracted |
+| s11 | ≤ -8 | dB | -20.15 | -23.81 | -15.84 | -14.17 | schematic, skirl_core extracted |
+| nf | ≤ 6.5 | dB |  | 5.651 |  |  | schematic, skirl_core extracted |
+| iip3 | ≥ -16 | dBm | -2.665 | -3.072 | -1.691 | -1.906 | schematic, skirl_core extracted |
+| iip3_typ | ≥ -12 (stretch) | dBm | -2.665 |  |  |  | schematic, skirl_core extracted |
+| mu | ≥ 1 |  | 1.682 | 1.637 | 1.79 | 1.737 | schematic, skirl_core extracted |
+| trimmed_gain | ≥ 13 and ≤ 15 | dB | 14.17 to 14.45 | 13.58 to 13.78 | 14.13 to 14.3 | 14.24 to 14.47 | schematic, skirl_core extracted |
+| untrimmed_gain | none (stretch) | dB | 14.47 to 14.86 | 13.34 to 13.71 | 13.82 to 14.29 | 14.16 to 14.59 | schematic, skirl_core extracted |
+| power | ≤ 6 | mW | 3.215 |  |  |  | schematic, skirl_core extracted |
+| function_typ | ≥ 12 | dB | 14.28 |  |  |  | schematic, skirl_core extracted |
+| function | ≥ 12 | dB | 14.28 | 13.63 | 14.18 | 14.39 | schematic, skirl_core extracted |
+| model_gain | ≤ 0.5 | dB | 0.007182 | 0.006288 | 0.004852 | 0.006327 | model, blocks schematic, skirl_core extracted |
+| p1db | ≥ -26 (stretch) | dBm | -11.58 | -12.09 | -10.07 | -10.55 | model, blocks schematic, skirl_core extracted |
+| vb_margin | ≥ 0.2 | V | 0.4236 | 0.205 | 0.298 | 0.6449 | schematic, skirl_core extracted |
+| mu_cm | ≥ 1.5 |  | 1.691 | 1.643 | 1.803 | 1.751 | schematic, skirl_core extracted |
+| buffer_gain | ≥ -2.6 | dB | -1.493 | -1.583 | -1.099 | -1.343 | schematic |
 | poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic, skirl_core extracted |
-| code_gain | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
-| code_sparam | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
-| code_noise | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
-| code_twotone | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
-| code_tone | none (stretch) |  | 6 | 8 | 8 | 9 | schematic, skirl_core extracted |
-| cm_decay | ≤ 1 | mV | 0.0518 | 0.04717 | 0.04547 | 0.04394 | schematic, skirl_core extracted |
-| trim_step | ≥ 0.05 | dB | 0.1129 | 0.1143 | 0.1148 | 0.1049 | model, blocks schematic, skirl_core extracted |
+| code_gain | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
+| code_sparam | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
+| code_noise | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
+| code_twotone | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
+| code_tone | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
+| cm_decay | ≤ 1 | mV | 0.08418 | 0.07791 | 0.07888 | 0.07188 | schematic, skirl_core extracted |
+| trim_step | ≥ 0.05 | dB | 0.1151 | 0.1176 | 0.1167 | 0.1055 | model, blocks schematic, skirl_core extracted |
+| power_aim | ≤ 3.3 | mW | 3.215 |  |  |  | schematic, skirl_core extracted |
+| power_fast | ≤ 4.5 | mW |  |  |  | 4.011 | schematic, skirl_core extracted |
+| nf_margin | ≤ 5.8 | dB |  | 5.651 |  |  | schematic, skirl_core extracted |
+| trimmed_margin | ≥ 13.4 and ≤ 14.6 | dB | 14.17 to 14.45 | 13.58 to 13.78 | 14.13 to 14.3 | 14.24 to 14.47 | schematic, skirl_core extracted |
+| s11_margin | ≤ -12 | dB | -20.15 | -23.81 | -15.84 | -14.17 | schematic, skirl_core extracted |
+| band_low | ≥ 13 | dB | 14.45 | 14.16 | 14.61 | 14.25 | schematic, skirl_core extracted |
+| band_high | ≥ 13 | dB | 14.07 | 13.18 | 13.81 | 14.43 | schematic, skirl_core extracted |
+| iip3_margin | ≥ -6 | dBm | -2.665 | -3.072 | -1.691 | -1.906 | schematic, skirl_core extracted |
+| mu_margin | ≥ 1.5 |  | 1.682 | 1.637 | 1.79 | 1.737 | schematic, skirl_core extracted |
+| pd_current | ≤ 1 | uA | 0.04056 | 0.09042 | 0.004321 | 0.02118 | schematic, skirl_core extracted |
+| wake_time | ≤ 500 | ns | 129.8 | 145.8 | 135.8 | 89.84 | schematic, skirl_core extracted |
+| wake_aim | ≤ 200 (stretch) | ns | 129.8 | 145.8 | 135.8 | 89.84 | schematic, skirl_core extracted |
+| pd_iref | ≥ 0 | V | 0.007038 | 0.009837 | 0.008347 | 0.005627 | schematic, skirl_core extracted |
 
 Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks.
 
-The whole `signoff run signoff/skirl_core.toml` of the same commit ended SIGNOFF PASS: no DRC violation, an LVS match of 73 devices and 12 ports, 435.5 fF of extracted wiring, an area of 8483 um2, and the row core_gain at 14.15 dB (typ), 13.72 dB (slow_hot) and 14.08 dB (fast_cold), with the layout fault caught by LVS. `make rules` on the same layout found no violation, with every N+ area within 13.7 um of a tie.
+The whole `signoff run signoff/skirl_core.toml` of the same commit ended SIGNOFF PASS: no DRC violation, an LVS match of 81 devices and 13 ports, 475.7 fF of extracted wiring, an area of 8483 um2, and the row core_gain at 14.31 dB (typ), 13.71 dB (slow_hot) and 14.38 dB (fast_cold), with the layout fault caught by LVS. `make rules` on the same layout found no violation, with every N+ area within 13.7 um of a tie.
 
-The records under `runs/` were made from the same circuits: the gain moves 2.0 dB/V with the code held (runs/supply.md), 300 mismatch draws at slow_hot trim to 13.52 to 13.82 dB (runs/mismatch_slow_hot.md), and every row of the crossings is met (runs/crossings.md).
+The records under `runs/` were made from the same circuits: the gain moves 2.14 dB/V with the code held (runs/supply.md), 300 mismatch draws at slow_hot trim to 13.47 to 13.80 dB (runs/mismatch_slow_hot.md), and at the crossings every row is met except the power-down current at the two crossings of ff with 85 C (runs/crossings.md).
 
-The two-tone at typ gives an IIP3 of 2.83 dBm at code 6 (runs/twotone_extracted.md). At 2.44 GHz the curves give a gain of 14.15 dB and an S11 of -21.6 dB at typ, and a noise figure of 5.60 dB at slow_hot (runs/curves.md). Both records simulate the extracted core, and `make plots` draws them with the code sweep into doc/.
+The two-tone at typ gives an IIP3 of -2.67 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). At 2.44 GHz the curves give a gain of 14.31 dB and an S11 of -21.0 dB at typ, and a noise figure of 5.65 dB at slow_hot (runs/curves.md). Both records simulate the extracted core, and `make plots` draws them with the code sweep into doc/. The buffer was chosen from the scratch runs in runs/buffer_power.md, and the cause of the unequal two-tone products is traced in runs/twotone_asymmetry.md (schematic runs of the design before the power work).
 
-Open items are in `signoff/pending`, which CI prints. At this commit the list is empty.
+Open items are in `signoff/pending`, which CI prints. At this commit it holds one item, the power-down current at the leakage crossing.
 
 ## Sign-off and tests
 
@@ -120,7 +140,7 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make current` | supply current at every code and corner, from the operating point of the current bench (runs/supply_current.md) |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
-`make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. The kit's KLayout deck was run on the same small test layouts and flagged none of the wide-metal pairs that break these rules (its space checks leave out a gap between a wide part and the line it belongs to), and its LU.b check passes an N+ strip whose far end lies 25 um from the tie, so the script measures both itself.
+`make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check.
 
 The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, and its reading of block-bench output) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 

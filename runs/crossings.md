@@ -1,26 +1,30 @@
 # Corners at the crossings
 
-skirl_core extracted from its layout, the other blocks schematic, from `signoff run runs/crossings.toml --only spec` (`make crossings`), which ended: SIGNOFF PARTIAL crossings (not signed off): 1 passed; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+skirl_core extracted from its layout, the other blocks schematic, from `signoff run runs/crossings.toml --only spec` (`make crossings`), which ended: SIGNOFF FAIL crossings (not signed off): 0 passed; failed: spec; not run: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
 
 | corner | process | supply | temperature | passives |
 |---|---|---|---|---|
 | slow_cold_high | ss | 1.32 V | -40 C | wcs |
 | fast_hot_low | ff | 1.08 V | 85 C | bcs |
+| fast_hot_high | ff | 1.32 V | 85 C | bcs |
 | slow_fast_passives | ss | 1.08 V | 85 C | bcs |
 | fast_slow_passives | ff | 1.32 V | -40 C | wcs |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| voltage gain at 2.44 GHz at the trimmed code | at least 12 | 13.835 | dB | slow_fast_passives | 13.835 | 14.424 | met on the schematic |
-| gain at the trimmed code, without mismatch, within 1 dB of 14 dB | at least 13, at most 15 | 14.424 | dB | slow_cold_high | 13.835 | 14.424 | met on the schematic |
-| voltage gain at 2.40 GHz, the band's lower edge | at least 12 | 13.56 | dB | slow_fast_passives | 13.56 | 14.688 | met on the schematic |
-| voltage gain at 2.48 GHz, the band's upper edge | at least 12 | 13.995 | dB | fast_slow_passives | 13.995 | 14.075 | met on the schematic |
-| worst differential S11 from 2.40 to 2.48 GHz | at most -8 | -15.264 | dB | fast_slow_passives | -23.884 | -15.264 | met on the schematic |
-| least differential mu-factor from 0.1 to 10 GHz | at least 1 | 1.9971 |  | fast_hot_low | 1.9971 | 2.514 | met on the schematic |
-| least common-mode mu-factor from 0.1 to 10 GHz | at least 1 | 2.0309 |  | fast_hot_low | 2.0309 | 2.5659 | met on the schematic |
-| noise figure at 2.44 GHz | at most 6.5 | 5.7445 | dB | slow_fast_passives | 4.3975 | 5.7445 | met on the schematic |
-| replica gate vb below vdd at code 15 | at least 0.2 | 0.27774 | V | slow_fast_passives | 0.27774 | 0.58906 | met on the schematic |
-| follower pair gain into the 150 fF gate loads | at least -2.6 | -1.9545 | dB | fast_hot_low | -1.9545 | -1.4121 | met on the schematic |
-| 2.44 GHz tone gain in a transient from power-up | at least 12 | 13.854 | dB | slow_fast_passives | 13.854 | 14.374 | met on the schematic |
-| common-mode output, peak to peak, 245 to 250 ns after the supply ramp | at most 1 | 0.05305 | mV | fast_hot_low | 0.042961 | 0.05305 | met on the schematic |
-| trim code chosen at 27 C and 1.20 V | no limit | 8 |  | slow_cold_high | 6 | 11 | measured on the schematic (stretch) |
+| voltage gain at 2.44 GHz at the trimmed code | at least 12 | 13.956 | dB | fast_hot_low | 13.956 | 14.807 | met on the schematic |
+| gain at the trimmed code, without mismatch, within 1 dB of 14 dB | at least 13, at most 15 | 14.807 | dB | fast_slow_passives | 13.956 | 14.807 | met on the schematic |
+| voltage gain at 2.40 GHz, the band's lower edge | at least 12 | 13.793 | dB | fast_hot_low | 13.793 | 15.191 | met on the schematic |
+| voltage gain at 2.48 GHz, the band's upper edge | at least 12 | 14.005 | dB | fast_hot_low | 14.005 | 14.49 | met on the schematic |
+| worst differential S11 from 2.40 to 2.48 GHz | at most -8 | -14.184 | dB | fast_slow_passives | -24.199 | -14.184 | met on the schematic |
+| least differential mu-factor from 0.1 to 10 GHz | at least 1 | 1.5856 |  | fast_hot_low | 1.5856 | 1.8451 | met on the schematic |
+| least common-mode mu-factor from 0.1 to 10 GHz | at least 1 | 1.5915 |  | fast_hot_low | 1.5915 | 1.8599 | met on the schematic |
+| noise figure at 2.44 GHz | at most 6.5 | 5.867 | dB | slow_fast_passives | 4.3589 | 5.867 | met on the schematic |
+| replica gate vb below vdd at code 15 | at least 0.2 | 0.27811 | V | slow_fast_passives | 0.27811 | 0.58955 | met on the schematic |
+| follower pair gain into the 150 fF gate loads | at least -2.6 | -1.9512 | dB | fast_hot_low | -1.9512 | -0.99185 | met on the schematic |
+| 2.44 GHz tone gain in a transient from power-up | at least 12 | 13.959 | dB | fast_hot_low | 13.959 | 14.745 | met on the schematic |
+| common-mode output, peak to peak, 245 to 250 ns after the supply ramp | at most 1 | 0.095744 | mV | fast_hot_low | 0.071169 | 0.095744 | met on the schematic |
+| trim code chosen at 27 C and 1.20 V | no limit | 9 |  | slow_cold_high | 8 | 10 | measured on the schematic (stretch) |
+| vdd supply current 2 us after pwrdn rises, the reference on its own supply | at most 1 | 1.9042 | uA | fast_hot_high | 0.0047013 | 1.9042 | missed on the schematic |
+| wake-up from pwrdn falling to the tone gain within 0.5 dB and the output level within 10 mV | at most 500 | 129.84 | ns | slow_cold_high | 103.84 | 129.84 | met on the schematic |
+| iref pin in power-down with the reference on, its least distance to either rail | at least 0 | 0.0056271 | V | fast_slow_passives | 0.0056271 | 0.0098372 | met on the schematic |

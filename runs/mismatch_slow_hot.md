@@ -4,7 +4,7 @@ skirl_core extracted from its layout, the other blocks schematic, from `signoff 
 
 | figure | least | mean | greatest | sigma |
 |---|---|---|---|---|
-| trimmed gain (dB) | 13.523 | 13.672 | 13.824 | 0.060 |
-| gain at code 8 (dB) | 13.475 | 13.724 | 13.975 | 0.081 |
+| trimmed gain (dB) | 13.471 | 13.669 | 13.803 | 0.057 |
+| gain at code 8 (dB) | 13.204 | 13.540 | 13.758 | 0.094 |
 
 300 of 300 draws lie within 13 to 15 dB.
