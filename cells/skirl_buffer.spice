@@ -11,7 +11,7 @@ xmfp vdd gp outp vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=85.76
 xmfn vdd gn outn vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=85.76u ps=96.36u
 
 * sinks at the buffer reference diode's current density, mirrored from vbuf in the core
-* each gate also follows the opposite drain through about 27 fF, so the sink pulls harder on the falling half
+* each gate also follows the opposite drain through about 25 fF, so the sink pulls harder on the falling half
 * and the buffer keeps the gain of the 0.94 mA plain follower at half its current
 * a larger coupling adds gain that only heavier damping, and so more noise, could take back
 xmsp outp sgp vss vss sg13_lv_nmos w=19u l=0.5u ng=4 ad=3.61p as=4.75p pd=20.5u ps=30.5u

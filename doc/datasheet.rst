@@ -1,7 +1,7 @@
 SKIRL 2.4 GHz differential low-noise amplifier
 ===============================================
 
-SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.74 in the whole macro from the gain bench, 1.87 with the drains held in the model's core bench, typ, extracted core, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. Each follower's current sink is mirrored from the bias and also driven from the opposite drain through about 27 fF, so the buffer keeps the gain of a plain follower of twice its current. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test. A power-down pin turns every current path off.
+SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.74 in the whole macro from the gain bench, 1.87 with the drains held in the model's core bench, typ, extracted core, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. Each follower's current sink is mirrored from the bias and also driven from the opposite drain through about 25 fF, so the buffer keeps the gain of a plain follower of twice its current. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test. A power-down pin turns every current path off.
 
 The core (the pair, R1, the cross-coupling capacitors, the gate feeds and the whole bias) is drawn and extracted. The coils, the tank and the buffer are schematic blocks with the kit's resistors and capacitors, and lumped coils of Q 10.
 
@@ -855,7 +855,7 @@ The model against trim code at typ, 27 C and 1.20 V, with its large-signal bench
      - -12.9
      - -2.9
 
-The model's noise figure reads about 0.2 dB below the transistors (5.45 against 5.65 dB at slow_hot in the whole run, 5.14 against 5.30 dB at typ in runs/curves.md). Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone, which reaches the pair's gates through the cross-coupling and the gate feeds and makes the two products unequal (runs/twotone_asymmetry.md), and it reads 1.8 to 4.0 dB above the two-tone of the whole macro over the four corners (-0.5 against -2.7 dBm at typ, runs/twotone_extracted.md). Against code it falls smoothly from 3.4 dBm at code 0 to -2.9 dBm at code 15, because the buffer, whose current does not move with the code, sees a larger drain swing at the higher codes. The compression point is set by the buffer too: its output falls 1 dB below its small-signal gain near 0.27 V per side and saturates near 0.59 V per side (large-signal bench of the whole run at typ, code 6).
+The model's noise figure reads about 0.2 dB below the transistors (5.45 against 5.65 dB at slow_hot in the whole run, 5.14 against 5.30 dB at typ in runs/curves.md). Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone, which reaches the pair's gates through the cross-coupling and the gate feeds and makes the two products unequal (runs/twotone_asymmetry.md, schematic runs of the design before the power work, whose products differed by 7.2 dB there against 3.4 dB in the whole run above), and it reads 1.8 to 4.0 dB above the two-tone of the whole macro over the four corners (-0.5 against -2.7 dBm at typ, runs/twotone_extracted.md). Against code it falls smoothly from 3.4 dBm at code 0 to -2.9 dBm at code 15, because the buffer, whose current does not move with the code, sees a larger drain swing at the higher codes. The compression point is set by the buffer too: its output falls 1 dB below its small-signal gain near 0.27 V per side and saturates near 0.59 V per side (large-signal bench of the whole run at typ, code 6).
 
 Planted faults
 --------------

@@ -69,7 +69,7 @@ The model's intercept comes from the single-tone describing gain of that bench, 
 
 Push-pull buffer gain paid for in noise
 ---------------------------------------
-The first push-pull buffer (21 um sinks, each gate driven from the opposite drain through about 0.3 pF) gained 0.6 dB into the gate loads at 0.5 mA a side, 2.3 dB more than the plain follower at the same current. The trim then chose code 0 at typ and code 3 at slow_hot, and the gain at 2.48 GHz fell to 12.45 dB at slow_hot, because the coupling capacitors loaded the drains. With the damping made heavier so that the codes came back up, the noise figure at slow_hot was 6.05 dB at code 8. The gain of the whole macro is fixed by the trim, so any gain that the buffer adds must be taken back by a lower pair current or a lower load, and both raise the noise figure. The coupling was cut to about 27 fF (a 4 um cap_cmim), which keeps the landed buffer's gain and codes at half its current (runs/buffer_power.md, scratch runs with the extracted core of the previous layout).
+The first push-pull buffer (21 um sinks, each gate driven from the opposite drain through about 0.3 pF) gained 0.6 dB into the gate loads at 0.5 mA a side, 2.3 dB more than the plain follower at the same current. The trim then chose code 0 at typ and code 3 at slow_hot, and the gain at 2.48 GHz fell to 12.45 dB at slow_hot, because the coupling capacitors loaded the drains. With the damping made heavier so that the codes came back up, the noise figure at slow_hot was 6.05 dB at code 8. The gain of the whole macro is fixed by the trim, so any gain that the buffer adds must be taken back by a lower pair current or a lower load, and both raise the noise figure. The coupling was cut to about 25 fF (a 4 um cap_cmim), which keeps the landed buffer's gain and codes at half its current (runs/buffer_power.md, scratch runs with the extracted core of the previous layout).
 
 Larger drift to slow_hot with the new buffer
 --------------------------------------------

@@ -11,6 +11,6 @@ Scratch runs made while the buffer was changed from a 0.94 mA plain follower to 
 | push-pull, 80 um followers, 19 um sinks, 6 um coupling | 0.449 | 18.6 | as landed | -0.83 / -0.97 | 3 / 6 / - | 5.89 | 12.85 |
 | push-pull, 80 um followers, 19 um sinks, 4 um coupling, 30 ohm stoppers (taken) | 0.449 | 18.6 | as landed | -1.49 / -1.58 | 5 / 8 / 7 | 5.73 | 13.00 |
 
-The noise figure at slow_hot is set by the pair current that the trim chooses there (5.87, 5.60 and 5.39 dB at codes 5, 8 and 11 with the landed buffer) and by the tank's loss, because the gain of the whole macro is fixed at 14 dB by the trim. A full push-pull buffer gains 2 dB or more at half the current. That gain must then be taken back either by a lower code, which raises the pair's share of the noise, or by heavier damping, which raises the tank's share (0.65 of the landed damping gave 6.05 dB at code 8). The buffer that was taken keeps the landed buffer's gain and codes with a coupling of about 27 fF, so that only its own noise at half the current moves the noise figure.
+The noise figure at slow_hot is set by the pair current that the trim chooses there (5.87, 5.60 and 5.39 dB at codes 5, 8 and 11 with the landed buffer) and by the tank's loss, because the gain of the whole macro is fixed at 14 dB by the trim. A full push-pull buffer gains 2 dB or more at half the current. That gain must then be taken back either by a lower code, which raises the pair's share of the noise, or by heavier damping, which raises the tank's share (0.65 of the landed damping gave 6.05 dB at code 8). The buffer that was taken keeps the landed buffer's gain and codes with a coupling of about 25 fF, so that only its own noise at half the current moves the noise figure.
 
 The taken buffer's figures with the extracted core of this commit, and the trim aim of 14.35 dB that its drift to slow_hot called for, are in the whole run of the README.
