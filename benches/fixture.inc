@@ -1,6 +1,6 @@
 * gain-bench fixture around one skirl macro, driven at node emf by the deck, which also sets tramp
 
-.include code.inc
+.include benches/code.inc
 .csparam vdd_corner={vdd}
 
 * supply, full value for ac and a ramp from 0 V for the transient

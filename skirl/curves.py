@@ -43,7 +43,7 @@ def intercept(lines):
 
     tone_in = next(line["input_dbm"] for line in lines if line["line"] == "tone")
     values = tone_in + 10 * np.log10(np.mean(powers("tone")) / powers("third-order product")) / 2
-    return spectrum.stronger_intercept(twotone.F1, twotone.F2, values)
+    return spectrum.stronger_intercept(values)
 
 
 def frequency_of(plot):

@@ -1,7 +1,5 @@
 import numpy as np
 
-from skirl import band
-
 STEP = 5e-12
 BIN_TOLERANCE = 1e-6
 
@@ -83,13 +81,14 @@ def intercepts(t, vin, vout, f1, f2, window_start, window_length, resistance=100
     return values, levels
 
 
-def stronger_intercept(f1, f2, values):
+def stronger_intercept(values):
     """Intercept of the stronger third-order product, which is the lower of the two."""
-    products = (2 * f1 - f2, 2 * f2 - f1)
-    value, _ = band.worst(products, values, min(products), max(products), "min")
-    return value
+    values = np.asarray(values, dtype=float)
+    if values.shape != (2,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"two finite intercepts are needed, not {values}")
+    return float(values.min())
 
 
 def iip3_dbm(t, vin, vout, f1, f2, window_start, window_length, resistance=100.0, step=STEP):
     values, _ = intercepts(t, vin, vout, f1, f2, window_start, window_length, resistance, step)
-    return stronger_intercept(f1, f2, values)
+    return stronger_intercept(values)

@@ -38,7 +38,7 @@ def figures(plot, start=START):
     tones_out = spectrum.tone_amplitudes(t, vout, (F1, F2), start, WINDOW)
     pin = spectrum.power_dbm(tones_in[0], RESISTANCE)
     gain = 10 * np.log10(np.mean(np.abs(tones_out) ** 2) / np.mean(np.abs(tones_in) ** 2))
-    return {"iip3_dbm": spectrum.stronger_intercept(F1, F2, intercepts), "pin_dbm": pin, "gain_db": gain,
+    return {"iip3_dbm": spectrum.stronger_intercept(intercepts), "pin_dbm": pin, "gain_db": gain,
             "iip3_low_dbm": intercepts[0], "iip3_high_dbm": intercepts[1],
             "im3_low_dbm": levels[0], "im3_high_dbm": levels[1]}
 

@@ -86,8 +86,13 @@ def test_intercept_of_each_product(ratios, expected, levels):
 
 @pytest.mark.parametrize("values", [(-13.01, -10.0), (-10.0, -13.01)])
 def test_stronger_intercept_is_the_lower(values):
-    assert spectrum.stronger_intercept(F1, F2, values) == min(values)
-    assert spectrum.stronger_intercept(F2, F1, values) == min(values)
+    assert spectrum.stronger_intercept(values) == min(values)
+
+
+@pytest.mark.parametrize("values", [(-13.01,), (-13.01, -10.0, -9.0), (float("nan"), -10.0), (-10.0, float("inf"))])
+def test_stronger_intercept_needs_two_finite_values(values):
+    with pytest.raises(ValueError):
+        spectrum.stronger_intercept(values)
 
 
 def test_intercept_follows_the_reference_resistance():
