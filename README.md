@@ -108,7 +108,7 @@ The records under `runs/` were made from the same circuits: the gain moves 2.14 
 
 The two-tone at typ gives an IIP3 of -2.67 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). At 2.44 GHz the curves give a gain of 14.31 dB and an S11 of -21.0 dB at typ, and a noise figure of 5.65 dB at slow_hot (runs/curves.md). Both records simulate the extracted core, and `make plots` draws them with the code sweep into doc/. The buffer was chosen from the scratch runs in runs/buffer_power.md, and the cause of the unequal two-tone products is traced in runs/twotone_asymmetry.md (schematic runs of the design before the power work).
 
-Open items are in `signoff/pending`, which CI prints. At this commit it holds one item, the power-down current at the leakage crossing.
+Open items are in `signoff/pending`, which CI prints. At this commit it holds two items: the power-down current at the leakage crossing, and the RF leads' resistance of the design review's finding P4, which waits for the buffer, the tank and the macro to be drawn.
 
 ## Sign-off and tests
 
