@@ -1,6 +1,9 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/skirl.toml
+BLOCKS := skirl_core skirl_tank skirl_buffer
+BLOCK_GDS := $(BLOCKS:%=build/%.gds)
+GDS := $(BLOCK_GDS) build/skirl_macro.gds
 
 .DELETE_ON_ERROR:
 
@@ -22,19 +25,22 @@ pending:
 sweep:
 	$(PYTHON) -m skirl.sweep runs/code_sweep.md
 
-layout: build/skirl_core.gds
+layout: $(GDS)
 
-build/skirl_core.gds: layout/skirl_core.tcl
+# magic exits with 0 after a script error, so its log is read
+build/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build
-	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/skirl_core.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
-	! grep -i -B2 -A2 "^error" build/magic.log
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$*.tcl > $*.log 2>&1 || (tail -20 $*.log; false)
+	! grep -i -B2 -A2 "^error" build/$*.log
 	test -s $@
 
-layout-png: build/skirl_core.gds
+build/skirl_macro.gds: $(BLOCK_GDS)
+
+layout-png: $(GDS)
 	$(PYTHON) layout/plot.py build/skirl_core.gds doc/skirl_core_layout.png
 
-rules:
-	$(PYTHON) -m layout.rules build/skirl_core.gds --cell skirl_core
+rules: $(GDS)
+	for cell in $(BLOCKS) skirl_macro; do $(PYTHON) -m layout.rules build/$$cell.gds --cell $$cell || exit 1; done
 
 table:
 	$(PYTHON) -m skirl.sweep --table

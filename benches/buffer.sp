@@ -19,20 +19,21 @@ vtrim1 trim1 0 dc {vdd*bit1} pwl(0 0 {tramp} {vdd*bit1})
 vtrim0 trim0 0 dc {vdd*bit0} pwl(0 0 {tramp} {vdd*bit0})
 
 * drains on the tank, carrying about the trimmed pair current of the macro at typ
-* noiseless current sources stand in for the pair and also make the differential drive
+* current sources stand in for the pair and also make the differential drive
 xtank dp dn vdd 0 skirl_tank
+xltp vdd dp skirl_coil l=7n q=10
+xltn vdd dn skirl_coil l=7n q=10
 ipairp dp 0 dc {pair_current} ac 1m
 ipairn dn 0 dc {pair_current} ac 1m 180
 
 xbuf dp dn outp outn vbuf followers 0 skirl_buffer
 
-* mixer gate loads, as in the gain fixture
+* mixer gate loads, as in the gain fixture, and the wire to the mixer as the top level estimates it
 .include benches/load.inc
 xloadp outp skirl_mixer_gate
 xloadn outn skirl_mixer_gate
-
-* the noise analysis refuses klu
-.option sparse
+cwop outp 0 10f
+cwon outn 0 10f
 
 .control
 * bias from a power-up transient
@@ -48,13 +49,5 @@ ac lin 3 2.43g 2.45g
 let buffer_gain = db((v(outp)-v(outn))/(v(dp)-v(dn)))
 meas ac buffer_gain_db find buffer_gain at=2.44e9
 
-* output noise of the buffer devices alone, without the tank's own noise
-noise v(outp,outn) ipairp lin 3 2.43g 2.45g 1
-setplot noise1
-let follower_noise = onoise_n.xbuf.xmfp.nsg13_lv_nmos[1]^2 + onoise_n.xbuf.xmfn.nsg13_lv_nmos[1]^2
-let sink_noise = onoise_n.xbuf.xmsp.nsg13_lv_nmos[1]^2 + onoise_n.xbuf.xmsn.nsg13_lv_nmos[1]^2
-let stopper_noise = onoise_n.xbuf.xrsp.nr1[1]^2 + onoise_n.xbuf.xrsn.nr1[1]^2
-let buffer_out_noise_nv = 1e9*sqrt(follower_noise + sink_noise + stopper_noise)
-print buffer_out_noise_nv
 .endc
 .end

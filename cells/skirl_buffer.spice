@@ -22,8 +22,4 @@ xcsn dp sgn cap_cmim w=4u l=4u
 * sink gate feeds of about 80 kohm, corner near 14 MHz
 xrbp vbuf sgp vss rhigh w=0.5u l=30u
 xrbn vbuf sgn vss rhigh w=0.5u l=30u
-
-* wire load estimates
-cwop outp vss 10f
-cwon outn vss 10f
 .ends skirl_buffer
