@@ -139,10 +139,12 @@ csp drivep sp 1
 csn driven sn 1
 xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd 0 skirl_core
 xtank dp dn vdd 0 skirl_tank
+{tank_coils}
 xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
 .include {root}/benches/load.inc
 xloadp outp skirl_mixer_gate
 xloadn outn skirl_mixer_gate
+{mixer_wires}
 .control
 alterparam code = {code}
 foreach amplitude {amplitudes}
@@ -169,11 +171,13 @@ end
 """
 
 PASSIVES = HEAD + """
-* tank driven differentially at its drains, la driven alone
+* tank driven differentially at its drains, la and its lead driven alone
 xtank dp dn vdd 0 skirl_tank
+{tank_coils}
 idp 0 dp dc 0 ac 1
 idn 0 dn dc 0 ac 1 180
-xla la 0 skirl_coil l={la} q={qa}
+xla la lead skirl_coil l={la} q={qa}
+rlead lead 0 {source_lead}
 ila 0 la dc 0 ac 1
 .control
 ac {sweep}
@@ -197,6 +201,7 @@ xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
 .include {root}/benches/load.inc
 xloadp outp skirl_mixer_gate
 xloadn outn skirl_mixer_gate
+{mixer_wires}
 .option sparse
 .control
 op
@@ -287,13 +292,42 @@ def complex_rows(text, name, keys, points, bench):
     return parse(text, name + "r", keys, points, bench) + 1j * parse(text, name + "i", keys, points, bench)
 
 
-def input_coil():
-    """La and its q, as the top level places them."""
+def top_level():
+    """Coils, leads and outside wire loads as the top level places them, one value for both sides."""
     text = (ROOT / "cells" / "skirl.spice").read_text()
-    found = re.search(r"(?m)^xlap inp sp skirl_coil l=(\S+) q=(\S+)\s*$", text)
-    if not found:
-        raise ModelError("cells/skirl.spice places no input coil xlap")
-    return found[1], found[2]
+    patterns = {
+        "la": r"xla{side} in{side} ls{side} skirl_coil l=(\S+) q=\S+",
+        "qa": r"xla{side} in{side} ls{side} skirl_coil l=\S+ q=(\S+)",
+        "lt": r"xlt{side} vdd ld{side} skirl_coil l=(\S+) q=\S+",
+        "qt": r"xlt{side} vdd ld{side} skirl_coil l=\S+ q=(\S+)",
+        "source_lead": r"rleads{side} ls{side} s{side} (\S+)",
+        "drain_lead": r"rleadd{side} ld{side} d{side} (\S+)",
+        "coil_wire": r"cwl{side} ld{side} vss (\S+)",
+        "mixer_wire": r"cwo{side} out{side} vss (\S+)",
+    }
+    values = {}
+    for name, pattern in patterns.items():
+        found = [re.search(rf"(?m)^{pattern.format(side=side)}\s*$", text) for side in "pn"]
+        if not all(found):
+            raise ModelError(f"cells/skirl.spice has no {name} line on both sides")
+        if found[0][1] != found[1][1]:
+            raise ModelError(f"cells/skirl.spice gives {name} as {found[0][1]} and {found[1][1]} on the two sides")
+        values[name] = found[0][1]
+    return values
+
+
+def tank_coils(top):
+    """The tank coils with their leads and wire loads, on the nets dp and dn of a block bench."""
+    lines = []
+    for side in "pn":
+        lines += [f"xlt{side} vdd ld{side} skirl_coil l={top['lt']} q={top['qt']}",
+                  f"rleadd{side} ld{side} d{side} {top['drain_lead']}",
+                  f"cwl{side} ld{side} 0 {top['coil_wire']}"]
+    return "\n".join(lines)
+
+
+def mixer_wires(top):
+    return "\n".join(f"cwo{side} out{side} 0 {top['mixer_wire']}" for side in "pn")
 
 
 @dataclass
@@ -318,7 +352,9 @@ class Blocks:
 def measure(folder, header, netlist, temperature, large_codes):
     """Run the block benches at one corner, the large-signal bench at the given codes."""
     codes = list(range(CODES))
-    common = dict(header=header, netlist=netlist, root=ROOT, sweep=SWEEP)
+    top = top_level()
+    common = dict(header=header, netlist=netlist, root=ROOT, sweep=SWEEP, tank_coils=tank_coils(top),
+                  mixer_wires=mixer_wires(top))
     points = len(FREQUENCIES)
 
     core = run_deck(folder, "core", CORE.format(title="SKIRL model block bench, core", codes=" ".join(map(str, codes)),
@@ -336,9 +372,9 @@ def measure(folder, header, netlist, temperature, large_codes):
             **common))
         compression[code] = (parse_amplitudes(text, "drain"), parse_amplitudes(text, "output"))
 
-    la, qa = input_coil()
-    passives = run_deck(folder, "passives", PASSIVES.format(title="SKIRL model block bench, tank and la", la=la, qa=qa,
-                                                            passive_echo=echo_complex(0, "tank", "la"), **common))
+    passives = run_deck(folder, "passives", PASSIVES.format(
+        title="SKIRL model block bench, tank and la", la=top["la"], qa=top["qa"], source_lead=top["source_lead"],
+        passive_echo=echo_complex(0, "tank", "la"), **common))
     buffer = run_deck(folder, "buffer", BUFFER.format(title="SKIRL model block bench, buffer",
                                                       buffer_echo=echo_complex(0, "follower", "input"), **common))
 

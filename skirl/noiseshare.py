@@ -1,7 +1,8 @@
 """Output noise shares of the noise bench, grouped by block and device, and the poly resistor check.
 
-The extracted core names its devices x0, x1 and so on, so each device is placed in its group from
+An extracted block names its devices x0, x1 and so on, so each device is placed in its group from
 the netlists of the run: its block, its kind (the model or subcircuit it instantiates) and its nets.
+The extracted macro is one flat body, where the nets alone tell the blocks apart.
 """
 
 import argparse
@@ -15,7 +16,7 @@ import numpy as np
 from skirl import post, rawfile
 
 POLY_RESISTORS = ("rsil", "rppd", "rhigh")
-GROUPS = ("source", "pair", "r1", "gate_feeds", "core_caps", "core_bias", "input_coils", "tank_coils",
+GROUPS = ("source", "pair", "r1", "gate_feeds", "core_caps", "core_bias", "input_coils", "tank_coils", "leads",
           "damping", "tank_caps", "followers", "sinks", "stoppers", "loads", "other")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -94,14 +95,51 @@ def device_paths(names):
     return devices
 
 
-def group(kind, nets, chain, name):
+def macro_group(kind, nets, body):
+    """Group of a device in the flat body of the extracted macro, from its nets and its neighbours'."""
+    drains = {"dp", "dn"}
+    ends = set(nets[:2])
+    if kind in MOS:
+        terminals = {nets[0], nets[2]}
+        if terminals & drains:
+            return "pair"
+        if terminals & {"outp", "outn"}:
+            return "followers" if "vdd" in terminals else "sinks"
+        return "core_bias"
+    if kind == "rsil":
+        if ends & {"sp", "sn"}:
+            return "r1"
+        return "damping" if "vdd" in ends else "core_bias"
+    if kind == "rppd":
+        if not ends & drains:
+            return "core_bias"
+        inner = (ends - drains).pop() if ends - drains else None
+        damped = any(other == "rsil" and inner in other_nets[:2] for other_nets, other in body.values())
+        return "damping" if damped else "stoppers"
+    if kind == "rhigh":
+        gates = {other_nets[1] for other_nets, other in body.values()
+                 if other in MOS and {other_nets[0], other_nets[2]} & drains}
+        return "gate_feeds" if ends & gates else "stoppers"
+    if kind == "cap_cmim":
+        if ends & drains:
+            return "tank_caps" if "vss" in ends else "other"
+        return "core_caps"
+    return "other"
+
+
+def group(kind, nets, chain, name, body=None):
     if not chain:
         return "source" if name.startswith("rsource") else "other"
     if chain[0] == "skirl_mixer_gate":
         return "loads"
     block = chain[-1]
+    if block == "skirl" and kind == "resistor":
+        return "leads"
+    if block == "skirl_macro":
+        return macro_group(kind, nets, body or {})
     if block == "skirl_coil":
-        return "tank_coils" if "skirl_tank" in chain else "input_coils"
+        # a coil is reached as its own instance, whose nets tell the tank's, hung from vdd, from la
+        return "tank_coils" if "skirl_tank" in chain or "vdd" in nets else "input_coils"
     if block == "skirl_core":
         if kind in MOS:
             return "pair" if {nets[0], nets[2]} & {"dp", "dn"} else "core_bias"
@@ -142,7 +180,8 @@ def shares(raw_path, netlist_paths, point=1):
     for name, path in device_paths(list(plot.vectors)).items():
         kind, nets, chain = netlist.device(path)
         share = np.abs(plot.vectors[name][point]) ** 2 / output
-        groups[group(kind, nets, chain, path[-1])] += share
+        body = netlist.subcircuits.get(chain[-1]) if chain else None
+        groups[group(kind, nets, chain, path[-1], body)] += share
         if kind in poly:
             poly[kind] += share
     results = {f"share_{name}": value for name, value in groups.items()}

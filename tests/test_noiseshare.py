@@ -62,6 +62,50 @@ xdut sp sn dp dn 0 skirl
         netlist.device(["xdut", "xcore", "x99"])
 
 
+def test_extracted_macro_by_nets_alone():
+    netlist = noiseshare.Netlist()
+    netlist.read(""".subckt skirl_macro sp sn dp dn outp outn vdd vss
+X0 dn n1 sn vss sg13_lv_nmos w=6u l=0.2u
+X1 sp vss vss rsil l=31u w=0.5u
+X2 n1 n2 vss rhigh l=4u w=0.5u
+X3 vdd n3 outp vss sg13_lv_nmos w=10u l=0.13u
+X4 outp n4 vss vss sg13_lv_nmos w=4.75u l=0.5u
+X5 dp n3 vss rppd l=0.27u w=4u
+X6 vdd n5 vss rsil l=35.5u w=0.5u
+X7 n5 dp vss rppd l=0.92u w=2u
+X8 n4 n6 vss rhigh l=30u w=0.5u
+X9 n7 n8 vss rsil l=31u w=0.5u
+X10 dp vss cap_cmim w=18.6u l=18.6u
+X11 dn n4 cap_cmim w=4u l=4u
+X12 n1 sp cap_cmim w=28u l=28u
+X13 n2 n2 vdd vdd sg13_lv_pmos w=8u l=1u
+C0 dp vss 1f
+.ends skirl_macro
+.subckt skirl_coil a b
+l1 a mid 1n
+r1 mid b 1
+.ends skirl_coil
+.subckt skirl inp outp vdd vss
+xlap inp lsp skirl_coil
+xltp vdd ldp skirl_coil
+rleadsp lsp sp 0.1
+xmacro sp sn dp dn outp outn vdd vss skirl_macro
+.ends skirl
+xdut inp outp vdd 0 skirl
+""")
+    expected = {"x0": "pair", "x1": "r1", "x2": "gate_feeds", "x3": "followers", "x4": "sinks", "x5": "stoppers",
+                "x6": "damping", "x7": "damping", "x8": "stoppers", "x9": "core_bias", "x10": "tank_caps",
+                "x11": "other", "x12": "core_caps", "x13": "core_bias", "c0": "other"}
+    body = netlist.subcircuits["skirl_macro"]
+    for name, group in expected.items():
+        kind, nets, chain = netlist.device(["xdut", "xmacro", name])
+        assert noiseshare.group(kind, nets, chain, name, body) == group, name
+    for path, group in ((["xdut", "xlap"], "input_coils"), (["xdut", "xltp"], "tank_coils"),
+                        (["xdut", "rleadsp"], "leads")):
+        kind, nets, chain = netlist.device(path)
+        assert noiseshare.group(kind, nets, chain, path[-1]) == group, path
+
+
 def test_names_listed_twice():
     header = ("Title: t\nDate: d\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
               "No. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n"
