@@ -1,5 +1,6 @@
 SKIRL bias headroom at codes 0, 8 and 15
 .include cells/skirl.spice
+.include cells/skirl_macro.spice
 .include benches/fixture.inc
 .param tramp=10n
 vemf emf 0 dc 0 ac 1

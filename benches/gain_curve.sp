@@ -1,5 +1,6 @@
 SKIRL voltage gain from 1.5 to 3.5 GHz
 .include cells/skirl.spice
+.include cells/skirl_macro.spice
 .include benches/fixture.inc
 .param tramp=10n
 vemf emf 0 dc 0 ac 1

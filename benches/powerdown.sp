@@ -1,5 +1,6 @@
 SKIRL power-down current and wake-up time
 .include cells/skirl.spice
+.include cells/skirl_macro.spice
 .include benches/fixture.inc
 .param tramp=5n
 

@@ -1,5 +1,6 @@
 SKIRL four-port S-parameters, 0.1 to 10 GHz
 .include cells/skirl.spice
+.include cells/skirl_macro.spice
 .include benches/fixture.inc
 .param tramp=10n
 vemf emf 0 dc 0 ac 1

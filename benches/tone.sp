@@ -1,5 +1,6 @@
 SKIRL single tone at 2.44 GHz from power-up
 .include cells/skirl.spice
+.include cells/skirl_macro.spice
 .include benches/fixture.inc
 .param tramp=5n
 

@@ -1,5 +1,6 @@
 SKIRL two-tone intercept at 2.44 and 2.45 GHz
 .include cells/skirl.spice
+.include cells/skirl_macro.spice
 .include benches/fixture.inc
 .param tramp=5n
 
