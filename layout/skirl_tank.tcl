@@ -16,7 +16,7 @@ set tab 6.0
 set psd 0.03
 set vss_reach 6.5
 
-random seed 1
+random seed 2
 
 source [file join [file dirname [info script]] draw.tcl]
 
