@@ -7,7 +7,7 @@ GDS := $(BLOCK_GDS) build/skirl_macro.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current plots pending layout layout-png rules
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current plots pending layout layout-png rules
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -15,8 +15,8 @@ setup:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout rules
-	signoff run signoff/skirl_core.toml
+signoff: layout lef rules
+	for config in $(BLOCKS) skirl_macro; do signoff run signoff/$$config.toml || exit 1; done
 	signoff run $(CONFIG)
 
 pending:
@@ -36,11 +36,20 @@ build/%.gds: layout/%.tcl layout/draw.tcl
 
 build/skirl_macro.gds: $(BLOCK_GDS)
 
+lef: build/skirl_macro.lef
+
+build/skirl_macro.lef: build/skirl_macro.gds layout/skirl_macro_lef.tcl
+	cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/skirl_macro_lef.tcl > skirl_macro_lef.log 2>&1 || (tail -20 skirl_macro_lef.log; false)
+	! grep -i -B2 -A2 "^error" build/skirl_macro_lef.log
+	test -s $@
+
 layout-png: $(GDS)
 	$(PYTHON) layout/plot.py build/skirl_core.gds doc/skirl_core_layout.png
+	$(PYTHON) layout/plot.py build/skirl_macro.gds doc/skirl_macro_layout.png --width 560 --height 900
 
 rules: $(GDS)
 	for cell in $(BLOCKS) skirl_macro; do $(PYTHON) -m layout.rules build/$$cell.gds --cell $$cell || exit 1; done
+	$(PYTHON) -m layout.leads build/skirl_macro.gds
 
 table:
 	$(PYTHON) -m skirl.sweep --table

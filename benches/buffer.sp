@@ -12,7 +12,7 @@ iref refsup iref 20u
 rrefpar refsup iref 1meg
 crefpar refsup iref 1p
 vcore vdd coredrain 0
-xcore coresp coresn coredrain coredrain iref trim3 trim2 trim1 trim0 0 vbuf vdd 0 skirl_core
+xcore coresp coresn coredrain coredrain iref trim3 trim2 trim1 trim0 0 vbuf coregp coregn corevb corepd vdd 0 skirl_core
 vtrim3 trim3 0 dc {vdd*bit3} pwl(0 0 {tramp} {vdd*bit3})
 vtrim2 trim2 0 dc {vdd*bit2} pwl(0 0 {tramp} {vdd*bit2})
 vtrim1 trim1 0 dc {vdd*bit1} pwl(0 0 {tramp} {vdd*bit1})

@@ -13,7 +13,7 @@ let vdrain = v(xdut.dp)-v(xdut.dn)
 let vout = v(outp)-v(outn)
 let gain = db(vout/vport)
 let source_stepup = db(vsource/vport)
-let gate_boost = mag((v(xdut.xmacro.xcore.gp)-v(xdut.xmacro.xcore.gn)-vsource)/vsource)
+let gate_boost = mag((v(xdut.xmacro.gp)-v(xdut.xmacro.gn)-vsource)/vsource)
 let drain_stepup = db(vdrain/vsource)
 let buffer_gain = db(vout/vdrain)
 meas ac gain_db find gain at=2.44e9

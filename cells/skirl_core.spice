@@ -1,5 +1,6 @@
 * capacitor cross-coupled common-gate pair with its replica bias and trim dac
-.subckt skirl_core sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd vss
+* gp, gn, vb and pd are ports too, so that benches can probe them at the macro's level
+.subckt skirl_core sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf gp gn vb pd vdd vss
 
 * input pair
 * gm near 9 mS at 0.8 mA, l of 0.2 um to cut the pull of the drain voltage on the current

@@ -34,7 +34,7 @@ set pin_length 2.0
 set gap 0.42
 set ring 0.8
 
-random seed 1
+random seed 3
 
 source [file join [file dirname [info script]] draw.tcl]
 

@@ -783,6 +783,8 @@ foreach gate {trim0 trim1 trim2 trim3} {
     pin $gate m2 $x_gate($gate) [expr {$gate_bottom($gate) + 0.1}]
 }
 pin pwrdn m2 $x_riser [expr {$y_pwrdn + 0.5}]
+pin vb m4 $x_vb $y_rep_vb
+pin pd m3 $x_mp_gate $y_a(pd)
 
 set marks {}
 foreach x_rg [list $x_rgp $x_rgn] {

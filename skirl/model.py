@@ -78,7 +78,7 @@ vsp drivep 0 dc 0 ac 1
 vsn driven 0 dc 0 ac 1 180
 csp drivep sp 1
 csn driven sn 1
-xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd 0 skirl_core
+xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf gp gn vb pd vdd 0 skirl_core
 
 * differential port currents as noiseless voltages
 hdrain drain_current 0 poly(2) vdp vdn 0 1 -1
@@ -99,7 +99,7 @@ foreach code {codes}
   let y11 = -i(vsp)/v(sp)
   let y21 = -i(vdp)/v(sp)
 {source_drive}
-  let boost = mag((v(xcore.gp)-v(sp))/v(sp))
+  let boost = mag((v(gp)-v(sp))/v(sp))
   echo boost $code $&boost
 
   alter vsp acmag = 0
@@ -137,7 +137,7 @@ vsp drivep 0 dc 0 sin(0 {{amplitude}} {frequency})
 vsn driven 0 dc 0 sin(0 {{-amplitude}} {frequency})
 csp drivep sp 1
 csn driven sn 1
-xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd 0 skirl_core
+xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf gp gn vb pd vdd 0 skirl_core
 xtank dp dn vdd 0 skirl_tank
 {tank_coils}
 xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
@@ -192,7 +192,7 @@ BUFFER = HEAD + BIAS + """
 * core for the sink bias, its drains held
 vcp dcp 0 dc {{vdd}}
 vcn dcn 0 dc {{vdd}}
-xcore csp csn dcp dcn iref trim3 trim2 trim1 trim0 pwrdn vbuf vdd 0 skirl_core
+xcore csp csn dcp dcn iref trim3 trim2 trim1 trim0 pwrdn vbuf gp gn vb pd vdd 0 skirl_core
 
 * buffer inputs held at the supply, which the tank's coils drop by under 10 mV
 vip dp 0 dc {{vdd}} ac 1
@@ -310,9 +310,16 @@ def top_level():
         found = [re.search(rf"(?m)^{pattern.format(side=side)}\s*$", text) for side in "pn"]
         if not all(found):
             raise ModelError(f"cells/skirl.spice has no {name} line on both sides")
-        if found[0][1] != found[1][1]:
+        if found[0][1] == found[1][1]:
+            values[name] = found[0][1]
+        elif name in ("source_lead", "drain_lead"):
+            # the differential half circuit sees the mean of the two sides' series resistances
+            try:
+                values[name] = f"{(float(found[0][1]) + float(found[1][1])) / 2:.6g}"
+            except ValueError:
+                raise ModelError(f"cells/skirl.spice gives {name} as {found[0][1]} and {found[1][1]}") from None
+        else:
             raise ModelError(f"cells/skirl.spice gives {name} as {found[0][1]} and {found[1][1]} on the two sides")
-        values[name] = found[0][1]
     return values
 
 

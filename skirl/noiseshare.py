@@ -179,6 +179,9 @@ def shares(raw_path, netlist_paths, point=1):
     poly = dict.fromkeys(POLY_RESISTORS, 0.0)
     for name, path in device_paths(list(plot.vectors)).items():
         kind, nets, chain = netlist.device(path)
+        if len(path) == 1 and kind in netlist.subcircuits:
+            # a plain element of a project subcircuit, such as a lead resistor of the top level
+            kind, nets, chain = netlist.device(path + [name.split(".")[-1]])
         share = np.abs(plot.vectors[name][point]) ** 2 / output
         body = netlist.subcircuits.get(chain[-1]) if chain else None
         groups[group(kind, nets, chain, path[-1], body)] += share

@@ -1,0 +1,181 @@
+# places of the core's nets that the macro lands on, as layout/skirl_core.tcl draws them
+# the pair's buses span x_bus either side of the axis
+set x_bus 9.34
+set y_sp {-2.75 -1.95}
+set y_sn {-1.65 -0.85}
+set y_dp {0.85 1.65}
+set y_dn {1.95 2.75}
+set x_r1 4.2
+set core_top 16.43
+set core_bottom -70.165
+set core_side 48.98
+set x_core_vdd 27.73
+set y_core_vdd -52.725
+set x_core_iref -31.62
+set y_core_iref -57.275
+set x_core_vbuf -46.25
+set y_core_vbuf -49.965
+set x_trim {34.135 35.945 37.755 39.565}
+set y_trim {-64.745 -64.745 -65.245 -66.245}
+set x_pwrdn 40.52
+set y_pwrdn -65.045
+
+# blocks above the core, each with its origin on the macro's axis
+# the tank's outline and the centre of its dp plate follow its capacitor, so they are read from its gds
+set y_tank 17.43
+lassign [exec python3 -c {
+import klayout.db as db
+layout = db.Layout()
+layout.read("skirl_tank.gds")
+cell = layout.cell("skirl_tank")
+box = cell.dbbox()
+text = [shape.text for shape in cell.shapes(layout.layer(126, 25)).each() if shape.is_text() and shape.text.string == "dp"]
+print(box.right, box.top, -text[0].x * layout.dbu, text[0].y * layout.dbu)
+}] tank_side tank_top x_tank_plate y_tank_plate
+set tank_tab [list [expr {$x_tank_plate - 3.0}] [expr {$x_tank_plate + 3.0}]]
+set tank_west_tab [list [expr {$y_tank_plate - 3.0}] [expr {$y_tank_plate + 3.0}]]
+set tank_plate_top [expr {$y_tank_plate + 2.0}]
+set tank_vdd [list 3.5 [expr {$tank_top - 1.88}]]
+set buffer_bottom -28.68
+set buffer_top 5.23
+set buffer_side 18.98
+set x_buffer_in 11.38
+set y_buffer_in -27.65
+set x_buffer_out 2.5
+set y_buffer_vbuf 3.6
+set y_buffer_vdd -1.75
+set gap 1.0
+
+set y_buffer [expr {$y_tank + $tank_top + $gap - $buffer_bottom}]
+
+# macro outline
+set x_edge 52.0
+set y_south -71.6
+set y_north [expr {$y_buffer + $buffer_top + 1.2}]
+
+source [file join [file dirname [info script]] draw.tcl]
+
+gds readonly true
+gds read skirl_core.gds
+gds read skirl_tank.gds
+gds read skirl_buffer.gds
+
+cellname create skirl_macro
+load skirl_macro
+drc off
+
+place skirl_core 0 0
+place skirl_tank 0 $y_tank
+place skirl_buffer 0 $y_buffer
+
+# source landings
+# each bus is widened on metal3 away from the other, then taken up through plates to topmetal2
+# the cut arrays leave out the places where the core's own stacks at r1 stand
+lassign $y_sp sp_low sp_high
+lassign $y_sn sn_low sn_high
+set x_plate [expr {$x_bus + 0.26}]
+
+# sp, south of its bus
+rect m3 -$x_bus -5.0 $x_bus $sp_high
+rect m4 -$x_plate -11.5 [expr {$x_r1 - 0.45}] $sp_high
+rect m4 [expr {$x_r1 + 0.45}] -11.5 $x_plate $sp_high
+rect m4 -$x_plate -11.5 $x_plate -7.0
+foreach {x1 x2} [list [expr {-$x_bus + 0.14}] [expr {-$x_r1 - 0.7}] [expr {-$x_r1 + 0.7}] [expr {$x_r1 - 0.6}] \
+                     [expr {$x_r1 + 0.6}] [expr {$x_bus - 0.14}]] {
+    rect via3 $x1 -4.9 $x2 [expr {$sp_high - 0.1}]
+}
+rect m5 -$x_plate -11.5 $x_plate [expr {$sp_high - 0.05}]
+rect via4 [expr {-$x_plate + 0.15}] -11.35 [expr {$x_r1 - 0.6}] [expr {$sp_high - 0.15}]
+rect via4 [expr {$x_r1 + 0.6}] -11.35 [expr {$x_plate - 0.15}] [expr {$sp_high - 0.15}]
+rect m6 -$x_plate -11.5 $x_plate -3.7
+rect via5 [expr {-$x_plate + 0.45}] -11.05 [expr {$x_plate - 0.45}] -4.15
+rect m7 -$x_plate -11.5 $x_edge -3.7
+rect via6 [expr {-$x_plate + 0.55}] -10.95 [expr {$x_plate - 0.55}] -4.25
+pin sp m7 [expr {$x_edge - 0.5}] -7.6
+
+# sn, over its bus up to the drains, then on topmetal1 over them
+rect m3 -$x_bus $sn_low $x_bus 0.6
+rect m4 -$x_plate $sn_low $x_plate 0.6
+foreach {x1 x2} [list [expr {-$x_bus + 0.14}] [expr {$x_r1 - 0.6}] [expr {$x_r1 + 0.6}] [expr {$x_bus - 0.14}]] {
+    rect via3 $x1 [expr {$sn_low + 0.1}] $x2 0.5
+}
+rect m5 -8.4 $sn_low 8.4 0.6
+rect via4 -8.25 [expr {$sn_low + 0.1}] 8.25 0.5
+rect m6 -$x_plate -2.0 $x_plate 10.0
+rect via5 -8.25 [expr {$sn_low + 0.1}] 8.25 0.5
+rect m7 -$x_edge -1.6 $x_plate 10.0
+rect via6 [expr {-$x_plate + 0.55}] -1.1 [expr {$x_plate - 0.55}] 9.5
+pin sn m7 [expr {0.5 - $x_edge}] 4.2
+
+# drain wires to the tank capacitors
+# they carry the pair's current alone, since the coil pins sit beside the capacitors
+set y_turn 16.2
+foreach net {dp dn} s {-1 1} bus [list $y_dp $y_dn] {
+    lassign $bus low high
+    set x_wire [expr {$s * 9.0}]
+    set x_tab [expr {$s * ([lindex $tank_tab 0] + 0.97)}]
+    rect via4 [expr {$x_wire - 0.1}] [expr {$low + 0.1}] [expr {$x_wire + 0.1}] [expr {$high - 0.1}]
+    rect m5 [expr {$x_wire - 0.3}] [expr {$low + 0.05}] [expr {$x_wire + 0.3}] [expr {$y_turn + 0.3}]
+    hwire m5 $x_wire $x_tab $y_turn 0.6
+    stack $x_tab $y_turn 5 6
+    rect m6 [expr {$x_tab - 0.95}] [expr {$y_turn - 0.9}] [expr {$x_tab + 0.95}] [expr {$y_tank + 0.8}]
+}
+
+# coil pins on the tank capacitors' outer tabs
+lassign $tank_west_tab tab_low tab_high
+rect m6 -$x_edge [expr {$y_tank + $tab_low}] -$tank_side [expr {$y_tank + $tab_high}]
+rect m6 $tank_side [expr {$y_tank + $tab_low}] $x_edge [expr {$y_tank + $tab_high}]
+pin dp m6 [expr {0.5 - $x_edge}] [expr {$y_tank + ($tab_low + $tab_high) / 2.0}]
+pin dn m6 [expr {$x_edge - 0.5}] [expr {$y_tank + ($tab_low + $tab_high) / 2.0}]
+
+# buffer inputs from the capacitor plates, on topmetal1 over the tank
+foreach s {-1 1} {
+    set x_in [expr {$s * $x_buffer_in}]
+    set y_in [expr {$y_buffer + $y_buffer_in + 0.3}]
+    rect m6 [expr {$x_in - 0.95}] [expr {$y_tank + $tank_plate_top - 1.0}] [expr {$x_in + 0.95}] [expr {$y_in + 0.9}]
+    stack $x_in $y_in 4 6
+}
+
+# outputs up to the north edge
+foreach net {outp outn} s {-1 1} {
+    set x_out [expr {$s * $x_buffer_out}]
+    rect m4 [expr {$x_out - 1.0}] [expr {$y_buffer + $buffer_top - 1.0}] [expr {$x_out + 1.0}] $y_north
+    pin $net m4 $x_out [expr {$y_north - 0.5}]
+}
+
+# vdd from the south edge past the core and the tank to the buffer, with the tank's rail
+set x_vdd 28.15
+rect m4 [expr {$x_vdd - 1.25}] $y_south [expr {$x_vdd + 1.25}] [expr {$y_buffer + $y_buffer_vdd + 1.0}]
+rect m4 [expr {$buffer_side - 1.0}] [expr {$y_buffer + $y_buffer_vdd - 1.0}] $x_vdd [expr {$y_buffer + $y_buffer_vdd + 1.0}]
+lassign $tank_vdd rail_half rail_bottom
+rect m4 $rail_half [expr {$y_tank + $rail_bottom}] $x_vdd [expr {$y_tank + $tank_top}]
+rect via3 [expr {$x_core_vdd - 0.6}] [expr {$y_core_vdd - 0.1}] [expr {$x_core_vdd + 0.6}] [expr {$y_core_vdd + 0.1}]
+pin vdd m4 $x_vdd [expr {$y_south + 0.5}]
+
+# vbuf round the west side of the core to the buffer
+set x_vbuf [expr {-$core_side - 1.4}]
+hwire m4 $x_core_vbuf $x_vbuf $y_core_vbuf 0.6
+vwire m4 $x_vbuf $y_core_vbuf [expr {$y_buffer + $y_buffer_vbuf}] 0.6
+hwire m4 $x_vbuf -$buffer_side [expr {$y_buffer + $y_buffer_vbuf}] 0.6
+
+# bias and control pins down to the south edge
+stack $x_core_iref $y_core_iref 3 4
+vwire m4 $x_core_iref $y_south $y_core_iref 0.4
+pin iref m4 $x_core_iref [expr {$y_south + 0.5}]
+foreach net {trim0 trim1 trim2 trim3 pwrdn} x [concat $x_trim $x_pwrdn] y [concat $y_trim $y_pwrdn] {
+    vwire m2 $x $y_south [expr {$y - 0.2}] 0.2
+    pin $net m2 $x [expr {$y_south + 0.5}]
+}
+
+# vss, the tie rings joined across the gaps between the blocks
+foreach x {-22.0 22.0} {
+    rect m1 [expr {$x - 1.0}] [expr {$core_top - 0.6}] [expr {$x + 1.0}] [expr {$y_tank + 0.6}]
+}
+foreach x {-17.0 17.0} {
+    rect m1 [expr {$x - 1.0}] [expr {$y_tank + $tank_top - 0.6}] [expr {$x + 1.0}] [expr {$y_buffer + $buffer_bottom + 0.6}]
+}
+rect m1 -5.0 $y_south 5.0 [expr {$core_bottom + 0.6}]
+pin vss m1 0 [expr {$y_south + 0.5}]
+
+write_gds skirl_macro {}
+quit -noprompt
