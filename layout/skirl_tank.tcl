@@ -1,10 +1,10 @@
 # sizes, as in cells/skirl_tank.spice
 set rsil_w 0.5
-set rsil_l 38.0
+set rsil_l 35.5
 set rppd_w 2.0
 set rppd_l 0.92
-set ct_w 17.4
-set ct_l 17.4
+set ct_w 17.6
+set ct_l 17.6
 
 # ring, clearances and the tabs of the top plates
 set ring 0.8

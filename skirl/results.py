@@ -38,17 +38,27 @@ def netlist_words(config="signoff/skirl.toml"):
     drawn = drawn_cells(config)
     if not drawn:
         return "Schematic"
+    if "skirl_macro" in drawn:
+        return ("The drawn macro (core, tank and buffer) extracted from its layout, the coils, lead resistors and "
+                "outside wire loads of the top level schematic")
     return f"{' and '.join(drawn)} extracted from its layout, the other blocks schematic"
 
 
-def holds_macro(config, bench_name):
-    """True where the bench simulates the whole macro, and so the drawn core."""
+def extracted_in(config, bench_name):
+    """The drawn cells that a bench simulates from their extractions."""
+    drawn = drawn_cells(config)
     for bench in tomllib.loads(Path(config).read_text()).get("bench", []):
-        if bench["name"] == bench_name:
-            if "deck" in bench:
-                return "cells/skirl.spice" in Path(bench["deck"]).read_text()
-            return bool(bench.get("cell"))
-    return False
+        if bench["name"] != bench_name:
+            continue
+        if "deck" not in bench:
+            return [cell for cell in bench.get("cell", []) if cell in drawn]
+        text = Path(bench["deck"]).read_text()
+        if "cells/skirl.spice" in text:
+            # the whole macro, drawn as one or block by block
+            return ["skirl_macro"] if "skirl_macro" in drawn else [cell for cell in drawn if cell != "skirl_macro"]
+        placed = {line.split()[-1] for line in text.splitlines() if line[:1].lower() == "x" and len(line.split()) > 1}
+        return [cell for cell in drawn if cell in placed]
+    return []
 
 
 def source_words(netlist, extracted, bench):
@@ -60,7 +70,6 @@ def source_words(netlist, extracted, bench):
 def measured(values_path, config="signoff/skirl.toml"):
     """For each row of the configuration: the row, its figure at each corner as text, and the figure's source."""
     # signoff labels a run "schematic" while any of its cells is one, so the drawn cells are named here
-    drawn = drawn_cells(config)
     values = defaultdict(lambda: defaultdict(list))
     with open(values_path) as source:
         for record in csv.DictReader(source):
@@ -70,7 +79,7 @@ def measured(values_path, config="signoff/skirl.toml"):
     for row in rows(config):
         found = values.get(row["name"], {})
         bench = row["figure"].split(".")[0]
-        extracted = drawn if holds_macro(config, bench) else []
+        extracted = extracted_in(config, bench)
         cells, netlists = [], set()
         for corner in CORNERS:
             taken = found.get(corner, [])
