@@ -12,8 +12,8 @@ xltn vdd ldn skirl_coil l=7n q=10
 * each lead from a coil pin to its node inside the macro, from the macro layout
 rleadsp lsp sp 0.1878
 rleadsn lsn sn 0.2709
-rleaddp ldp dp 0.0838
-rleaddn ldn dn 0.0838
+rleaddp ldp dp 0.0832
+rleaddn ldn dn 0.0832
 
 * wire load estimates outside the macro, the leads to the tank coils and the wire to the mixer
 cwlp ldp vss 10f

@@ -82,3 +82,19 @@ At ff and 85 C the macro draws 1.90 uA from vdd in power-down at 1.32 V and 1.68
 Two-tone intercept from the mean of the products
 ------------------------------------------------
 The two third-order products differed by 6.5 dB at typ in the landed design, and the intercept was taken from their mean, which read 1.1 dB above the intercept of the stronger product. The post script now prints the intercept of each product and takes the row's figure from the stronger one.
+
+Tank detuned by the drawn macro's wiring
+----------------------------------------
+With the tank and buffer drawn and the macro extracted, each drain carried 37 to 40 fF of wiring (the core's 13.5 fF, the tank's 6.2 fF, the buffer's 7.4 to 7.9 fF and the macro's own drain wires), about 25 fF more than the 10 fF estimate that the tank schematic had held. The tank peak moved down, the buffer's extracted outputs (25 fF each) took 0.23 dB, and the trim chose code 12 at typ and 15 at slow_hot, where the gain at 2.48 GHz fell to 12.56 dB. Ct was cut from 18.6 to 17.6 um, which brings the codes back to 6 at typ and 7 at slow_hot (gain bench, extracted macro). A first retune that also lengthened the damping rsil from 35.5 to 38 um gave code 5 at slow_hot and an NF of 5.84 dB there, over the project's 5.8 dB, because the lower pair current raised the pair's share. The damping stayed at 35.5 um.
+
+Probes of the core's nets inside the top level
+----------------------------------------------
+The sign-off renames a probe of an inner net only where the extracted cell is placed by the deck itself (xm.xcore.vb becomes xm.xcore_vb). With the macro extracted under the top level's subcircuit, the bias and gain benches' probes of vb, pd, gp and gn found no vector. The core now has gp, gn, vb and pd as ports, joined at the macro's level, so the benches probe xdut.xmacro.vb and the like, which name the same net in every netlist.
+
+Gate stoppers under the kit's least rppd length
+-----------------------------------------------
+The buffer's rppd gate stoppers of 4 x 0.27 um broke the kit's Rppd.a, Rppd.e and Sal.a rules when drawn. They are now 5.7 x 0.5 um, 35.0 ohm at typ as before.
+
+Pins lost on the macro's outline
+--------------------------------
+Magic read back no label that sat exactly on the macro's outline, so the LEF written from the GDS had no pins for sp, sn, dp and dn. Their labels now sit 0.5 um inside the outline.

@@ -160,10 +160,10 @@ hwire m4 $x_vbuf -$buffer_side [expr {$y_buffer + $y_buffer_vbuf}] 0.6
 
 # bias and control pins down to the south edge
 stack $x_core_iref $y_core_iref 3 4
-vwire m4 $x_core_iref $y_south $y_core_iref 0.4
+vwire m4 $x_core_iref [expr {$y_south + 0.2}] $y_core_iref 0.4
 pin iref m4 $x_core_iref [expr {$y_south + 0.5}]
 foreach net {trim0 trim1 trim2 trim3 pwrdn} x [concat $x_trim $x_pwrdn] y [concat $y_trim $y_pwrdn] {
-    vwire m2 $x $y_south [expr {$y - 0.2}] 0.2
+    vwire m2 $x [expr {$y_south + 0.1}] [expr {$y - 0.2}] 0.2
     pin $net m2 $x [expr {$y_south + 0.5}]
 }
 
@@ -176,6 +176,12 @@ foreach x {-17.0 17.0} {
 }
 rect m1 -5.0 $y_south 5.0 [expr {$core_bottom + 0.6}]
 pin vss m1 0 [expr {$y_south + 0.5}]
+
+# the core's probe nets labelled in the macro's own cell too, so a bench finds them in an extraction that lvs refused
+foreach {net layer x y} {gp m2 -15.45 3.4 gn m2 15.45 -3.4 vb m4 15.15 3.7 pd m3 -32.57 -52.125} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pin $net $layer $x $y
+}
 
 write_gds skirl_macro {}
 quit -noprompt

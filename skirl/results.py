@@ -113,6 +113,33 @@ def rst_table(values_path, config="signoff/skirl.toml"):
     return "\n".join(line.rstrip() for line in lines)
 
 
+def goal(row, config="signoff/skirl.toml"):
+    """The project's own bound on the same figure as a row of the specification, or an empty string."""
+    found = [other for other in rows(config) if other["figure"] == row["figure"] and other is not row
+             and other.get("about", "").startswith("project") and not other.get("stretch")]
+    return " and ".join(limit(other) for other in found)
+
+
+def characteristics(values_path, config="signoff/skirl.toml"):
+    """The specification's rows with their limits, the typical figure and the project's goal beside each."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - row", "     - limit", "     - goal", "     - typ", "     - worst over corners", "     - unit"]
+    for row, cells, _ in measured(values_path, config):
+        if row.get("about", "").startswith("project"):
+            continue
+        figures = [cell for cell in cells if cell]
+        worst = ""
+        if figures:
+            ends = [float(part) for cell in figures for part in cell.split(" to ")]
+            if "min" in row and "max" in row:
+                worst = f"{min(ends):.4g} to {max(ends):.4g}"
+            else:
+                worst = f"{max(ends):.4g}" if "max" in row else f"{min(ends):.4g}"
+        lines += [f"   * - {row['name']}", f"     - {limit(row)}", f"     - {goal(row, config)}",
+                  f"     - {cells[0]}", f"     - {worst}", f"     - {row.get('unit', '')}"]
+    return "\n".join(line.rstrip() for line in lines)
+
+
 MODEL_ROWS = (("gain, transistors", "gain_db", "dB", "{:.2f}"), ("gain, model", "model_gain_db", "dB", "{:.2f}"),
               ("difference", "gain_error_db", "dB", "{:.3f}"), ("trim code", "trim_code", "", "{:.0f}"),
               ("source step-up", "model_source_stepup_db", "dB", "{:.2f}"),
@@ -157,9 +184,13 @@ def main(argv=None):
     parser.add_argument("values", nargs="?", default="build/signoff/skirl/spec/values.csv")
     parser.add_argument("--rst", action="store_true", help="a list-table for the datasheet")
     parser.add_argument("--model", action="store_true", help="the model's figures at each corner for the datasheet")
+    parser.add_argument("--characteristics", action="store_true",
+                        help="the specification's rows with the typical figure and the project's goal, for the datasheet")
     arguments = parser.parse_args(argv)
     if arguments.model:
         print(model_table())
+    elif arguments.characteristics:
+        print(characteristics(arguments.values))
     else:
         print(rst_table(arguments.values) if arguments.rst else table(arguments.values))
 

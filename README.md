@@ -7,18 +7,22 @@ The bias is fed forward from the reference pin. Ten units of the reference diode
 A pin pwrdn at vdd turns the macro off. Switches in the core clamp iref to vss, pull vb, the cascode gate and vbuf to vss and pull the pmos mirror gates to vdd, so every bias node sits at a rail and no current path is left. An inverter in the core makes the pmos switches' phase. No switch sits in the RF path.
 
 ```
- skirl (cells/skirl.spice)
+ skirl (cells/skirl.spice): the drawn macro with its four coils, lead resistors and outside wire loads
 
-                 ┌─ skirl_core ───────────────────┐          ┌─ skirl_buffer ──┐
- inp ──[La]──────┤ sp   M1p, M1n common gate   dp ├───┬──────┤ follower pair   ├── outp
- inn ──[La]──────┤ sn   Cc cross-coupling, R1  dn ├───┼──┬───┤ current sinks   ├── outn
- iref ───────────┤ iref replica mirror       vbuf ├───┼──┼───┤ vbuf            │   150 fF gate
- trim3..0 ───────┤ trim binary trim DAC           │   │  │   └─────────────────┘   load on each
-                 └────────────────────────────────┘ ┌─┴──┴──────────────┐
-                                                    │ skirl_tank        │
-                                                    │ Lt to vdd, damping│
-                                                    │ rsil+rppd, Ct     │
-                                                    └───────────────────┘
+              ┌─ skirl_macro (cells/skirl_macro.spice, layout/skirl_macro.tcl) ─────────────────────┐
+              │  ┌─ skirl_core ───────────────────┐          ┌─ skirl_buffer ──┐                     │
+ inp ─[La]─sp─┼──┤ sp   M1p, M1n common gate   dp ├───┬──────┤ follower pair   ├─────────────────────┼── outp
+ inn ─[La]─sn─┼──┤ sn   Cc cross-coupling, R1  dn ├───┼──┬───┤ current sinks   ├─────────────────────┼── outn
+ iref ────────┼──┤ iref replica mirror       vbuf ├───┼──┼───┤ vbuf            │   150 fF gate load  │
+ trim3..0 ────┼──┤ trim binary trim DAC, pwrdn    │   │  │   └─────────────────┘   on each output    │
+ pwrdn ───────┼──┤                                │ ┌─┴──┴──────────────┐                           │
+              │  └────────────────────────────────┘ │ skirl_tank        │                           │
+              │                                     │ damping rsil+rppd │                           │
+              │                                     │ Ct to vss         │                           │
+              │                                     └─┬──┬──────────────┘                           │
+              └───────────────────────────────────────┼──┼──────────────────────────────────────────┘
+                                                     dp  dn
+                                                  [Lt]  [Lt] to vdd, outside the macro
 ```
 
 ## Pins
