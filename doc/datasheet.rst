@@ -3,36 +3,73 @@ SKIRL 2.4 GHz differential low-noise amplifier
 
 SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.74 in the whole macro from the gain bench, 1.87 with the drains held in the model's core bench, typ, extracted core, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. Each follower's current sink is mirrored from the bias and also driven from the opposite drain through about 25 fF, so the buffer keeps the gain of a plain follower of twice its current. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test. A power-down pin turns every current path off.
 
-The core (the pair, R1, the cross-coupling capacitors, the gate feeds and the whole bias) is drawn and extracted. The coils, the tank and the buffer are schematic blocks with the kit's resistors and capacitors, and lumped coils of Q 10.
+The macro is drawn as one layout of three blocks: the core (the pair, R1, the cross-coupling capacitors, the gate feeds and the whole bias), the tank's capacitors and damping resistors, and the buffer. Every figure of the whole macro below is simulated from the macro's extraction (capacitance only), with the coils as lumped coils of Q 10 and the resistance of each coil lead, worked out from the layout, added at the top level.
 
 Pins
 ----
 
+The macro skirl_macro is the drawn layout of the core, the tank's capacitors and damping, and the buffer. Its four coils sit outside it: La from each RF input to the source pin sp or sn, and Lt from vdd to each drain pin dp or dn. The top level skirl (cells/skirl.spice) adds the coils, one resistor for each lead from a coil pin to its node, and the wire estimates outside the macro, and its input pins are inp and inn. Places are given from the macro's lower left corner, which lies at (-52.0, -71.6) um in the layout's own coordinates, and the macro is 104.00 x 169.03 um (17579 um2).
+
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 70
+   :widths: 10 8 10 30 14 28
 
    * - Pin
      - Direction
-     - Description
-   * - inp, inn
+     - Domain
+     - Allowed range
+     - Layer
+     - Place (um from the lower left corner)
+   * - sp, sn
      - input
-     - RF input, 100 ohm differential. The pins carry the source-node DC level, so the source must be AC-coupled.
+     - RF
+     - source node of each side, at about 0.18 V DC (typ), through La to an AC-coupled 50 ohm source
+     - TopMetal2
+     - sp on the east edge, y 60.1 to 67.9; sn on the west edge, y 70.0 to 81.6
+   * - dp, dn
+     - inout
+     - RF
+     - drain of each side, within 20 mV of vdd DC, through Lt (7 nH, Q 10) to vdd
+     - TopMetal1
+     - dp on the west edge, dn on the east edge, y 96.86 to 102.86
    * - outp, outn
      - output
-     - Buffered RF output, each pin driving one 150 fF mixer gate.
+     - RF
+     - each drives one 150 fF mixer gate, 0.65 V DC at typ
+     - Metal4
+     - north edge, x 48.5 to 50.5 (outp) and 53.5 to 55.5 (outn)
    * - iref
      - input
-     - 20 uA reference current sunk into the pin, which sits at one diode voltage.
+     - bias
+     - 20 uA sunk into the pin from a source held between vss and vdd
+     - Metal4
+     - south edge, x 20.18 to 20.58
    * - trim3 to trim0
      - input
-     - Static binary gain trim code from the receiver's trim register, trim3 the most significant bit, at vdd or vss levels.
+     - CMOS level
+     - vss or vdd, static, trim3 the most significant bit
+     - Metal2
+     - south edge, x 91.47 (trim3), 89.66 (trim2), 87.84 (trim1) and 86.03 (trim0), each 0.2 wide
    * - pwrdn
      - input
-     - Power-down, CMOS level as the trim pins. At vdd the macro is off, at vss it runs.
-   * - vdd, vss
+     - CMOS level
+     - vdd turns the macro off, vss runs it
+     - Metal2
+     - south edge, x 92.42 to 92.62
+   * - vdd
      - supply
-     - Supply and ground.
+     - supply
+     - 1.08 to 1.32 V
+     - Metal4
+     - south edge, x 78.9 to 81.4
+   * - vss
+     - supply
+     - supply
+     - 0 V, the substrate ties of every block
+     - Metal1
+     - south edge, x 47.0 to 57.0
+
+The LEF abstract ``build/skirl_macro.lef`` is written from the layout by ``make lef`` and checked by the sign-off's lef check (``signoff run signoff/skirl_macro.toml``). It holds these pins and covers all other metal, Metal1 to TopMetal2, with obstructions.
 
 The DC levels at typ in the whole run below are 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.652 V at the outputs (the tone bench, extracted core). In power-down the outputs rest at 0.78 to 1.09 V over the four corners (1.01 V at typ) and the iref pin 6 to 10 mV above vss (powerdown bench, extracted core).
 
@@ -78,7 +115,99 @@ Electrical characteristics
 
 Every figure below is taken at the code that the trim procedure chooses for that process corner at 27 C and 1.20 V, with the code then held at the corner's own supply and temperature. The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors, capacitors and bipolars wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is specified at slow_hot and the power at typ only. A range is the spread over 20 fixed-seed mismatch draws.
 
-The figures come from the whole ``signoff run signoff/skirl.toml`` of the circuits in this commit, made on 2026-12-24 with ``make layout`` run before it, whose verdict was SIGNOFF PASS. The source column names where each figure comes from: "schematic, skirl_core extracted" is a transistor simulation of the whole macro with the core from its extraction (capacitance only) and the other blocks as schematics, and "model" is the Python model on block benches of the same netlists. Rows whose name is not a row of the specification are the project's own checks, and stretch rows gate nothing. The table was made from that run's values by ``python3 -m skirl.results --rst``.
+The figures come from the whole runs of ``signoff/skirl.toml`` and of the four drawn configurations at commit 1375c56, made on 2026-12-24 with ``make layout lef rules`` run before them, whose verdicts were all SIGNOFF PASS (the README names the kit and tool versions). Every figure of the whole macro is a transistor simulation of the macro's extraction (capacitance only) with the coils, the lead resistors and the outside wire estimates of the top level, which the sign-off calls "schematic" because the coils have no layout. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction. "model" is the Python model on block benches of the blocks' extractions.
+
+The first table gives each row of the specification with its limit, the project's own goal on the same figure, the typical figure and the worst over the corners (``python3 -m skirl.results --characteristics``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - goal
+     - typ
+     - worst over corners
+     - unit
+   * - gain
+     - ≥ 12
+     -
+     - 14.29
+     - 13.59
+     - dB
+   * - s11
+     - ≤ -8
+     - ≤ -12
+     - -20.59
+     - -14.03
+     - dB
+   * - nf
+     - ≤ 6.5
+     - ≤ 5.8
+     -
+     - 5.769
+     - dB
+   * - iip3
+     - ≥ -16
+     - ≥ -6
+     - -4.062
+     - -4.434
+     - dBm
+   * - iip3_typ
+     - ≥ -12 (stretch)
+     - ≥ -6
+     - -4.062
+     - -4.062
+     - dBm
+   * - mu
+     - ≥ 1
+     - ≥ 1.5
+     - 1.603
+     - 1.565
+     -
+   * - trimmed_gain
+     - ≥ 13 and ≤ 15
+     - ≥ 13.4 and ≤ 14.6
+     - 14.23 to 14.47
+     - 13.54 to 14.47
+     - dB
+   * - untrimmed_gain
+     - none (stretch)
+     -
+     - 14.34 to 14.8
+     - 13.47
+     - dB
+   * - power
+     - ≤ 6
+     - ≤ 3.3 and ≤ 4.5
+     - 3.215
+     - 3.215
+     - mW
+   * - function_typ
+     - ≥ 12
+     -
+     - 14.27
+     - 14.27
+     - dB
+   * - function
+     - ≥ 12
+     -
+     - 14.27
+     - 13.51
+     - dB
+   * - model_gain
+     - ≤ 0.5
+     -
+     - 0.01668
+     - 0.149
+     - dB
+   * - p1db
+     - ≥ -26 (stretch)
+     -
+     - -12.88
+     - -13.42
+     - dBm
+
+The second table gives every row at each corner. Rows whose name is not a row of the specification are the project's own checks, and stretch rows gate nothing (``python3 -m skirl.results --rst``). A range is the spread over 20 fixed-seed mismatch draws.
 
 .. list-table::
    :header-rows: 1
@@ -94,67 +223,67 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
    * - gain
      - ≥ 12
      - dB
-     - 14.31
-     - 13.71
-     - 14.24
-     - 14.38
-     - schematic, skirl_core extracted
+     - 14.29
+     - 13.59
+     - 14.09
+     - 14.37
+     - schematic, skirl_macro extracted
    * - s11
      - ≤ -8
      - dB
-     - -20.15
-     - -23.81
-     - -15.84
-     - -14.17
-     - schematic, skirl_core extracted
+     - -20.59
+     - -27.53
+     - -17.06
+     - -14.03
+     - schematic, skirl_macro extracted
    * - nf
      - ≤ 6.5
      - dB
      -
-     - 5.651
+     - 5.769
      -
      -
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - iip3
      - ≥ -16
      - dBm
-     - -2.665
-     - -3.072
-     - -1.691
-     - -1.906
-     - schematic, skirl_core extracted
+     - -4.062
+     - -4.434
+     - -3.182
+     - -3.222
+     - schematic, skirl_macro extracted
    * - iip3_typ
      - ≥ -12 (stretch)
      - dBm
-     - -2.665
+     - -4.062
      -
      -
      -
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - mu
      - ≥ 1
      -
-     - 1.682
-     - 1.637
-     - 1.79
-     - 1.737
-     - schematic, skirl_core extracted
+     - 1.603
+     - 1.565
+     - 1.698
+     - 1.653
+     - schematic, skirl_macro extracted
    * - trimmed_gain
      - ≥ 13 and ≤ 15
      - dB
-     - 14.17 to 14.45
-     - 13.58 to 13.78
-     - 14.13 to 14.3
-     - 14.24 to 14.47
-     - schematic, skirl_core extracted
+     - 14.23 to 14.47
+     - 13.54 to 13.81
+     - 14.06 to 14.35
+     - 14.32 to 14.42
+     - schematic, skirl_macro extracted
    * - untrimmed_gain
      - none (stretch)
      - dB
-     - 14.47 to 14.86
-     - 13.34 to 13.71
-     - 13.82 to 14.29
-     - 14.16 to 14.59
-     - schematic, skirl_core extracted
+     - 14.34 to 14.8
+     - 13.47 to 13.92
+     - 13.9 to 14.44
+     - 13.9 to 14.4
+     - schematic, skirl_macro extracted
    * - power
      - ≤ 6
      - mW
@@ -162,39 +291,39 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
      -
      -
      -
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - function_typ
      - ≥ 12
      - dB
-     - 14.28
+     - 14.27
      -
      -
      -
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - function
      - ≥ 12
      - dB
-     - 14.28
-     - 13.63
-     - 14.18
-     - 14.39
-     - schematic, skirl_core extracted
+     - 14.27
+     - 13.51
+     - 14.04
+     - 14.37
+     - schematic, skirl_macro extracted
    * - model_gain
      - ≤ 0.5
      - dB
-     - 0.007182
-     - 0.006288
-     - 0.004852
-     - 0.006327
-     - model, blocks schematic, skirl_core extracted
+     - 0.01668
+     - 0.149
+     - 0.1018
+     - 0.1471
+     - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
    * - p1db
      - ≥ -26 (stretch)
      - dBm
-     - -11.58
-     - -12.09
-     - -10.07
-     - -10.55
-     - model, blocks schematic, skirl_core extracted
+     - -12.88
+     - -13.42
+     - -11.61
+     - -11.74
+     - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
    * - vb_margin
      - ≥ 0.2
      - V
@@ -202,23 +331,23 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
      - 0.205
      - 0.298
      - 0.6449
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - mu_cm
      - ≥ 1.5
      -
-     - 1.691
-     - 1.643
-     - 1.803
-     - 1.751
-     - schematic, skirl_core extracted
+     - 1.638
+     - 1.595
+     - 1.742
+     - 1.695
+     - schematic, skirl_macro extracted
    * - buffer_gain
      - ≥ -2.6
      - dB
-     - -1.493
-     - -1.583
-     - -1.099
-     - -1.343
-     - schematic
+     - -1.72
+     - -1.837
+     - -1.299
+     - -1.539
+     - schematic, skirl_core and skirl_tank and skirl_buffer extracted
    * - poly_noise
      - ≥ 1
      -
@@ -226,63 +355,63 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
      - 1
      -
      -
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - code_gain
      - none (stretch)
      -
      - 6
+     - 7
+     - 7
      - 9
-     - 9
-     - 8
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - code_sparam
      - none (stretch)
      -
      - 6
+     - 7
+     - 7
      - 9
-     - 9
-     - 8
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - code_noise
      - none (stretch)
      -
      - 6
+     - 7
+     - 7
      - 9
-     - 9
-     - 8
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - code_twotone
      - none (stretch)
      -
      - 6
+     - 7
+     - 7
      - 9
-     - 9
-     - 8
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - code_tone
      - none (stretch)
      -
      - 6
+     - 7
+     - 7
      - 9
-     - 9
-     - 8
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - cm_decay
      - ≤ 1
      - mV
-     - 0.08418
-     - 0.07791
-     - 0.07888
-     - 0.07188
-     - schematic, skirl_core extracted
+     - 0.2471
+     - 0.223
+     - 0.2039
+     - 0.2103
+     - schematic, skirl_macro extracted
    * - trim_step
      - ≥ 0.05
      - dB
-     - 0.1151
-     - 0.1176
-     - 0.1167
-     - 0.1055
-     - model, blocks schematic, skirl_core extracted
+     - 0.1119
+     - 0.1128
+     - 0.1137
+     - 0.1045
+     - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
    * - power_aim
      - ≤ 3.3
      - mW
@@ -290,95 +419,95 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
      -
      -
      -
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - power_fast
      - ≤ 4.5
      - mW
      -
      -
      -
-     - 4.011
-     - schematic, skirl_core extracted
+     - 4.122
+     - schematic, skirl_macro extracted
    * - nf_margin
      - ≤ 5.8
      - dB
      -
-     - 5.651
+     - 5.769
      -
      -
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - trimmed_margin
      - ≥ 13.4 and ≤ 14.6
      - dB
-     - 14.17 to 14.45
-     - 13.58 to 13.78
-     - 14.13 to 14.3
-     - 14.24 to 14.47
-     - schematic, skirl_core extracted
+     - 14.23 to 14.47
+     - 13.54 to 13.81
+     - 14.06 to 14.35
+     - 14.32 to 14.42
+     - schematic, skirl_macro extracted
    * - s11_margin
      - ≤ -12
      - dB
-     - -20.15
-     - -23.81
-     - -15.84
-     - -14.17
-     - schematic, skirl_core extracted
+     - -20.59
+     - -27.53
+     - -17.06
+     - -14.03
+     - schematic, skirl_macro extracted
    * - band_low
      - ≥ 13
      - dB
-     - 14.45
-     - 14.16
-     - 14.61
-     - 14.25
-     - schematic, skirl_core extracted
+     - 14.36
+     - 13.99
+     - 14.39
+     - 14.21
+     - schematic, skirl_macro extracted
    * - band_high
      - ≥ 13
      - dB
-     - 14.07
-     - 13.18
-     - 13.81
+     - 14.1
+     - 13.1
+     - 13.7
      - 14.43
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
    * - iip3_margin
      - ≥ -6
      - dBm
-     - -2.665
-     - -3.072
-     - -1.691
-     - -1.906
-     - schematic, skirl_core extracted
+     - -4.062
+     - -4.434
+     - -3.182
+     - -3.222
+     - schematic, skirl_macro extracted
    * - mu_margin
      - ≥ 1.5
      -
-     - 1.682
-     - 1.637
-     - 1.79
-     - 1.737
-     - schematic, skirl_core extracted
+     - 1.603
+     - 1.565
+     - 1.698
+     - 1.653
+     - schematic, skirl_macro extracted
    * - pd_current
      - ≤ 1
      - uA
-     - 0.04056
-     - 0.09042
-     - 0.004321
-     - 0.02118
-     - schematic, skirl_core extracted
+     - 0.04078
+     - 0.08879
+     - 0.004394
+     - 0.02133
+     - schematic, skirl_macro extracted
    * - wake_time
      - ≤ 500
      - ns
      - 129.8
-     - 145.8
-     - 135.8
-     - 89.84
-     - schematic, skirl_core extracted
+     - 147.8
+     - 139.8
+     - 91.84
+     - schematic, skirl_macro extracted
    * - wake_aim
      - ≤ 200 (stretch)
      - ns
      - 129.8
-     - 145.8
-     - 135.8
-     - 89.84
-     - schematic, skirl_core extracted
+     - 147.8
+     - 139.8
+     - 91.84
+     - schematic, skirl_macro extracted
    * - pd_iref
      - ≥ 0
      - V
@@ -386,7 +515,7 @@ The figures come from the whole ``signoff run signoff/skirl.toml`` of the circui
      - 0.009837
      - 0.008347
      - 0.005627
-     - schematic, skirl_core extracted
+     - schematic, skirl_macro extracted
 
 Power-down
 ----------
@@ -627,142 +756,142 @@ The same bench simulates the whole macro at the trimmed code, and the row model_
      - fast_cold
    * - gain, transistors
      - dB
-     - 14.31
-     - 13.71
-     - 14.24
-     - 14.38
+     - 14.29
+     - 13.59
+     - 14.09
+     - 14.37
    * - gain, model
      - dB
-     - 14.32
-     - 13.71
-     - 14.25
-     - 14.39
+     - 14.28
+     - 13.74
+     - 14.19
+     - 14.22
    * - difference
      - dB
-     - 0.007
-     - 0.006
-     - 0.005
-     - 0.006
+     - 0.017
+     - 0.149
+     - 0.102
+     - 0.147
    * - trim code
      -
      - 6
+     - 7
+     - 7
      - 9
-     - 9
-     - 8
    * - source step-up
      - dB
-     - 0.03
-     - 0.27
-     - -0.25
-     - -0.65
+     - -0.01
+     - 0.31
+     - -0.19
+     - -0.76
    * - gate boost
      -
      - 1.87
      - 1.88
-     - 1.87
-     - 1.85
+     - 1.88
+     - 1.84
    * - pair current
      - mA
      - 0.816
-     - 0.873
-     - 0.790
-     - 0.939
+     - 0.802
+     - 0.725
+     - 0.978
    * - pair gm
      - mS
      - 9.71
-     - 9.13
-     - 10.75
-     - 12.09
+     - 8.63
+     - 10.18
+     - 12.42
    * - node resistance
      - ohm
-     - 49.5
-     - 52.9
-     - 42.7
-     - 39.6
+     - 50.4
+     - 56.3
+     - 45.1
+     - 39.2
    * - drain step-up
      - dB
-     - 15.78
-     - 15.03
-     - 15.60
-     - 16.38
+     - 16.01
+     - 15.26
+     - 15.69
+     - 16.52
    * - tank impedance
      - ohm
-     - 375
-     - 467
-     - 390
-     - 285
+     - 328
+     - 418
+     - 360
+     - 256
    * - buffer
      - dB
-     - -1.50
-     - -1.59
-     - -1.10
-     - -1.34
+     - -1.72
+     - -1.84
+     - -1.30
+     - -1.54
    * - S11
      - dB
-     - -20.6
-     - -24.0
-     - -15.9
-     - -14.4
+     - -21.6
+     - -29.4
+     - -17.5
+     - -14.3
    * - NF
      - dB
-     - 5.14
-     - 5.45
-     - 4.40
-     - 4.66
+     - 5.13
+     - 5.52
+     - 4.48
+     - 4.62
    * - P1dB
      - dBm
+     - -12.9
+     - -13.4
      - -11.6
-     - -12.1
-     - -10.1
-     - -10.5
+     - -11.7
    * - IIP3
      - dBm
-     - -0.5
-     - -1.3
-     - 2.3
-     - 0.9
+     - -2.8
+     - -3.4
+     - -0.8
+     - -1.5
    * - least code step
      - dB
-     - 0.115
-     - 0.118
-     - 0.117
-     - 0.106
+     - 0.112
+     - 0.113
+     - 0.114
+     - 0.104
    * - noise share, source
      - %
-     - 30.6
-     - 28.5
-     - 36.3
-     - 34.2
+     - 30.7
+     - 28.0
+     - 35.6
+     - 34.5
    * - noise share, pair
      - %
-     - 22.5
-     - 22.9
-     - 18.7
-     - 19.2
+     - 22.6
+     - 24.0
+     - 19.5
+     - 18.9
    * - noise share, tank
      - %
-     - 23.4
-     - 22.4
-     - 20.5
-     - 21.9
+     - 23.6
+     - 23.6
+     - 21.4
+     - 21.7
    * - noise share, buffer
      - %
-     - 12.5
-     - 16.6
-     - 13.4
-     - 11.4
+     - 11.9
+     - 14.7
+     - 12.3
+     - 11.3
    * - noise share, R1
      - %
-     - 9.6
-     - 8.0
      - 9.7
-     - 12.0
+     - 7.9
+     - 9.6
+     - 12.2
    * - noise share, La
      - %
-     - 1.5
      - 1.6
-     - 1.3
-     - 1.3
+     - 1.8
+     - 1.4
+     - 1.4
 
 The model against trim code at typ, 27 C and 1.20 V, with its large-signal bench run at every code (``make model-sweep``, runs/model_sweep.md):
 
@@ -870,7 +999,53 @@ The sign-off plants four faults, each a patch in tests/faults/ applied to a copy
 Layout
 ------
 
-The core measures 97.96 x 86.60 um (8483 um2, figure skirl_core.area_um2 of ``signoff run signoff/skirl_core.toml``). Its layout is drawn by ``layout/skirl_core.tcl`` and checked by DRC and LVS in ``signoff/skirl_core.toml``. In the whole run above, DRC found no violation and LVS matched 81 devices and 13 ports. The power-down switches and their inverter sit past the DAC's leg switches at the right end of the nmos rows, with their pmos in a spur of the mirror's n-well, and the vbuf switch at the left end beside the filter resistor. The picture is drawn by ``make layout-png``.
+The macro measures 104.00 x 169.03 um (17579 um2, figure skirl_macro.area_um2 of ``signoff run signoff/skirl_macro.toml``). ``layout/skirl_macro.tcl`` places the three drawn blocks on one axis, the core at the bottom, the tank block above it and the buffer at the top, and joins them with straight wires. Each block is drawn by its own script from the kit's generators and has a configuration of its own with DRC, LVS, a capacitance-only extraction and one gain row. The helpers that the scripts share (rectangles, wires, via stacks, ties, pins and the GDS writer) are in ``layout/draw.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - LVS
+     - Extracted wiring (fF)
+     - Row of its own: typ, slow_hot, fast_cold
+   * - skirl_core
+     - 97.96 x 86.60
+     - 8483
+     - 81 devices, 17 ports
+     - 475.7
+     - core_gain, 14.42, 13.65 and 14.38 dB
+   * - skirl_tank
+     - 50.8 x 43.9
+     - 2231
+     - 6 devices, 4 ports
+     - 24.3
+     - tank_gain, 14.41, 13.61 and 14.40 dB
+   * - skirl_buffer
+     - 37.96 x 33.91
+     - 1287
+     - 26 devices, 7 ports
+     - 103.1
+     - buffer_block_gain, -1.72, -1.84 and -1.54 dB
+   * - skirl_macro
+     - 104.00 x 169.03
+     - 17579
+     - 113 devices, 14 ports
+     - 710.4
+     - macro_gain, 14.29, 13.59 and 14.37 dB
+
+The figures of this table, with every block's DRC count (none) and the extracted capacitance of each RF net, are kept in runs/physical.md, which ``make physical`` writes from the whole runs of the four configurations.
+
+The source pins sp and sn reach the pair's source buses through plates that widen each bus on Metal3 and step up through arrays of cuts to TopMetal2, and run out to the east (sp) and west (sn) edges over their own cross-coupling capacitors, so the lead's capacitance to the capacitor's top plate lies beside that capacitor. The coil pins dp and dn are tabs of the tank capacitors' TopMetal1 plates at the west and east edges, so the tank's circulating current does not pass through the wires to the pair. The drains reach the tank capacitors on Metal5 and TopMetal1, and the buffer inputs reach the capacitor plates on TopMetal1 over the tank. vbuf runs on Metal4 round the west side of the core, and vdd on a Metal4 wire past the east side of the core and the tank. The tie rings of the blocks are joined by Metal1 straps.
+
+A capacitance-only extraction leaves out the leads' series resistance, which carries the coils' current. ``python3 -m layout.leads`` (run by ``make rules``) works out each lead's resistance from the GDS by solving the current flow through the drawn metal and cuts on a 0.1 um grid, with the kit's typical sheet and cut resistances from its Magic extraction rules, from the coil pin to the core's source bus (sp, sn) or to the capacitor's plate over the MIM (dp, dn). It fails when a lead is over 0.3 ohm or when the top level's lead resistor differs from it by more than 5 milliohm. The leads are 0.1878 ohm (sp), 0.2709 ohm (sn) and 0.0832 ohm (dp and dn), and cells/skirl.spice holds these values. The sn lead is the longer path because its landing sits between the source and drain buses. The resistance inside each block (its single-cut via stacks among them) is not in any figure.
+
+The core keeps the arrangement described in its script: the pair as interleaved two-finger units between shorted dummies, its drains on Metal4 over the top of the fingers and its sources on Metal3 over the bottom, the replica beside the pair, the reference diode, DAC legs and side branch leg as 41 common-centroid units, the pmos mirror as a common-centroid row in one n-well, and the power-down switches past the DAC's leg switches. The tank block holds the two capacitors at its outer corners and the two damping strips on the axis, mirrored. The buffer draws each follower as eight two-finger units and each sink as two, both sides interleaved in one row between dummies, with the stoppers, the sink feeds and the coupling capacitors mirrored about the axis. Every N+ area of the macro lies within 13.7 um of a substrate tie (``make rules``).
+
+.. figure:: skirl_macro_layout.png
+
+   skirl_macro as drawn by layout/skirl_macro.tcl (``make layout-png``).
 
 .. figure:: skirl_core_layout.png
 

@@ -52,13 +52,17 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with i
 
 ## Layout
 
-The core (skirl_core: the pair, R1, Cc, the gate feeds and the whole bias) is drawn by `layout/skirl_core.tcl`, a Magic script that places the kit's device generators and wires them. `make layout` builds `build/skirl_core.gds`, and `make layout-png` draws the picture below. The core is 97.96 x 86.60 um (8483 um2, figure skirl_core.area_um2 of `signoff run signoff/skirl_core.toml`). The coils, the tank and the buffer are not drawn and stay schematics.
+The macro (skirl_macro) is one layout of three drawn blocks: the core (the pair, R1, Cc, the gate feeds and the whole bias, `layout/skirl_core.tcl`), the tank block (the tank capacitors Ct and the damping resistors, `layout/skirl_tank.tcl`) and the buffer (`layout/skirl_buffer.tcl`). `layout/skirl_macro.tcl` places them on one axis, the core at the bottom, the tank above it and the buffer at the top, and joins them with straight wires. The helpers that the scripts share are in `layout/draw.tcl`. `make layout` builds every GDS into build/, `make lef` writes the macro's LEF abstract from its layout, and `make layout-png` draws the pictures. The macro is 104.00 x 169.03 um (17579 um2, figure skirl_macro.area_um2 of `signoff run signoff/skirl_macro.toml`), the core 97.96 x 86.60 um, the tank block 50.82 x 43.89 um and the buffer 37.96 x 33.91 um.
 
-![skirl_core layout](doc/skirl_core_layout.png)
+<img src="doc/skirl_macro_layout.png" alt="skirl_macro layout" width="400">
 
-The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom, which keeps the drain-to-source coupling at 7.1 fF a side in the extraction of the run recorded below. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um (two in parallel for R1, five in series for the replica). The power-down switches and the inverter are placed past the DAC's leg switches at the right end of the nmos rows, with their pmos in a spur of the same n-well, and the vbuf switch sits at the left end beside the filter resistor. The two Cc capacitors are mirrored about the pair's axis, and every N+ area lies within 13.7 um of a substrate tie (`make rules`).
+The four coils sit outside the macro. The source pins sp and sn are TopMetal2 leads on the east and west edges, each landing on its source bus through plates and arrays of cuts, and the drain pins dp and dn are tabs of the tank capacitors' TopMetal1 plates on the west and east edges, so the tank's circulating current does not pass through the wires to the pair. The bias and control pins (iref, trim3 to trim0, pwrdn) and the supply pins lie on the south edge, and the outputs on the north edge. The datasheet gives every pin's layer and place.
 
-The schematic of the core is written in the same units, so that LVS compares device for device. `signoff/skirl_core.toml` holds DRC, LVS, the capacitance-only extraction and the row core_gain, and `signoff/skirl.toml` simulates every bench with the extracted core.
+A capacitance-only extraction leaves out the leads' resistance. `python3 -m layout.leads` (part of `make rules`) solves the current flow through each lead's drawn metal and cuts on a 0.1 um grid, with the kit's typical sheet and cut resistances, and fails when a lead is over 0.3 ohm or when the top level's lead resistor differs from it by more than 5 milliohm. The leads are 0.1878 ohm (sp), 0.2709 ohm (sn) and 0.0832 ohm (dp, dn), and `cells/skirl.spice` places these resistors between the coils and the macro, with the 10 fF estimates of the wires to the tank coils and the mixer that lie outside the macro.
+
+The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um. The tank block holds its capacitors at its outer corners and its damping strips on the axis, mirrored. The buffer draws each follower as eight two-finger units and each sink as two, both sides interleaved between dummies. Every N+ area lies within 13.7 um of a substrate tie (`make rules`).
+
+The schematics are written in the drawn units, so that LVS compares device for device. Each block has a configuration of its own (`signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml`, `signoff/skirl_macro.toml`) with DRC, LVS, the capacitance-only extraction and one gain row, the macro's also with the LEF check, and `signoff/skirl.toml` simulates the macro's extraction in every bench of the whole macro.
 
 ## Results
 
