@@ -7,7 +7,7 @@ GDS := $(BLOCK_GDS) build/skirl_macro.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current plots pending layout layout-png rules
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -77,6 +77,13 @@ trimmed: layout
 
 current: layout
 	$(PYTHON) -m skirl.records current
+
+# reads the last whole sign-off runs of the blocks and the macro, and runs none
+physical:
+	$(PYTHON) -m skirl.physical runs/physical.md
+
+layout-cost: layout
+	$(PYTHON) -m skirl.layout_cost runs/layout_cost.md
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -15,6 +15,7 @@ DPI = 100
 MOST_BYTES = 60_000
 BAND = (2.40, 2.48)
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+PROVENANCE = "Made on "
 
 
 class RecordError(Exception):
@@ -72,7 +73,9 @@ def columns_of(rows, path):
 
 def source(path):
     """Netlist and make target of a record, from its first paragraph."""
-    paragraph = next((line for line in read(path).splitlines() if line and not line.startswith("#")), "")
+    # the provenance line under the title comes before it
+    paragraph = next((line for line in read(path).splitlines()
+                      if line and not line.startswith("#") and not line.startswith(PROVENANCE)), "")
     netlist = paragraph.split(", from ")[0]
     target = re.search(r"`(make [\w-]+)`", paragraph)
     if target is None or not re.search(r"extracted|schematic|model", netlist):

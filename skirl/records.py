@@ -4,6 +4,8 @@ against supply and temperature."""
 
 import argparse
 import csv
+import datetime
+import functools
 import os
 import re
 import shutil
@@ -19,14 +21,113 @@ from skirl.results import netlist_words
 
 CONFIG = "signoff/skirl.toml"
 VALUES = Path("build/signoff/skirl.sim.trim/spec/values.csv")
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+PROVENANCE = "Made on"
+
+# tool, command that asks it, pattern of its version in the answer
+TOOLS = (
+    ("ngspice", ["ngspice", "--version"], r"ngspice-(\S+)"),
+    ("Magic", ["magic", "--version"], r"(?m)^(\d+\.\d+\.\d+)\s*$"),
+    ("Netgen", ["netgen", "-batch", "quit"], r"Netgen (\S+)"),
+    ("KLayout", ["klayout", "-v"], r"KLayout (\S+)"),
+    ("signoff", ["signoff", "--version"], r"signoff (\S+)"),
+)
+
+
+class RecordError(Exception):
+    pass
+
+
+def ask(command, pattern, name):
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=ROOT)
+    except OSError as error:
+        raise RecordError(f"cannot ask {name} for its version ({' '.join(command)}): {error.strerror}") from None
+    match = re.search(pattern, done.stdout + done.stderr)
+    if done.returncode != 0 or match is None:
+        raise RecordError(f"{' '.join(command)} gave no version of {name} (status {done.returncode}):\n"
+                          f"{done.stdout}{done.stderr}")
+    return match.group(1)
+
+
+def kit_revision(kit):
+    """The kit's revision as its versions.txt states it, on a line of the kit's own name."""
+    path = kit / "versions.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read the kit's revision from {path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() in (KIT, "sg13g2", "ihp-open-pdk"):
+            return words[1]
+    listed = ", ".join(line.split()[0] for line in text.splitlines() if line.strip())
+    raise RecordError(f"{path} lists only the tools that the kit was tested with ({listed}), "
+                      "not the revision of the kit itself")
+
+
+def git(*arguments):
+    try:
+        done = subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=ROOT)
+    except OSError as error:
+        raise RecordError(f"cannot run git: {error.strerror}") from None
+    if done.returncode != 0:
+        raise RecordError(f"git {' '.join(arguments)} failed:\n{done.stderr}")
+    return done.stdout.strip()
+
+
+def tree_state():
+    """The commit, and the tracked files changed since it."""
+    return git("rev-parse", "--short", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
+
+
+@functools.cache
+def provenance():
+    """One line naming the date, the commit, the kit and the tools that a record was made with."""
+    commit, changed = tree_state()
+    if changed:
+        commit += " with uncommitted changes"
+
+    if not os.environ.get("PDK_ROOT"):
+        raise RecordError("PDK_ROOT is not set, so the kit's revision cannot be read")
+    kit = kit_revision(Path(os.environ["PDK_ROOT"]) / KIT)
+
+    versions = {name: ask(command, pattern, name) for name, command, pattern in TOOLS}
+    try:
+        import klayout.db
+    except ImportError as error:
+        raise RecordError(f"the klayout Python module cannot be imported: {error}") from None
+    versions["KLayout"] += f" (Python module {klayout.db.__version__})"
+    tools = ", ".join(f"{name} {version}" for name, version in versions.items())
+    return f"{PROVENANCE} {datetime.date.today().isoformat()} at commit {commit}, kit {KIT} {kit}, {tools}."
+
+
+def heading(title):
+    return [f"# {title}", "", provenance(), ""]
+
+
+def write_record(module, write, default):
+    """Command line of a record module that takes the record's path."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}")
+    parser.add_argument("output", nargs="?", default=default)
+    arguments = parser.parse_args()
+    try:
+        write(arguments.output)
+    except RecordError as error:
+        sys.exit(f"{module.split('.')[-1]}: {error}")
+
+
+def run_sim(bench, *options, config=CONFIG):
+    command = ["signoff", "sim", config, bench, *options]
+    return " ".join(command), subprocess.run(command, capture_output=True, text=True)
 
 
 def simulate(bench, *options):
-    command = ["signoff", "sim", CONFIG, bench, *options]
-    done = subprocess.run(command, capture_output=True, text=True)
+    command, done = run_sim(bench, *options)
     if done.returncode != 0:
-        sys.exit(f"records: {' '.join(command)} failed:\n{done.stdout}{done.stderr}")
-    return " ".join(command), done.stdout
+        sys.exit(f"records: {command} failed:\n{done.stdout}{done.stderr}")
+    return command, done.stdout
 
 
 def row_values(path, row):
@@ -45,7 +146,7 @@ def mismatch(corner, samples, path):
     if len(trimmed) != samples:
         failed.append(f"{samples - len(trimmed)} of {samples} draws gave no trimmed gain")
     inside = np.count_nonzero((trimmed >= 13) & (trimmed <= 15))
-    lines = [f"# Trimmed gain over {samples} mismatch draws at {corner}", "",
+    lines = [*heading(f"Trimmed gain over {samples} mismatch draws at {corner}"),
              f"{netlist_words()}, from `{command}` (`make mismatch`).", "",
              "| figure | least | mean | greatest | sigma |", "|---|---|---|---|---|"]
     for name, values in (("trimmed gain (dB)", trimmed), ("gain at code 8 (dB)", untrimmed)):
@@ -58,7 +159,7 @@ def mismatch(corner, samples, path):
 
 def supply(path):
     command, output = simulate("gain", "--corner", "typ", "--at", "vdd=1.08,1.2,1.32")
-    lines = ["# Gain against supply with the code held", "",
+    lines = [*heading("Gain against supply with the code held"),
              f"{netlist_words()}, from `{command}` (`make supply`). The code is chosen at 27 C and 1.20 V, then held.", "",
              "| supply | trim code | gain (dB) | source step-up (dB) | drain step-up (dB) | buffer (dB) |",
              "|---|---|---|---|---|---|"]
@@ -86,7 +187,7 @@ def crossings(path, config="runs/crossings.toml"):
     verdict = done.stdout.strip().splitlines()[-1] if done.stdout.strip() else "no output"
     if not table.exists():
         sys.exit(f"records: {' '.join(command)} left no table:\n{done.stdout}{done.stderr}")
-    lines = ["# Corners at the crossings", "",
+    lines = [*heading("Corners at the crossings"),
              f"{netlist_words(config)}, from `{' '.join(command)}` (`make crossings`), which ended: {verdict}", "",
              "| corner | process | supply | temperature | passives |", "|---|---|---|---|---|"]
     for corner in tomllib.loads(Path(config).read_text())["corner"]:
@@ -98,22 +199,38 @@ def crossings(path, config="runs/crossings.toml"):
         sys.exit("records: a row failed at a crossing, see the record")
 
 
-class RecordError(Exception):
-    pass
+NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+
+
+def printed(output, label):
+    """Figures as text from the line 'LABEL: name=value, ...' that signoff sim prints for each bench and corner."""
+    line = next((line for line in output.splitlines() if line.startswith(f"{label}: ")), None)
+    if line is None:
+        raise RecordError(f"signoff sim printed no figures of {label}")
+    # signoff names 30 figures at most, then the count of the others
+    body = re.sub(r" and \d+ more$", "", line.split(": ", 1)[1])
+    figures = {}
+    for part in body.split(", "):
+        match = re.fullmatch(r"(\w+)=(\S+)", part.strip())
+        if match is None:
+            raise RecordError(f"unreadable figure {part!r} of {label} in {line!r}")
+        figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def number(figures, name, label):
+    if name not in figures:
+        raise RecordError(f"signoff sim printed no {name} of {label}")
+    if not re.fullmatch(NUMBER, figures[name]):
+        raise RecordError(f"unreadable figure {name}={figures[name]} of {label}, where one number was expected")
+    return float(figures[name])
 
 
 def bench_figures(output, bench, corner):
     """Figures that signoff sim prints for one bench at one corner, on its line 'BENCH CORNER: name=value, ...'."""
-    line = next((line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")), None)
-    if line is None:
-        raise RecordError(f"signoff sim printed no figures of {bench} at {corner}")
-    figures = {}
-    for part in line.split(": ", 1)[1].split(", "):
-        match = re.fullmatch(r"(\w+)=([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", part.strip())
-        if match is None:
-            raise RecordError(f"unreadable figure {part!r} of {bench} at {corner}")
-        figures[match.group(1)] = float(match.group(2))
-    return figures
+    label = f"{bench} {corner}"
+    figures = printed(output, label)
+    return {name: number(figures, name, label) for name in figures}
 
 
 def figure(figures, name, bench):
@@ -135,7 +252,7 @@ def post_start(config, bench):
 def extracted_twotone(path, corner="typ"):
     command = ["signoff", "sim", CONFIG, "twotone", "--corner", corner]
     folder = Path("build/signoff/skirl.sim.twotone/spec/twotone") / corner
-    lines = ["# Two-tone intercept with the extracted core", "",
+    lines = [*heading("Two-tone intercept with the extracted core"),
              f"{netlist_words()}, from `{' '.join(command)}` (`make twotone-extracted`).", ""]
     output = ""
     try:
@@ -242,7 +359,7 @@ def frequency_curves(path):
     except (RecordError, OSError, ValueError) as error:
         sys.exit(f"records: the curves could not be read: {error}")
 
-    lines = ["# Gain, S11 and noise figure against frequency", "",
+    lines = [*heading("Gain, S11 and noise figure against frequency"),
              f"{netlist_words(CURVES_CONFIG)}, from `{' '.join(command)}` (`make curves`), with the decks "
              "benches/gain_curve.sp, benches/sparam_curve.sp and benches/noise_curve.sp in the gain fixture. "
              f"Each bench runs the trim step first, which chose code {codes['gain_curve', 'typ']} at typ and code "
@@ -340,7 +457,7 @@ def model_codes():
 
 
 def model_sweep(path):
-    lines = ["# Model against supply and temperature", "",
+    lines = [*heading("Model against supply and temperature"),
              f"{netlist_words()}, from the model bench at typical process without mismatch (`make model-sweep`). "
              "The code is chosen at 27 C and 1.20 V, then held. The transistor gain is the model bench's own "
              "whole-macro AC run, and the other figures come from the model.", ""]
@@ -365,7 +482,7 @@ def model_sweep(path):
 
 def trimmed(path, samples=20):
     corners = ("typ", "slow_hot", "slow_cold", "fast_cold")
-    lines = ["# Trimmed gain over corners and mismatch draws", "",
+    lines = [*heading("Trimmed gain over corners and mismatch draws"),
              f"{netlist_words()}, from the trim bench with {samples} fixed-seed mismatch draws at each corner "
              "(`make trimmed`).", ""]
     table = ["| corner | draw | trim code | gain at code 8 (dB) | trimmed gain (dB) |", "|---|---|---|---|---|"]
@@ -385,7 +502,7 @@ def supply_current(path):
     corners = ("typ", "slow_hot", "slow_cold", "fast_cold")
     command, output = simulate("current", "--out", "build/signoff/current")
     currents = {corner: bench_figures(output, "current", corner) for corner in corners}
-    lines = ["# Supply current against trim code", "",
+    lines = [*heading("Supply current against trim code"),
              f"{netlist_words()}, from `{command}` (`make current`), the operating point at each code "
              "with the corner's own supply and temperature, the 20 uA reference included.", "",
              "| code | " + " | ".join(f"{corner} (mA)" for corner in corners) + " |",
@@ -412,6 +529,8 @@ def main():
 
 
 def record(arguments):
+    # a tool or a kit that cannot be named stops the record before its runs
+    provenance()
     if arguments.record == "mismatch":
         mismatch(arguments.corner, arguments.samples, arguments.output or f"runs/mismatch_{arguments.corner}.md")
         return

@@ -10,12 +10,17 @@ from pathlib import Path
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 
 
-def rows(config):
+def entries(config, table):
+    """Every entry of a table such as spec or corner, those of the included file first."""
     text = tomllib.loads(Path(config).read_text())
-    found = list(text.get("spec", []))
+    found = list(text.get(table, []))
     if "include" in text:
-        found = rows(text["include"]) + found
+        found = entries(text["include"], table) + found
     return found
+
+
+def rows(config):
+    return entries(config, "spec")
 
 
 def limit(row):

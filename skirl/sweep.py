@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from skirl.records import CONFIG, RecordError, command_figures, figure, simulate
+from skirl.records import CONFIG, RecordError, command_figures, figure, heading, provenance, simulate
 from skirl.results import netlist_words
 from skirl.trim import TABLE, read_table
 
@@ -32,8 +32,12 @@ def corner_gains(corner):
 
 
 def main(path):
+    try:
+        provenance()
+    except RecordError as error:
+        sys.exit(f"sweep: {error}")
     results = {corner: corner_gains(corner) for corner in CORNERS}
-    lines = ["# Gain against trim code", "",
+    lines = [*heading("Gain against trim code"),
              f"{netlist_words()}, no mismatch, from `signoff sim {CONFIG} trim --corner CORNER --samples 0` "
              "at each corner (`make sweep`).",
              "The trim code is the one chosen at 27 C and 1.20 V for that process corner.", "",

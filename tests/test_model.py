@@ -149,3 +149,52 @@ def test_amplitudes_must_all_be_there():
 def test_failed_deck_fails(tmp_path):
     with pytest.raises(model.ModelError, match="ngspice failed"):
         model.run_deck(tmp_path, "broken", "broken deck\nr1 1 0 {undefined_parameter}\n.op\n.end\n")
+
+
+# top level
+
+TOP_LEVEL = {
+    "xlap": "xlap inp lsp skirl_coil l=1.5n q=10", "xlan": "xlan inn lsn skirl_coil l=1.5n q=10",
+    "xltp": "xltp vdd ldp skirl_coil l=7n q=12", "xltn": "xltn vdd ldn skirl_coil l=7n q=12",
+    "rleadsp": "rleadsp lsp sp 0.2", "rleadsn": "rleadsn lsn sn 0.2",
+    "rleaddp": "rleaddp ldp dp 0.08", "rleaddn": "rleaddn ldn dn 0.08",
+    "cwlp": "cwlp ldp vss 10f", "cwln": "cwln ldn vss 10f",
+    "cwop": "cwop outp vss 20f", "cwon": "cwon outn vss 20f",
+}
+
+
+def top_level_from(monkeypatch, tmp_path, **lines):
+    (tmp_path / "cells").mkdir()
+    text = {**TOP_LEVEL, **lines}
+    (tmp_path / "cells" / "skirl.spice").write_text(
+        ".subckt skirl inp inn outp outn vdd vss\n" + "\n".join(line for line in text.values() if line) + "\n.ends\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    return model.top_level()
+
+
+def test_top_level_equal_sides(monkeypatch, tmp_path):
+    assert top_level_from(monkeypatch, tmp_path) == {
+        "la": "1.5n", "qa": "10", "lt": "7n", "qt": "12", "source_lead": "0.2", "drain_lead": "0.08",
+        "coil_wire": "10f", "mixer_wire": "20f"}
+
+
+def test_top_level_leads_give_their_mean(monkeypatch, tmp_path):
+    values = top_level_from(monkeypatch, tmp_path, rleadsp="rleadsp lsp sp 0.1878", rleadsn="rleadsn lsn sn 0.2709",
+                            rleaddn="rleaddn ldn dn 0.09")
+    assert float(values["source_lead"]) == pytest.approx(0.22935)
+    assert float(values["drain_lead"]) == pytest.approx(0.085)
+
+
+@pytest.mark.parametrize("lines", [{"xlan": "xlan inn lsn skirl_coil l=1.6n q=10"},
+                                   {"xltp": "xltp vdd ldp skirl_coil l=7n q=11"},
+                                   {"cwon": "cwon outn vss 25f"},
+                                   {"rleadsn": "rleadsn lsn sn 0.2m"}])
+def test_top_level_unequal_sides_fail(monkeypatch, tmp_path, lines):
+    with pytest.raises(model.ModelError, match="gives"):
+        top_level_from(monkeypatch, tmp_path, **lines)
+
+
+@pytest.mark.parametrize("name", ["xlap", "rleaddn", "cwlp"])
+def test_top_level_missing_line_fails(monkeypatch, tmp_path, name):
+    with pytest.raises(model.ModelError, match="no .* line on both sides"):
+        top_level_from(monkeypatch, tmp_path, **{name: ""})

@@ -82,3 +82,12 @@ def test_a_failed_twotone_record_fails(records, tmp_path):
     result = draw(records, tmp_path / "doc")
     assert result.returncode != 0
     assert "no table" in result.stderr
+
+
+def test_records_with_their_provenance_line_draw(records, tmp_path):
+    for name in RECORDS:
+        lines = (records / name).read_text().splitlines()
+        lines[1:1] = ["", "Made on 2026-12-24 at commit f5067ae, kit ihp-sg13g2 0.2.1, ngspice 45, signoff 1.6c."]
+        (records / name).write_text("\n".join(lines) + "\n")
+    result = draw(records, tmp_path / "doc")
+    assert result.returncode == 0, result.stderr

@@ -124,7 +124,7 @@ Set up a fresh machine and run the tests:
 
 `make signoff` builds the core's layout, measures it with `make rules`, and runs `signoff/skirl_core.toml` (DRC, LVS, extraction and the core's own gain row) and then `signoff/skirl.toml` (every row of the specification, with the extracted core). `.ci/run` runs the tests, prints the pending list, builds and measures the layout, and fails unless both configurations end SIGNOFF PASS or SIGNOFF OPEN.
 
-Records that CI does not make are kept under `runs/`, each with the command that made it:
+Records that CI does not make are kept under `runs/`, each with the command that made it. The line under each record's title names the date, the commit (and whether the tree held uncommitted changes), the kit's revision and the versions of ngspice, Magic, Netgen, KLayout and signoff, each asked of the tool itself. A record is not written when any of them cannot be read.
 
 | Target | Record |
 |---|---|
@@ -138,11 +138,13 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make model-sweep` | the model bench at typ against supply and against temperature, with the code held (runs/model_sweep.md) |
 | `make trimmed` | the trim bench with 20 mismatch draws at each corner, every draw's code and gains (runs/trimmed_gain.md) |
 | `make current` | supply current at every code and corner, from the operating point of the current bench (runs/supply_current.md) |
+| `make physical` | verdict, DRC count, LVS counts, area, wiring and the capacitance of each RF net of the core, tank, buffer and macro, from the last whole sign-off run of each, and the lead resistances of the macro's GDS (runs/physical.md) |
+| `make layout-cost` | the key figures at the corners where they are judged, on the schematics and on the extraction, with their difference (runs/layout_cost.md) |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
 `make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check.
 
-The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, and its reading of block-bench output) is product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
+The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, its reading of block-bench output and of the top level's coils and leads, the records' provenance line, and the parsing of sign-off reports, extracted netlists and `signoff sim` output) and the lead resistances of `layout/leads.py`, checked on small GDS files with hand answers, are product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 
 ## Files
 
