@@ -6,6 +6,7 @@ import argparse
 import csv
 import datetime
 import functools
+import hashlib
 import os
 import re
 import shutil
@@ -24,6 +25,7 @@ VALUES = Path("build/signoff/skirl.sim.trim/spec/values.csv")
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
 PROVENANCE = "Made on"
+KIT_FILES = ("libs.tech/ngspice/models", "libs.tech/magic", "libs.tech/klayout/tech/drc/rule_decks")
 
 # tool, command that asks it, pattern of its version in the answer
 TOOLS = (
@@ -62,9 +64,14 @@ def kit_revision(kit):
         words = line.split()
         if len(words) == 2 and words[0].lower() in (KIT, "sg13g2", "ihp-open-pdk"):
             return words[1]
-    listed = ", ".join(line.split()[0] for line in text.splitlines() if line.strip())
-    raise RecordError(f"{path} lists only the tools that the kit was tested with ({listed}), "
-                      "not the revision of the kit itself")
+    # this kit's versions.txt lists only the tools it was tested with, so its files identify it
+    files = sorted(file for folder in KIT_FILES for file in (kit / folder).glob("*") if file.is_file())
+    if not files:
+        raise RecordError(f"{path} states no revision of the kit, and the kit has none of {', '.join(KIT_FILES)}")
+    digest = hashlib.sha256()
+    for file in files:
+        digest.update(file.relative_to(kit).as_posix().encode() + b"\0" + file.read_bytes())
+    return f"(no revision stated; its {len(files)} model and rule files hash to {digest.hexdigest()[:12]})"
 
 
 def git(*arguments):

@@ -63,11 +63,22 @@ def test_a_tool_that_cannot_be_asked_fails(tools, monkeypatch, command, words):
         records.provenance()
 
 
-def test_kit_without_a_revision_fails(tools, tmp_path):
-    (tmp_path / records.KIT / "versions.txt").write_text(VERSIONS)
-    with pytest.raises(records.RecordError, match="not the revision of the kit itself"):
-        records.provenance()
+def test_kit_without_a_revision_is_named_by_its_files(tools, tmp_path):
+    kit = tmp_path / records.KIT
+    (kit / "versions.txt").write_text(VERSIONS)
+    models = kit / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / "a.lib").write_text("one")
+    first = records.kit_revision(kit)
+    (models / "a.lib").write_text("two")
+    assert re.fullmatch(r"\(no revision stated; its 1 model and rule files hash to [0-9a-f]{12}\)", first), first
+    assert records.kit_revision(kit) != first
 
+
+def test_kit_without_a_revision_or_files_fails(tools, tmp_path):
+    (tmp_path / records.KIT / "versions.txt").write_text(VERSIONS)
+    with pytest.raises(records.RecordError, match="states no revision of the kit"):
+        records.provenance()
 
 def test_kit_without_versions_file_fails(tools, tmp_path):
     (tmp_path / records.KIT / "versions.txt").unlink()
