@@ -48,7 +48,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with i
 
 ## Model
 
-`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression and intercept. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from a single-tone describing gain, which leaves out the products of the 10 MHz difference tone, and reads 1.8 to 4.0 dB above the two-tone bench over the four corners (-0.5 against -2.7 dBm at typ, whole run below and runs/twotone_extracted.md, extracted core), so the intercept rows are judged on the two-tone bench only (see the datasheet). `make model-sweep` records the model against supply and temperature.
+`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression and intercept. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from a single-tone describing gain, which leaves out the products of the 10 MHz difference tone, and reads 1.0 to 2.4 dB above the two-tone bench over the four corners (-2.8 against -4.1 dBm at typ, whole run below, extracted blocks and macro), so the intercept rows are judged on the two-tone bench only (see the datasheet). `make model-sweep` records the model against supply and temperature.
 
 ## Layout
 
@@ -130,7 +130,7 @@ Set up a fresh machine and run the tests:
 
     make setup test
 
-`make signoff` builds the core's layout, measures it with `make rules`, and runs `signoff/skirl_core.toml` (DRC, LVS, extraction and the core's own gain row) and then `signoff/skirl.toml` (every row of the specification, with the extracted core). `.ci/run` runs the tests, prints the pending list, builds and measures the layout, and fails unless both configurations end SIGNOFF PASS or SIGNOFF OPEN.
+`make signoff` builds every layout and the LEF, measures them with `make rules`, and runs the configurations of the core, the tank block, the buffer and the macro (DRC, LVS, extraction, each block's own gain row, and the macro's LEF check) and then `signoff/skirl.toml` (every row of the specification, with the extracted macro). `.ci/run` runs the tests, prints the pending list, builds and measures the layouts, and fails unless all five configurations end SIGNOFF PASS or SIGNOFF OPEN.
 
 Records that CI does not make are kept under `runs/`, each with the command that made it. The line under each record's title names the date, the commit (and whether the tree held uncommitted changes), the kit's revision and the versions of ngspice, Magic, Netgen, KLayout and signoff, each asked of the tool itself. A record is not written when any of them cannot be read.
 
@@ -150,7 +150,7 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make layout-cost` | the key figures at the corners where they are judged, on the schematics and on the extraction, with their difference (runs/layout_cost.md) |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
-`make rules` measures two layout rules on `build/skirl_core.gds` with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check.
+`make rules` measures two layout rules on each block's GDS and the macro's with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. It then runs `python3 -m layout.leads` on the macro (see Layout).
 
 The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, its reading of block-bench output and of the top level's coils and leads, the records' provenance line, and the parsing of sign-off reports, extracted netlists and `signoff sim` output) and the lead resistances of `layout/leads.py`, checked on small GDS files with hand answers, are product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 
@@ -158,11 +158,11 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block, and the top level |
+| cells/ | one subcircuit a block, the macro of the drawn blocks, and the top level with the coils |
 | benches/ | ngspice decks, the shared fixture, the trim step |
 | skirl/ | measurement code, the trim procedure, the model, the code sweep, the records and the results table |
-| layout/ | the core's Magic script, its picture and the rule measurement |
-| signoff/ | the locked limits copies, the two configurations, the pending list |
+| layout/ | the Magic scripts of the core, the tank block, the buffer and the macro, their shared helpers, the LEF script, the plot script, the rule measurement and the lead resistance |
+| signoff/ | the locked limits copies, the five configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
-| doc/ | datasheet, design review table, design failure notes, the layout picture, the plot script and its pictures |
+| doc/ | datasheet, design review table, design failure notes, the layout pictures, the plot script and its pictures |
 | runs/ | results of make targets that CI does not run, the crossings and curves configurations, and recorded attempts |

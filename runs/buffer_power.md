@@ -1,5 +1,7 @@
 # Buffer current against noise figure and trim code
 
+Written from runs made before commit e8cd787, where this record first appears, on 2026-12-24. The kit's and the tools' versions of those runs were not written down; the machine that renews the other records holds ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 and signoff 1.6c, and the kit ihp-sg13g2 whose model and rule files hash to 04ef5895236b.
+
 Scratch runs made while the buffer was changed from a 0.94 mA plain follower to the present one. Each row is one buffer, simulated in copies of the gain, buffer and noise decks (as `signoff sim` writes them) with skirl_core from the extraction of the layout before the power-down switches (its pwrdn port added, the switches absent), and the tank and buffer as schematics. The decks and the script that swapped the buffer in are not kept, so this record was typed from their output. Each coupling capacitor is a square cap_cmim of the side given, from the opposite drain to the sink gate, and each sink gate is fed from vbuf through rhigh of 0.5 x 30 um.
 
 | buffer | current a side, typ (mA) | Ct side (um) | damping | buffer gain typ / slow_hot (dB) | codes typ / slow_hot / fast_cold | NF slow_hot (dB) | gain at 2.48 GHz, slow_hot (dB) |

@@ -1,5 +1,7 @@
 # Power-down current at the fast, hot corners
 
+Written from runs made before commit 93b7223, where this record first appears, on 2026-12-24. The kit's and the tools' versions of those runs were not written down; the machine that renews the other records holds ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 and signoff 1.6c, and the kit ihp-sg13g2 whose model and rule files hash to 04ef5895236b.
+
 Project row pd_current holds the vdd current 2 us after pwrdn rises at 1 uA. It is met at the four corners of the sign-off (0.004 to 0.090 uA in the whole run of the README), and missed at the two crossings of ff with 85 C, which `make crossings` runs (runs/crossings.md): 1.90 uA at 1.32 V and 1.68 uA at 1.08 V with the extracted core. A split of the current by device at ff, 1.32 V and 85 C, from an ngspice run on a copy of the powerdown deck with the landed buffer, gave about 0.52 uA through each pair device, 0.67 uA through each buffer sink and 0.10 uA through the DAC cascode, each with its gate at vss and about 1.3 V from drain to source.
 
 | attempt | change | current at ff, 1.32 V, 85 C | run | why it fell short |

@@ -1,5 +1,7 @@
 # Two-tone product asymmetry at typ
 
+Written from runs made before commit b4342f0, where this record first appears, on 2026-12-24. The kit's and the tools' versions of those runs were not written down; the machine that renews the other records holds ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 and signoff 1.6c, and the kit ihp-sg13g2 whose model and rule files hash to 04ef5895236b.
+
 On the schematic at typ the two-tone bench (`signoff sim signoff/skirl.toml twotone --corner typ --schematic`, trim code 6) gives a product at 2f1-f2 (2.43 GHz) of -79.66 dBm and one at 2f2-f1 (2.46 GHz) of -86.85 dBm, 7.2 dB apart. The runs below look for the cause. The circuit is that of the landed design before the power work (commit 3ef680e), with its plain follower buffer at 0.94 mA a side. These are schematic runs at typ on scratch copies of that bench's deck (run.sp and cells.spice), which are not kept. Each copy was run with ngspice and the sign-off's start-up file, and saves only the port, source, gate, drain and output nodes with vb, vbuf, iref and vdd. Every line was read with skirl.spectrum over the bench's coherent window from 250 to 450 ns, where 10 MHz falls on a bin. The unchanged copy reproduces the bench's figures to the last printed digit, and the trim step chose code 6 in every run.
 
 Each scratch change is one of the following. A 1 uF ideal capacitor to ground was added on vb, on vbuf (the gate of both buffer sinks, since the buffer has no sink gate nodes of its own) or on iref. Each large capacitor starts at its node's baseline DC level through `.ic`, so the bias is unchanged (every DC level agreed with the baseline within 0.2 mV). The source common mode was shorted at 10 MHz with an ideal center-tapped coil across sp and sn (two 1 uH halves at k = 0.9999), its tap to ground through 20 nH and 1 uF. This gives about 1.3 ohm to the common mode at 10 MHz and about 0.6 kohm at the second harmonic, and 4 uH across the pair to the differential signal. Two equal resistors with a capacitor at their midpoint cannot do this, because their common-mode resistance would have to fall well below the few tens of ohms already at the source nodes, and would then load the differential input just as much. The same coil with its tap through a series 1 nH and 1.009 pF, tuned to 4.89 GHz, shorts the source common mode at the second harmonic only. The same 10 MHz short was also placed across the pair gates gp and gn, and across the outputs outp and outn. The last run shorts the sources and the outputs together.

@@ -1,5 +1,7 @@
 # vb margin at code 15, slow_hot
 
+Written from runs made before commit 51b7d33, where this record first appears, on 2026-12-24. The kit's and the tools' versions of those runs were not written down; the machine that renews the other records holds ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 and signoff 1.6c, and the kit ihp-sg13g2 whose model and rule files hash to 04ef5895236b.
+
 Project row vb_margin: the replica gate vb must stay 0.2 V below vdd at code 15 on every corner, so that the pmos feeding the replica stays saturated. The three attempts below were made on the schematic of the first circuit, with the bias bench (`signoff sim signoff/skirl.toml bias --corner slow_hot`) when that command still simulated the schematic core. The same command now simulates the extracted core.
 
 | attempt | change | vb margin at slow_hot | other effect | why it fell short |
