@@ -1,7 +1,7 @@
 SKIRL 2.4 GHz differential low-noise amplifier
 ===============================================
 
-SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.74 in the whole macro from the gain bench, 1.87 with the drains held in the model's core bench, typ, extracted core, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. Each follower's current sink is mirrored from the bias and also driven from the opposite drain through about 25 fF, so the buffer keeps the gain of a plain follower of twice its current. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test. A power-down pin turns every current path off.
+SKIRL is a differential low-noise amplifier hard macro for the 2.40 to 2.48 GHz band of an IEEE 802.15.4 receiver, built on IHP SG13G2 from sg13_lv devices at 1.2 V. Its input is a common-gate pair whose gates are cross-coupled to the opposite sources through capacitors, so the gate-source swing of each device is 1.7 to 1.9 times its source swing (1.74 in the whole macro from the gain bench, extracted macro, and 1.87 with the drains held in the model's core bench, extracted core, typ, whole run below). A series coil La at each source node resonates the node's capacitance and sets the 100 ohm differential match. The drains drive a parallel LC tank to vdd, and a source-follower pair drives the mixer's gate capacitance. Each follower's current sink is mirrored from the bias and also driven from the opposite drain through about 25 fF, so the buffer keeps the gain of a plain follower of twice its current. A replica mirror sets the pair current from an external 20 uA reference, and a 4-bit binary code scales it, so the gain of each part can be trimmed to 14 dB at production test. A power-down pin turns every current path off.
 
 The macro is drawn as one layout of three blocks: the core (the pair, R1, the cross-coupling capacitors, the gate feeds and the whole bias), the tank's capacitors and damping resistors, and the buffer. Every figure of the whole macro below is simulated from the macro's extraction (capacitance only), with the coils as lumped coils of Q 10 and the resistance of each coil lead, worked out from the layout, added at the top level.
 
@@ -71,7 +71,7 @@ The macro skirl_macro is the drawn layout of the core, the tank's capacitors and
 
 The LEF abstract ``build/skirl_macro.lef`` is written from the layout by ``make lef`` and checked by the sign-off's lef check (``signoff run signoff/skirl_macro.toml``). It holds these pins and covers all other metal, Metal1 to TopMetal2, with obstructions.
 
-The DC levels at typ in the whole run below are 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.652 V at the outputs (the tone bench, extracted core). In power-down the outputs rest at 0.78 to 1.09 V over the four corners (1.01 V at typ) and the iref pin 6 to 10 mV above vss (powerdown bench, extracted core).
+The DC levels at typ in the whole run below are 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.652 V at the outputs (the tone bench, extracted macro). In power-down the outputs rest at 0.78 to 1.09 V over the four corners (1.01 V at typ) and the iref pin 6 to 10 mV above vss (powerdown bench, extracted macro).
 
 Operating conditions
 --------------------
@@ -520,7 +520,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
 Power-down
 ----------
 
-With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC cascode gate and the buffer sinks' bias vbuf to vss, and pull the pmos mirror's gates to vdd. Every bias node then sits at a rail, the pair and the buffer sinks are off, and the reference, if it stays on, flows into the clamp. The switches are on bias nodes only, so the RF rows with pwrdn at vss are those of the electrical characteristics above. The figures below come from benches/powerdown.sp in the whole run above (extracted core), with the reference model (20 uA, 1 Mohm and 1 pF) fed from a supply of its own, so that the vdd current is the macro's own. The wake-up is timed from pwrdn falling (a 1 ns edge through 10 kohm) until a -40 dBm tone at 2.44 GHz lies within 0.5 dB of its gain 500 ns later and the output common mode within 10 mV of its level then, in every later window of 24 periods. The wake-up run starts from power-down entered with the supply ramp, which leaves every bias node at the rail that its switch sets.
+With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC cascode gate and the buffer sinks' bias vbuf to vss, and pull the pmos mirror's gates to vdd. Every bias node then sits at a rail, the pair and the buffer sinks are off, and the reference, if it stays on, flows into the clamp. The switches are on bias nodes only, so the RF rows with pwrdn at vss are those of the electrical characteristics above. The figures below come from benches/powerdown.sp in the whole run above (extracted macro), with the reference model (20 uA, 1 Mohm and 1 pF) fed from a supply of its own, so that the vdd current is the macro's own. The wake-up is timed from pwrdn falling (a 1 ns edge through 10 kohm) until a -40 dBm tone at 2.44 GHz lies within 0.5 dB of its gain 500 ns later and the output common mode within 10 mV of its level then, in every later window of 24 periods. The wake-up run starts from power-down entered with the supply ramp, which leaves every bias node at the rail that its switch sets.
 
 .. list-table::
    :header-rows: 1
@@ -534,7 +534,7 @@ With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC casc
    * - vdd current, 2 us after pwrdn rises
      - uA
      - 0.041
-     - 0.090
+     - 0.089
      - 0.004
      - 0.021
    * - iref pin with the reference on
@@ -545,23 +545,23 @@ With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC casc
      - 5.6
    * - output level in power-down
      - V
-     - 1.008
+     - 1.007
      - 0.878
-     - 0.777
+     - 0.775
      - 1.094
    * - wake-up time
      - ns
      - 130
-     - 146
-     - 136
-     - 90
+     - 148
+     - 140
+     - 92
 
-The project's rows hold the current at 1 uA, the wake-up at 500 ns (200 ns is the aim) and the iref pin inside the rails. At the leakage crossing of ff, 1.32 V and 85 C, which lies outside the four corners of the sign-off, the current is 1.90 uA (1.68 uA at 1.08 V) (runs/crossings.md), because the pair and the buffer sinks leak with their gates at vss and 1.3 V across them.
+The project's rows hold the current at 1 uA, the wake-up at 500 ns (200 ns is the aim) and the iref pin inside the rails. At the leakage crossing of ff, 1.32 V and 85 C, which lies outside the four corners of the sign-off, the current is 1.91 uA (runs/crossings.md), because the pair and the buffer sinks leak with their gates at vss and 1.3 V across them.
 
 Supply current against trim code
 --------------------------------
 
-The supply current includes the reference current and is taken at each corner's own supply and temperature (``make current``, runs/supply_current.md, extracted core). At the typical trimmed code 6 it is 2.68 mA, or 3.22 mW, which agrees with the tone bench's 3.215 mW.
+The supply current includes the reference current and is taken at each corner's own supply and temperature (``make current``, runs/supply_current.md, extracted macro). At the typical trimmed code 6 it is 2.68 mA, or 3.22 mW, which agrees with the tone bench's 3.215 mW.
 
 .. list-table::
    :header-rows: 1
@@ -572,7 +572,7 @@ The supply current includes the reference current and is taken at each corner's 
      - slow_cold (mA)
      - fast_cold (mA)
    * - 0
-     - 2.178
+     - 2.177
      - 2.013
      - 1.951
      - 2.347
@@ -595,7 +595,7 @@ The supply current includes the reference current and is taken at each corner's 
      - 2.515
      - 2.333
      - 2.242
-     - 2.698
+     - 2.697
    * - 5
      - 2.598
      - 2.412
@@ -635,10 +635,10 @@ The supply current includes the reference current and is taken at each corner's 
      - 3.163
      - 2.938
      - 2.799
-     - 3.372
+     - 3.371
    * - 13
      - 3.242
-     - 3.010
+     - 3.009
      - 2.867
      - 3.454
    * - 14
@@ -649,7 +649,7 @@ The supply current includes the reference current and is taken at each corner's 
    * - 15
      - 3.398
      - 3.146
-     - 3.000
+     - 2.999
      - 3.617
 
 Typical curves
@@ -659,23 +659,23 @@ Each curve is drawn by ``make plots`` (doc/plots.py) from a record under runs/, 
 
 .. figure:: gain_s11.png
 
-   Gain and differential S11 against frequency at typ, trimmed code, extracted core (``make curves``).
+   Gain and differential S11 against frequency at typ, trimmed code, extracted macro (``make curves``).
 
 .. figure:: noise_figure.png
 
-   Noise figure against frequency at typ and slow_hot, trimmed code, extracted core (``make curves``).
+   Noise figure against frequency at typ and slow_hot, trimmed code, extracted macro (``make curves``).
 
 .. figure:: gain_code.png
 
-   Gain against trim code at typ, slow_hot and fast_cold, without mismatch, extracted core (``make sweep``). The circled code is the one that the trim chooses.
+   Gain against trim code at typ, slow_hot and fast_cold, without mismatch, extracted macro (``make sweep``). The circled code is the one that the trim chooses.
 
 .. figure:: trimmed_gain.png
 
-   Gain at code 8 and after trim, 20 mismatch draws at each corner, extracted core (``make trimmed``).
+   Gain at code 8 and after trim, 20 mismatch draws at each corner, extracted macro (``make trimmed``).
 
 .. figure:: twotone.png
 
-   Two tones of -30 dBm at 2.44 and 2.45 GHz at typ, the output spectrum and the extrapolated intercept, extracted core (``make twotone-extracted``).
+   Two tones of -30 dBm at 2.44 and 2.45 GHz at typ, the output spectrum and the extrapolated intercept, extracted macro (``make twotone-extracted``).
 
 .. figure:: model_conditions.png
 
@@ -989,11 +989,12 @@ The model's noise figure reads about 0.2 dB below the transistors (5.45 against 
 Planted faults
 --------------
 
-The sign-off plants four faults, each a patch in tests/faults/ applied to a copy of the project. The figures are those of the faulty copies in the whole run above.
+The sign-off plants five faults, each a patch in tests/faults/ applied to a copy of the project. The figures are those of the faulty copies in the whole run above.
 
 - The cross-coupling capacitors wired to their own side's gate, in the schematic and the layout. The gain falls to -5.7 to -4.6 dB over the four corners and the gain row fails.
 - The 4-unit leg of the trim DAC built with two units, in the schematic and the layout. Codes 4 and 12 then carry less current than codes 3 and 11, the model's least gain step between codes falls to -0.26 to -0.21 dB, and the row trim_step fails. The model still follows the transistors within 0.01 dB, because it reads the faulty core.
 - A missing substrate tie in the core's layout, which LVS catches.
+- A missing via between the buffer's follower drain rail on Metal3 and its vdd pin on Metal4, which LVS of the buffer catches (``signoff run signoff/skirl_buffer.toml``).
 - The iref clamp left out of the power-down switches, in the schematic and the layout. With pwrdn at vdd the reference diode keeps its current and the side branch and the DAC draw from vdd through the pmos switches, so the row pd_current fails at every corner (10.5 to 12.1 uA).
 
 Layout

@@ -106,7 +106,7 @@ def gain_and_s11(records):
     points = sorted(merged.items())
     frequency = rising([point[0] for point in points], path)
 
-    figure = new_figure("Gain and differential S11 at typ, extracted core", source(path))
+    figure = new_figure("Gain and differential S11 at typ, extracted macro", source(path))
     gain_axes = figure.add_axes((0.11, 0.14, 0.76, 0.74))
     s11_axes = gain_axes.twinx()
     gain_axes.axvspan(*BAND, color="0.9")
@@ -127,7 +127,7 @@ def gain_against_code(records):
     if codes != list(range(16)):
         raise RecordError(f"{path}: codes are {codes}, not 0 to 15")
 
-    figure = new_figure("Gain against trim code, extracted core", source(path))
+    figure = new_figure("Gain against trim code, extracted macro", source(path))
     axes = figure.add_axes((0.11, 0.14, 0.85, 0.74))
     axes.axhspan(13, 15, color="0.92")
     for corner, color in zip(corners, ("tab:blue", "tab:red", "tab:green")):
@@ -153,7 +153,7 @@ def noise_figure(records):
         table(path, ["frequency (GHz)", "typ (dB)", "slow_hot (dB)"], "Noise figure, 2.0 to 2.9 GHz"), path)
     rising(frequency, path)
 
-    figure = new_figure("Noise figure at the trimmed code, extracted core", source(path))
+    figure = new_figure("Noise figure at the trimmed code, extracted macro", source(path))
     axes = figure.add_axes((0.11, 0.14, 0.85, 0.74))
     axes.axvspan(*BAND, color="0.9")
     axes.plot(frequency, slow, color="tab:red", label="slow_hot")
@@ -192,7 +192,7 @@ def two_tone(records):
     if abs(meeting - iip3) > 0.05:
         raise RecordError(f"{path}: the lines meet at {meeting:.2f} dBm, the record gives IIP3 {iip3:.2f} dBm")
 
-    figure = new_figure(f"Two tones at typ, extracted core: IIP3 {iip3:.1f} dBm", source(path))
+    figure = new_figure(f"Two tones at typ, extracted macro: IIP3 {iip3:.1f} dBm", source(path))
     spectrum_axes = figure.add_axes((0.12, 0.14, 0.35, 0.72))
     floor = min(outputs) - 10
     spectrum_axes.vlines(frequency, floor, outputs, color="tab:blue", linewidth=2, label="output")

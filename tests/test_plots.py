@@ -62,7 +62,7 @@ def test_a_missing_record_fails(records, tmp_path, name):
     ("twotone_extracted.md", "| IIP3 | ", "| IIP3 | 1"),
     ("twotone_extracted.md", "`make twotone-extracted`", "the make target"),
     ("trimmed_gain.md", "| fast_cold | 1 |", "| fast | 1 |"),
-    ("trimmed_gain.md", "| typ | 1 | 6 | ", "| typ | 1 | 6 | x"),
+    ("trimmed_gain.md", "| typ | 1 | 7 | ", "| typ | 1 | 7 | x"),
     ("model_sweep.md", "| 1.2 | ", "| 1.2 V | "),
     ("model_sweep.md", "| temperature (C) |", "| temperature |"),
 ])

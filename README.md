@@ -38,13 +38,13 @@ A pin pwrdn at vdd turns the macro off. Switches in the core clamp iref to vss, 
 
 ## Trim
 
-The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.35 dB. The aim lies 0.35 dB above 14 dB, in the middle of the drift of the gain with the code held from the tester's conditions: -0.69 dB to slow_hot, -0.14 dB to slow_cold and +0.03 dB to fast_cold (code 8, extracted core, no mismatch, runs/code_sweep.md). The table of 16 offsets is the model's gain against code at typical (27 C and 1.20 V) relative to code 8, generated into `benches/trim.inc` by `make table`, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
+The code is chosen once, at production test, at 27 C and 1.20 V. The tester reads the gain at code 8 and stores the code whose predicted gain (that reading plus the offset of the code from code 8) is nearest 14.35 dB. The aim lies 0.35 dB above 14 dB, in the middle of the drift of the gain with the code held from the tester's conditions: -0.68 dB to slow_hot, -0.19 dB to slow_cold and +0.04 dB to fast_cold (code 8, extracted macro, no mismatch, runs/code_sweep.md). The table of 16 offsets is the model's gain against code at typical (27 C and 1.20 V) relative to code 8, generated into `benches/trim.inc` by `make table`, and every bench runs that file first. `skirl/trim.py` reads the same table. The part then runs at the stored code at any supply and temperature, and every bench holds that code at its own corner.
 
 ## Power-down
 
-With pwrdn at vdd the macro draws 0.004 to 0.090 uA from vdd at the four corners, read 2 us after pwrdn rises with the reference still on from a supply of its own, and the iref pin sits 6 to 10 mV above vss. After pwrdn falls, a -40 dBm tone is within 0.5 dB of its settled gain and the outputs within 10 mV of their settled level in 90 to 146 ns (benches/powerdown.sp, whole run below, extracted core). The wake-up run starts from power-down entered with the supply ramp, where the switches hold every bias node at a rail. At the leakage crossing (ff, 1.32 V, 85 C) the macro draws 1.90 uA (1.68 uA at 1.08 V), over the 1 uA held at the corners, because the pair and the buffer sinks leak at a gate-source voltage of zero (runs/crossings.md, three attempts in runs/powerdown_leakage.md, listed in `signoff/pending`).
+With pwrdn at vdd the macro draws 0.004 to 0.089 uA from vdd at the four corners, read 2 us after pwrdn rises with the reference still on from a supply of its own, and the iref pin sits 6 to 10 mV above vss. After pwrdn falls, a -40 dBm tone is within 0.5 dB of its settled gain and the outputs within 10 mV of their settled level in 92 to 148 ns (benches/powerdown.sp, whole run below, extracted macro). The wake-up run starts from power-down entered with the supply ramp, where the switches hold every bias node at a rail. At the leakage crossing (ff, 1.32 V, 85 C) the macro draws 1.91 uA, over the 1 uA held at the corners, because the pair and the buffer sinks leak at a gate-source voltage of zero (runs/crossings.md, three attempts in runs/powerdown_leakage.md, listed in `signoff/pending`).
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source, the trim procedure step by step, the supply current by code, the power-down figures, the core's area and the main curves.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source, the trim procedure step by step, the supply current by code, the power-down figures, the pins' layers and places, the macro's area and the main curves.
 
 ## Model
 
@@ -66,57 +66,57 @@ The schematics are written in the drawn units, so that LVS compares device for d
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/skirl.toml` of the circuits in this commit, made on 2026-12-24 (verdict SIGNOFF PASS), with `make layout` run before it. Every bench that holds the whole macro simulates skirl_core from its capacitance-only extraction and the coils, tank and buffer from their schematics. The buffer row comes from a block bench of the buffer and tank schematics, biased by the extracted core. The sign-off's own tables call these figures "schematic", because some cells of each run are schematics, so the netlist column names the extracted core. The rows model_gain, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the same netlists. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks: the design review's findings, the trim table's order, the margins kept from the design before the power work, the power aim and the power-down rows. Stretch rows gate nothing. The run's last line was SIGNOFF PASS, with 28 of 28 spec items and 3 of 3 planted faults passed.
+The figures below come from one whole `signoff run signoff/skirl.toml` of commit 1375c56, made on 2026-12-24 with `make layout lef rules` run before it, whose last line was SIGNOFF PASS (28 of 28 spec items, 3 of 3 planted faults). The runs of `signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml` and `signoff/skirl_macro.toml` of the same commit also ended SIGNOFF PASS. They were made with the kit ihp-sg13g2 (which states no revision; its model and rule files hash to 04ef5895236b), ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (Python module 0.30.12) and signoff 1.6c. No circuit, layout script, bench or configuration of the sign-off changed after that commit.
+
+Every bench that holds the whole macro simulates the macro's capacitance-only extraction, with the coils, the lead resistors and the outside wire estimates of the top level. The sign-off's own tables call these figures "schematic", because the coils have no layout, so the netlist column names the extraction. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction, and the rows model_gain, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the blocks' extractions. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks. Stretch rows gate nothing.
 
 | row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 12 | dB | 14.31 | 13.71 | 14.24 | 14.38 | schematic, skirl_core extracted |
-| s11 | ≤ -8 | dB | -20.15 | -23.81 | -15.84 | -14.17 | schematic, skirl_core extracted |
-| nf | ≤ 6.5 | dB |  | 5.651 |  |  | schematic, skirl_core extracted |
-| iip3 | ≥ -16 | dBm | -2.665 | -3.072 | -1.691 | -1.906 | schematic, skirl_core extracted |
-| iip3_typ | ≥ -12 (stretch) | dBm | -2.665 |  |  |  | schematic, skirl_core extracted |
-| mu | ≥ 1 |  | 1.682 | 1.637 | 1.79 | 1.737 | schematic, skirl_core extracted |
-| trimmed_gain | ≥ 13 and ≤ 15 | dB | 14.17 to 14.45 | 13.58 to 13.78 | 14.13 to 14.3 | 14.24 to 14.47 | schematic, skirl_core extracted |
-| untrimmed_gain | none (stretch) | dB | 14.47 to 14.86 | 13.34 to 13.71 | 13.82 to 14.29 | 14.16 to 14.59 | schematic, skirl_core extracted |
-| power | ≤ 6 | mW | 3.215 |  |  |  | schematic, skirl_core extracted |
-| function_typ | ≥ 12 | dB | 14.28 |  |  |  | schematic, skirl_core extracted |
-| function | ≥ 12 | dB | 14.28 | 13.63 | 14.18 | 14.39 | schematic, skirl_core extracted |
-| model_gain | ≤ 0.5 | dB | 0.007182 | 0.006288 | 0.004852 | 0.006327 | model, blocks schematic, skirl_core extracted |
-| p1db | ≥ -26 (stretch) | dBm | -11.58 | -12.09 | -10.07 | -10.55 | model, blocks schematic, skirl_core extracted |
-| vb_margin | ≥ 0.2 | V | 0.4236 | 0.205 | 0.298 | 0.6449 | schematic, skirl_core extracted |
-| mu_cm | ≥ 1.5 |  | 1.691 | 1.643 | 1.803 | 1.751 | schematic, skirl_core extracted |
-| buffer_gain | ≥ -2.6 | dB | -1.493 | -1.583 | -1.099 | -1.343 | schematic |
-| poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic, skirl_core extracted |
-| code_gain | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
-| code_sparam | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
-| code_noise | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
-| code_twotone | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
-| code_tone | none (stretch) |  | 6 | 9 | 9 | 8 | schematic, skirl_core extracted |
-| cm_decay | ≤ 1 | mV | 0.08418 | 0.07791 | 0.07888 | 0.07188 | schematic, skirl_core extracted |
-| trim_step | ≥ 0.05 | dB | 0.1151 | 0.1176 | 0.1167 | 0.1055 | model, blocks schematic, skirl_core extracted |
-| power_aim | ≤ 3.3 | mW | 3.215 |  |  |  | schematic, skirl_core extracted |
-| power_fast | ≤ 4.5 | mW |  |  |  | 4.011 | schematic, skirl_core extracted |
-| nf_margin | ≤ 5.8 | dB |  | 5.651 |  |  | schematic, skirl_core extracted |
-| trimmed_margin | ≥ 13.4 and ≤ 14.6 | dB | 14.17 to 14.45 | 13.58 to 13.78 | 14.13 to 14.3 | 14.24 to 14.47 | schematic, skirl_core extracted |
-| s11_margin | ≤ -12 | dB | -20.15 | -23.81 | -15.84 | -14.17 | schematic, skirl_core extracted |
-| band_low | ≥ 13 | dB | 14.45 | 14.16 | 14.61 | 14.25 | schematic, skirl_core extracted |
-| band_high | ≥ 13 | dB | 14.07 | 13.18 | 13.81 | 14.43 | schematic, skirl_core extracted |
-| iip3_margin | ≥ -6 | dBm | -2.665 | -3.072 | -1.691 | -1.906 | schematic, skirl_core extracted |
-| mu_margin | ≥ 1.5 |  | 1.682 | 1.637 | 1.79 | 1.737 | schematic, skirl_core extracted |
-| pd_current | ≤ 1 | uA | 0.04056 | 0.09042 | 0.004321 | 0.02118 | schematic, skirl_core extracted |
-| wake_time | ≤ 500 | ns | 129.8 | 145.8 | 135.8 | 89.84 | schematic, skirl_core extracted |
-| wake_aim | ≤ 200 (stretch) | ns | 129.8 | 145.8 | 135.8 | 89.84 | schematic, skirl_core extracted |
-| pd_iref | ≥ 0 | V | 0.007038 | 0.009837 | 0.008347 | 0.005627 | schematic, skirl_core extracted |
+| gain | ≥ 12 | dB | 14.29 | 13.59 | 14.09 | 14.37 | schematic, skirl_macro extracted |
+| s11 | ≤ -8 | dB | -20.59 | -27.53 | -17.06 | -14.03 | schematic, skirl_macro extracted |
+| nf | ≤ 6.5 | dB |  | 5.769 |  |  | schematic, skirl_macro extracted |
+| iip3 | ≥ -16 | dBm | -4.062 | -4.434 | -3.182 | -3.222 | schematic, skirl_macro extracted |
+| iip3_typ | ≥ -12 (stretch) | dBm | -4.062 |  |  |  | schematic, skirl_macro extracted |
+| mu | ≥ 1 |  | 1.603 | 1.565 | 1.698 | 1.653 | schematic, skirl_macro extracted |
+| trimmed_gain | ≥ 13 and ≤ 15 | dB | 14.23 to 14.47 | 13.54 to 13.81 | 14.06 to 14.35 | 14.32 to 14.42 | schematic, skirl_macro extracted |
+| untrimmed_gain | none (stretch) | dB | 14.34 to 14.8 | 13.47 to 13.92 | 13.9 to 14.44 | 13.9 to 14.4 | schematic, skirl_macro extracted |
+| power | ≤ 6 | mW | 3.215 |  |  |  | schematic, skirl_macro extracted |
+| function_typ | ≥ 12 | dB | 14.27 |  |  |  | schematic, skirl_macro extracted |
+| function | ≥ 12 | dB | 14.27 | 13.51 | 14.04 | 14.37 | schematic, skirl_macro extracted |
+| model_gain | ≤ 0.5 | dB | 0.01668 | 0.149 | 0.1018 | 0.1471 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
+| p1db | ≥ -26 (stretch) | dBm | -12.88 | -13.42 | -11.61 | -11.74 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
+| vb_margin | ≥ 0.2 | V | 0.4236 | 0.205 | 0.298 | 0.6449 | schematic, skirl_macro extracted |
+| mu_cm | ≥ 1.5 |  | 1.638 | 1.595 | 1.742 | 1.695 | schematic, skirl_macro extracted |
+| buffer_gain | ≥ -2.6 | dB | -1.72 | -1.837 | -1.299 | -1.539 | schematic, skirl_core and skirl_tank and skirl_buffer extracted |
+| poly_noise | ≥ 1 |  | 1 | 1 |  |  | schematic, skirl_macro extracted |
+| code_gain | none (stretch) |  | 6 | 7 | 7 | 9 | schematic, skirl_macro extracted |
+| code_sparam | none (stretch) |  | 6 | 7 | 7 | 9 | schematic, skirl_macro extracted |
+| code_noise | none (stretch) |  | 6 | 7 | 7 | 9 | schematic, skirl_macro extracted |
+| code_twotone | none (stretch) |  | 6 | 7 | 7 | 9 | schematic, skirl_macro extracted |
+| code_tone | none (stretch) |  | 6 | 7 | 7 | 9 | schematic, skirl_macro extracted |
+| cm_decay | ≤ 1 | mV | 0.2471 | 0.223 | 0.2039 | 0.2103 | schematic, skirl_macro extracted |
+| trim_step | ≥ 0.05 | dB | 0.1119 | 0.1128 | 0.1137 | 0.1045 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
+| power_aim | ≤ 3.3 | mW | 3.215 |  |  |  | schematic, skirl_macro extracted |
+| power_fast | ≤ 4.5 | mW |  |  |  | 4.122 | schematic, skirl_macro extracted |
+| nf_margin | ≤ 5.8 | dB |  | 5.769 |  |  | schematic, skirl_macro extracted |
+| trimmed_margin | ≥ 13.4 and ≤ 14.6 | dB | 14.23 to 14.47 | 13.54 to 13.81 | 14.06 to 14.35 | 14.32 to 14.42 | schematic, skirl_macro extracted |
+| s11_margin | ≤ -12 | dB | -20.59 | -27.53 | -17.06 | -14.03 | schematic, skirl_macro extracted |
+| band_low | ≥ 13 | dB | 14.36 | 13.99 | 14.39 | 14.21 | schematic, skirl_macro extracted |
+| band_high | ≥ 13 | dB | 14.1 | 13.1 | 13.7 | 14.43 | schematic, skirl_macro extracted |
+| iip3_margin | ≥ -6 | dBm | -4.062 | -4.434 | -3.182 | -3.222 | schematic, skirl_macro extracted |
+| mu_margin | ≥ 1.5 |  | 1.603 | 1.565 | 1.698 | 1.653 | schematic, skirl_macro extracted |
+| pd_current | ≤ 1 | uA | 0.04078 | 0.08879 | 0.004394 | 0.02133 | schematic, skirl_macro extracted |
+| wake_time | ≤ 500 | ns | 129.8 | 147.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
+| wake_aim | ≤ 200 (stretch) | ns | 129.8 | 147.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
+| pd_iref | ≥ 0 | V | 0.007038 | 0.009837 | 0.008347 | 0.005627 | schematic, skirl_macro extracted |
 
 Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks.
 
-The whole `signoff run signoff/skirl_core.toml` of the same commit ended SIGNOFF PASS: no DRC violation, an LVS match of 81 devices and 13 ports, 475.7 fF of extracted wiring, an area of 8483 um2, and the row core_gain at 14.31 dB (typ), 13.71 dB (slow_hot) and 14.38 dB (fast_cold), with the layout fault caught by LVS. `make rules` on the same layout found no violation, with every N+ area within 13.7 um of a tie.
+Each drawn block's configuration found no DRC violation and an LVS match (core 81 devices and 17 ports, tank block 6 and 4, buffer 26 and 7, macro 113 and 14), and its own gain row held at typ, slow_hot and fast_cold: core_gain 14.42, 13.65 and 14.38 dB (core extracted, the rest schematic), tank_gain 14.41, 13.61 and 14.40 dB, buffer_block_gain -1.72, -1.84 and -1.54 dB, and macro_gain 14.29, 13.59 and 14.37 dB. The macro's LEF passed the sign-off's lef check, and the core's layout fault and the buffer's missing-via fault were each caught by LVS. `make rules` found no violation on any of the four layouts, with every N+ area within 13.7 um of a tie, and the leads at 0.19 to 0.27 ohm (sp, sn) and 0.083 ohm (dp, dn). runs/physical.md keeps these figures with the capacitance of each RF net.
 
-The records under `runs/` were made from the same circuits: the gain moves 2.14 dB/V with the code held (runs/supply.md), 300 mismatch draws at slow_hot trim to 13.47 to 13.80 dB (runs/mismatch_slow_hot.md), and at the crossings every row is met except the power-down current at the two crossings of ff with 85 C (runs/crossings.md).
+The records under `runs/` were made from the same circuits and name their commit, the kit and the tools. The gain moves 2.20 dB/V with the code held (runs/supply.md), and 300 mismatch draws at slow_hot trim to 13.47 to 13.81 dB (runs/mismatch_slow_hot.md). The two-tone at typ gives an IIP3 of -4.06 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). Drawing the tank and buffer cost about 0.23 dB of buffer gain (its extracted outputs carry 25 fF each) and moved the tank, so Ct was cut from 18.6 to 17.6 um, which brought the codes back to those of the drawn core alone (6 at typ, 7 at slow_hot and slow_cold, 9 at fast_cold). The NF at slow_hot rose from 5.65 to 5.77 dB against the project's 5.8 dB, and the IIP3 fell from -2.7 to -4.1 dBm at typ against the project's -6 dBm. The crossings are in runs/crossings.md, the curves in runs/curves.md and the model against supply and temperature in runs/model_sweep.md.
 
-The two-tone at typ gives an IIP3 of -2.67 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). At 2.44 GHz the curves give a gain of 14.31 dB and an S11 of -21.0 dB at typ, and a noise figure of 5.65 dB at slow_hot (runs/curves.md). Both records simulate the extracted core, and `make plots` draws them with the code sweep into doc/. The buffer was chosen from the scratch runs in runs/buffer_power.md, and the cause of the unequal two-tone products is traced in runs/twotone_asymmetry.md (schematic runs of the design before the power work).
-
-Open items are in `signoff/pending`, which CI prints. At this commit it holds two items: the power-down current at the leakage crossing, and the RF leads' resistance of the design review's finding P4, which waits for the buffer, the tank and the macro to be drawn.
+Open items are in `signoff/pending`, which CI prints. At this commit it holds one item: the power-down current at the leakage crossing of ff and 85 C (1.91 uA at 1.32 V against 1 uA), with three attempts in runs/powerdown_leakage.md.
 
 ## Sign-off and tests
 
@@ -141,7 +141,7 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make supply` | gain against supply with the code held (runs/supply.md) |
 | `make mismatch` | trimmed gain over 300 mismatch draws at slow_hot (runs/mismatch_slow_hot.md) |
 | `make crossings` | the shortest benches at the crossings of the corners, from `runs/crossings.toml` (runs/crossings.md) |
-| `make twotone-extracted` | the sign-off's two-tone bench at typ with the extracted core: trim code, IIP3 and the spectrum lines from the bench's raw file (runs/twotone_extracted.md) |
+| `make twotone-extracted` | the sign-off's two-tone bench at typ with the extracted macro: trim code, IIP3 and the spectrum lines from the bench's raw file (runs/twotone_extracted.md) |
 | `make curves` | gain and differential S11 against frequency at typ, and the noise figure against frequency at typ and slow_hot, from `runs/curves.toml` (runs/curves.md) |
 | `make model-sweep` | the model bench at typ against supply and against temperature, with the code held (runs/model_sweep.md) |
 | `make trimmed` | the trim bench with 20 mismatch draws at each corner, every draw's code and gains (runs/trimmed_gain.md) |
