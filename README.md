@@ -114,7 +114,7 @@ Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow
 
 Each drawn block's configuration found no DRC violation and an LVS match (core 81 devices and 17 ports, tank block 6 and 4, buffer 26 and 7, macro 113 and 14), and its own gain row held at typ, slow_hot and fast_cold: core_gain 14.42, 13.65 and 14.38 dB (core extracted, the rest schematic), tank_gain 14.41, 13.61 and 14.40 dB, buffer_block_gain -1.72, -1.84 and -1.54 dB, and macro_gain 14.29, 13.59 and 14.37 dB. The macro's LEF passed the sign-off's lef check, and the core's layout fault and the buffer's missing-via fault were each caught by LVS. `make rules` found no violation on any of the four layouts, with every N+ area within 13.7 um of a tie, and the leads at 0.19 to 0.27 ohm (sp, sn) and 0.083 ohm (dp, dn). runs/physical.md keeps these figures with the capacitance of each RF net.
 
-The records under `runs/` were made from the same circuits and name their commit, the kit and the tools. The gain moves 2.20 dB/V with the code held (runs/supply.md), and 300 mismatch draws at slow_hot trim to 13.47 to 13.81 dB (runs/mismatch_slow_hot.md). The two-tone at typ gives an IIP3 of -4.06 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). Drawing the tank and buffer cost about 0.23 dB of buffer gain (its extracted outputs carry 25 fF each) and moved the tank, so Ct was cut from 18.6 to 17.6 um, which brought the codes back to those of the drawn core alone (6 at typ, 7 at slow_hot and slow_cold, 9 at fast_cold). The NF at slow_hot rose from 5.65 to 5.77 dB against the project's 5.8 dB, and the IIP3 fell from -2.7 to -4.1 dBm at typ against the project's -6 dBm. The crossings are in runs/crossings.md, the curves in runs/curves.md and the model against supply and temperature in runs/model_sweep.md. The key rows on the schematics and on the extraction of the same commit stand side by side in runs/layout_cost.md (`make layout-cost`): the extraction moves the trimmed gain by -0.11 to +0.14 dB, tilts the band by about 0.4 dB towards its lower edge, lowers mu by about 0.06 and the IIP3 by 1.5 to 1.9 dB, and gives 0.29 dB less NF at slow_hot than the schematics, whose tank, tuned for the drawn wiring, runs their trim to a lower code.
+The records under `runs/` were made from the same circuits and name their commit, the kit and the tools. The gain moves 2.20 dB/V with the code held (runs/supply.md), and 300 mismatch draws at slow_hot trim to 13.47 to 13.81 dB (runs/mismatch_slow_hot.md). The two-tone at typ gives an IIP3 of -4.06 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). Drawing the tank and buffer cost about 0.23 dB of buffer gain (its extracted outputs carry 25 fF each) and moved the tank, so Ct was cut from 18.6 to 17.6 um, which brought the codes back to those of the drawn core alone (6 at typ, 7 at slow_hot and slow_cold, 9 at fast_cold). The NF at slow_hot rose from 5.65 to 5.77 dB against the project's 5.8 dB, and the IIP3 fell from -2.7 to -4.1 dBm at typ against the project's -6 dBm. The crossings are in runs/crossings.md, the curves in runs/curves.md and the model against supply and temperature in runs/model_sweep.md. The key rows on the schematics and on the extraction of the same commit stand side by side in runs/layout_cost.md (`make layout-cost`): the extraction moves the trimmed gain by -0.11 to +0.14 dB, tilts the band by about 0.4 dB towards its lower edge, lowers mu by about 0.06 and the IIP3 by 1.5 to 1.9 dB, and the NF at slow_hot reads 0.29 dB lower on the extraction than on the schematics (the cause was not traced).
 
 Open items are in `signoff/pending`, which CI prints. At this commit it holds one item: the power-down current at the leakage crossing of ff and 85 C (1.91 uA at 1.32 V against 1 uA), with three attempts in runs/powerdown_leakage.md.
 
