@@ -223,6 +223,19 @@ MACRO = """SKIRL model check, whole macro at the trimmed code
 ac {sweep}
 let gain = db(mag((v(outp)-v(outn))/(v(inp)-v(inn))))
 echo macro_gain 0 $&gain
+* supply current at every code, the reference pin's included as in the power row
+foreach code {codes}
+  alterparam code = $code
+  reset
+  op
+  let supply = -1000*(i(vsupply) + i(vrefsupply))
+  echo macro_supply_ma $code $&supply
+end
+* vdd current in power-down, the reference on its own supply as in the power-down row
+alter vpwrdn dc = $vdd_corner
+op
+let supply = -1e6*i(vsupply)
+echo macro_pd_ua 0 $&supply
 .endc
 .end
 """
@@ -400,11 +413,16 @@ def measure(folder, header, netlist, temperature, large_codes):
 
 def macro_gain(folder, header, netlist):
     """Transistor gain of the whole macro over the band at the code that its trim step chooses."""
-    text = run_deck(folder, "macro", MACRO.format(header=header, netlist=netlist, root=ROOT, sweep=SWEEP))
+    text = run_deck(folder, "macro", MACRO.format(header=header, netlist=netlist, root=ROOT, sweep=SWEEP,
+                                                  codes=" ".join(map(str, range(CODES)))))
     codes = re.findall(r"(?m)^trim_code = (\S+)\s*$", text)
     if len(codes) != 1:
         raise ModelError("the whole-macro bench printed no trim code")
-    return int(float(codes[0])), parse(text, "macro_gain", [0], len(FREQUENCIES), "macro")[0]
+    code = int(float(codes[0]))
+    supply = parse(text, "macro_supply_ma", list(range(CODES)), 1, "macro")[:, 0]
+    currents = {"supply_ma": supply[code], "pd_supply_ua": parse(text, "macro_pd_ua", [0], 1, "macro")[0, 0]}
+    currents.update({f"supply_code{each}_ma": value for each, value in enumerate(supply)})
+    return code, parse(text, "macro_gain", [0], len(FREQUENCIES), "macro")[0], currents
 
 
 # the design equations
@@ -621,10 +639,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder, header, netlist = bench_environment("model")
     try:
-        code, macro = macro_gain(folder, header, netlist)
+        code, macro, currents = macro_gain(folder, header, netlist)
         large = range(CODES) if arguments.every_code else [code]
         blocks = measure(folder, header, netlist, corner_temperature(), large)
         result = figures(blocks, code, macro)
+        result.update(currents)
     except (ModelError, ValueError, np.linalg.LinAlgError) as error:
         sys.exit(f"model: {error}")
     for name, value in result.items():
