@@ -70,6 +70,13 @@ def check_sweep(frequency, low, high):
         raise ValueError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
 
 
+def point(frequency, where):
+    index = np.flatnonzero(np.abs(frequency - where) <= band.EDGE_TOLERANCE * where)
+    if index.size != 1:
+        raise ValueError(f"sweep has no point at {where:g} Hz")
+    return index[0]
+
+
 def figures(plot):
     mixed = mixed_mode(network(plot))
     frequency = mixed.f
@@ -84,7 +91,10 @@ def figures(plot):
     mu_min, _ = band.worst(frequency, mu(sdd), *STABILITY_BAND, "min")
     mu_cm_min, _ = band.worst(frequency, mu(scc), *STABILITY_BAND, "min")
     sdd21_db = db(np.interp(CENTRE, frequency, np.abs(sdd[:, 1, 0])))
-    return {"s11_db": s11_db, "mu_min": mu_min, "mu_cm_min": mu_cm_min, "sdd21_db": sdd21_db}
+    # read at a sweep point rather than interpolated, so that a Touchstone file of the run gives it back
+    s11_centre_db = float(db(sdd[point(frequency, CENTRE), 0, 0]))
+    return {"s11_db": s11_db, "mu_min": mu_min, "mu_cm_min": mu_cm_min, "sdd21_db": sdd21_db,
+            "s11_centre_db": s11_centre_db}
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ import skrf
 from skirl import rawfile, sparam
 
 OUTPUTS = ("sparam.raw", "sparam_ascii.raw", "partial.raw")
-NAMES = ["s11_db", "mu_min", "mu_cm_min", "sdd21_db"]
+NAMES = ["s11_db", "mu_min", "mu_cm_min", "sdd21_db", "s11_centre_db"]
 
 
 @pytest.fixture
@@ -60,6 +60,14 @@ def test_figures(folder):
         assert results["mu_min"] == pytest.approx(3.0, abs=1e-6)
         assert results["mu_cm_min"] > 1
         assert results["sdd21_db"] == pytest.approx(20 * np.log10(0.4), abs=1e-6)
+        assert results["s11_centre_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-6)
+
+
+def test_centre_is_a_sweep_point():
+    frequency = np.array([2.43e9, 2.44e9 * (1 + 1e-12), 2.45e9])
+    assert sparam.point(frequency, 2.44e9) == 1
+    with pytest.raises(ValueError, match="no point at 2.44e"):
+        sparam.point(np.array([2.43e9, 2.45e9]), 2.44e9)
 
 
 def test_scikit_rf_pairs_adjacent_ports():
