@@ -7,7 +7,7 @@ GDS := $(BLOCK_GDS) build/skirl_macro.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules touchstone
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -84,6 +84,10 @@ physical:
 
 layout-cost: layout
 	$(PYTHON) -m skirl.layout_cost runs/layout_cost.md
+
+# S-parameters of the extracted macro at every corner into build/*.s4p, which the tests read
+touchstone: layout
+	$(PYTHON) -m skirl.touchstone
 
 plots:
 	$(PYTHON) doc/plots.py
