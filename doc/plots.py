@@ -248,9 +248,10 @@ def trimmed_gain(records):
 def model_conditions(records):
     path = records / "model_sweep.md"
     columns = ["trim code", "gain, transistors (dB)", "gain, model (dB)", "NF, model (dB)", "P1dB, model (dBm)",
-               "IIP3, model (dBm)", "S11, model (dB)"]
-    supply = columns_of(table(path, ["supply (V)"] + columns), path)
-    temperature = columns_of(table(path, ["temperature (C)"] + columns), path)
+               "IIP3, model (dBm)", "IIP3, two-tone (dBm)", "S11, model (dB)", "largest third-order term"]
+    # the last column names a mechanism, not a number
+    supply = columns_of([row[:-1] for row in table(path, ["supply (V)"] + columns)], path)
+    temperature = columns_of([row[:-1] for row in table(path, ["temperature (C)"] + columns)], path)
 
     figure = new_figure("Gain and NF against supply and temperature, typ, code held", source(path) + ", model")
     for place, (values, label) in enumerate(((supply, "supply (V)"), (temperature, "temperature (C)"))):

@@ -14,12 +14,13 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
+from skirl import rawfile, spectrum, twotone
 from skirl.trim import CODES, FIXTURE, bench_environment
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +43,23 @@ BASE_UNITS = 12
 AMPLITUDES = (0.005, 0.01, 0.02, 0.04, 0.07, 0.1, 0.14, 0.2, 0.28, 0.4)
 PERIODS = 4
 SETTLE = 3e-9
-FIT_LIMIT = 0.04
+
+
+# two-tone block bench: tones as the two-tone bench places them, read over whole periods of their difference
+TONES = (2.44e9, 2.45e9)
+PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
+DIFFERENCE = TONES[1] - TONES[0]
+TONE_DBM = -30.0
+TONE_STEP = 5e-12
+TONE_SETTLE = 150e-9
+TONE_WINDOW = 100e-9
+
+# the two-tone bench's post reads from 250 ns
+MACRO_TWOTONE_START = 250e-9
+
+# third-order terms at the output, in the order of the figures
+MECHANISMS = ("pair", "buffer", "source_cm", "source_feedback")
+TONE_CODES_AT_ONCE = 2
 
 
 class ModelError(RuntimeError):
@@ -130,14 +147,8 @@ end
 .end
 """
 
-LARGE = HEAD + BIAS + """
-* sources driven through 1 F, drains on the tank and the buffer
-.param amplitude=0.01
-vsp drivep 0 dc 0 sin(0 {{amplitude}} {frequency})
-vsn driven 0 dc 0 sin(0 {{-amplitude}} {frequency})
-csp drivep sp 1
-csn driven sn 1
-xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf gp gn vb pd vdd 0 skirl_core
+# the core on the tank and the buffer into the mixer gates
+CORE_ON_LOADS = """xcore sp sn dp dn iref trim3 trim2 trim1 trim0 pwrdn vbuf gp gn vb pd vdd 0 skirl_core
 xtank dp dn vdd 0 skirl_tank
 {tank_coils}
 xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
@@ -145,7 +156,16 @@ xbuf dp dn outp outn vbuf vdd 0 skirl_buffer
 xloadp outp skirl_mixer_gate
 xloadn outn skirl_mixer_gate
 {mixer_wires}
-.control
+"""
+
+LARGE = HEAD + BIAS + """
+* sources driven through 1 F, drains on the tank and the buffer
+.param amplitude=0.01
+vsp drivep 0 dc 0 sin(0 {{amplitude}} {frequency})
+vsn driven 0 dc 0 sin(0 {{-amplitude}} {frequency})
+csp drivep sp 1
+csn driven sn 1
+""" + CORE_ON_LOADS + """.control
 alterparam code = {code}
 foreach amplitude {amplitudes}
   alterparam amplitude = $amplitude
@@ -166,6 +186,30 @@ foreach amplitude {amplitudes}
   echo drain $amplitude $&drain_swing
   echo output $amplitude $&output_swing
 end
+.endc
+.end
+"""
+
+TWOTONE = HEAD + BIAS + """
+* source nodes driven differentially through ideal sources, their common mode at node cm
+vfirst drive second dc 0 sin(0 {first} {f1})
+vsecond second 0 dc 0 sin(0 {second} {f2})
+esp sp cm drive 0 1
+esn sn cm drive 0 -1
+{common}
+""" + CORE_ON_LOADS + """.save v(sp) v(sn) v(dp) v(dn) v(outp) v(outn) v(cm) v(vb) i(esp) i(esn)
+.control
+alterparam code = {code}
+reset
+tran {step} {stop} {start} {step}
+let node = (v(sp)-v(sn))/2
+let drain = (v(dp)-v(dn))/2
+let output = (v(outp)-v(outn))/2
+let source = (i(esp)-i(esn))/2
+let common = v(cm)
+let bias = v(vb)
+set filetype=binary
+write {raw} time node drain output source common bias
 .endc
 .end
 """
@@ -250,18 +294,40 @@ def echo_complex(key, *names):
     return "\n".join(lines)
 
 
-def run_deck(folder, name, text):
+@dataclass
+class Run:
+    process: subprocess.Popen
+    deck: Path
+
+
+def start_deck(folder, name, text):
     deck = Path(folder) / f"model_{name}.sp"
     deck.write_text(text)
-    log = deck.with_suffix(".log")
-    notes = deck.with_suffix(".err")
     # ngspice's notes go to stderr, apart, because a note can land inside an echoed line
-    with open(log, "w") as output, open(notes, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=errors)
+    with open(deck.with_suffix(".log"), "w") as output, open(deck.with_suffix(".err"), "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=errors)
+    return Run(process, deck)
+
+
+def finish_deck(run):
+    code = run.process.wait()
+    log = run.deck.with_suffix(".log")
+    notes = run.deck.with_suffix(".err")
     text = log.read_text()
-    if done.returncode != 0 or re.search(r"(?m)^Error", text + notes.read_text()):
-        raise ModelError(f"ngspice failed on {deck}, see {log} and {notes}")
+    if code != 0 or re.search(r"(?m)^Error", text + notes.read_text()):
+        raise ModelError(f"ngspice failed on {run.deck}, see {log} and {notes}")
     return text
+
+
+def run_deck(folder, name, text):
+    return finish_deck(start_deck(folder, name, text))
+
+
+def stop_decks(runs):
+    for run in runs:
+        if run.process.poll() is None:
+            run.process.kill()
+            run.process.wait()
 
 
 def parse(text, name, keys, points, bench):
@@ -367,6 +433,7 @@ class Blocks:
     follower: np.ndarray
     buffer_input: np.ndarray
     buffer_noise: np.ndarray
+    twotone: dict = field(default_factory=dict)   # code: Tones of the source common mode held and placed
 
 
 def measure(folder, header, netlist, temperature, large_codes):
@@ -398,7 +465,7 @@ def measure(folder, header, netlist, temperature, large_codes):
     buffer = run_deck(folder, "buffer", BUFFER.format(title="SKIRL model block bench, buffer",
                                                       buffer_echo=echo_complex(0, "follower", "input"), **common))
 
-    return Blocks(
+    blocks = Blocks(
         temperature=temperature,
         pair_current=bias[:, 0], **y,
         drain_noise=parse(core, "drain_noise", codes, points, "core"),
@@ -409,6 +476,102 @@ def measure(folder, header, netlist, temperature, large_codes):
         follower=complex_rows(buffer, "follower", [0], points, "buffer")[0],
         buffer_input=complex_rows(buffer, "input", [0], points, "buffer")[0],
         buffer_noise=parse(buffer, "output_noise", [0], points, "buffer")[0])
+
+    # each code's tones are set from the model's own source step-up, so the nodes swing as in the two-tone bench
+    amplitudes = {code: Stage(blocks, code).tone_amplitudes() for code in large_codes}
+    blocks.twotone = run_twotone(folder, common, top, amplitudes)
+    return blocks
+
+
+@dataclass
+class Tones:
+    """Phasors of one two-tone block run at the tones and the products, 2 f1 - f2 third, and its difference lines."""
+    node: np.ndarray
+    drain: np.ndarray
+    output: np.ndarray
+    source: np.ndarray
+    common: complex
+    bias: complex
+
+
+def common_mode_networks(top, placed):
+    """What the source nodes' common mode sees: a short, or the source network of both sides in parallel."""
+    if not placed:
+        return "ccm cm 0 1"
+    lines = []
+    for side in (1, 2):
+        lines += [f"xlacm{side} cm cma{side} skirl_coil l={top['la']} q={top['qa']}",
+                  f"rleadcm{side} cma{side} cmb{side} {top['source_lead']}",
+                  f"cblockcm{side} cmb{side} cmc{side} {BLOCK_CAPACITANCE:g}",
+                  f"rsourcecm{side} cmc{side} 0 {SOURCE_RESISTANCE:g}"]
+    return "\n".join(lines)
+
+
+def read_tones(path):
+    plots = rawfile.read(path)
+    plot = next((each for each in plots if "time" in each.vectors), None)
+    if plot is None:
+        raise ModelError(f"{path} holds no transient")
+    t = plot.vector("time").real
+    start = TONE_SETTLE
+    lines = {}
+    for name in ("node", "drain", "output", "source", "common", "bias"):
+        vector = plot.vectors.get(name, plot.vectors.get(f"v({name})"))
+        if vector is None:
+            raise ModelError(f"{path} has no vector {name}")
+        frequencies = (DIFFERENCE,) if name in ("common", "bias") else TONES + PRODUCTS
+        try:
+            lines[name] = spectrum.tone_amplitudes(t, vector, frequencies, start, TONE_WINDOW, TONE_STEP)
+        except ValueError as error:
+            raise ModelError(f"{path}: {error}") from None
+    return Tones(node=lines["node"], drain=lines["drain"], output=lines["output"], source=lines["source"],
+                 common=lines["common"][0], bias=lines["bias"][0])
+
+
+def run_twotone(folder, common, top, amplitudes):
+    """Two tones on the source nodes at each code, with their common mode held and then on the source network.
+
+    The runs of a code go together, and two codes at a time.
+    """
+    found = {}
+    codes = sorted(amplitudes)
+    for first in range(0, len(codes), TONE_CODES_AT_ONCE):
+        runs = {}
+        try:
+            for code in codes[first:first + TONE_CODES_AT_ONCE]:
+                for name, placed in (("held", False), ("placed", True)):
+                    raw = f"model_twotone_{name}_c{code}.raw"
+                    runs[code, name] = (raw, start_deck(folder, f"twotone_{name}_c{code}", TWOTONE.format(
+                        title=f"SKIRL model block bench, two tones with the source common mode {name}",
+                        code=code, first=f"{amplitudes[code][0]:.6g}", second=f"{amplitudes[code][1]:.6g}",
+                        f1=f"{TONES[0]:g}", f2=f"{TONES[1]:g}", common=common_mode_networks(top, placed),
+                        step=f"{TONE_STEP:g}", start=f"{TONE_SETTLE - 1e-9:g}",
+                        stop=f"{TONE_SETTLE + TONE_WINDOW:g}", raw=raw, **common)))
+            for (code, name), (raw, run) in runs.items():
+                finish_deck(run)
+                found.setdefault(code, {})[name] = read_tones(Path(folder) / raw)
+        finally:
+            stop_decks(run for _, run in runs.values())
+    return found
+
+
+def macro_twotone_deck(header, netlist):
+    """The two-tone bench's own deck on the given netlist, so that the model meets the same transistors."""
+    text = (ROOT / "benches" / "twotone.sp").read_text()
+    cells = ".include cells/skirl.spice\n.include cells/skirl_macro.spice\n"
+    if cells not in text:
+        raise ModelError("benches/twotone.sp no longer includes the macro as the model expects")
+    text = text.replace(cells, f".include {header}\n.include {netlist}\n.include cells/skirl.spice\n")
+    return re.sub(r"(?m)^\.include (cells|benches)/", rf".include {ROOT}/\1/", text)
+
+
+def read_macro_twotone(run):
+    finish_deck(run)
+    plot = twotone.transient_plot(rawfile.read(run.deck.parent / "twotone.raw"))
+    try:
+        return twotone.figures(plot, MACRO_TWOTONE_START)
+    except ValueError as error:
+        raise ModelError(f"two-tone run of the macro: {error}") from None
 
 
 def macro_gain(folder, header, netlist):
@@ -527,15 +690,63 @@ class Stage:
         drain, output = self.measured_compression()
         return np.interp(amplitude, AMPLITUDES, drain), np.interp(amplitude, AMPLITUDES, output)
 
-    def iip3_dbm(self):
-        """Input intercept from the third-order terms of the pair and the buffer, with the source node's feedback."""
-        drain, output = (cubic_term(measured) for measured in self.measured_compression())
+    def tone_index(self, frequency):
+        index = int(np.argmin(np.abs(FREQUENCIES - frequency)))
+        if abs(FREQUENCIES[index] - frequency) > 1e3:
+            raise ModelError(f"{frequency:g} Hz is not a frequency of the block benches")
+        return index
 
-        # the node's own voltage carries the pair's third-order current back
-        third = output + self.y21[CENTRE] / self.node_total() * drain
-        amplitude = np.sqrt(4 / 3 / np.abs(third))
-        port = 2 * amplitude / np.abs(self.source_stepup()[CENTRE])
-        return port_power_dbm(port)
+    def port_amplitude(self):
+        """Port voltage per side of each tone at the two-tone bench's level."""
+        return np.sqrt(2 * PORT_RESISTANCE * 1e-3 * 10 ** (TONE_DBM / 10)) / 2
+
+    def tone_amplitudes(self):
+        """Source-node swing per side of each tone, the port's through the source step-up."""
+        stepup = self.source_stepup()
+        return [self.port_amplitude() * np.abs(stepup[self.tone_index(tone)]) for tone in TONES]
+
+    def measured_tones(self):
+        try:
+            return self.blocks.twotone[self.code]
+        except KeyError:
+            raise ModelError(f"the two-tone block bench was not run at code {self.code}") from None
+
+    def product_terms(self):
+        """Output phasors of each third-order mechanism at each product, 2 f1 - f2 first.
+
+        With the source nodes held, the drain's product through the follower is the pair's own and the rest of the
+        output's is the buffer's.  Placing the source network on the common mode adds the difference and second
+        harmonic tones on the sources and the bias.  The product current that the held node sinks is then put back
+        into the node, which the source network and the core load.
+        """
+        runs = self.measured_tones()
+        held, placed = runs["held"], runs["placed"]
+        terms = {name: [] for name in MECHANISMS}
+        for position, product in enumerate(PRODUCTS, start=2):
+            index = self.tone_index(product)
+            pair = self.blocks.follower[index] * held.drain[position]
+            terms["pair"].append(pair)
+            terms["buffer"].append(held.output[position] - pair)
+            terms["source_cm"].append(placed.output[position] - held.output[position])
+            terms["source_feedback"].append(placed.source[position] * self.output_for(1, 0)[index])
+        return {name: np.array(values) for name, values in terms.items()}
+
+    def intercepts_dbm(self):
+        """Input intercept of each product, from the output's tones and the sum of its terms."""
+        placed = self.measured_tones()["placed"]
+        products = sum(self.product_terms().values())
+        tones = np.mean(np.abs(placed.output[:2]) ** 2)
+        port = 2 * self.tone_amplitudes()[0] / np.abs(self.source_stepup()[self.tone_index(TONES[0])])
+        if not np.all(np.abs(products) > 0):
+            raise ModelError("a third-order product of the model is zero, so its intercept is undefined")
+        return port_power_dbm(port) + 10 * np.log10(tones / np.abs(products) ** 2) / 2
+
+    def iip3_dbm(self):
+        """Intercept of the stronger product, as the two-tone bench reads it."""
+        return float(np.min(self.intercepts_dbm()))
+
+    def stronger_product(self):
+        return int(np.argmin(self.intercepts_dbm()))
 
     def large_signal(self, amplitude):
         """Source emf, port voltage and output for a source-node amplitude, the pair and buffer compressed."""
@@ -564,17 +775,6 @@ class Stage:
         return port_power_dbm(2 * np.abs(port))
 
 
-def cubic_term(compression):
-    """Third-order over first-order term, from a describing gain at small amplitudes."""
-    amplitudes = np.array(AMPLITUDES)
-    inside = amplitudes <= FIT_LIMIT + 1e-12
-    if np.count_nonzero(inside) < 3:
-        raise ModelError("the large-signal bench has too few small amplitudes for a fit")
-    terms = np.vstack([np.ones(np.count_nonzero(inside)), amplitudes[inside] ** 2]).T
-    (level, slope), *_ = np.linalg.lstsq(terms, compression[inside], rcond=None)
-    return 4 / 3 * slope / level
-
-
 def port_power_dbm(amplitude):
     """Power of a differential port amplitude into 100 ohm, as the two-tone bench reads it."""
     return 10 * np.log10(amplitude ** 2 / (2 * PORT_RESISTANCE) / 1e-3)
@@ -597,6 +797,8 @@ def figures(blocks, code, macro):
         "band_error_db": np.max(np.abs(model - macro)),
         "p1db_dbm": stage.p1db_dbm(),
         "model_iip3_dbm": stage.iip3_dbm(),
+        "model_iip3_low_dbm": stage.intercepts_dbm()[0],
+        "model_iip3_high_dbm": stage.intercepts_dbm()[1],
         "model_nf_db": stage.noise_figure_db()[CENTRE],
         "model_s11_db": np.max(stage.s11_db()),
         "model_source_stepup_db": 20 * np.log10(np.abs(stage.source_stepup()[CENTRE])),
@@ -613,6 +815,17 @@ def figures(blocks, code, macro):
     }
     for name, line in lines.items():
         result[f"model_noise_{name}_pct"] = 100 * line[CENTRE] / noise[CENTRE]
+
+    # each mechanism's share of the stronger product, in dB against the sum
+    terms = stage.product_terms()
+    product = stage.stronger_product()
+    total = np.abs(sum(terms.values())[product])
+    for name in MECHANISMS:
+        result[f"model_im3_{name}_db"] = 20 * np.log10(np.abs(terms[name][product]) / total)
+    result["model_im3_main"] = 1 + int(np.argmax([np.abs(terms[name][product]) for name in MECHANISMS]))
+    placed = blocks.twotone[code]["placed"]
+    result["model_source_cm_line_uv"] = 1e6 * np.abs(placed.common)
+    result["model_vb_line_uv"] = 1e6 * np.abs(placed.bias)
     for each, gain in enumerate(gains):
         result[f"model_gain_code{each}_db"] = gain
     for each in range(CODES):
@@ -639,11 +852,19 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder, header, netlist = bench_environment("model")
     try:
-        code, macro, currents = macro_gain(folder, header, netlist)
-        large = range(CODES) if arguments.every_code else [code]
-        blocks = measure(folder, header, netlist, corner_temperature(), large)
-        result = figures(blocks, code, macro)
-        result.update(currents)
+        # the transistors' two-tone run is the longest, so it runs beside the block benches
+        transistors = start_deck(folder, "macro_twotone", macro_twotone_deck(header, netlist))
+        try:
+            code, macro, currents = macro_gain(folder, header, netlist)
+            large = range(CODES) if arguments.every_code else [code]
+            blocks = measure(folder, header, netlist, corner_temperature(), large)
+            result = figures(blocks, code, macro)
+            result.update(currents)
+            measured = read_macro_twotone(transistors)
+        finally:
+            stop_decks([transistors])
+        result["iip3_dbm"] = measured["iip3_dbm"]
+        result["iip3_error_db"] = abs(result["model_iip3_dbm"] - measured["iip3_dbm"])
     except (ModelError, ValueError, np.linalg.LinAlgError) as error:
         sys.exit(f"model: {error}")
     for name, value in result.items():

@@ -401,7 +401,19 @@ def frequency_curves(path):
 MODEL_FIGURES = (("trim code", "trim_code", "{:.0f}"), ("gain, transistors (dB)", "gain_db", "{:.2f}"),
                  ("gain, model (dB)", "model_gain_db", "{:.2f}"), ("NF, model (dB)", "model_nf_db", "{:.2f}"),
                  ("P1dB, model (dBm)", "p1db_dbm", "{:.1f}"), ("IIP3, model (dBm)", "model_iip3_dbm", "{:.1f}"),
-                 ("S11, model (dB)", "model_s11_db", "{:.1f}"))
+                 ("IIP3, two-tone (dBm)", "iip3_dbm", "{:.1f}"), ("S11, model (dB)", "model_s11_db", "{:.1f}"),
+                 ("largest third-order term", "model_im3_main", "mechanism"))
+
+MECHANISM_WORDS = ("pair", "buffer", "source common mode", "source node feedback")
+
+
+def cell(value, fmt):
+    if fmt == "mechanism":
+        index = int(value) - 1
+        if value != index + 1 or not 0 <= index < len(MECHANISM_WORDS):
+            raise RecordError(f"model_im3_main is {value}, which names no mechanism")
+        return MECHANISM_WORDS[index]
+    return fmt.format(value)
 
 
 def command_figures(path):
@@ -426,7 +438,7 @@ def model_runs(setting, values):
     rows = []
     for value in values:
         figures = command_figures(out / "spec" / "model" / f"typ_{setting}_{float(value)}" / "command.log")
-        rows.append([value] + [fmt.format(figure(figures, name, "model")) for _, name, fmt in MODEL_FIGURES])
+        rows.append([value] + [cell(figure(figures, name, "model"), fmt) for _, name, fmt in MODEL_FIGURES])
     return command, rows
 
 
@@ -467,7 +479,9 @@ def model_sweep(path):
     lines = [*heading("Model against supply and temperature"),
              f"{netlist_words()}, from the model bench at typical process without mismatch (`make model-sweep`). "
              "The code is chosen at 27 C and 1.20 V, then held. The transistor gain is the model bench's own "
-             "whole-macro AC run, and the other figures come from the model.", ""]
+             "whole-macro AC run, and the two-tone intercept its own run of the two-tone bench's deck on the whole "
+             "macro. The other figures come from the model, whose intercept is the sum of the third-order terms of "
+             "its two-tone block runs. The largest of those terms at the stronger product is named.", ""]
     for setting, unit, values in (("vdd", "V", ("1.08", "1.14", "1.2", "1.26", "1.32")),
                                   ("temp", "C", ("-40", "0", "27", "55", "85"))):
         command, rows = model_runs(setting, values)

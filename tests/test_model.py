@@ -96,20 +96,45 @@ def test_p1db_of_a_known_output_compression(monkeypatch):
     assert stage.p1db_dbm() == pytest.approx(expected, abs=0.001)
 
 
-def test_cubic_term_of_a_known_describing_gain(monkeypatch):
-    # g1 x + g3 x^3 has the describing gain g1 + 3/4 g3 a^2
-    ratio = -2.0
-    compression = 1 + 0.75 * ratio * AMPLITUDES ** 2
-    assert model.cubic_term(compression) == pytest.approx(ratio, rel=1e-6)
+def tones(output_tone=1.0, output_product=(0, 0), drain_product=(0, 0), source_product=(0, 0)):
+    def lines(tone, products):
+        return np.array([tone, tone, *products], dtype=complex)
+    return model.Tones(node=lines(0.01, (0, 0)), drain=lines(0, drain_product), output=lines(output_tone, output_product),
+                       source=lines(0, source_product), common=0j, bias=0j)
 
 
-def test_iip3_without_feedback(monkeypatch):
-    # a linear pair leaves only the output's cubic term, whose intercept is sqrt(4/3 / |g3/g1|)
-    ratio = -4.0
-    output = 1 + 0.75 * ratio * AMPLITUDES ** 2
-    stage = matched_stage(monkeypatch, compression=(np.ones(AMPLITUDES.size), output))
-    amplitude = np.sqrt(4 / 3 / abs(ratio))
-    assert stage.iip3_dbm() == pytest.approx(10 * np.log10((2 * amplitude) ** 2 / 200 / 1e-3), abs=1e-6)
+def test_intercept_of_a_known_product(monkeypatch):
+    # with the node matched the port carries the source swing, and the intercept is Pin + (Pout - Pim3)/2
+    stage = matched_stage(monkeypatch)
+    both = tones(output_tone=0.1, output_product=(1e-5, 1e-6))
+    stage.blocks.twotone = {0: {"held": both, "placed": both}}
+    swing = stage.tone_amplitudes()[0]
+    assert swing == pytest.approx(np.sqrt(2 * 100 * 1e-6) / 2)
+    pin = 10 * np.log10((2 * swing) ** 2 / 200 / 1e-3)
+    assert stage.intercepts_dbm() == pytest.approx([pin + 40, pin + 50])
+    assert stage.iip3_dbm() == pytest.approx(pin + 40)
+    assert stage.stronger_product() == 0
+
+
+def test_product_terms_split_the_runs(monkeypatch):
+    stage = matched_stage(monkeypatch)
+    held = tones(output_product=(3e-6, 3e-6), drain_product=(2e-6, 2e-6))
+    placed = tones(output_product=(5e-6, 5e-6), source_product=(1e-8, 1e-8))
+    stage.blocks.twotone = {0: {"held": held, "placed": placed}}
+    terms = stage.product_terms()
+    # follower 0.8 on the drain's product
+    assert terms["pair"] == pytest.approx([1.6e-6, 1.6e-6])
+    assert terms["buffer"] == pytest.approx([1.4e-6, 1.4e-6])
+    assert terms["source_cm"] == pytest.approx([2e-6, 2e-6])
+    # the node's 1/50 + 1/50 S carries the current, the drain takes 10 times its swing and the follower 0.8 of that
+    assert terms["source_feedback"] == pytest.approx([2e-6, 2e-6])
+    assert sum(terms.values()) == pytest.approx([7e-6, 7e-6])
+
+
+def test_missing_twotone_run_fails(monkeypatch):
+    stage = matched_stage(monkeypatch)
+    with pytest.raises(model.ModelError, match="two-tone block bench was not run at code 0"):
+        stage.iip3_dbm()
 
 
 CORE_TEXT = """y11r 0 1 2 3
