@@ -98,3 +98,7 @@ The buffer's rppd gate stoppers of 4 x 0.27 um broke the kit's Rppd.a, Rppd.e an
 Pins lost on the macro's outline
 --------------------------------
 Magic read back no label that sat exactly on the macro's outline, so the LEF written from the GDS had no pins for sp, sn, dp and dn. Their labels now sit 0.5 um inside the outline.
+
+Model intercept from a single tone
+----------------------------------
+The model took its intercept from the cubic term of a single-tone describing gain of the core on its tank, with the source nodes held by ideal sources. It read 1.0 to 2.4 dB above the whole macro's two-tone over the four corners (-0.78 against -3.18 dBm at slow_cold, model bench and two-tone bench of the whole run at 1375c56). A single tone has no 10 MHz difference tone, and the held source nodes carry no common mode, so the terms that the source common mode and the bias add to the stronger product were missing, and the buffer's difference-tone term was read at whatever envelope the short transient had reached. The model now runs two tones on its blocks, once with the source common mode held and once on the source network, and sums the third-order terms at each product (Model in the datasheet).
