@@ -621,6 +621,12 @@ def figures(blocks, code, macro):
         if each != code:
             result[f"model_p1db_code{each}_dbm"] = Stage(blocks, each).p1db_dbm()
             result[f"model_iip3_code{each}_dbm"] = Stage(blocks, each).iip3_dbm()
+    # band shape and input impedance per side at the trimmed code, for the behavioural view
+    for frequency, gain, impedance in zip(FREQUENCIES, model, stage.coil + 1 / stage.input_admittance):
+        megahertz = round(frequency / 1e6)
+        result[f"model_band_gain_{megahertz}_db"] = gain
+        result[f"model_zin_real_{megahertz}_ohm"] = impedance.real
+        result[f"model_zin_imag_{megahertz}_ohm"] = impedance.imag
     return result
 
 
