@@ -7,7 +7,7 @@ GDS := $(BLOCK_GDS) build/skirl_macro.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules views view
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -87,3 +87,13 @@ layout-cost: layout
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# the model bench at every corner, into the parameter file of the views
+views: layout
+	$(PYTHON) -m skirl.views
+
+view: build/skirl_view.osdi
+
+build/skirl_view.osdi: views/skirl.va views/skirl_params.vh
+	mkdir -p build
+	openvaf views/skirl.va -o $@
