@@ -50,6 +50,53 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with i
 
 `skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression and intercept. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from a single-tone describing gain, which leaves out the products of the 10 MHz difference tone, and reads 1.0 to 2.4 dB above the two-tone bench over the four corners (-2.8 against -4.1 dBm at typ, whole run below, extracted blocks and macro), so the intercept rows are judged on the two-tone bench only (see the datasheet). `make model-sweep` records the model against supply and temperature.
 
+## Views
+
+Two views of the macro are made from the model for the receiver's integration. `make views` runs the model bench at the four corners and writes `views/skirl_params.vh`, which is committed and which both views include. It holds, for each corner (index 0 typ, 1 slow_hot, 2 slow_cold, 3 fast_cold), the model's gain at 2.44 GHz and the supply current with the reference pin at every code, the vdd current in power-down, the code that the trim step chooses, and the fits that the Verilog-A view needs. The model bench prints the band gain and the input impedance at the trimmed code for those fits.
+
+`views/skirl.va` is a behavioural model of the whole top level (module skirl_view, pins in the order of the skirl subcircuit), compiled by OpenVAF with `make view` into build/skirl_view.osdi. A deck loads it with `pre_osdi` in its control section and places it as a device of `.model NAME skirl_view corner=C`. Its integer parameter corner selects the tables.
+
+| Part | Form | Taken from |
+|---|---|---|
+| Input | per side, a series coil into a conductance and a capacitance to vss | the model's input impedance at the trimmed code, 2.40 to 2.48 GHz |
+| Gain | a second-order band-pass on the port voltage, scaled at 2.44 GHz to the table's gain at the pins' code | the model's band gain at the trimmed code, and the gain table |
+| Large signal | a cubic that gives the intercept, held at its peak, under a tanh limit that places the one-tone 1 dB point | model_iip3_dbm and p1db_dbm |
+| Noise | a noise voltage in series with the port voltage | the model's noise figure at every code, in the gain fixture's source |
+| Outputs | each output at vdd - 0.55 V (vdd - 0.19 V in power-down) behind 100 ohm, the gain raised by what 100 ohm loses into 150 fF at 2.44 GHz | parameters drop, drop_pd, rout and cload |
+| Trim and pwrdn | each pin compared with vdd/2, smoothed over 20 mV, trim3 the most significant bit | |
+| Supply | the table's current at the code from vdd to vss, less the reference pin's own current, or the power-down current | the supply table |
+| Reference pin | 25 kohm to vss, 500 ohm in power-down | parameters riref and riref_pd |
+
+The input impedance, the band shape, the intercept and the compression point are those of the trimmed code at every code. The view's contributions make no noise apart from the port noise.
+
+The command bench view (`python3 -m skirl.view`) places the view and the extracted macro in the gain fixture at each corner, both at the code that the transistors' trim step chooses, and prints both sides' figures and their differences. The project's rows hold the view within 0.5 dB of the transistors in gain at 2.44 GHz, 1 dB at 2.40 and 2.48 GHz, 3 dB in the worst S11 from 2.40 to 2.48 GHz (from the fixture's differential source, DC blocks included), 0.5 dB in NF, 2 dB in the two-tone intercept of the stronger product, and 5 % in supply current, running and in power-down. The supply currents agree exactly, because the table is read from the same operating point in the same fixture.
+
+| Difference, view against transistors | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| trim code | 6 | 7 | 7 | 9 |
+| gain at 2.44 GHz (dB) | 0.026 | 0.18 | 0.12 | 0.20 |
+| gain at 2.40 GHz (dB) | 0.087 | 0.13 | 0.079 | 0.22 |
+| gain at 2.48 GHz (dB) | 0.027 | 0.22 | 0.16 | 0.16 |
+| worst S11 (dB) | 0.65 | 2.65 | 0.47 | 0.0002 |
+| NF (dB) | 0.17 | 0.23 | 0.19 | 0.12 |
+| IIP3 (dB) | 1.20 | 1.04 | 2.35 | 1.66 |
+| supply current (%) | 0 | 0 | 0 | 0 |
+| power-down current (%) | 1.6 | 1.9 | 0.08 | 0.09 |
+
+These come from `signoff sim signoff/skirl.toml view --corner C` at each corner, one at a time, with the extracted macro. The intercept row misses at slow_cold (view -0.84 dBm against -3.18 dBm) and is listed in `signoff/pending`: the view follows the model's intercept within 0.06 dB, and the model's single-tone intercept reads high against the two-tone bench.
+
+`views/skirl_pins.sv` models the macro's pins for the digital team. Its parameter CORNER selects the tables.
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| pwrdn | input | logic | 1 turns the macro off |
+| trim3, trim2, trim1, trim0 | input | logic | trim code, trim3 the most significant bit |
+| gain_db | output | real | the model's gain at 2.44 GHz at the code, -inf in power-down |
+| supply_ma | output | real | supply current with the reference pin at the code, or the power-down vdd current, in mA |
+| known | output | logic | 1 when every input is 0 or 1 |
+
+An x or z on any input, in either mode, sets both reals to NaN and known to x. The command bench pins (`python3 -m skirl.pins`) compiles the model with a testbench in Icarus (`iverilog -g2012`), runs all 16 codes in both modes and each input at x and at z, at all four corners, and counts the cases that differ from the parameter file as Python reads it. The project's row pin_model holds that count at 0.
+
 ## Layout
 
 The macro (skirl_macro) is one layout of three drawn blocks: the core (the pair, R1, Cc, the gate feeds and the whole bias, `layout/skirl_core.tcl`), the tank block (the tank capacitors Ct and the damping resistors, `layout/skirl_tank.tcl`) and the buffer (`layout/skirl_buffer.tcl`). `layout/skirl_macro.tcl` places them on one axis, the core at the bottom, the tank above it and the buffer at the top, and joins them with straight wires. The helpers that the scripts share are in `layout/draw.tcl`. `make layout` builds every GDS into build/, `make lef` writes the macro's LEF abstract from its layout, and `make layout-png` draws the pictures. The macro is 104.00 x 169.03 um (17579 um2, figure skirl_macro.area_um2 of `signoff run signoff/skirl_macro.toml`), the core 97.96 x 86.60 um, the tank block 50.82 x 43.89 um and the buffer 37.96 x 33.91 um.
@@ -116,7 +163,7 @@ Each drawn block's configuration found no DRC violation and an LVS match (core 8
 
 The records under `runs/` were made from the same circuits and name their commit, the kit and the tools. The gain moves 2.20 dB/V with the code held (runs/supply.md), and 300 mismatch draws at slow_hot trim to 13.47 to 13.81 dB (runs/mismatch_slow_hot.md). The two-tone at typ gives an IIP3 of -4.06 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). Drawing the tank and buffer cost about 0.23 dB of buffer gain (its extracted outputs carry 25 fF each) and moved the tank, so Ct was cut from 18.6 to 17.6 um, which brought the codes back to those of the drawn core alone (6 at typ, 7 at slow_hot and slow_cold, 9 at fast_cold). The NF at slow_hot rose from 5.65 to 5.77 dB against the project's 5.8 dB, and the IIP3 fell from -2.7 to -4.1 dBm at typ against the project's -6 dBm. The crossings are in runs/crossings.md, the curves in runs/curves.md and the model against supply and temperature in runs/model_sweep.md. The key rows on the schematics and on the extraction of the same commit stand side by side in runs/layout_cost.md (`make layout-cost`): the extraction moves the trimmed gain by -0.11 to +0.14 dB, tilts the band by about 0.4 dB towards its lower edge, lowers mu by about 0.06 and the IIP3 by 1.5 to 1.9 dB, and the NF at slow_hot reads 0.29 dB lower on the extraction than on the schematics (the cause was not traced).
 
-Open items are in `signoff/pending`, which CI prints. At this commit it holds one item: the power-down current at the leakage crossing of ff and 85 C (1.91 uA at 1.32 V against 1 uA), with three attempts in runs/powerdown_leakage.md.
+Open items are in `signoff/pending`, which CI prints. It holds two items: the power-down current at the leakage crossing of ff and 85 C (1.91 uA at 1.32 V against 1 uA), with three attempts in runs/powerdown_leakage.md, and the Verilog-A view's intercept at slow_cold (see Views).
 
 ## Sign-off and tests
 
@@ -130,7 +177,7 @@ Set up a fresh machine and run the tests:
 
     make setup test
 
-`make signoff` builds every layout and the LEF, measures them with `make rules`, and runs the configurations of the core, the tank block, the buffer and the macro (DRC, LVS, extraction, each block's own gain row, and the macro's LEF check) and then `signoff/skirl.toml` (every row of the specification, with the extracted macro). `.ci/run` runs the tests, prints the pending list, builds and measures the layouts, and fails unless all five configurations end SIGNOFF PASS or SIGNOFF OPEN.
+`make signoff` builds every layout and the LEF, measures them with `make rules`, and runs the configurations of the core, the tank block, the buffer and the macro (DRC, LVS, extraction, each block's own gain row, and the macro's LEF check) and then `signoff/skirl.toml` (every row of the specification, with the extracted macro). `.ci/run` runs the tests, prints the pending list, builds and measures the layouts, compiles the Verilog-A view, and fails unless all five configurations end SIGNOFF PASS or SIGNOFF OPEN.
 
 Records that CI does not make are kept under `runs/`, each with the command that made it. The line under each record's title names the date, the commit (and whether the tree held uncommitted changes), the kit's revision and the versions of ngspice, Magic, Netgen, KLayout and signoff, each asked of the tool itself. A record is not written when any of them cannot be read.
 
@@ -148,6 +195,7 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make current` | supply current at every code and corner, from the operating point of the current bench (runs/supply_current.md) |
 | `make physical` | verdict, DRC count, LVS counts, area, wiring and the capacitance of each RF net of the core, tank, buffer and macro, from the last whole sign-off run of each, and the lead resistances of the macro's GDS (runs/physical.md) |
 | `make layout-cost` | the key figures at the corners where they are judged, on the schematics and on the extraction, with their difference (runs/layout_cost.md) |
+| `make views` | runs the model bench at the four corners and writes the views' parameter file, `views/skirl_params.vh` |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
 `make rules` measures two layout rules on each block's GDS and the macro's with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. It then runs `python3 -m layout.leads` on the macro (see Layout).
@@ -165,4 +213,5 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 | signoff/ | the locked limits copies, the five configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
 | doc/ | datasheet, design review table, design failure notes, the layout pictures, the plot script and its pictures |
+| views/ | the Verilog-A view, the SystemVerilog pin model and their generated parameter file |
 | runs/ | results of make targets that CI does not run, the crossings and curves configurations, and recorded attempts |
