@@ -275,7 +275,9 @@ foreach code {codes}
   let supply = -1000*(i(vsupply) + i(vrefsupply))
   echo macro_supply_ma $code $&supply
 end
-* vdd current in power-down, the reference on its own supply as in the power-down row
+* vdd current in power-down at the trimmed code, the reference on its own supply as in the power-down row
+alterparam code = $trim_code
+reset
 alter vpwrdn dc = $vdd_corner
 op
 let supply = -1e6*i(vsupply)
@@ -834,6 +836,12 @@ def figures(blocks, code, macro):
         if each != code:
             result[f"model_p1db_code{each}_dbm"] = Stage(blocks, each).p1db_dbm()
             result[f"model_iip3_code{each}_dbm"] = Stage(blocks, each).iip3_dbm()
+    # band shape and input impedance per side at the trimmed code, for the behavioural view
+    for frequency, gain, impedance in zip(FREQUENCIES, model, stage.coil + 1 / stage.input_admittance):
+        megahertz = round(frequency / 1e6)
+        result[f"model_band_gain_{megahertz}_db"] = gain
+        result[f"model_zin_real_{megahertz}_ohm"] = impedance.real
+        result[f"model_zin_imag_{megahertz}_ohm"] = impedance.imag
     return result
 
 
