@@ -741,9 +741,10 @@ Model
 - The tank and La are driven alone, and the buffer with its 150 fF loads is driven at its inputs, which gives its gain, its input admittance and its output noise.
 - The port-to-source step-up is 1 / (1 + Z_La Y_in), where Y_in is the core's source admittance with the drain load fed back through Y12. The drain step-up is -Y21 / (Y22 + Y_tank + Y_buffer), and the gain is their product times the buffer's gain.
 - The noise figure counts each source as one line (source, La, pair, R1, tank, buffer) through the nodal equations of the source and drain nodes, with the source resistor at 290 K.
-- The input compression and intercept come from a large-signal bench of the core on its tank and buffer, driven at the source nodes at 2.44 GHz from 5 to 400 mV. The pair's compressed current is fed back at the source node, so the node's own voltage rises as the pair compresses.
+- The input compression comes from a large-signal bench of the core on its tank and buffer, driven at the source nodes at 2.44 GHz from 5 to 400 mV. The pair's compressed current is fed back at the source node, so the node's own voltage rises as the pair compresses.
+- The intercept comes from two tones at 2.44 and 2.45 GHz on the source nodes of the same blocks, each at the swing that -30 dBm at the port gives through the model's source step-up. The tones are driven differentially through ideal sources whose midpoint either holds the source common mode or carries the source network of both sides (La, its lead, 100 pF and 50 ohm). Four terms are formed at each product (2.43 and 2.46 GHz) from the lines of a 100 ns window 150 ns after the tones start: the pair's (the drain's product through the buffer's gain, common mode held), the buffer's (the rest of the output's product, common mode held), the source common mode's (what placing the network adds, which carries the 10 MHz difference tone and the second harmonic on the sources, the gates and vb), and the source node's feedback (the product current that the driven node sinks, put back into the node through the nodal equations). The output product is their sum, and the intercept is read from the stronger product, as the two-tone bench reads it.
 
-The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the difference to 0.5 dB at every corner. The figures of the model at each corner, from the same whole run, are listed below (``python3 -m skirl.results --model``).
+The same bench simulates the whole macro at the trimmed code and runs the two-tone bench's deck on it. The row model_gain holds the gain difference to 0.5 dB and the row model_iip3 the intercept difference to 2 dB at every corner. The figures of the model at each corner, from the same whole run, are listed below (``python3 -m skirl.results --model``).
 
 .. list-table::
    :header-rows: 1
