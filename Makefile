@@ -15,7 +15,7 @@ setup:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout lef rules
+signoff: layout lef rules view
 	for config in $(BLOCKS) skirl_macro; do signoff run signoff/$$config.toml || exit 1; done
 	signoff run $(CONFIG)
 

@@ -115,7 +115,7 @@ Electrical characteristics
 
 Every figure below is taken at the code that the trim procedure chooses for that process corner at 27 C and 1.20 V, with the code then held at the corner's own supply and temperature. The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors, capacitors and bipolars wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is specified at slow_hot and the power at typ only. A range is the spread over 20 fixed-seed mismatch draws.
 
-The figures come from the whole runs of ``signoff/skirl.toml`` and of the four drawn configurations at commit 1375c56, made on 2026-12-24 with ``make layout lef rules`` run before them, whose verdicts were all SIGNOFF PASS (the README names the kit and tool versions). Every figure of the whole macro is a transistor simulation of the macro's extraction (capacitance only) with the coils, the lead resistors and the outside wire estimates of the top level, which the sign-off calls "schematic" because the coils have no layout. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction. "model" is the Python model on block benches of the blocks' extractions.
+The figures come from the whole runs of ``signoff/skirl.toml`` and of the four drawn configurations at commit e8402cb, made on 2026-12-24 by ``.ci/run`` in the working copy, whose verdicts were all SIGNOFF PASS (the README names the kit and tool versions). Every figure of the whole macro is a transistor simulation of the macro's extraction (capacitance only) with the coils, the lead resistors and the outside wire estimates of the top level, which the sign-off calls "schematic" because the coils have no layout. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction. "model" is the Python model on block benches of the blocks' extractions.
 
 The first table gives each row of the specification with its limit, the project's own goal on the same figure, the typical figure and the worst over the corners (``python3 -m skirl.results --characteristics``).
 
@@ -412,6 +412,14 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - 0.1137
      - 0.1045
      - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
+   * - model_iip3
+     - ≤ 2
+     - dB
+     - 0.03929
+     - 0.1275
+     - 0.0563
+     - 0.1895
+     - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
    * - power_aim
      - ≤ 3.3
      - mW
@@ -516,6 +524,78 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - 0.008347
      - 0.005627
      - schematic, skirl_macro extracted
+   * - view_gain
+     - ≤ 0.5
+     - dB
+     - 0.0261
+     - 0.1794
+     - 0.1236
+     - 0.195
+     - schematic, skirl_macro extracted
+   * - view_band_low
+     - ≤ 1
+     - dB
+     - 0.0866
+     - 0.1274
+     - 0.0785
+     - 0.2241
+     - schematic, skirl_macro extracted
+   * - view_band_high
+     - ≤ 1
+     - dB
+     - 0.0273
+     - 0.2173
+     - 0.1585
+     - 0.1582
+     - schematic, skirl_macro extracted
+   * - view_s11
+     - ≤ 3
+     - dB
+     - 0.6543
+     - 2.649
+     - 0.4662
+     - 0.0002
+     - schematic, skirl_macro extracted
+   * - view_nf
+     - ≤ 0.5
+     - dB
+     - 0.174
+     - 0.2344
+     - 0.188
+     - 0.1179
+     - schematic, skirl_macro extracted
+   * - view_iip3
+     - ≤ 2
+     - dB
+     - 0.1275
+     - 0.02877
+     - 0.06778
+     - 0.2065
+     - schematic, skirl_macro extracted
+   * - view_supply
+     - ≤ 5
+     - %
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, skirl_macro extracted
+   * - view_pd
+     - ≤ 5
+     - %
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, skirl_macro extracted
+   * - pin_model
+     - ≤ 0
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - configured
 
 Power-down
 ----------
@@ -847,10 +927,70 @@ The same bench simulates the whole macro at the trimmed code and runs the two-to
      - -11.7
    * - IIP3
      - dBm
-     - -2.8
-     - -3.4
-     - -0.8
-     - -1.5
+     - -4.02
+     - -4.56
+     - -3.24
+     - -3.03
+   * - IIP3, two-tone of the transistors
+     - dBm
+     - -4.06
+     - -4.43
+     - -3.18
+     - -3.22
+   * - IIP3 difference
+     - dB
+     - 0.04
+     - 0.13
+     - 0.06
+     - 0.19
+   * - third-order term, pair
+     - dB
+     - -14.7
+     - -19.4
+     - -14.8
+     - -14.6
+   * - third-order term, buffer
+     - dB
+     - -2.0
+     - -2.0
+     - -2.7
+     - -2.0
+   * - third-order term, source common mode
+     - dB
+     - -10.0
+     - -12.1
+     - -6.5
+     - -8.1
+   * - third-order term, source node feedback
+     - dB
+     - -19.8
+     - -20.4
+     - -14.9
+     - -18.0
+   * - 10 MHz line, source common mode
+     - uV
+     - 406
+     - 450
+     - 527
+     - 321
+   * - 10 MHz line, vb
+     - uV
+     - 106
+     - 133
+     - 108
+     - 67
+   * - supply current
+     - mA
+     - 2.680
+     - 2.566
+     - 2.455
+     - 3.122
+   * - power-down current
+     - uA
+     - 0.041
+     - 0.091
+     - 0.000
+     - 0.021
    * - least code step
      - dB
      - 0.112
@@ -894,98 +1034,315 @@ The same bench simulates the whole macro at the trimmed code and runs the two-to
      - 1.4
      - 1.4
 
-The model against trim code at typ, 27 C and 1.20 V, with its large-signal bench run at every code (``make model-sweep``, runs/model_sweep.md):
+The model's compression and intercept against supply and temperature at typ with the code held (code 6), beside the two-tone bench's deck run on the whole macro in the same model bench (``make model-sweep``, runs/model_sweep.md, model on the blocks' extractions, two-tone on the extracted macro):
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply (V)
+     - P1dB, model (dBm)
+     - IIP3, model (dBm)
+     - IIP3, two-tone (dBm)
+     - largest third-order term
+   * - 1.08
+     - -13.2
+     - -4.5
+     - -4.6
+     - buffer
+   * - 1.14
+     - -13.1
+     - -4.3
+     - -4.3
+     - buffer
+   * - 1.2
+     - -12.9
+     - -4.0
+     - -4.1
+     - buffer
+   * - 1.26
+     - -12.7
+     - -3.8
+     - -3.8
+     - buffer
+   * - 1.32
+     - -12.5
+     - -3.5
+     - -3.5
+     - buffer
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature (C)
+     - P1dB, model (dBm)
+     - IIP3, model (dBm)
+     - IIP3, two-tone (dBm)
+     - largest third-order term
+   * - -40
+     - -11.8
+     - -3.3
+     - -3.4
+     - buffer
+   * - 0
+     - -12.5
+     - -3.7
+     - -3.8
+     - buffer
+   * - 27
+     - -12.9
+     - -4.0
+     - -4.1
+     - buffer
+   * - 55
+     - -13.2
+     - -4.3
+     - -4.4
+     - buffer
+   * - 85
+     - -13.4
+     - -4.6
+     - -4.6
+     - buffer
+
+The model against trim code at typ, 27 C and 1.20 V, with its large-signal and two-tone block benches run at every code (same record):
 
 .. list-table::
    :header-rows: 1
 
    * - code
-     - gain (dB)
-     - NF (dB)
-     - P1dB (dBm)
-     - IIP3 (dBm)
+     - gain, model (dB)
+     - NF, model (dB)
+     - P1dB, model (dBm)
+     - IIP3, model (dBm)
    * - 0
-     - 12.93
-     - 5.74
-     - -9.8
-     - 3.4
-   * - 1
-     - 13.21
-     - 5.62
-     - -10.2
-     - 2.5
-   * - 2
-     - 13.47
-     - 5.51
-     - -10.6
-     - 1.7
-   * - 3
-     - 13.70
-     - 5.41
-     - -10.9
-     - 1.1
-   * - 4
-     - 13.92
-     - 5.31
-     - -11.1
-     - 0.5
-   * - 5
-     - 14.13
-     - 5.22
-     - -11.4
-     - -0.0
-   * - 6
-     - 14.32
-     - 5.14
-     - -11.6
-     - -0.5
-   * - 7
-     - 14.50
-     - 5.07
-     - -11.8
-     - -0.8
-   * - 8
-     - 14.67
-     - 4.99
-     - -12.0
-     - -1.2
-   * - 9
-     - 14.83
-     - 4.93
-     - -12.1
-     - -1.5
-   * - 10
-     - 14.98
-     - 4.86
-     - -12.3
-     - -1.8
-   * - 11
-     - 15.12
-     - 4.81
-     - -12.4
-     - -2.1
-   * - 12
-     - 15.26
-     - 4.75
-     - -12.5
-     - -2.3
-   * - 13
-     - 15.38
-     - 4.70
-     - -12.7
-     - -2.5
-   * - 14
-     - 15.51
-     - 4.65
-     - -12.8
+     - 12.92
+     - 5.73
+     - -11.5
      - -2.7
-   * - 15
-     - 15.62
-     - 4.60
+   * - 1
+     - 13.19
+     - 5.61
+     - -11.8
+     - -3.0
+   * - 2
+     - 13.44
+     - 5.50
+     - -12.0
+     - -3.2
+   * - 3
+     - 13.67
+     - 5.39
+     - -12.3
+     - -3.4
+   * - 4
+     - 13.89
+     - 5.30
+     - -12.5
+     - -3.6
+   * - 5
+     - 14.09
+     - 5.21
+     - -12.7
+     - -3.8
+   * - 6
+     - 14.28
+     - 5.13
      - -12.9
-     - -2.9
+     - -4.0
+   * - 7
+     - 14.45
+     - 5.06
+     - -13.1
+     - -4.2
+   * - 8
+     - 14.62
+     - 4.98
+     - -13.2
+     - -4.4
+   * - 9
+     - 14.78
+     - 4.92
+     - -13.4
+     - -4.5
+   * - 10
+     - 14.92
+     - 4.86
+     - -13.5
+     - -4.7
+   * - 11
+     - 15.06
+     - 4.80
+     - -13.7
+     - -4.8
+   * - 12
+     - 15.19
+     - 4.74
+     - -13.8
+     - -4.9
+   * - 13
+     - 15.32
+     - 4.69
+     - -14.0
+     - -5.1
+   * - 14
+     - 15.44
+     - 4.64
+     - -14.1
+     - -5.2
+   * - 15
+     - 15.55
+     - 4.59
+     - -14.3
+     - -5.3
 
-The model's noise figure reads about 0.2 dB below the transistors (5.45 against 5.65 dB at slow_hot in the whole run, 5.14 against 5.30 dB at typ in runs/curves.md). Its intercept is not a substitute for the two-tone bench. It comes from a single-tone describing gain, so it leaves out the products of the 10 MHz difference tone, which reaches the pair's gates through the cross-coupling and the gate feeds and makes the two products unequal (runs/twotone_asymmetry.md, schematic runs of the design before the power work, whose products differed by 7.2 dB there against 3.4 dB in the whole run above), and it reads 1.8 to 4.0 dB above the two-tone of the whole macro over the four corners (-0.5 against -2.7 dBm at typ, runs/twotone_extracted.md). Against code it falls smoothly from 3.4 dBm at code 0 to -2.9 dBm at code 15, because the buffer, whose current does not move with the code, sees a larger drain swing at the higher codes. The compression point is set by the buffer too: its output falls 1 dB below its small-signal gain near 0.27 V per side and saturates near 0.59 V per side (large-signal bench of the whole run at typ, code 6).
+The model's noise figure reads 0.18 to 0.25 dB below the transistors over the four corners (5.52 against 5.77 dB at slow_hot and 5.13 against 5.31 dB at typ, model bench and noise bench of the whole run). Its intercept lies 0.04 to 0.19 dB from the two-tone of the whole macro at the four corners (-4.02 against -4.06 dBm at typ, -3.24 against -3.18 dBm at slow_cold), and 0.0 to 0.1 dB from it against supply and temperature at typ. The buffer sets the intercept at every corner: its term lies 2.0 to 2.7 dB under the sum of the four at the stronger product (2.43 GHz), the source common mode's 6.5 to 12.1 dB under it, the pair's own 14.6 to 19.4 dB and the source node's feedback 14.9 to 20.4 dB. The source common mode's term is largest at slow_cold, where its 10 MHz line on the source nodes is 527 uV against 406 uV at typ. The terms add at 2.43 GHz and partly cancel at 2.46 GHz, so the intercepts of the two products differ by 0.9 to 1.8 dB in the model and 0.9 to 1.9 dB in the two-tone. Against code the intercept falls from -2.7 dBm at code 0 to -5.3 dBm at code 15, because the buffer, whose current does not move with the code, sees a larger drain swing at the higher codes. The compression point is set by the buffer too: its output falls 1 dB below its small-signal gain near 0.27 V per side and saturates near 0.59 V per side (large-signal bench of the whole run at typ, code 6).
+
+Views
+-----
+
+Three views of the macro are made for a receiver's own design work. The Verilog-A view and the pin model read their figures from one parameter file, ``views/skirl_params.vh``, which ``make views`` generates from the model bench at the four corners and which is committed. It holds, for each corner (index 0 typ, 1 slow_hot, 2 slow_cold, 3 fast_cold), the model's gain at 2.44 GHz and the supply current with the reference pin at every code, the vdd current in power-down, the code that the trim step chooses, and the fits of the Verilog-A view. The Touchstone files are simulated from the extracted macro and are not committed.
+
+Verilog-A view
+~~~~~~~~~~~~~~
+
+``views/skirl.va`` (module skirl_view, pins in the order of the skirl subcircuit) is compiled by OpenVAF into ``build/skirl_view.osdi`` with ``make view``. It is continuous-time only. A deck loads it in its control section and places it as a device:
+
+.. code-block:: none
+
+   .model skirl_view_model skirl_view corner=0
+   nlna inp inn outp outn iref trim3 trim2 trim1 trim0 pwrdn vdd vss skirl_view_model
+   .control
+   pre_osdi build/skirl_view.osdi
+   .endc
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - form
+     - taken from
+   * - input
+     - per side, a series coil into a conductance and a capacitance to vss
+     - the model's input impedance at the trimmed code, 2.40 to 2.48 GHz
+   * - gain
+     - a second-order band-pass on the port voltage, scaled at 2.44 GHz to the table's gain at the pins' code
+     - the model's band gain at the trimmed code and the gain table
+   * - large signal
+     - a cubic that gives the intercept, held at its peak, under a tanh limit that places the one-tone 1 dB point
+     - the model's two-tone intercept and its P1dB
+   * - noise
+     - a noise voltage in series with the port voltage
+     - the model's noise figure at every code
+   * - outputs
+     - each output at vdd - 0.55 V (vdd - 0.19 V in power-down) behind 100 ohm, the gain raised by what 100 ohm loses into 150 fF at 2.44 GHz
+     - parameters drop, drop_pd, rout and cload, not fitted
+   * - trim and pwrdn
+     - each pin compared with vdd/2 over 20 mV, trim3 the most significant bit
+     -
+   * - supply
+     - the table's current at the code from vdd to vss, less the reference pin's own, or the power-down current
+     - the model bench's operating points of the whole macro
+   * - reference pin
+     - 25 kohm to vss, 500 ohm in power-down
+     - parameters riref and riref_pd, not fitted
+
+The input impedance, the band shape, the intercept and the compression point are those of the trimmed code at every code. The view's only noise is its port noise. The supply currents come from the same operating points of the macro in the same fixture as the comparison below reads, so their agreement shows only that the view applies the table at the right code.
+
+The command bench view places the view and the extracted macro in the gain fixture at each corner, both at the code that the transistors' trim step chooses, and runs the AC, noise and two-tone decks on both. The project's rows hold the differences below. Figures from the whole run named in Electrical characteristics (extracted macro against the view):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, transistors / view (difference)
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - trim code
+     - 6
+     - 7
+     - 7
+     - 9
+   * - gain at 2.44 GHz (dB)
+     - 14.29 / 14.27 (0.026)
+     - 13.59 / 13.77 (0.18)
+     - 14.09 / 14.21 (0.12)
+     - 14.37 / 14.17 (0.2)
+   * - gain at 2.40 GHz (dB)
+     - 14.36 / 14.28 (0.087)
+     - 13.99 / 14.12 (0.13)
+     - 14.39 / 14.47 (0.079)
+     - 14.21 / 13.99 (0.22)
+   * - gain at 2.48 GHz (dB)
+     - 14.10 / 14.13 (0.027)
+     - 13.10 / 13.32 (0.22)
+     - 13.70 / 13.86 (0.16)
+     - 14.43 / 14.28 (0.16)
+   * - worst S11, 2.40 to 2.48 GHz (dB)
+     - -21.58 / -22.24 (0.65)
+     - -28.41 / -31.06 (2.6)
+     - -17.43 / -17.90 (0.47)
+     - -14.47 / -14.47 (0.0002)
+   * - NF at 2.44 GHz (dB)
+     - 5.31 / 5.14 (0.17)
+     - 5.77 / 5.53 (0.23)
+     - 4.68 / 4.49 (0.19)
+     - 4.75 / 4.63 (0.12)
+   * - IIP3, stronger product (dBm)
+     - -4.06 / -3.93 (0.13)
+     - -4.43 / -4.41 (0.029)
+     - -3.18 / -3.11 (0.068)
+     - -3.22 / -3.02 (0.21)
+   * - supply current (mA)
+     - 2.6799 / 2.6799 (0 %)
+     - 2.5662 / 2.5662 (0 %)
+     - 2.4547 / 2.4547 (0 %)
+     - 3.1225 / 3.1225 (0 %)
+   * - power-down current (uA)
+     - 0.0411 / 0.0411 (0 %)
+     - 0.0910 / 0.0910 (0 %)
+     - 0.0003 / 0.0003 (0 %)
+     - 0.0205 / 0.0205 (0 %)
+
+Pin model
+~~~~~~~~~
+
+``views/skirl_pins.sv`` models the macro's pins for the receiver's logic. Its parameter CORNER selects the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - type
+     - description
+   * - pwrdn
+     - input
+     - logic
+     - 1 turns the macro off
+   * - trim3, trim2, trim1, trim0
+     - input
+     - logic
+     - trim code, trim3 the most significant bit
+   * - gain_db
+     - output
+     - real
+     - the model's gain at 2.44 GHz at the code, -inf in power-down
+   * - supply_ma
+     - output
+     - real
+     - supply current with the reference pin at the code, or the power-down vdd current, in mA
+   * - known
+     - output
+     - logic
+     - 1 when every input is 0 or 1
+
+An x or z on any input, in either mode, sets both reals to NaN and known to x. The command bench pins compiles the model with a testbench in Icarus (``iverilog -g2012``), runs all 16 codes in both modes and each input at x and at z at all four corners, and counts the cases that differ from the parameter file as Python reads it. The row pin_model holds that count at 0 (0 in the whole run).
+
+Touchstone files
+~~~~~~~~~~~~~~~~
+
+``make touchstone`` runs the sparam bench at each corner (two macros between 50 ohm ports, both extracted, at the code that the trim step chooses) and writes ``build/skirl_typ.s4p``, ``build/skirl_slow_hot.s4p``, ``build/skirl_slow_cold.s4p`` and ``build/skirl_fast_cold.s4p`` with scikit-rf, 0.1 to 10 GHz in 10 MHz steps. The ports are inp, inn, outp and outn at 50 ohm each. The 100 pF DC blocks and the 150 fF mixer gate loads on the outputs are part of the network. Each file's comment lines name the corner, its process, supply and temperature, the trim code and the command. A pytest case reads the typical file back and compares its differential S11 at 2.44 GHz (100 ohm) with the sparam bench's figure from the same run.
 
 Planted faults
 --------------

@@ -48,54 +48,19 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with i
 
 ## Model
 
-`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression and intercept. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from a single-tone describing gain, which leaves out the products of the 10 MHz difference tone, and reads 1.0 to 2.4 dB above the two-tone bench over the four corners (-2.8 against -4.1 dBm at typ, whole run below, extracted blocks and macro), so the intercept rows are judged on the two-tone bench only (see the datasheet). `make model-sweep` records the model against supply and temperature.
+`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from two-tone runs of the same blocks, once with the source nodes' common mode held and once on the source network, whose output products it splits into the terms of the pair, the buffer, the source common mode and the source node's feedback. The same bench runs the two-tone bench's deck on the whole macro, and the project's row model_iip3 holds the model's intercept to within 2 dB of it. In the whole run named under Results the model's intercept lies 0.04 to 0.19 dB from the two-tone of the whole macro (-4.02 against -4.06 dBm at typ, blocks and macro extracted), and the buffer's term is the largest at every corner, 2.0 to 2.7 dB under the sum, with the source common mode's next at 6.5 to 12 dB under it. `make model-sweep` records the model against supply and temperature.
 
 ## Views
 
-Two views of the macro are made from the model for the receiver's integration. `make views` runs the model bench at the four corners and writes `views/skirl_params.vh`, which is committed and which both views include. It holds, for each corner (index 0 typ, 1 slow_hot, 2 slow_cold, 3 fast_cold), the model's gain at 2.44 GHz and the supply current with the reference pin at every code, the vdd current in power-down, the code that the trim step chooses, and the fits that the Verilog-A view needs. The model bench prints the band gain and the input impedance at the trimmed code for those fits.
+Three views are made for a receiver's own design work, and the datasheet's section Views tells how to use them.
 
-`views/skirl.va` is a behavioural model of the whole top level (module skirl_view, pins in the order of the skirl subcircuit), compiled by OpenVAF with `make view` into build/skirl_view.osdi. A deck loads it with `pre_osdi` in its control section and places it as a device of `.model NAME skirl_view corner=C`. Its integer parameter corner selects the tables.
+- `views/skirl.va`, a Verilog-A behavioural view of the whole macro (input match, band-shaped gain against trim code, third-order nonlinearity and compression, noise, output drive, supply current and power-down), compiled by OpenVAF with `make view` into build/skirl_view.osdi.
+- `views/skirl_pins.sv`, a SystemVerilog model of the pins (pwrdn and the trim code in, the gain in dB and the supply current out as reals, NaN and an x flag on an unknown input level) for the receiver's logic.
+- Touchstone files of the extracted macro at each corner and at the trimmed code, written by `make touchstone` into build/ with scikit-rf (not committed).
 
-| Part | Form | Taken from |
-|---|---|---|
-| Input | per side, a series coil into a conductance and a capacitance to vss | the model's input impedance at the trimmed code, 2.40 to 2.48 GHz |
-| Gain | a second-order band-pass on the port voltage, scaled at 2.44 GHz to the table's gain at the pins' code | the model's band gain at the trimmed code, and the gain table |
-| Large signal | a cubic that gives the intercept, held at its peak, under a tanh limit that places the one-tone 1 dB point | model_iip3_dbm and p1db_dbm |
-| Noise | a noise voltage in series with the port voltage | the model's noise figure at every code, in the gain fixture's source |
-| Outputs | each output at vdd - 0.55 V (vdd - 0.19 V in power-down) behind 100 ohm, the gain raised by what 100 ohm loses into 150 fF at 2.44 GHz | parameters drop, drop_pd, rout and cload |
-| Trim and pwrdn | each pin compared with vdd/2, smoothed over 20 mV, trim3 the most significant bit | |
-| Supply | the table's current at the code from vdd to vss, less the reference pin's own current, or the power-down current | the supply table |
-| Reference pin | 25 kohm to vss, 500 ohm in power-down | parameters riref and riref_pd |
+Both the Verilog-A view and the pin model include `views/skirl_params.vh`, which `make views` generates from the model bench at the four corners and which is committed. The command bench view compares the Verilog-A view with the extracted macro in the gain fixture at each corner, and the command bench pins runs the pin model in Icarus against the parameter file.
 
-The input impedance, the band shape, the intercept and the compression point are those of the trimmed code at every code. The view's contributions make no noise apart from the port noise.
-
-The command bench view (`python3 -m skirl.view`) places the view and the extracted macro in the gain fixture at each corner, both at the code that the transistors' trim step chooses, and prints both sides' figures and their differences. The project's rows hold the view within 0.5 dB of the transistors in gain at 2.44 GHz, 1 dB at 2.40 and 2.48 GHz, 3 dB in the worst S11 from 2.40 to 2.48 GHz (from the fixture's differential source, DC blocks included), 0.5 dB in NF, 2 dB in the two-tone intercept of the stronger product, and 5 % in supply current, running and in power-down. The supply currents agree exactly, because the table is read from the same operating point in the same fixture.
-
-| Difference, view against transistors | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| trim code | 6 | 7 | 7 | 9 |
-| gain at 2.44 GHz (dB) | 0.026 | 0.18 | 0.12 | 0.20 |
-| gain at 2.40 GHz (dB) | 0.087 | 0.13 | 0.079 | 0.22 |
-| gain at 2.48 GHz (dB) | 0.027 | 0.22 | 0.16 | 0.16 |
-| worst S11 (dB) | 0.65 | 2.65 | 0.47 | 0.0002 |
-| NF (dB) | 0.17 | 0.23 | 0.19 | 0.12 |
-| IIP3 (dB) | 1.20 | 1.04 | 2.35 | 1.66 |
-| supply current (%) | 0 | 0 | 0 | 0 |
-| power-down current (%) | 1.6 | 1.9 | 0.08 | 0.09 |
-
-These come from `signoff sim signoff/skirl.toml view --corner C` at each corner, one at a time, with the extracted macro. The intercept row misses at slow_cold (view -0.84 dBm against -3.18 dBm) and is listed in `signoff/pending`: the view follows the model's intercept within 0.06 dB, and the model's single-tone intercept reads high against the two-tone bench.
-
-`views/skirl_pins.sv` models the macro's pins for the digital team. Its parameter CORNER selects the tables.
-
-| Port | Direction | Type | Description |
-|---|---|---|---|
-| pwrdn | input | logic | 1 turns the macro off |
-| trim3, trim2, trim1, trim0 | input | logic | trim code, trim3 the most significant bit |
-| gain_db | output | real | the model's gain at 2.44 GHz at the code, -inf in power-down |
-| supply_ma | output | real | supply current with the reference pin at the code, or the power-down vdd current, in mA |
-| known | output | logic | 1 when every input is 0 or 1 |
-
-An x or z on any input, in either mode, sets both reals to NaN and known to x. The command bench pins (`python3 -m skirl.pins`) compiles the model with a testbench in Icarus (`iverilog -g2012`), runs all 16 codes in both modes and each input at x and at z, at all four corners, and counts the cases that differ from the parameter file as Python reads it. The project's row pin_model holds that count at 0.
+In the whole run named under Results (the Verilog-A view against the extracted macro, at the code that the transistors' trim step chose), the view's gain lies 0.03 to 0.20 dB from the transistors' at 2.44 GHz and 0.03 to 0.22 dB at 2.40 and 2.48 GHz, its worst S11 0.0002 to 2.65 dB (slow_hot), its NF 0.12 to 0.23 dB and its IIP3 0.03 to 0.21 dB. The supply currents agree exactly in both modes, because the view's table holds the same operating points of the macro in the same fixture. The pin model differed from the parameter file in none of its 200 cases. The typical Touchstone file's differential S11 at 2.44 GHz reads back within 0.001 dB of the sparam bench's figure from the same run (`tests/test_touchstone.py`).
 
 ## Layout
 
@@ -113,9 +78,9 @@ The schematics are written in the drawn units, so that LVS compares device for d
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/skirl.toml` of commit 1375c56, made on 2026-12-24 with `make layout lef rules` run before it, whose last line was SIGNOFF PASS (28 of 28 spec items, 3 of 3 planted faults). The runs of `signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml` and `signoff/skirl_macro.toml` of the same commit also ended SIGNOFF PASS. They were made with the kit ihp-sg13g2 (which states no revision; its model and rule files hash to 04ef5895236b), ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (Python module 0.30.12) and signoff 1.6c. No circuit, layout script, bench or configuration of the sign-off changed after that commit.
+The figures below come from one whole `signoff run signoff/skirl.toml` of commit e8402cb, made on 2026-12-24 by `.ci/run` in the working copy (layout, LEF, Touchstone files, tests, rules and the Verilog-A view before it), whose last line was SIGNOFF PASS (38 of 38 spec items, 3 of 3 planted faults). The runs of `signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml` and `signoff/skirl_macro.toml` of the same commit also ended SIGNOFF PASS. They were made with the kit ihp-sg13g2 (which states no revision; its model and rule files hash to 04ef5895236b), ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (Python module 0.30.12) and signoff 1.6c. No circuit, layout script, bench, view or configuration of the sign-off changed after that commit.
 
-Every bench that holds the whole macro simulates the macro's capacitance-only extraction, with the coils, the lead resistors and the outside wire estimates of the top level. The sign-off's own tables call these figures "schematic", because the coils have no layout, so the netlist column names the extraction. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction, and the rows model_gain, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the blocks' extractions. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks. Stretch rows gate nothing.
+Every bench that holds the whole macro simulates the macro's capacitance-only extraction, with the coils, the lead resistors and the outside wire estimates of the top level. The sign-off's own tables call these figures "schematic", because the coils have no layout, so the netlist column names the extraction. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction, and the rows model_gain, model_iip3, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the blocks' extractions. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks. Stretch rows gate nothing.
 
 | row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
@@ -143,6 +108,7 @@ Every bench that holds the whole macro simulates the macro's capacitance-only ex
 | code_tone | none (stretch) |  | 6 | 7 | 7 | 9 | schematic, skirl_macro extracted |
 | cm_decay | ≤ 1 | mV | 0.2471 | 0.223 | 0.2039 | 0.2103 | schematic, skirl_macro extracted |
 | trim_step | ≥ 0.05 | dB | 0.1119 | 0.1128 | 0.1137 | 0.1045 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
+| model_iip3 | ≤ 2 | dB | 0.03929 | 0.1275 | 0.0563 | 0.1895 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
 | power_aim | ≤ 3.3 | mW | 3.215 |  |  |  | schematic, skirl_macro extracted |
 | power_fast | ≤ 4.5 | mW |  |  |  | 4.122 | schematic, skirl_macro extracted |
 | nf_margin | ≤ 5.8 | dB |  | 5.769 |  |  | schematic, skirl_macro extracted |
@@ -156,6 +122,15 @@ Every bench that holds the whole macro simulates the macro's capacitance-only ex
 | wake_time | ≤ 500 | ns | 129.8 | 147.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
 | wake_aim | ≤ 200 (stretch) | ns | 129.8 | 147.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
 | pd_iref | ≥ 0 | V | 0.007038 | 0.009837 | 0.008347 | 0.005627 | schematic, skirl_macro extracted |
+| view_gain | ≤ 0.5 | dB | 0.0261 | 0.1794 | 0.1236 | 0.195 | schematic, skirl_macro extracted |
+| view_band_low | ≤ 1 | dB | 0.0866 | 0.1274 | 0.0785 | 0.2241 | schematic, skirl_macro extracted |
+| view_band_high | ≤ 1 | dB | 0.0273 | 0.2173 | 0.1585 | 0.1582 | schematic, skirl_macro extracted |
+| view_s11 | ≤ 3 | dB | 0.6543 | 2.649 | 0.4662 | 0.0002 | schematic, skirl_macro extracted |
+| view_nf | ≤ 0.5 | dB | 0.174 | 0.2344 | 0.188 | 0.1179 | schematic, skirl_macro extracted |
+| view_iip3 | ≤ 2 | dB | 0.1275 | 0.02877 | 0.06778 | 0.2065 | schematic, skirl_macro extracted |
+| view_supply | ≤ 5 | % | 0 | 0 | 0 | 0 | schematic, skirl_macro extracted |
+| view_pd | ≤ 5 | % | 0 | 0 | 0 | 0 | schematic, skirl_macro extracted |
+| pin_model | ≤ 0 |  | 0 | 0 | 0 | 0 | configured |
 
 Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks.
 
@@ -163,7 +138,7 @@ Each drawn block's configuration found no DRC violation and an LVS match (core 8
 
 The records under `runs/` were made from the same circuits and name their commit, the kit and the tools. The gain moves 2.20 dB/V with the code held (runs/supply.md), and 300 mismatch draws at slow_hot trim to 13.47 to 13.81 dB (runs/mismatch_slow_hot.md). The two-tone at typ gives an IIP3 of -4.06 dBm at code 6, from the stronger product at 2.43 GHz (runs/twotone_extracted.md). Drawing the tank and buffer cost about 0.23 dB of buffer gain (its extracted outputs carry 25 fF each) and moved the tank, so Ct was cut from 18.6 to 17.6 um, which brought the codes back to those of the drawn core alone (6 at typ, 7 at slow_hot and slow_cold, 9 at fast_cold). The NF at slow_hot rose from 5.65 to 5.77 dB against the project's 5.8 dB, and the IIP3 fell from -2.7 to -4.1 dBm at typ against the project's -6 dBm. The crossings are in runs/crossings.md, the curves in runs/curves.md and the model against supply and temperature in runs/model_sweep.md. The key rows on the schematics and on the extraction of the same commit stand side by side in runs/layout_cost.md (`make layout-cost`): the extraction moves the trimmed gain by -0.11 to +0.14 dB, tilts the band by about 0.4 dB towards its lower edge, lowers mu by about 0.06 and the IIP3 by 1.5 to 1.9 dB, and the NF at slow_hot reads 0.29 dB lower on the extraction than on the schematics (the cause was not traced).
 
-Open items are in `signoff/pending`, which CI prints. It holds two items: the power-down current at the leakage crossing of ff and 85 C (1.91 uA at 1.32 V against 1 uA), with three attempts in runs/powerdown_leakage.md, and the Verilog-A view's intercept at slow_cold (see Views).
+Open items are in `signoff/pending`, which CI prints. It holds one item: the power-down current at the leakage crossing of ff and 85 C (1.91 uA at 1.32 V against 1 uA), with three attempts in runs/powerdown_leakage.md.
 
 ## Sign-off and tests
 
@@ -175,9 +150,11 @@ Set up a fresh machine and run the sign-off:
 
 Set up a fresh machine and run the tests:
 
-    make setup test
+    make setup touchstone test
 
-`make signoff` builds every layout and the LEF, measures them with `make rules`, and runs the configurations of the core, the tank block, the buffer and the macro (DRC, LVS, extraction, each block's own gain row, and the macro's LEF check) and then `signoff/skirl.toml` (every row of the specification, with the extracted macro). `.ci/run` runs the tests, prints the pending list, builds and measures the layouts, compiles the Verilog-A view, and fails unless all five configurations end SIGNOFF PASS or SIGNOFF OPEN.
+The tests read back a Touchstone file, so `make touchstone` (which builds the layout first) comes before them.
+
+`make signoff` builds every layout and the LEF, measures them with `make rules`, compiles the Verilog-A view, and runs the configurations of the core, the tank block, the buffer and the macro (DRC, LVS, extraction, each block's own gain row, and the macro's LEF check) and then `signoff/skirl.toml` (every row of the specification, with the extracted macro). `.ci/run` builds the layouts and the LEF, writes the Touchstone files, runs the tests, prints the pending list, measures the layouts, compiles the Verilog-A view, and fails unless all five configurations end SIGNOFF PASS or SIGNOFF OPEN.
 
 Records that CI does not make are kept under `runs/`, each with the command that made it. The line under each record's title names the date, the commit (and whether the tree held uncommitted changes), the kit's revision and the versions of ngspice, Magic, Netgen, KLayout and signoff, each asked of the tool itself. A record is not written when any of them cannot be read.
 
@@ -190,17 +167,19 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make crossings` | the shortest benches at the crossings of the corners, from `runs/crossings.toml` (runs/crossings.md) |
 | `make twotone-extracted` | the sign-off's two-tone bench at typ with the extracted macro: trim code, IIP3 and the spectrum lines from the bench's raw file (runs/twotone_extracted.md) |
 | `make curves` | gain and differential S11 against frequency at typ, and the noise figure against frequency at typ and slow_hot, from `runs/curves.toml` (runs/curves.md) |
-| `make model-sweep` | the model bench at typ against supply and against temperature, with the code held (runs/model_sweep.md) |
+| `make model-sweep` | the model bench at typ against supply and against temperature, with the code held, and the model at every code (runs/model_sweep.md) |
+| `make views` | the model bench at the four corners, into the views' parameter file (views/skirl_params.vh) |
+| `make view` | compiles the Verilog-A view with OpenVAF (build/skirl_view.osdi) |
+| `make touchstone` | the four-port S-parameters of the extracted macro at each corner (build/skirl_CORNER.s4p) |
 | `make trimmed` | the trim bench with 20 mismatch draws at each corner, every draw's code and gains (runs/trimmed_gain.md) |
 | `make current` | supply current at every code and corner, from the operating point of the current bench (runs/supply_current.md) |
 | `make physical` | verdict, DRC count, LVS counts, area, wiring and the capacitance of each RF net of the core, tank, buffer and macro, from the last whole sign-off run of each, and the lead resistances of the macro's GDS (runs/physical.md) |
 | `make layout-cost` | the key figures at the corners where they are judged, on the schematics and on the extraction, with their difference (runs/layout_cost.md) |
-| `make views` | runs the model bench at the four corners and writes the views' parameter file, `views/skirl_params.vh` |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
 `make rules` measures two layout rules on each block's GDS and the macro's with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. It then runs `python3 -m layout.leads` on the macro (see Layout).
 
-The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, its reading of block-bench output and of the top level's coils and leads, the records' provenance line, and the parsing of sign-off reports, extracted netlists and `signoff sim` output) and the lead resistances of `layout/leads.py`, checked on small GDS files with hand answers, are product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
+The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, its reading of block-bench output and of the top level's coils and leads, the model's split of the two-tone products, the records' provenance line, the views' parameter file and its generator, the view and pin benches' comparisons, the Touchstone writer, and the parsing of sign-off reports, extracted netlists and `signoff sim` output) and the lead resistances of `layout/leads.py`, checked on small GDS files with hand answers, are product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 
 ## Files
 
@@ -208,7 +187,7 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 |---|---|
 | cells/ | one subcircuit a block, the macro of the drawn blocks, and the top level with the coils |
 | benches/ | ngspice decks, the shared fixture, the trim step |
-| skirl/ | measurement code, the trim procedure, the model, the code sweep, the records and the results table |
+| skirl/ | measurement code, the trim procedure, the model, the code sweep, the records and the results table, the views' generator and benches, the Touchstone writer |
 | layout/ | the Magic scripts of the core, the tank block, the buffer and the macro, their shared helpers, the LEF script, the plot script, the rule measurement and the lead resistance |
 | signoff/ | the locked limits copies, the five configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
