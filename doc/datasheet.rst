@@ -1195,7 +1195,7 @@ The model against trim code at typ, 27 C and 1.20 V, with its large-signal and t
      - -14.3
      - -5.3
 
-The model's noise figure reads 0.18 to 0.25 dB below the transistors over the four corners (5.52 against 5.77 dB at slow_hot and 5.13 against 5.31 dB at typ, model bench and noise bench of the whole run). Its intercept lies 0.04 to 0.19 dB from the two-tone of the whole macro at the four corners (-4.02 against -4.06 dBm at typ, -3.24 against -3.18 dBm at slow_cold), and 0.0 to 0.1 dB from it against supply and temperature at typ. The buffer sets the intercept at every corner: its term lies 2.0 to 2.7 dB under the sum of the four at the stronger product (2.43 GHz), the source common mode's 6.5 to 12.1 dB under it, the pair's own 14.6 to 19.4 dB and the source node's feedback 14.9 to 20.4 dB. The source common mode's term is largest at slow_cold, where its 10 MHz line on the source nodes is 527 uV against 406 uV at typ. The terms add at 2.43 GHz and partly cancel at 2.46 GHz, so the intercepts of the two products differ by 0.9 to 1.8 dB in the model and 0.9 to 1.9 dB in the two-tone. Against code the intercept falls from -2.7 dBm at code 0 to -5.3 dBm at code 15, because the buffer, whose current does not move with the code, sees a larger drain swing at the higher codes. The compression point is set by the buffer too: its output falls 1 dB below its small-signal gain near 0.27 V per side and saturates near 0.59 V per side (large-signal bench of the whole run at typ, code 6).
+The model's noise figure reads 0.18 to 0.25 dB below the transistors over the four corners (5.52 against 5.77 dB at slow_hot and 5.13 against 5.31 dB at typ, model bench and noise bench of the whole run, the model on the blocks' extractions and the transistors on the extracted macro, as for every figure of this paragraph). Its intercept lies 0.04 to 0.19 dB from the two-tone of the whole macro at the four corners (-4.02 against -4.06 dBm at typ, -3.24 against -3.18 dBm at slow_cold), and 0.0 to 0.1 dB from it against supply and temperature at typ. The buffer sets the intercept at every corner: its term lies 2.0 to 2.7 dB under the sum of the four at the stronger product (2.43 GHz), the source common mode's 6.5 to 12.1 dB under it, the pair's own 14.6 to 19.4 dB and the source node's feedback 14.9 to 20.4 dB. The source common mode's term is largest at slow_cold, where its 10 MHz line on the source nodes is 527 uV against 406 uV at typ. The terms add at 2.43 GHz and partly cancel at 2.46 GHz, so the intercepts of the two products differ by 0.9 to 1.8 dB in the model and 0.9 to 1.9 dB in the two-tone. Against code the intercept falls from -2.7 dBm at code 0 to -5.3 dBm at code 15, because the buffer, whose current does not move with the code, sees a larger drain swing at the higher codes. The compression point is set by the buffer too: its output falls 1 dB below its small-signal gain near 0.27 V per side and saturates near 0.59 V per side (large-signal bench of the whole run at typ, code 6).
 
 Views
 -----

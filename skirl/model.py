@@ -12,7 +12,6 @@ the drain, and the follower drives the mixer gates.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,7 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from skirl import rawfile, spectrum, twotone
+from skirl import rawfile, spectrum, spice, twotone
 from skirl.trim import CODES, FIXTURE, bench_environment
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -296,40 +295,16 @@ def echo_complex(key, *names):
     return "\n".join(lines)
 
 
-@dataclass
-class Run:
-    process: subprocess.Popen
-    deck: Path
-
-
 def start_deck(folder, name, text):
-    deck = Path(folder) / f"model_{name}.sp"
-    deck.write_text(text)
-    # ngspice's notes go to stderr, apart, because a note can land inside an echoed line
-    with open(deck.with_suffix(".log"), "w") as output, open(deck.with_suffix(".err"), "w") as errors:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=errors)
-    return Run(process, deck)
+    return spice.start(Path(folder) / f"model_{name}.sp", text)
 
 
 def finish_deck(run):
-    code = run.process.wait()
-    log = run.deck.with_suffix(".log")
-    notes = run.deck.with_suffix(".err")
-    text = log.read_text()
-    if code != 0 or re.search(r"(?m)^Error", text + notes.read_text()):
-        raise ModelError(f"ngspice failed on {run.deck}, see {log} and {notes}")
-    return text
+    return spice.finish(run, ModelError)
 
 
 def run_deck(folder, name, text):
     return finish_deck(start_deck(folder, name, text))
-
-
-def stop_decks(runs):
-    for run in runs:
-        if run.process.poll() is None:
-            run.process.kill()
-            run.process.wait()
 
 
 def parse(text, name, keys, points, bench):
@@ -553,7 +528,7 @@ def run_twotone(folder, common, top, amplitudes):
                 finish_deck(run)
                 found.setdefault(code, {})[name] = read_tones(Path(folder) / raw)
         finally:
-            stop_decks(run for _, run in runs.values())
+            spice.stop(run for _, run in runs.values())
     return found
 
 
@@ -870,7 +845,7 @@ def main(argv=None):
             result.update(currents)
             measured = read_macro_twotone(transistors)
         finally:
-            stop_decks([transistors])
+            spice.stop([transistors])
         result["iip3_dbm"] = measured["iip3_dbm"]
         result["iip3_error_db"] = abs(result["model_iip3_dbm"] - measured["iip3_dbm"])
     except (ModelError, ValueError, np.linalg.LinAlgError) as error:

@@ -416,19 +416,31 @@ def cell(value, fmt):
     return fmt.format(value)
 
 
-def command_figures(path):
-    """Every name = value line of a command bench's log."""
+def figures_in(text, source):
+    """Every name = value line of a command bench's output, each name once."""
     figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", line.strip())
+        if match is None:
+            raise RecordError(f"{source}:{number}: unreadable line {line.strip()!r}")
+        name, value = match.groups()
+        if name in figures:
+            raise RecordError(f"{source}:{number}: {name} printed twice")
+        figures[name] = float(value)
+    if not figures:
+        raise RecordError(f"{source}: no figures")
+    return figures
+
+
+def command_figures(path):
+    """Every figure of a command bench's log."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}") from None
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", line.strip())
-        if match is None:
-            raise RecordError(f"{path}: unreadable line {line!r}")
-        figures[match.group(1)] = float(match.group(2))
-    return figures
+    return figures_in(text, path)
 
 
 def model_runs(setting, values):

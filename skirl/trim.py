@@ -8,11 +8,12 @@ temperature.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from skirl import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "benches" / "trim.inc"
@@ -79,18 +80,9 @@ end
 
 
 def simulate(folder, header, netlist):
-    deck = Path(folder) / "trim_sweep.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, tester_vdd=TESTER_VDD,
-                                tester_temp=TESTER_TEMP, codes=" ".join(map(str, range(CODES)))))
-    log = Path(folder) / "trim_sweep.log"
-    notes = Path(folder) / "trim_sweep.err"
-    # ngspice's notes go to stderr, apart, because a note can land inside an echoed line
-    with open(log, "w") as output, open(notes, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=errors)
-    text = log.read_text()
-    if done.returncode != 0 or re.search(r"(?m)^Error", text + notes.read_text()):
-        raise TrimError(f"ngspice failed on {deck}, see {log} and {notes}")
-    return parse(text)
+    text = DECK.format(header=header, netlist=netlist, root=ROOT, tester_vdd=TESTER_VDD, tester_temp=TESTER_TEMP,
+                       codes=" ".join(map(str, range(CODES))))
+    return parse(spice.run(Path(folder) / "trim_sweep.sp", text, TrimError))
 
 
 def parse(text):

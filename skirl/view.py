@@ -2,14 +2,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from skirl import band, rawfile, twotone
+from skirl import band, rawfile, spice, twotone
 from skirl.trim import bench_environment
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,10 +115,6 @@ set filetype=binary
 write twotone.raw time vin vout
 """
 
-FAILURE = re.compile(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
-                     r"unable to open|is not available or has zero length")
-
-
 def deck_text(kind, analysis, header, netlist, corner, code=None):
     """One deck: the transistors or the view, small signal or two tones."""
     source, analyses = (SMALL_SOURCE, SMALL) if analysis == "small" else (TWOTONE_SOURCE, TWOTONE)
@@ -133,22 +128,10 @@ def deck_text(kind, analysis, header, netlist, corner, code=None):
 
 
 def run_deck(folder, name, text):
-    """Run a deck in a folder of its own and return its log."""
+    """Run a deck in a folder of its own, since each two-tone deck writes twotone.raw, and return its log."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
-    deck = place / f"{name}.sp"
-    deck.write_text(text)
-    log = place / f"{name}.log"
-    notes = place / f"{name}.err"
-    # ngspice's notes go to stderr, apart, because a note can land inside an echoed line
-    with open(log, "w") as output, open(notes, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, stdout=output, stderr=errors)
-    text = log.read_text()
-    failure = FAILURE.search(text + notes.read_text())
-    if done.returncode != 0 or failure:
-        reason = f"status {done.returncode}" if failure is None else repr(failure.group(0).strip())
-        raise ViewBenchError(f"ngspice failed on {deck} ({reason}), see {log} and {notes}")
-    return text
+    return spice.run(place / f"{name}.sp", text, ViewBenchError)
 
 
 def echoed(text, name, points, source):
