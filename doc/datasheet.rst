@@ -1554,7 +1554,7 @@ Verilog-A view
 
 The input impedance, the band shape, the intercept and the compression point are those of the trimmed code at every code. The low-gain tables come from the model bench with the tank block's lowgain pin at vdd and the whole macro's decks in the mode, after the normal mode's trim step. In that mode the model's single-tone P1dB (-1.3 to 5.0 dBm over the corners, ``make views``) lies well above the compression bench's transistors (near -8 dBm), because the model's large-signal bench drives the source nodes from ideal sources and so leaves out the compression at the source node, which sets the mode's 1 dB point. Its fit then stops at the mildest limit of its grid, and the view's one-tone 1 dB point in the mode reads -6.8 to -5.6 dBm. No row holds the view's or the model's P1dB in the low-gain mode, and the gap was not mended. The view's only noise is its port noise. The supply currents come from the same operating points of the macro in the same fixture as the comparison below reads, so their agreement shows only that the view applies the table at the right code.
 
-The command bench view places the view and the extracted macro in the gain fixture at each corner, both at the code that the transistors' trim step chooses, and runs the AC, noise and two-tone decks on both. The project's rows hold the differences below. Figures from the whole run named in Electrical characteristics, in the normal mode and then in the low-gain mode, where the rows view_lowgain_gain, view_lowgain_s11 and view_lowgain_nf hold the gain, S11 and NF (extracted macro against the view):
+The command bench view places the view and the extracted macro in the gain fixture at each corner, both at the code that the transistors' trim step chooses, and runs the AC and noise decks on both and the two-tone deck on the view. The project's rows hold the differences below. The view's intercept is held to the one written in its parameter file for the corner (row view_iip3, 0.5 dB), and the model bench holds that one to the macro's own two-tone (row fitted_iip3, 1.5 dB), so the macro's two-tone is not run a third time at each corner. Figures from the whole run named in Electrical characteristics, in the normal mode and then in the low-gain mode, where the rows view_lowgain_gain, view_lowgain_s11 and view_lowgain_nf hold the gain, S11 and NF (extracted macro against the view):
 
 .. list-table::
    :header-rows: 1

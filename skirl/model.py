@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from skirl import rawfile, spectrum, spice, twotone
+from skirl import rawfile, spectrum, spice, twotone, views
 from skirl.trim import CODES, FIXTURE, PORT_CURRENT, TrimError, bench_environment, gain_mode
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -837,6 +837,14 @@ def figures(blocks, code, macro):
     return result
 
 
+def fitted_intercept(corner, lowgain):
+    """The two-tone intercept of the view's parameter file for this corner and mode."""
+    try:
+        return float(views.read_params(views.OUTPUT.read_text())[f"SKIRL_VA_IIP3_DBM_{views.table_index(corner, lowgain)}"])
+    except (OSError, views.ViewError, KeyError, ValueError) as error:
+        raise ModelError(f"{views.OUTPUT.name} gives no intercept for {corner!r}: {error}") from None
+
+
 def corner_temperature():
     try:
         return float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -866,6 +874,9 @@ def main(argv=None):
             spice.stop([transistors])
         result["iip3_dbm"] = measured["iip3_dbm"]
         result["iip3_error_db"] = abs(result["model_iip3_dbm"] - measured["iip3_dbm"])
+        # the intercept that the view's parameter file was fitted to, which the view bench holds the view to
+        result["fitted_iip3_dbm"] = fitted_intercept(os.environ.get("SIGNOFF_CORNER", ""), lowgain)
+        result["fitted_iip3_error_db"] = abs(result["fitted_iip3_dbm"] - measured["iip3_dbm"])
     except (ModelError, TrimError, ValueError, np.linalg.LinAlgError) as error:
         sys.exit(f"model: {error}")
     for name, value in result.items():

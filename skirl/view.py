@@ -1,4 +1,8 @@
-"""The Verilog-A view against the extracted macro in the gain fixture, as a signoff command bench."""
+"""The Verilog-A view against the extracted macro in the gain fixture, as a signoff command bench.
+
+The small-signal figures of the view are held to the transistors' own at the trimmed code. The view's two-tone
+intercept is held to the intercept that its parameter file was fitted to, and the model bench holds that one to the
+transistors' two-tone, so the macro's transistor two-tone runs once in each of those two benches and not here."""
 
 import os
 import re
@@ -10,10 +14,12 @@ import numpy as np
 
 from skirl import band, rawfile, spice, twotone
 from skirl.trim import PORT_CURRENT, TrimError, bench_environment, gain_mode
+from skirl.views import ViewError, read_params, table_index
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "skirl_view.osdi"
-SOURCES = (ROOT / "views" / "skirl.va", ROOT / "views" / "skirl_params.vh")
+PARAMS = ROOT / "views" / "skirl_params.vh"
+SOURCES = (ROOT / "views" / "skirl.va", PARAMS)
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 PINS = "inp inn outp outn iref trim3 trim2 trim1 trim0 pwrdn lowgain vdd vss"
 MATCH_BAND = (2.40e9, 2.48e9)
@@ -27,7 +33,6 @@ QUANTITIES = (
     ("gain_high_db", "band_high_error_db"),
     ("s11_db", "s11_error_db"),
     ("nf_db", "nf_error_db"),
-    ("iip3_dbm", "iip3_error_db"),
     ("supply_ma", "supply_error_pct"),
     ("pd_ua", "pd_error_pct"),
 )
@@ -202,6 +207,16 @@ def stale(target, sources):
     return any(source.stat().st_mtime > built for source in sources)
 
 
+def fitted_intercept(corner, lowgain):
+    """The two-tone intercept that the parameter file's table for this corner and mode was fitted to."""
+    try:
+        params = read_params(PARAMS.read_text())
+        name = f"SKIRL_VA_IIP3_DBM_{table_index(corner, lowgain)}"
+        return float(params[name])
+    except (OSError, ViewError, KeyError, ValueError) as error:
+        raise ViewBenchError(f"{PARAMS.name} gives no intercept for {corner}: {error}") from None
+
+
 def measure(folder, header, netlist, corner, lowgain=0):
     if corner not in CORNERS:
         raise ViewBenchError(f"the view has no corner {corner!r}, only {', '.join(CORNERS)}")
@@ -210,15 +225,10 @@ def measure(folder, header, netlist, corner, lowgain=0):
     if stale(OSDI, SOURCES):
         raise ViewBenchError(f"{OSDI} is older than its sources; build it with make view")
 
-    with ThreadPoolExecutor(JOBS) as pool:
-        small = pool.submit(run_deck, folder, "transistors_small",
-                            deck_text("transistors", "small", header, netlist, corner, lowgain=lowgain))
-        pool.submit(run_deck, folder, "transistors_twotone",
-                    deck_text("transistors", "twotone", header, netlist, corner, lowgain=lowgain)).result()
-        small = small.result()
+    small = run_deck(folder, "transistors_small", deck_text("transistors", "small", header, netlist, corner,
+                                                            lowgain=lowgain))
     code = trim_code(small, "transistors_small")
     transistors = small_figures(small, "transistors_small")
-    transistors["iip3_dbm"] = twotone_intercept(Path(folder) / "transistors_twotone")
 
     with ThreadPoolExecutor(JOBS) as pool:
         small = pool.submit(run_deck, folder, "view_small", deck_text("view", "small", header, netlist, corner, code, lowgain))
@@ -226,8 +236,13 @@ def measure(folder, header, netlist, corner, lowgain=0):
                     deck_text("view", "twotone", header, netlist, corner, code, lowgain)).result()
         small = small.result()
     view = small_figures(small, "view_small")
-    view["iip3_dbm"] = twotone_intercept(Path(folder) / "view_twotone")
-    return code, compare(transistors, view)
+    result = compare(transistors, view)
+
+    fitted = fitted_intercept(corner, lowgain)
+    result["fitted_iip3_dbm"] = fitted
+    result["view_iip3_dbm"] = twotone_intercept(Path(folder) / "view_twotone")
+    result["iip3_fitted_error_db"] = abs(result["view_iip3_dbm"] - fitted)
+    return code, result
 
 
 def main():

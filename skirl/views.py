@@ -44,6 +44,13 @@ class ViewError(RuntimeError):
     pass
 
 
+def table_index(corner, lowgain=0):
+    """The parameter file's table of a corner in a gain mode."""
+    if corner not in CORNERS:
+        raise ViewError(f"the parameter file has no corner {corner!r}, only {', '.join(CORNERS)}")
+    return TABLES.index((corner, MODES[1 if lowgain else 0]))
+
+
 def run_name(corner, mode):
     return f"views_{corner}" if mode == "normal" else f"views_{corner}_{mode}"
 

@@ -8,7 +8,7 @@ NAMES = [name for name, _ in view.QUANTITIES]
 
 def sides(**changes):
     transistors = dict.fromkeys(NAMES, 1.0)
-    transistors.update(gain_db=14.3, gain_low_db=14.4, gain_high_db=14.1, s11_db=-21.6, nf_db=5.3, iip3_dbm=-4.1,
+    transistors.update(gain_db=14.3, gain_low_db=14.4, gain_high_db=14.1, s11_db=-21.6, nf_db=5.3,
                        supply_ma=2.68, pd_ua=0.0411)
     other = dict(transistors)
     other.update(changes)
@@ -16,11 +16,10 @@ def sides(**changes):
 
 
 def test_differences_in_db_and_percent():
-    transistors, other = sides(gain_db=14.0, s11_db=-24.6, iip3_dbm=-2.8, supply_ma=2.814, pd_ua=0.0411 * 0.9)
+    transistors, other = sides(gain_db=14.0, s11_db=-24.6, supply_ma=2.814, pd_ua=0.0411 * 0.9)
     result = view.compare(transistors, other)
     assert result["gain_error_db"] == pytest.approx(0.3)
     assert result["s11_error_db"] == pytest.approx(3.0)
-    assert result["iip3_error_db"] == pytest.approx(1.3)
     assert result["supply_error_pct"] == pytest.approx(5.0)
     assert result["pd_error_pct"] == pytest.approx(10.0)
     assert result["nf_error_db"] == 0
@@ -36,6 +35,20 @@ def test_differences_do_not_depend_on_the_order():
     assert forward["supply_error_pct"] == pytest.approx(100 * 0.32 / 2.68)
     assert backward["supply_error_pct"] == pytest.approx(100 * 0.32 / 3.0)
     assert backward["view_gain_db"] == 14.3 and backward["transistors_gain_db"] == 14.8
+
+
+def test_fitted_intercept_of_each_table():
+    # the view is held to the intercept of its own table, read from the committed parameter file
+    params = view.read_params(view.PARAMS.read_text())
+    for corner in view.CORNERS:
+        for lowgain in (0, 1):
+            name = f"SKIRL_VA_IIP3_DBM_{view.table_index(corner, lowgain)}"
+            assert view.fitted_intercept(corner, lowgain) == float(params[name])
+
+
+def test_no_table_for_an_unknown_corner():
+    with pytest.raises(view.ViewBenchError, match="typical"):
+        view.fitted_intercept("typical", 0)
 
 
 def test_missing_figure_fails():

@@ -56,7 +56,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with i
 
 ## Model
 
-`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from two-tone runs of the same blocks, once with the source nodes' common mode held and once on the source network, whose output products it splits into the terms of the pair, the buffer, the source common mode and the source node's feedback. The same bench runs the two-tone bench's deck on the whole macro, and the project's row model_iip3 holds the model's intercept to within 2 dB of it. In the whole run named under Results the model's intercept lies 0.04 to 0.19 dB from the two-tone of the whole macro (-4.02 against -4.06 dBm at typ, blocks and macro extracted), and the buffer's term is the largest at every corner, 2.0 to 2.7 dB under the sum, with the source common mode's next at 6.5 to 12 dB under it. `make model-sweep` records the model against supply and temperature. With a row's lowgain setting the model bench runs its blocks with the tank's shunt switched in, which gives the views their low-gain tables; its single-tone P1dB in that mode lies far above the transistors', because its large-signal bench holds the source nodes, and no row holds it (see the datasheet's Views).
+`skirl/model.py` models the macro from block benches that its command bench (model in `signoff/skirl.toml`) runs at each corner through the sign-off's header and netlist: the core as a two-port between its source and drain nodes at every code (with its pair current, gate boost and short-circuit noise), the tank and La alone, the buffer with its gate loads, and the core on its tank and buffer at large signal. The design equations join them into the port-to-source step-up of La, the drain step-up and the buffer's gain, the noise figure with one line for each source, S11, and the input compression. The same bench simulates the whole macro at the trimmed code, and the row model_gain holds the model's gain to within 0.5 dB of it. The project's row trim_step holds the model's least gain step between neighbouring codes at 0.05 dB, so that the trim table keeps its order, and the planted trim-weight fault fails it. The model's intercept comes from two-tone runs of the same blocks, once with the source nodes' common mode held and once on the source network, whose output products it splits into the terms of the pair, the buffer, the source common mode and the source node's feedback. The same bench runs the two-tone bench's deck on the whole macro, and the project's row model_iip3 holds the model's intercept to within 2 dB of it. The row fitted_iip3 holds the intercept written in the views' parameter file for that corner to within 1.5 dB of the same run, so that the view bench need not run the macro's two-tone again. In the whole run named under Results the model's intercept lies 0.04 to 0.19 dB from the two-tone of the whole macro (-4.02 against -4.06 dBm at typ, blocks and macro extracted), and the buffer's term is the largest at every corner, 2.0 to 2.7 dB under the sum, with the source common mode's next at 6.5 to 12 dB under it. `make model-sweep` records the model against supply and temperature. With a row's lowgain setting the model bench runs its blocks with the tank's shunt switched in, which gives the views their low-gain tables; its single-tone P1dB in that mode lies far above the transistors', because its large-signal bench holds the source nodes, and no row holds it (see the datasheet's Views).
 
 ## Views
 
@@ -66,7 +66,7 @@ Three views are made for a receiver's own design work, and the datasheet's secti
 - `views/skirl_pins.sv`, a SystemVerilog model of the pins (pwrdn, lowgain and the trim code in, the gain in dB and the supply current out as reals, NaN and an x flag on an unknown input level) for the receiver's logic.
 - Touchstone files of the extracted macro at each corner in both modes and at the trimmed code, written by `make touchstone` into build/ with scikit-rf (not committed).
 
-Both the Verilog-A view and the pin model include `views/skirl_params.vh`, which `make views` generates from the model bench at the four corners in both modes and which is committed. The command bench view compares the Verilog-A view with the extracted macro in the gain fixture at each corner, and the command bench pins runs the pin model in Icarus against the parameter file.
+Both the Verilog-A view and the pin model include `views/skirl_params.vh`, which `make views` generates from the model bench at the four corners in both modes and which is committed. The command bench view compares the Verilog-A view with the extracted macro in the gain fixture at each corner (AC and noise), holds the view's own two-tone intercept within 0.5 dB of the parameter file's (row view_iip3, which with fitted_iip3 keeps the view within 2 dB of the macro's two-tone), and the command bench pins runs the pin model in Icarus against the parameter file.
 
 In the whole run named under Results (the Verilog-A view against the extracted macro, at the code that the transistors' trim step chose), the view's gain lies 0.04 to 0.20 dB from the transistors' at 2.44 GHz and 0.02 to 0.23 dB at 2.40 and 2.48 GHz, its worst S11 0.03 to 0.23 dB, its NF 0.12 to 0.23 dB and its IIP3 0.04 to 0.21 dB. In the low-gain mode its gain lies 0.10 to 0.16 dB, its S11 0.003 to 0.07 dB and its NF 0.30 to 0.41 dB from the transistors'. The supply currents agree exactly, because the view's table holds the same operating points of the macro in the same fixture. The pin model differed from the parameter file in none of its 416 cases. The typical Touchstone file of each mode reads back its differential S11 at 2.44 GHz within 0.001 dB of the sparam bench's figure from the same run (`tests/test_touchstone.py`).
 
