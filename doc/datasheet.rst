@@ -21,7 +21,7 @@ The macro skirl_macro is the drawn layout of the core, the tank's capacitors and
      - Layer
      - Place (um from the lower left corner)
    * - sp, sn
-     - input
+     - inout
      - RF
      - source node of each side, at about 0.18 V DC (typ), through La to an AC-coupled 50 ohm source
      - TopMetal2
@@ -75,7 +75,7 @@ The macro skirl_macro is the drawn layout of the core, the tank's capacitors and
      - Metal1
      - south edge, x 47.0 to 57.0
 
-The LEF abstract ``build/skirl_macro.lef`` is written from the layout by ``make lef`` and checked by the sign-off's lef check (``signoff run signoff/skirl_macro.toml``). It holds these pins and covers all other metal, Metal1 to TopMetal2, with obstructions.
+The LEF abstract ``build/skirl_macro.lef`` is written from the layout by ``make lef`` and checked by the sign-off's lef check (``signoff run signoff/skirl_macro.toml``). It holds these pins, each with the direction and use of the README's pin table (analog for the RF pins and iref, signal for the control pins, power and ground for the supplies), and covers all other metal, Metal1 to TopMetal2, with obstructions.
 
 The DC levels at typ in the whole run at e8402cb, before the low-gain shunt and the footers, were 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.652 V at the outputs (the tone bench, extracted macro). The power-down levels of the whole run below are in Power-down.
 

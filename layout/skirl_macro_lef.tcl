@@ -4,9 +4,28 @@ load skirl_macro
 select top cell
 
 # ports for the macro's pins only, not for the core's probe labels
-foreach name {sp sn dp dn outp outn iref trim3 trim2 trim1 trim0 pwrdn lowgain vdd vss} {
+# direction and use as the pin table of the README gives them
+foreach {name class use} {
+    sp inout analog
+    sn inout analog
+    dp inout analog
+    dn inout analog
+    outp output analog
+    outn output analog
+    iref input analog
+    trim3 input signal
+    trim2 input signal
+    trim1 input signal
+    trim0 input signal
+    pwrdn input signal
+    lowgain input signal
+    vdd inout power
+    vss inout ground
+} {
     findlabel $name
     port make
+    port class $class
+    port use $use
 }
 lef write skirl_macro.lef -hide
 quit -noprompt

@@ -30,15 +30,19 @@ A pin lowgain at vdd selects the low-gain mode for strong signals: a PMOS switch
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| inp, inn | input | RF input, 100 ohm differential, at the source-node DC level (about 0.18 V at typ), so the source must be AC-coupled |
-| outp, outn | output | buffered RF output, each driving a 150 fF mixer gate, at 0.65 V DC at typ (tone bench) and 1.03 V in power-down (powerdown bench) |
-| iref | input | 20 uA reference current sunk into the pin, clamped to within 10 mV of vss in power-down |
-| trim3, trim2, trim1, trim0 | input | binary gain trim code, trim3 the most significant bit, at vdd or vss levels |
-| pwrdn | input | vdd turns the macro off, vss runs it, CMOS level as the trim pins; it overrides lowgain |
-| lowgain | input | vdd selects the low-gain mode, vss the normal gain, CMOS level as the trim pins |
-| vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
+| Pin | Direction | Use | Description |
+|---|---|---|---|
+| sp, sn | inout | analog | source node of each side, the RF input through its coil La outside the macro (the top level's inp and inn), 100 ohm differential, at about 0.18 V DC at typ, so the source must be AC-coupled |
+| dp, dn | inout | analog | drain of each side, joined to vdd through its coil Lt outside the macro |
+| outp, outn | output | analog | buffered RF output, each driving a 150 fF mixer gate, at 0.65 V DC at typ (tone bench) and 1.03 V in power-down (powerdown bench) |
+| iref | input | analog | 20 uA reference current sunk into the pin, clamped to within 10 mV of vss in power-down |
+| trim3, trim2, trim1, trim0 | input | signal | binary gain trim code, trim3 the most significant bit, at vdd or vss levels |
+| pwrdn | input | signal | vdd turns the macro off, vss runs it, CMOS level as the trim pins; it overrides lowgain |
+| lowgain | input | signal | vdd selects the low-gain mode, vss the normal gain, CMOS level as the trim pins |
+| vdd | inout | power | 1.08 to 1.32 V, -40 to 85 C |
+| vss | inout | ground | 0 V, the substrate ties of every block |
+
+Direction and Use are the pins' DIRECTION and USE in the macro's LEF abstract, which `tests/test_lef_pins.py` reads back through OpenROAD and holds to this table.
 
 ## Trim
 
