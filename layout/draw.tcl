@@ -57,6 +57,18 @@ proc stack {x y lo hi} {
     }
 }
 
+# metals lo to hi over one box, joined by arrays of cuts set in from its edges
+proc plate {x1 y1 x2 y2 lo hi} {
+    for {set k $lo} {$k <= $hi} {incr k} {
+        rect m$k $x1 $y1 $x2 $y2
+    }
+    for {set k $lo} {$k < $hi} {incr k} {
+        set inset [expr {$k == 5 ? 0.45 : ($k == 6 ? 0.55 : 0.15)}]
+        rect via$k [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+            [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+    }
+}
+
 proc via2 {x y1 y2} {rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2}
 
 proc via3 {x y1 y2} {rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2}

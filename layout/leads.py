@@ -49,7 +49,7 @@ class LeadError(Exception):
     pass
 
 
-def kit_resistances(path):
+def kit_resistances(path, metals=METALS, cuts=CUTS):
     """Sheet resistance of each metal and resistance of one cut of each via, in ohm, at the typical corner."""
     try:
         text = path.read_text()
@@ -66,11 +66,11 @@ def kit_resistances(path):
     contacts = dict(re.findall(r"(?m)^\s*contact\s+(\w+)\s+(\d+)", typical))
 
     values = {}
-    for name, (_, magic) in METALS.items():
+    for name, (_, magic) in metals.items():
         if magic not in sheets:
             raise LeadError(f"{path} gives no sheet resistance for {magic}")
         values[name] = int(sheets[magic]) / 1000.0
-    for name, (*_, magic) in CUTS.items():
+    for name, (*_, magic) in cuts.items():
         if magic not in contacts:
             raise LeadError(f"{path} gives no contact resistance for {magic}")
         values[name] = int(contacts[magic]) / 1000.0
@@ -87,6 +87,12 @@ def read_cell(path, name):
     if cell is None:
         raise LeadError(f"{path} has no cell {name}")
     return layout, cell
+
+
+def load(gds, name, metals=METALS, cuts=CUTS):
+    """The kit's resistances of the metals and cuts, and the named cell of the GDS."""
+    kit = kit_resistances(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / EXTRACTION, metals, cuts)
+    return (kit, *read_cell(gds, name))
 
 
 def region(layout, cell, layer, recursive=True):
@@ -153,6 +159,18 @@ class Grid:
         return None
 
 
+def cut_regions(layout, cell, cuts=CUTS):
+    """Each via's cuts with the metals they join, less the topvia1 cuts that land on a capacitor's top plate."""
+    plates = region(layout, cell, MIM)
+    found = {}
+    for name, (layer, below, above, _) in cuts.items():
+        shapes = region(layout, cell, layer)
+        if name == "TopVia1":
+            shapes = shapes.not_overlapping(plates)
+        found[name] = (shapes, below, above)
+    return found
+
+
 def resistance(layout, cell, lead, kit):
     """Resistance of one lead, from a solution of the current flow through its drawn metal and cuts."""
     dbu = layout.dbu
@@ -180,10 +198,20 @@ def resistance(layout, cell, lead, kit):
     if sink_shapes.is_empty():
         raise LeadError(f"no {sink_layer} sink found for {lead}")
 
-    window = (source_shapes.bbox() + sink_shapes.bbox()).enlarged(round(MARGIN / dbu), round(MARGIN / dbu))
+    return flow(dbu, metals, cut_regions(layout, cell), (pin_layer, source_shapes), (sink_layer, sink_shapes),
+                kit, lead)
+
+
+def flow(dbu, metals, cuts, source, sink, kit, name, window=None):
+    """Resistance from the source shapes to the sink shapes, each a layer and a region, through the metals given
+    (name to region, in the order of the stack) and the cuts (name to region and the metals below and above),
+    within the window, by default the two shapes' box and a margin."""
+    (source_layer, source_shapes), (sink_layer, sink_shapes) = source, sink
+    if window is None:
+        window = (source_shapes.bbox() + sink_shapes.bbox()).enlarged(round(MARGIN / dbu), round(MARGIN / dbu))
     grid = Grid(window, dbu)
-    names = list(METALS)
-    masks = [grid.cells_of(metals[name]) for name in names]
+    names = list(metals)
+    masks = [grid.cells_of(metals[layer]) for layer in names]
     count = grid.rows * grid.columns
 
     def node(layer, row, column):
@@ -191,52 +219,49 @@ def resistance(layout, cell, lead, kit):
 
     rows, columns, values = [], [], []
 
-    def link(first, second, conductance):
-        rows.extend([first, second])
-        columns.extend([second, first])
-        values.extend([conductance, conductance])
-
     # in-layer links, one square between neighbouring cells
     for layer, mask in enumerate(masks):
-        conductance = 1.0 / kit[names[layer]]
         index = np.arange(count).reshape(grid.rows, grid.columns) + layer * count
         right = mask[:, :-1] & mask[:, 1:]
         up = mask[:-1, :] & mask[1:, :]
         for first, second in ((index[:, :-1][right], index[:, 1:][right]), (index[:-1, :][up], index[1:, :][up])):
-            rows.extend(first)
-            columns.extend(second)
-            rows.extend(second)
-            columns.extend(first)
-            values.extend([conductance] * 2 * len(first))
+            rows += [first, second]
+            columns += [second, first]
+            values.append(np.full(2 * len(first), 1.0 / kit[names[layer]]))
 
     # each cut joins the cells at its centre on the metals below and above
-    cuts = 0
-    for name, (layer, below, above, _) in CUTS.items():
-        for polygon in (region(layout, cell, layer) & db.Region(window)).each():
+    for cut, (shapes, below, above) in cuts.items():
+        lower, upper = names.index(below), names.index(above)
+        ends = []
+        for polygon in (shapes & db.Region(window)).each():
             centre = polygon.bbox().center()
             place = grid.cell_at(centre.x * dbu, centre.y * dbu)
-            if place is None:
-                continue
-            lower, upper = names.index(below), names.index(above)
-            if masks[lower][place] and masks[upper][place]:
-                link(node(lower, *place), node(upper, *place), 1.0 / kit[name])
-                cuts += 1
+            if place is not None and masks[lower][place] and masks[upper][place]:
+                ends.append((node(lower, *place), node(upper, *place)))
+        if ends:
+            first, second = np.array(ends).T
+            rows += [first, second]
+            columns += [second, first]
+            values.append(np.full(2 * len(ends), 1.0 / kit[cut]))
 
+    if not values:
+        raise LeadError(f"the pin {name} is not joined to its node")
     size = len(names) * count
-    conductances = sparse.coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
+    conductances = sparse.coo_matrix((np.concatenate(values), (np.concatenate(rows), np.concatenate(columns))),
+                                     shape=(size, size)).tocsr()
 
-    source_mask = grid.cells_of(source_shapes) & masks[names.index(pin_layer)]
+    source_mask = grid.cells_of(source_shapes) & masks[names.index(source_layer)]
     sink_mask = grid.cells_of(sink_shapes) & masks[names.index(sink_layer)]
-    source = np.flatnonzero(source_mask) + names.index(pin_layer) * count
+    source = np.flatnonzero(source_mask) + names.index(source_layer) * count
     sink = np.flatnonzero(sink_mask) + names.index(sink_layer) * count
     if not len(source) or not len(sink):
-        raise LeadError(f"the pin or the sink of {lead} falls between the grid's cells")
+        raise LeadError(f"the pin or the sink of {name} falls between the grid's cells")
 
     # only the metal joined to the pin carries the lead's current
     _, component = csgraph.connected_components(conductances, directed=False)
     joined = component == component[source[0]]
     if not joined[sink].any():
-        raise LeadError(f"the pin {lead} is not joined to its node")
+        raise LeadError(f"the pin {name} is not joined to its node")
     sink = sink[joined[sink]]
 
     fixed = np.zeros(size, bool)
@@ -250,8 +275,15 @@ def resistance(layout, cell, lead, kit):
         voltage[free] = spsolve(laplacian[free][:, free].tocsc(), -laplacian[free][:, source] @ voltage[source])
     current = (laplacian[source] @ voltage).sum()
     if not current > 0:
-        raise LeadError(f"no current flows from the pin {lead} to its node")
+        raise LeadError(f"no current flows from the pin {name} to its node")
     return 1.0 / current
+
+
+def command_line(module, description):
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--cell", default="skirl_macro")
+    return parser
 
 
 def top_level_leads(path):
@@ -261,21 +293,16 @@ def top_level_leads(path):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m layout.leads",
-                                     description="Resistance of the macro's coil leads from its GDS, held to a limit and "
-                                                 "to the top level's lead resistors.")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", default="skirl_macro")
+    parser = command_line("layout.leads", "Resistance of the macro's coil leads from its GDS, held to a limit and "
+                                          "to the top level's lead resistors.")
     parser.add_argument("--limit", type=float, default=0.3, help="largest lead resistance, ohm")
     parser.add_argument("--top-level", type=Path, default=TOP_LEVEL,
                         help="netlist whose rlead resistors must equal the leads, to 5 milliohm")
     options = parser.parse_args(arguments)
 
-    kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     failures = []
     try:
-        kit = kit_resistances(kit_root / EXTRACTION)
-        layout, cell = read_cell(options.gds, options.cell)
+        kit, layout, cell = load(options.gds, options.cell)
         figures = {lead: resistance(layout, cell, lead, kit) for lead in LEADS}
         placed = top_level_leads(options.top_level)
     except (LeadError, OSError) as error:

@@ -156,8 +156,7 @@ rect m4 [expr {$x_vdd - 1.25}] $y_south [expr {$x_vdd + 1.25}] [expr {$y_buffer 
 rect m4 [expr {$buffer_side - 1.0}] [expr {$y_buffer + $y_buffer_vdd - 1.0}] $x_vdd [expr {$y_buffer + $y_buffer_vdd + 1.0}]
 lassign $tank_vdd rail_half rail_bottom
 rect m4 $rail_half [expr {$y_tank + $rail_bottom}] $x_vdd [expr {$y_tank + $tank_top}]
-rect via3 [expr {$x_core_vdd - 0.6}] [expr {$y_core_vdd - 0.1}] [expr {$x_core_vdd + 0.6}] [expr {$y_core_vdd + 0.1}]
-pin vdd m4 $x_vdd [expr {$y_south + 0.5}]
+rect via3 [expr {$x_vdd - 1.15}] [expr {$y_core_vdd - 0.1}] [expr {$x_vdd + 1.15}] [expr {$y_core_vdd + 0.1}]
 
 # vbuf round the west side of the core to the buffer
 set x_vbuf [expr {-$core_side - 1.4}]
@@ -204,8 +203,50 @@ foreach x {-22.0 22.0} {
 foreach x {-17.0 17.0} {
     rect m1 [expr {$x - 1.0}] [expr {$y_tank + $tank_top - 0.6}] [expr {$x + 1.0}] [expr {$y_buffer + $buffer_bottom + 0.6}]
 }
-rect m1 -5.0 $y_south 5.0 [expr {$core_bottom + 0.6}]
-pin vss m1 0 [expr {$y_south + 0.5}]
+
+# supply pins on topmetal2 for a power grid's straps, kept off the rf nodes
+# a stripe of each across the south edge over the bias, and a column of each beside the tank and the buffer
+set stripe 8.0
+set y_vdd_stripe [expr {$y_south + $stripe + 5.5}]
+set y_column 40.0
+set x_column [expr {$x_vdd - 1.25}]
+set y_column_cuts [expr {$y_north - 3.0}]
+
+# vss stripe onto the core's south tie ring, either side of the iref wire
+# the pads below topmetal1 end inside the ring, whose metal1 reaches y = -83.235
+foreach {x1 x2} [list [expr {1.4 - $core_side}] [expr {$x_core_iref - 1.2}] [expr {$x_core_iref + 1.2}] [expr {$x_column - 1.0}]] {
+    plate $x1 [expr {$y_south + 0.2}] $x2 -83.3 1 5
+    plate $x1 [expr {$y_south + 0.2}] $x2 [expr {$y_south + $stripe - 0.2}] 5 7
+}
+rect m7 -$x_edge $y_south $x_edge [expr {$y_south + $stripe}]
+pin vss m7 $x_core_iref [expr {$y_south + $stripe / 2.0}]
+
+# vdd stripe onto the vdd wire, clear of its cuts down to the core
+plate $x_column $y_vdd_stripe [expr {$x_vdd + 1.25}] [expr {$y_core_vdd - 0.5}] 4 5
+plate [expr {$x_vdd - 3.2}] $y_vdd_stripe [expr {$x_vdd + 3.2}] [expr {$y_vdd_stripe + $stripe}] 5 7
+rect m7 -$x_edge $y_vdd_stripe $x_edge [expr {$y_vdd_stripe + $stripe}]
+pin vdd m7 0 [expr {$y_vdd_stripe + $stripe / 2.0}]
+
+# vdd column over the vdd wire east of the tank and the buffer
+plate $x_column $y_column [expr {$x_vdd + 1.25}] [expr {$y_buffer + $y_buffer_vdd + 1.0}] 4 5
+plate $x_column $y_column [expr {$x_column + $stripe}] $y_column_cuts 5 7
+rect m7 $x_column $y_column [expr {$x_column + $stripe}] $y_north
+pin vdd m7 [expr {$x_column + $stripe / 2.0}] [expr {$y_north - 1.5}]
+
+# vss column west of the tank and the buffer, down to metal1 level with the gap between them
+set y_gap_low [expr {$y_tank + $tank_top}]
+set y_gap_high [expr {$y_buffer + $buffer_bottom}]
+set y_gap [expr {($y_gap_low + $y_gap_high) / 2.0}]
+plate -$x_column [expr {$y_gap - $stripe / 2.0}] [expr {-$x_column - $stripe}] [expr {$y_gap + $stripe / 2.0}] 1 5
+plate -$x_column $y_column [expr {-$x_column - $stripe}] $y_column_cuts 5 7
+rect m7 -$x_column $y_column [expr {-$x_column - $stripe}] $y_north
+pin vss m7 [expr {-$x_column - $stripe / 2.0}] [expr {$y_north - 1.5}]
+
+# metal1 across the gap, joining the tank's north ring and the buffer's south ring to the column
+# it stops short of the buffer inputs' topmetal1, which carries the drains over the gap
+foreach {x1 x2} [list -$x_column [expr {-$x_buffer_in - 1.6}] [expr {1.6 - $x_buffer_in}] [expr {$x_buffer_in - 1.6}]] {
+    rect m1 $x1 [expr {$y_gap_low - 0.13}] $x2 [expr {$y_gap_high + 0.13}]
+}
 
 # the core's probe nets labelled in the macro's own cell too, so a bench finds them in an extraction that lvs refused
 foreach {net layer x y} {gp m2 -15.45 3.4 gn m2 15.45 -3.4 vb m4 15.15 3.7 pd m3 -32.57 -65.425} {
