@@ -69,6 +69,12 @@ proc plate {x1 y1 x2 y2 lo hi} {
     }
 }
 
+# a label over a whole box, so that the lef's port covers the box and not only the tile under a point
+proc pinbox {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
 proc via2 {x y1 y2} {rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2}
 
 proc via3 {x y1 y2} {rect via3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2}

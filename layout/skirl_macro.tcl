@@ -12,6 +12,7 @@ set core_side 48.98
 set core_east 49.47
 set x_core_vdd 27.73
 set y_core_vdd -66.025
+set x_core_vdd_free {21.0 31.4}
 set x_core_iref -30.32
 set y_core_iref -71.175
 set x_core_vbuf -46.25
@@ -150,13 +151,19 @@ foreach net {outp outn} s {-1 1} {
     pin $net m4 $x_out [expr {$y_north - 0.5}]
 }
 
-# vdd from the south edge past the core and the tank to the buffer, with the tank's rail
+# vdd from the south stripe past the core and the tank to the buffer, with the tank's rail
 set x_vdd 28.15
-rect m4 [expr {$x_vdd - 1.25}] $y_south [expr {$x_vdd + 1.25}] [expr {$y_buffer + $y_buffer_vdd + 1.0}]
+set stripe 8.0
+set y_vdd_stripe [expr {$y_south + $stripe + 5.5}]
+rect m4 [expr {$x_vdd - 1.25}] $y_vdd_stripe [expr {$x_vdd + 1.25}] [expr {$y_buffer + $y_buffer_vdd + 1.0}]
 rect m4 [expr {$buffer_side - 1.0}] [expr {$y_buffer + $y_buffer_vdd - 1.0}] $x_vdd [expr {$y_buffer + $y_buffer_vdd + 1.0}]
 lassign $tank_vdd rail_half rail_bottom
 rect m4 $rail_half [expr {$y_tank + $rail_bottom}] $x_vdd [expr {$y_tank + $tank_top}]
-rect via3 [expr {$x_vdd - 1.15}] [expr {$y_core_vdd - 0.1}] [expr {$x_vdd + 1.15}] [expr {$y_core_vdd + 0.1}]
+
+# onto the core's vdd track through a row of cuts along the stretch that the core's own metal4 leaves free
+lassign $x_core_vdd_free free_west free_east
+rect m4 $free_west [expr {$y_core_vdd - 0.21}] $free_east [expr {$y_core_vdd + 0.21}]
+rect via3 [expr {$free_west + 0.1}] [expr {$y_core_vdd - 0.1}] [expr {$free_east - 0.1}] [expr {$y_core_vdd + 0.1}]
 
 # vbuf round the west side of the core to the buffer
 set x_vbuf [expr {-$core_side - 1.4}]
@@ -206,8 +213,6 @@ foreach x {-17.0 17.0} {
 
 # supply pins on topmetal2 for a power grid's straps, kept off the rf nodes
 # a stripe of each across the south edge over the bias, and a column of each beside the tank and the buffer
-set stripe 8.0
-set y_vdd_stripe [expr {$y_south + $stripe + 5.5}]
 set y_column 40.0
 set x_column [expr {$x_vdd - 1.25}]
 set y_column_cuts [expr {$y_north - 3.0}]
@@ -218,20 +223,17 @@ foreach {x1 x2} [list [expr {1.4 - $core_side}] [expr {$x_core_iref - 1.2}] [exp
     plate $x1 [expr {$y_south + 0.2}] $x2 -83.3 1 5
     plate $x1 [expr {$y_south + 0.2}] $x2 [expr {$y_south + $stripe - 0.2}] 5 7
 }
-rect m7 -$x_edge $y_south $x_edge [expr {$y_south + $stripe}]
-pin vss m7 $x_core_iref [expr {$y_south + $stripe / 2.0}]
+pinbox vss m7 -$x_edge $y_south $x_edge [expr {$y_south + $stripe}]
 
 # vdd stripe onto the vdd wire, clear of its cuts down to the core
 plate $x_column $y_vdd_stripe [expr {$x_vdd + 1.25}] [expr {$y_core_vdd - 0.5}] 4 5
 plate [expr {$x_vdd - 3.2}] $y_vdd_stripe [expr {$x_vdd + 3.2}] [expr {$y_vdd_stripe + $stripe}] 5 7
-rect m7 -$x_edge $y_vdd_stripe $x_edge [expr {$y_vdd_stripe + $stripe}]
-pin vdd m7 0 [expr {$y_vdd_stripe + $stripe / 2.0}]
+pinbox vdd m7 -$x_edge $y_vdd_stripe $x_edge [expr {$y_vdd_stripe + $stripe}]
 
 # vdd column over the vdd wire east of the tank and the buffer
 plate $x_column $y_column [expr {$x_vdd + 1.25}] [expr {$y_buffer + $y_buffer_vdd + 1.0}] 4 5
 plate $x_column $y_column [expr {$x_column + $stripe}] $y_column_cuts 5 7
-rect m7 $x_column $y_column [expr {$x_column + $stripe}] $y_north
-pin vdd m7 [expr {$x_column + $stripe / 2.0}] [expr {$y_north - 1.5}]
+pinbox vdd m7 $x_column $y_column [expr {$x_column + $stripe}] $y_north
 
 # vss column west of the tank and the buffer, down to metal1 level with the gap between them
 set y_gap_low [expr {$y_tank + $tank_top}]
@@ -239,8 +241,7 @@ set y_gap_high [expr {$y_buffer + $buffer_bottom}]
 set y_gap [expr {($y_gap_low + $y_gap_high) / 2.0}]
 plate -$x_column [expr {$y_gap - $stripe / 2.0}] [expr {-$x_column - $stripe}] [expr {$y_gap + $stripe / 2.0}] 1 5
 plate -$x_column $y_column [expr {-$x_column - $stripe}] $y_column_cuts 5 7
-rect m7 -$x_column $y_column [expr {-$x_column - $stripe}] $y_north
-pin vss m7 [expr {-$x_column - $stripe / 2.0}] [expr {$y_north - 1.5}]
+pinbox vss m7 -$x_column $y_column [expr {-$x_column - $stripe}] $y_north
 
 # metal1 across the gap, joining the tank's north ring and the buffer's south ring to the column
 # it stops short of the buffer inputs' topmetal1, which carries the drains over the gap

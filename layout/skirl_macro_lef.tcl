@@ -19,13 +19,29 @@ foreach {name class use} {
     trim0 input signal
     pwrdn input signal
     lowgain input signal
-    vdd inout power
-    vss inout ground
 } {
     findlabel $name
     port make
     port class $class
     port use $use
+}
+
+# each supply has a labelled box for each of its ports, which findlabel would take one at a time
+# so each port is made at its label's centre, where no other label lies
+set centres [exec python3 -c {
+import klayout.db as db
+layout = db.Layout()
+layout.read("skirl_macro.gds")
+cell = layout.cell("skirl_macro")
+for shape in cell.shapes(layout.layer(134, 25)).each():
+    if shape.is_text() and shape.text.string in ("vdd", "vss"):
+        print(shape.text.string, shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+}]
+foreach {name x y} $centres {
+    box values ${x}um ${y}um ${x}um ${y}um
+    port make
+    port class inout
+    port use [expr {$name eq "vdd" ? "power" : "ground"}]
 }
 lef write skirl_macro.lef -hide
 quit -noprompt
