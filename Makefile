@@ -7,7 +7,7 @@ GDS := $(BLOCK_GDS) build/skirl_macro.gds
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules touchstone views view
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost supply-pins plots pending layout layout-png rules touchstone views view
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -87,6 +87,9 @@ physical:
 
 layout-cost: layout
 	$(PYTHON) -m skirl.layout_cost runs/layout_cost.md
+
+supply-pins: layout
+	$(PYTHON) -m layout.supplies build/skirl_macro.gds --record runs/supply_pins.md
 
 # S-parameters of the extracted macro at every corner into build/*.s4p, which the tests read
 touchstone: layout

@@ -258,8 +258,9 @@ def flow(dbu, metals, cuts, source, sink, kit, name, window=None):
         raise LeadError(f"the pin or the sink of {name} falls between the grid's cells")
 
     # only the metal joined to the pin carries the lead's current
+    # every piece of the source is held, so each piece's own metal is solved too
     _, component = csgraph.connected_components(conductances, directed=False)
-    joined = component == component[source[0]]
+    joined = np.isin(component, component[source])
     if not joined[sink].any():
         raise LeadError(f"the pin {name} is not joined to its node")
     sink = sink[joined[sink]]

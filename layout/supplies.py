@@ -23,7 +23,7 @@ def joined_metal(metals, cuts, seeds):
         for shapes, below, above in cuts.values():
             landed = shapes.overlapping(joined[below]) + shapes.overlapping(joined[above])
             for layer in (below, above):
-                reached = metals[layer].overlapping(landed)
+                reached = metals[layer].overlapping(landed + joined[layer])
                 if reached.count() > joined[layer].count():
                     joined[layer] = reached
                     grown = True
@@ -31,26 +31,26 @@ def joined_metal(metals, cuts, seeds):
             return joined
 
 
-def pin_shapes(layout, cell, metals, net, reach=None):
-    """The top cell's own labels of the net, all on one layer: that layer and the whole polygon under each label,
-    or the metal within the reach of each label when one is given."""
-    found = {}
+def ports(layout, cell, metals, net):
+    """The net's ports: the whole polygon under each of the top cell's own labels of the net, all on one metal."""
+    found = []
     for layer, ((number, _), _) in METALS.items():
         for x, y in leads.labels(layout, cell, (number, 0), net, recursive=False):
-            shapes = found.setdefault(layer, db.Region())
-            if reach is None:
-                point = db.DPoint(x, y).to_itype(layout.dbu)
-                shapes.insert([polygon for polygon in metals[layer].each()
-                               if polygon.inside(point) or polygon.bbox().contains(point)])
-            else:
-                shapes.insert(metals[layer] & db.Region(leads.dbox(x - reach, y - reach, x + reach, y + reach,
-                                                                   layout.dbu)))
-    if len(found) != 1:
-        raise LeadError(f"the top cell labels {net} on {len(found)} metals ({', '.join(found) or 'none'}), not one")
-    (layer, shapes), = found.items()
-    if shapes.is_empty():
-        raise LeadError(f"no {layer} lies under the top cell's label {net}")
-    return layer, shapes.merged()
+            point = db.DPoint(x, y).to_itype(layout.dbu)
+            shapes = db.Region([polygon for polygon in metals[layer].each() if polygon.inside(point)])
+            if shapes.is_empty():
+                raise LeadError(f"no {layer} lies under the top cell's label {net} at ({x:g}, {y:g})")
+            found.append((layer, shapes))
+    layers = sorted({layer for layer, _ in found})
+    if len(layers) != 1:
+        raise LeadError(f"the top cell labels {net} on {len(layers)} metals ({', '.join(layers) or 'none'}), not one")
+    return found
+
+
+def port_name(shapes):
+    """A port that runs along x is a stripe, one that runs along y a column."""
+    box = shapes.bbox()
+    return "stripe" if box.width() >= box.height() else "column"
 
 
 def block_node(layout, cell, block, net):
@@ -70,46 +70,108 @@ def block_node(layout, cell, block, net):
     return layer, own.transformed(instance.trans)
 
 
-def resistances(layout, cell, kit, net, reach=None):
-    """Resistance from the net's pin to the supply label of each block, every pin shape held at one potential."""
+def resistances(layout, cell, kit, net):
+    """Resistance from each port of the net alone, and from all its ports held at one potential, to the supply of
+    each block, by port and block, and each port's box in um."""
     metals = {name: leads.region(layout, cell, layer) for name, (layer, _) in METALS.items()}
     cuts = leads.cut_regions(layout, cell, CUTS)
-    pin = pin_shapes(layout, cell, metals, net, reach)
+    found = ports(layout, cell, metals, net)
+    layer = found[0][0]
+    whole = db.Region()
+    for _, shapes in found:
+        whole += shapes
     # the solve is kept to the net's own metal, which the whole macro's grid would otherwise hold many times over
-    joined = joined_metal(metals, cuts, pin)
+    joined = joined_metal(metals, cuts, (layer, whole))
     net_cuts = {name: (shapes.overlapping(joined[below]).overlapping(joined[above]), below, above)
                 for name, (shapes, below, above) in cuts.items()}
     window = db.Box()
     for shapes in joined.values():
         window += shapes.bbox()
-    figures = {}
+    window = window.enlarged(1, 1)
+
+    sinks = {}
     for block in BLOCKS:
-        layer, node = block_node(layout, cell, block, net)
-        node &= joined[layer]
+        block_layer, node = block_node(layout, cell, block, net)
+        node &= joined[block_layer]
         if node.is_empty():
             raise LeadError(f"the pin {net} is not joined to the {net} of {block}")
-        figures[block] = leads.flow(layout.dbu, joined, net_cuts, pin, (layer, node), kit, f"{net} to {block}",
-                                    window.enlarged(1, 1))
-    return figures
+        sinks[block] = (block_layer, node)
+
+    sources = {}
+    for _, shapes in found:
+        name = port_name(shapes)
+        if name in sources:
+            raise LeadError(f"the top cell has more than one {name} of {net}, which this record cannot name apart")
+        sources[name] = shapes
+    if len(sources) > 1:
+        sources["all ports"] = whole.merged()
+    boxes = {name: shapes.bbox().to_dtype(layout.dbu) for name, shapes in sources.items()}
+    return boxes, {name: {block: leads.flow(layout.dbu, joined, net_cuts, (layer, shapes), sink, kit,
+                                     f"{net} ({name}) to {block}", window)
+                   for block, sink in sinks.items()}
+            for name, shapes in sources.items()}
+
+
+def record(path, gds, corner, figures, kit, current):
+    """The figures as a record under runs/, with the commit, kit and tools it was made with."""
+    from skirl.records import heading
+
+    lines = [*heading("Supply pin resistance, generated by python3 -m layout.supplies (make supply-pins)"),
+             f"From {gds}: the resistance of each supply port of the macro to the supply of each block, from a "
+             f"solution of the current flow through the net's drawn metal and cuts, Metal1 to TopMetal2, on a "
+             f"{leads.PITCH:g} um grid with the kit's typical sheet and cut resistances. The port's whole shape is "
+             f"held at one potential, and the block's supply is its own metal within {leads.PIN_REACH:g} um of its "
+             f"supply label. A port alone leaves the other port's metal in place and unfed, as a grid that straps "
+             f"only that port would. The drop is the whole supply current of {current:g} mA (fast_cold at its "
+             f"trimmed code, runs/supply_current.md) through that resistance, a bound, since each block draws only "
+             f"its own part of that current.", "",
+             "Ports, in um from the macro's lower left corner:", "",
+             "| supply | port | layer | x | y | width |", "|---|---|---|---|---|---|"]
+    for net, (boxes, _) in figures.items():
+        for name, box in boxes.items():
+            if name == "all ports":
+                continue
+            box = box.moved(-corner.x, -corner.y)
+            lines.append(f"| {net} | {name} | TopMetal2 | {box.left:.2f} to {box.right:.2f} | "
+                         f"{box.bottom:.2f} to {box.top:.2f} | {min(box.width(), box.height()):.2f} |")
+    for net, (_, by_port) in figures.items():
+        names = list(by_port)
+        lines += ["", f"Resistance of {net} in ohm, and the drop at {current:g} mA in mV:", "",
+                  "| block | " + " | ".join(f"{name} (ohm)" for name in names) + " | "
+                  + " | ".join(f"{name} (mV)" for name in names) + " |",
+                  "|---|" + "---|" * 2 * len(names)]
+        for block in BLOCKS:
+            ohms = [by_port[name][block] for name in names]
+            lines.append(f"| {block} | " + " | ".join(f"{ohm:.4f}" for ohm in ohms) + " | "
+                         + " | ".join(f"{ohm * current:.2f}" for ohm in ohms) + " |")
+    lines += ["", "Sheet resistance of each metal (ohm per square) and resistance of one cut of each via (ohm), the "
+              "kit's typical values:", "", "| layer | resistance (ohm) |", "|---|---|"]
+    lines += [f"| {name} | {value:g} |" for name, value in kit.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(arguments=None):
     parser = leads.command_line("layout.supplies", "Resistance of the macro's supply pins to each block's supply, "
                                                    "from its GDS.")
-    parser.add_argument("--reach", type=float,
-                        help="take the pin as the metal within this many um of its label, not its whole polygon")
+    parser.add_argument("--current", type=float, default=3.2, help="supply current for the drop, mA")
+    parser.add_argument("--record", type=Path, help="write the figures as a record to this path")
     options = parser.parse_args(arguments)
+
+    from skirl.records import RecordError
 
     try:
         kit, layout, cell = leads.load(options.gds, options.cell, METALS, CUTS)
-        figures = {net: resistances(layout, cell, kit, net, options.reach) for net in SUPPLIES}
-    except (LeadError, OSError) as error:
+        figures = {net: resistances(layout, cell, kit, net) for net in SUPPLIES}
+        if options.record:
+            record(options.record, options.gds, cell.dbbox().p1, figures, kit, options.current)
+    except (LeadError, RecordError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    for net, blocks in figures.items():
-        for block, ohm in blocks.items():
-            print(f"supply_{net}_{block}_ohm = {ohm:.4f}")
+    for net, (_, by_port) in figures.items():
+        for port, blocks in by_port.items():
+            for block, ohm in blocks.items():
+                print(f"supply {net} {block} {port}: {ohm:.4f} ohm")
     return 0
 
 
