@@ -72,7 +72,7 @@ def block_node(layout, cell, block, net):
 
 def resistances(layout, cell, kit, net):
     """Resistance from each port of the net alone, and from all its ports held at one potential, to the supply of
-    each block, by port and block, and each port's box in um."""
+    each block, by port and block, and each port's layer and box in um."""
     metals = {name: leads.region(layout, cell, layer) for name, (layer, _) in METALS.items()}
     cuts = leads.cut_regions(layout, cell, CUTS)
     found = ports(layout, cell, metals, net)
@@ -105,7 +105,7 @@ def resistances(layout, cell, kit, net):
         sources[name] = shapes
     if len(sources) > 1:
         sources["all ports"] = whole.merged()
-    boxes = {name: shapes.bbox().to_dtype(layout.dbu) for name, shapes in sources.items()}
+    boxes = {name: (layer, shapes.bbox().to_dtype(layout.dbu)) for name, shapes in sources.items()}
     return boxes, {name: {block: leads.flow(layout.dbu, joined, net_cuts, (layer, shapes), sink, kit,
                                      f"{net} ({name}) to {block}", window)
                    for block, sink in sinks.items()}
@@ -122,23 +122,23 @@ def record(path, gds, corner, figures, kit, current):
              f"{leads.PITCH:g} um grid with the kit's typical sheet and cut resistances. The port's whole shape is "
              f"held at one potential, and the block's supply is its own metal within {leads.PIN_REACH:g} um of its "
              f"supply label. A port alone leaves the other port's metal in place and unfed, as a grid that straps "
-             f"only that port would. The drop is the whole supply current of {current:g} mA (fast_cold at its "
-             f"trimmed code, runs/supply_current.md) through that resistance, a bound, since each block draws only "
-             f"its own part of that current.", "",
+             f"only that port would. The drop is the whole supply current of {current:g} mA through that "
+             f"resistance, a bound, since each block draws only its own part of that current.", "",
              "Ports, in um from the macro's lower left corner:", "",
              "| supply | port | layer | x | y | width |", "|---|---|---|---|---|---|"]
     for net, (boxes, _) in figures.items():
-        for name, box in boxes.items():
+        for name, (layer, box) in boxes.items():
             if name == "all ports":
                 continue
             box = box.moved(-corner.x, -corner.y)
-            lines.append(f"| {net} | {name} | TopMetal2 | {box.left:.2f} to {box.right:.2f} | "
+            lines.append(f"| {net} | {name} | {layer} | {box.left:.2f} to {box.right:.2f} | "
                          f"{box.bottom:.2f} to {box.top:.2f} | {min(box.width(), box.height()):.2f} |")
     for net, (_, by_port) in figures.items():
         names = list(by_port)
+        heads = [name if name == "all ports" else f"{name} alone" for name in names]
         lines += ["", f"Resistance of {net} in ohm, and the drop at {current:g} mA in mV:", "",
-                  "| block | " + " | ".join(f"{name} (ohm)" for name in names) + " | "
-                  + " | ".join(f"{name} (mV)" for name in names) + " |",
+                  "| block | " + " | ".join(f"{head} (ohm)" for head in heads) + " | "
+                  + " | ".join(f"{head} (mV)" for head in heads) + " |",
                   "|---|" + "---|" * 2 * len(names)]
         for block in BLOCKS:
             ohms = [by_port[name][block] for name in names]
@@ -153,6 +153,7 @@ def record(path, gds, corner, figures, kit, current):
 def main(arguments=None):
     parser = leads.command_line("layout.supplies", "Resistance of the macro's supply pins to each block's supply, "
                                                    "from its GDS.")
+    # fast_cold's supply current: the row power_fast, 4.191 mW at 1.32 V, rounded up
     parser.add_argument("--current", type=float, default=3.2, help="supply current for the drop, mA")
     parser.add_argument("--record", type=Path, help="write the figures as a record to this path")
     options = parser.parse_args(arguments)

@@ -62,7 +62,8 @@ def test_blocks_along_the_strip(tmp_path, kit):
 def test_both_ports_beat_either_alone(tmp_path, kit):
     boxes, found = vdd(supply_layouts.macro(tmp_path / "macro.gds"), kit)
     assert set(found) == {"stripe", "column", "all ports"}
-    assert boxes["column"].width() == pytest.approx(supply_layouts.STRIP_WIDTH)
+    layer, column = boxes["column"]
+    assert layer == "TopMetal2" and column.width() == pytest.approx(supply_layouts.STRIP_WIDTH)
     for block in supply_layouts.BLOCKS:
         assert found["all ports"][block] < min(found["stripe"][block], found["column"][block])
     # one cut of topvia2 feeds the column, six feed the stripe
