@@ -63,19 +63,41 @@ The macro skirl_macro is the drawn layout of the core, the tank's capacitors and
      - Metal2
      - south edge, x 94.68 to 94.88
    * - vdd
-     - supply
+     - inout
      - supply
      - 1.08 to 1.32 V
-     - Metal4
-     - south edge, x 78.9 to 81.4
+     - TopMetal2
+     - a stripe across the macro, y 13.5 to 21.5, and a column, x 78.9 to 86.9, from y 125.5 to the north edge
    * - vss
-     - supply
+     - inout
      - supply
      - 0 V, the substrate ties of every block
-     - Metal1
-     - south edge, x 47.0 to 57.0
+     - TopMetal2
+     - a stripe across the macro, y 0.0 to 8.0, and a column, x 17.1 to 25.1, from y 125.5 to the north edge
 
 The LEF abstract ``build/skirl_macro.lef`` is written from the layout by ``make lef`` and checked by the sign-off's lef check (``signoff run signoff/skirl_macro.toml``). It holds these pins, each with the direction and use of the README's pin table (analog for the RF pins and iref, signal for the control pins, power and ground for the supplies), and covers all other metal, Metal1 to TopMetal2, with obstructions.
+
+Each supply has two ports on TopMetal2, each 8 um wide, which the LEF gives as two ports of one pin with use POWER (vdd) or GROUND (vss): a stripe across the whole macro at the south edge, which reaches the west and east edges, and a column beside the tank and the buffer, which reaches the north edge. The stripes lie over the bias wiring, and the columns lie beside the tank and the buffer, vss to the west and vdd to the east, so no port lies over an RF node. A grid straps both ports of each supply, because inside the macro they are joined only through the blocks' supply wiring. By the densities of the kit's technology LEF a port carries 128 mA (16 mA/um of TopMetal2), and vdd's Metal4 riser to the buffer, 2.5 um wide, carries 5 mA (2 mA/um), against the 3.2 mA drawn at fast_cold (row power_fast). The pair's current enters through the coils Lt at dp and dn and leaves through vss. ``make supply-pins`` works out the resistance from each port to each block's supply by the method of the lead resistances (see Layout) and writes it to runs/supply_pins.md. The resistances with both ports of a supply held at one potential are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - skirl_core (ohm)
+     - skirl_tank (ohm)
+     - skirl_buffer (ohm)
+   * - vdd
+     - 0.99
+     - 1.34
+     - 0.56
+   * - vss
+     - 0.21
+     - 4.23
+     - 1.46
+
+Even the whole 3.2 mA through each of these paths would drop at most 4.3 mV on vdd and 4.7 mV on vss to the core and the buffer, and 13.5 mV on the tank's vss, which carries no DC current. A port alone feeds the blocks at the far end of the macro through 4.5 to 13.8 ohm (runs/supply_pins.md).
+
+Adding the supply ports changed the extracted capacitance of dp by +0.039 fF and of dn by +0.015 fF (40.37 and 38.07 fF), and left sp, sn, the pair's gates and the outputs unchanged (``signoff extract signoff/skirl_macro.toml`` at d36f95b, before the ports, and after). At slow_hot the gain at 2.48 GHz moved from 13.1704 to 13.1696 dB, the gain at 2.44 GHz from 13.6355 to 13.6348 dB and the noise figure from 5.7656 to 5.7657 dB (``signoff sim signoff/skirl.toml gain noise --corner slow_hot``, extracted macro, before and after).
 
 The DC levels at typ in the whole run at e8402cb, before the low-gain shunt and the footers, were 0.178 V at the source nodes on code 6 (the model's core bench, extracted core) and 0.652 V at the outputs (the tone bench, extracted macro). The power-down levels of the whole run below are in Power-down.
 
@@ -1818,7 +1840,7 @@ The sign-off plants six faults, each a patch in tests/faults/ applied to a copy 
 Layout
 ------
 
-The macro measures 104.00 x 182.93 um (19025 um2, figure skirl_macro.area_um2 of ``signoff run signoff/skirl_macro.toml``). ``layout/skirl_macro.tcl`` places the three drawn blocks on one axis, the core at the bottom, the tank block above it and the buffer at the top, and joins them with straight wires. Each block is drawn by its own script from the kit's generators and has a configuration of its own with DRC, LVS, a capacitance-only extraction and one gain row. The helpers that the scripts share (rectangles, wires, via stacks, ties, pins and the GDS writer) are in ``layout/draw.tcl``.
+The macro measures 104.00 x 182.93 um (19025 um2, figure skirl_macro.area_um2 of ``signoff run signoff/skirl_macro.toml``). ``layout/skirl_macro.tcl`` places the three drawn blocks on one axis, the core at the bottom, the tank block above it and the buffer at the top, and joins them with straight wires. Each block is drawn by its own script from the kit's generators and has a configuration of its own with DRC, LVS, a capacitance-only extraction and one gain row. The helpers that the scripts share (rectangles, wires, via stacks, plates, ties, pins and the GDS writer) are in ``layout/draw.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -1856,7 +1878,7 @@ The macro measures 104.00 x 182.93 um (19025 um2, figure skirl_macro.area_um2 of
 
 The figures of this table, with every block's DRC count (none) and the extracted capacitance of each RF net, are kept in runs/physical.md, which ``make physical`` writes from the whole runs of the four configurations.
 
-The source pins sp and sn reach the pair's source buses through plates that widen each bus on Metal3 and step up through arrays of cuts to TopMetal2, and run out to the east (sp) and west (sn) edges over their own cross-coupling capacitors, so the lead's capacitance to the capacitor's top plate lies beside that capacitor. The coil pins dp and dn are tabs of the tank capacitors' TopMetal1 plates at the west and east edges, so the tank's circulating current does not pass through the wires to the pair. The drains reach the tank capacitors on Metal5 and TopMetal1, and the buffer inputs reach the capacitor plates on TopMetal1 over the tank. vbuf runs on Metal4 round the west side of the core, and vdd on a Metal4 wire past the east side of the core and the tank. The tie rings of the blocks are joined by Metal1 straps.
+The source pins sp and sn reach the pair's source buses through plates that widen each bus on Metal3 and step up through arrays of cuts to TopMetal2, and run out to the east (sp) and west (sn) edges over their own cross-coupling capacitors, so the lead's capacitance to the capacitor's top plate lies beside that capacitor. The coil pins dp and dn are tabs of the tank capacitors' TopMetal1 plates at the west and east edges, so the tank's circulating current does not pass through the wires to the pair. The drains reach the tank capacitors on Metal5 and TopMetal1, and the buffer inputs reach the capacitor plates on TopMetal1 over the tank. vbuf runs on Metal4 round the west side of the core, and vdd on a Metal4 wire from its stripe past the east side of the core and the tank to the buffer, landing on the core's vdd track through a row of 25 cuts. The tie rings of the blocks are joined by Metal1 straps. Each supply's stripe steps down through plates of every metal and arrays of cuts, vss to the core's south tie ring either side of the iref wire and vdd to its Metal4 wire, and each column steps down to vss's Metal1 straps across the gap between the tank and the buffer or to vdd's Metal4 wire.
 
 A capacitance-only extraction leaves out the leads' series resistance, which carries the coils' current. ``python3 -m layout.leads`` (run by ``make rules``) works out each lead's resistance from the GDS by solving the current flow through the drawn metal and cuts on a 0.1 um grid, with the kit's typical sheet and cut resistances from its Magic extraction rules, from the coil pin to the core's source bus (sp, sn) or to the capacitor's plate over the MIM (dp, dn). It fails when a lead is over 0.3 ohm or when the top level's lead resistor differs from it by more than 5 milliohm. The leads are 0.1878 ohm (sp), 0.2709 ohm (sn) and 0.0850 ohm (dp and dn), and cells/skirl.spice holds these values. The sn lead is the longer path because its landing sits between the source and drain buses. The resistance inside each block (its single-cut via stacks among them) is not in any figure.
 

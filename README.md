@@ -39,8 +39,8 @@ A pin lowgain at vdd selects the low-gain mode for strong signals: a PMOS switch
 | trim3, trim2, trim1, trim0 | input | signal | binary gain trim code, trim3 the most significant bit, at vdd or vss levels |
 | pwrdn | input | signal | vdd turns the macro off, vss runs it, CMOS level as the trim pins; it overrides lowgain |
 | lowgain | input | signal | vdd selects the low-gain mode, vss the normal gain, CMOS level as the trim pins |
-| vdd | inout | power | 1.08 to 1.32 V, -40 to 85 C |
-| vss | inout | ground | 0 V, the substrate ties of every block |
+| vdd | inout | power | 1.08 to 1.32 V, -40 to 85 C, a TopMetal2 stripe across the macro north of vss's and a TopMetal2 column to the north edge, both to be strapped |
+| vss | inout | ground | 0 V, the substrate ties of every block, a TopMetal2 stripe across the macro on the south edge and a TopMetal2 column to the north edge, both to be strapped |
 
 Direction and Use are the pins' DIRECTION and USE in the macro's LEF abstract, which `tests/test_lef_pins.py` reads back through OpenROAD and holds to this table.
 
@@ -80,9 +80,11 @@ The macro (skirl_macro) is one layout of three drawn blocks: the core (the pair,
 
 <img src="doc/skirl_macro_layout.png" alt="skirl_macro layout" width="400">
 
-The four coils sit outside the macro. The source pins sp and sn are TopMetal2 leads on the east and west edges, each landing on its source bus through plates and arrays of cuts, and the drain pins dp and dn are tabs of the tank capacitors' TopMetal1 plates on the west and east edges, so the tank's circulating current does not pass through the wires to the pair. The bias and control pins (iref, trim3 to trim0, pwrdn, lowgain) and the supply pins lie on the south edge, and the outputs on the north edge. The datasheet gives every pin's layer and place.
+The four coils sit outside the macro. The source pins sp and sn are TopMetal2 leads on the east and west edges, each landing on its source bus through plates and arrays of cuts, and the drain pins dp and dn are tabs of the tank capacitors' TopMetal1 plates on the west and east edges, so the tank's circulating current does not pass through the wires to the pair. The bias and control pins (iref, trim3 to trim0, pwrdn, lowgain) lie on the south edge, and the outputs on the north edge. Each supply has two ports on TopMetal2, 8 um wide, for a power grid's straps: a stripe across the whole macro near the south edge, over the bias wiring, and a column beside the tank and the buffer up to the north edge, vss to the west and vdd to the east, so that no port lies over an RF node. The datasheet gives every pin's layer and place.
 
 A capacitance-only extraction leaves out the leads' resistance. `python3 -m layout.leads` (part of `make rules`) solves the current flow through each lead's drawn metal and cuts on a 0.1 um grid, with the kit's typical sheet and cut resistances, and fails when a lead is over 0.3 ohm or when the top level's lead resistor differs from it by more than 5 milliohm. The leads are 0.1878 ohm (sp), 0.2709 ohm (sn) and 0.0850 ohm (dp, dn), and `cells/skirl.spice` places these resistors between the coils and the macro, with the 10 fF estimates of the wires to the tank coils and the mixer that lie outside the macro.
+
+`python3 -m layout.supplies` solves the same grid from each supply port to each block's supply label, and `make supply-pins` records it in runs/supply_pins.md. With both ports of a supply strapped, vdd reaches the core, the tank and the buffer through 0.99, 1.34 and 0.56 ohm and vss through 0.21, 4.23 and 1.46 ohm, so even the whole 3.2 mA of fast_cold drops at most 4.7 mV to the core and the buffer. The tank's vss carries no DC current. A port alone feeds the far blocks through 4.5 to 13.8 ohm, so a grid straps both. The ports moved the drains' extracted capacitance by +0.04 fF and the gain and noise figure at slow_hot by under 0.001 dB.
 
 The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um. The tank block holds its capacitors at its outer corners and its damping strips on the axis, mirrored, with the shunt's strips above the capacitors and the switch and its NAND on the axis. The R1 footers lie in a row of their own under R1, and pwrdnb runs round the east side of the core and the tank to the buffer's footer. The buffer draws each follower as eight two-finger units and each sink as two, both sides interleaved between dummies. Every N+ area lies within 13.7 um of a substrate tie (`make rules`).
 
@@ -205,12 +207,13 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make trimmed` | the trim bench with 20 mismatch draws at each corner, every draw's code and gains (runs/trimmed_gain.md) |
 | `make current` | supply current at every code and corner, from the operating point of the current bench (runs/supply_current.md) |
 | `make physical` | verdict, DRC count, LVS counts, area, wiring and the capacitance of each RF net of the core, tank, buffer and macro, from the last whole sign-off run of each, and the lead resistances of the macro's GDS (runs/physical.md) |
+| `make supply-pins` | the resistance from each supply port, alone and with the other, to each block's supply, and its drop at 3.2 mA (runs/supply_pins.md) |
 | `make layout-cost` | the key figures at the corners where they are judged, on the schematics and on the extraction, with their difference (runs/layout_cost.md) |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
 `make rules` measures two layout rules on each block's GDS and the macro's with the klayout Python module: the latch-up tie distance (LU.b, every part of N+ active in the substrate within 20 um of a p+ substrate tie) and the space beside wide Metal1 to Metal5 and TopMetal2 lines. It prints one figure a line and the place of each violation, and exits non-zero on a violation or on a layout it cannot check. It then runs `python3 -m layout.leads` on the macro (see Layout).
 
-The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, its reading of block-bench output and of the top level's coils and leads, the model's split of the two-tone products, the records' provenance line, the views' parameter file and its generator, the view and pin benches' comparisons, the Touchstone writer, and the parsing of sign-off reports, extracted netlists and `signoff sim` output) and the lead resistances of `layout/leads.py`, checked on small GDS files with hand answers, are product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
+The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise figure and its shares, worst of a band, S-parameter post, trim procedure, the model's arithmetic on a matched common-gate stage whose gain and noise figure are known by hand, its reading of block-bench output and of the top level's coils and leads, the model's split of the two-tone products, the records' provenance line, the views' parameter file and its generator, the view and pin benches' comparisons, the Touchstone writer, and the parsing of sign-off reports, extracted netlists and `signoff sim` output) and the lead and supply resistances of `layout/leads.py` and `layout/supplies.py`, checked on small GDS files with hand answers, are product code with pytest cases in `tests/`, whose inputs written here are in `tests/cases/`.
 
 ## Files
 
@@ -219,7 +222,7 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 | cells/ | one subcircuit a block, the macro of the drawn blocks, and the top level with the coils |
 | benches/ | ngspice decks, the shared fixture, the trim step |
 | skirl/ | measurement code, the trim procedure, the model, the code sweep, the records and the results table, the views' generator and benches, the Touchstone writer |
-| layout/ | the Magic scripts of the core, the tank block, the buffer and the macro, their shared helpers, the LEF script, the plot script, the rule measurement and the lead resistance |
+| layout/ | the Magic scripts of the core, the tank block, the buffer and the macro, their shared helpers, the LEF script, the plot script, the rule measurement, the lead resistance and the supply resistance |
 | signoff/ | the locked limits copies, the five configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
 | doc/ | datasheet, design review table, design failure notes, the layout pictures, the plot script and its pictures |
