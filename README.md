@@ -42,7 +42,7 @@ A pin lowgain at vdd selects the low-gain mode for strong signals: a PMOS switch
 | vdd | inout | power | 1.08 to 1.32 V, -40 to 85 C, a TopMetal2 stripe across the macro north of vss's and a TopMetal2 column to the north edge, both to be strapped |
 | vss | inout | ground | 0 V, the substrate ties of every block, a TopMetal2 stripe across the macro on the south edge and a TopMetal2 column to the north edge, both to be strapped |
 
-Direction and Use are the pins' DIRECTION and USE in the macro's LEF abstract, which `tests/test_lef_pins.py` reads back through OpenROAD and holds to this table.
+Direction and Use are the pins' DIRECTION and USE in the macro's LEF abstract, which `tests/test_lef_pins.py` reads back through OpenROAD and holds to this table. The same test holds each supply to a TopMetal2 port across the macro and another to the north edge, each at least 8 um wide.
 
 ## Trim
 
