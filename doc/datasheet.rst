@@ -77,7 +77,7 @@ The macro skirl_macro is the drawn layout of the core, the tank's capacitors and
 
 The LEF abstract ``build/skirl_macro.lef`` is written from the layout by ``make lef`` and checked by the sign-off's lef check (``signoff run signoff/skirl_macro.toml``). It holds these pins, each with the direction and use of the README's pin table (analog for the RF pins and iref, signal for the control pins, power and ground for the supplies), and covers all other metal, Metal1 to TopMetal2, with obstructions.
 
-Each supply has two ports on TopMetal2, each 8 um wide, which the LEF gives as two ports of one pin with use POWER (vdd) or GROUND (vss): a stripe across the whole macro at the south edge, which reaches the west and east edges, and a column beside the tank and the buffer, which reaches the north edge. The stripes lie over the bias wiring, and the columns lie beside the tank and the buffer, vss to the west and vdd to the east, so no port lies over an RF node. A grid straps both ports of each supply, because inside the macro they are joined only through the blocks' supply wiring. By the densities of the kit's technology LEF a port carries 128 mA (16 mA/um of TopMetal2), and vdd's Metal4 riser to the buffer, 2.5 um wide, carries 5 mA (2 mA/um), against the 3.2 mA drawn at fast_cold (row power_fast). The pair's current enters through the coils Lt at dp and dn and leaves through vss. ``make supply-pins`` works out the resistance from each port to each block's supply by the method of the lead resistances (see Layout) and writes it to runs/supply_pins.md. The resistances with both ports of a supply held at one potential are:
+Each supply has two ports on TopMetal2, each 8 um wide, which the LEF gives as two ports of one pin with use POWER (vdd) or GROUND (vss): a stripe across the whole macro near the south edge, which reaches the west and east edges, and a column beside the tank and the buffer, which reaches the north edge. The stripes lie over the bias wiring, and the columns lie beside the tank and the buffer, vss to the west and vdd to the east, so no port lies over an RF node. A grid straps both ports of each supply, because inside the macro they are joined only through the blocks' supply wiring. By the densities of the kit's technology LEF a port carries 128 mA (16 mA/um of TopMetal2), and vdd's Metal4 riser to the buffer, 2.5 um wide, carries 5 mA (2 mA/um), against the 3.2 mA drawn at fast_cold (row power_fast). The pair's current enters through the coils Lt at dp and dn and leaves through vss. ``make supply-pins`` works out the resistance from each port to each block's supply by the method of the lead resistances (see Layout) and writes it to runs/supply_pins.md. The resistances with both ports of a supply held at one potential are:
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ Each supply has two ports on TopMetal2, each 8 um wide, which the LEF gives as t
      - 4.23
      - 1.46
 
-Even the whole 3.2 mA through each of these paths would drop at most 4.3 mV on vdd and 4.7 mV on vss to the core and the buffer, and 13.5 mV on the tank's vss, which carries no DC current. A port alone feeds the blocks at the far end of the macro through 4.5 to 13.8 ohm (runs/supply_pins.md).
+Even the whole 3.2 mA through each of these paths would drop at most 3.2 mV on vdd and 4.7 mV on vss to the core and the buffer, and 4.3 mV on the tank's vdd and 13.5 mV on its vss, neither of which carries DC current. A port alone feeds the blocks at the far end of the macro through 4.5 to 13.8 ohm (runs/supply_pins.md).
 
 Adding the supply ports changed the extracted capacitance of dp by +0.039 fF and of dn by +0.015 fF (40.37 and 38.07 fF), and left sp, sn, the pair's gates and the outputs unchanged (``signoff extract signoff/skirl_macro.toml`` at d36f95b, before the ports, and after). At slow_hot the gain at 2.48 GHz moved from 13.1704 to 13.1696 dB, the gain at 2.44 GHz from 13.6355 to 13.6348 dB and the noise figure from 5.7656 to 5.7657 dB (``signoff sim signoff/skirl.toml gain noise --corner slow_hot``, extracted macro, before and after).
 
