@@ -114,3 +114,20 @@ With the shunt drawn, the off switch's junction and overlap capacitance hung beh
 View S11 past its bound after the low-gain work
 -----------------------------------------------
 With the footers, the low-gain shunt and Ct at 17.0 um, the transistors' worst S11 at slow_hot went from -28.4 to -29.6 dB and the Verilog-A view's from -31.1 to -32.6 dB, so their difference grew from 2.65 to 3.04 dB against the project's 3 dB (row view_s11, whole run of the circuits of commit 93a031c on 2026-12-24). The view fits the model's input impedance, and in a match this deep a fraction of an ohm between the model and the transistors moves the difference by decibels. The view's input now fits the whole macro's own input impedance per side, which the model bench's macro deck prints at the trimmed code, in place of the model's block equations; at slow_hot the difference fell to 0.10 dB in the normal mode and 0.07 dB in the low-gain mode (view bench, extracted macro; runs/view_s11.md records the attempt).
+
+Supply pins written as slivers
+------------------------------
+The first top-metal supply ports were labelled at a point, and Magic writes such a label's LEF port as the one tile under it. The plates' contact arrays split TopMetal2 into tiles, so the vss port came out 4.7 um wide in place of 104 um (build of the macro's LEF). Each port now has a label over its whole box, and the LEF script makes one port at each label's centre.
+
+Supply resistance of a split strip read low
+-------------------------------------------
+The resistance solver of the lead and supply script held each piece of a source at 1 V, also pieces that were not joined to each other, beside metal that was not solved and so sat at 0 V. A strip split in two read 0.009 ohm in place of 1.76 ohm (pytest case of a split strip). The solver now solves all the metal joined to every piece of the source. The lead figures of the macro did not move.
+
+vdd riser through five vias
+---------------------------
+The first vdd riser from the TopMetal2 pin landed on the core's vdd track through 5 Via3 cuts of about 9 ohm each, 1.9 ohm in all (runs/supply_pins.md before the fix). A row of 25 cuts along the track brings the path from the vdd ports to the core to 0.99 ohm.
+
+Compression read before the bias settled
+----------------------------------------
+The compression deck stepped the tone every 25 ns and read each level over its last 10 ns. A strong tone moves the bias with a time constant near 30 ns, so each reading lagged its own level: at slow_cold in the low-gain mode a step from -30 to -8 dBm read the gain 0.58 dB down after 25 ns and 1.5 dB down once settled after about 75 ns, and the deck gave the mode's 1 dB point as -8.31 dBm where the settled gain crosses near -9.7 dBm (scratch runs of the settle at slow_cold, extracted macro). The 10 ns windows held 24.4 cycles of the tone, which left a ripple of about 0.05 dB on each reading. The deck now holds four levels about the mode's 1 dB point for 100 ns each and 0 dBm for 150 ns, reads each over its last 25 whole cycles, and prints the gain's change from the 25 cycles before, which the rows lowgain_settle and normal_settle hold at 0.05 dB.
+

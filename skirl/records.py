@@ -559,9 +559,9 @@ def supply_current(path):
 
 COMPRESSION_OUT = Path("build/signoff/compression")
 COMPRESSION_COLUMNS = ("input (dBm)", "gain (dB)", "drain gain (dB)", "gate-source swing (V)", "peak V_DS (V)",
-                       "peak V_DG (V)", "output swing (V)")
+                       "peak V_DG (V)", "output swing (V)", "gain change over the last window (dB)")
 LEVEL = re.compile(r"level ({n}) dBm: gain ({n}) dB, drains ({n}) dB, gate-source ({n}) V, vds ({n}) V, "
-                   r"vdg ({n}) V, output ({n}) V".format(n=r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"))
+                   r"vdg ({n}) V, output ({n}) V, drift ({n}) dB".format(n=r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"))
 
 
 def compression_levels(text, source):
@@ -581,8 +581,10 @@ def compression(path, corner="typ"):
         raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
     lines = [*heading(f"Compression at {corner}"),
              f"{netlist_words()}, from `{' '.join(command)}` "
-             "(`make compression`), benches/compression.sp: one tone stepped from -30 to 0 dBm, each level held "
-             "25 ns and read over its last 10 ns. The gains are those of the fundamental from the port, the gate-source "
+             "(`make compression`), benches/compression.sp: one tone at -30 dBm, then four levels 2 dB apart about the "
+             "mode's 1 dB point, each held 100 ns, then 0 dBm held 150 ns, each read over its last 25 cycles of the "
+             "tone (10.2 ns). The last column is the gain's change from the 25 cycles before, which shows that the "
+             "level was read settled. The gains are those of the fundamental from the port, the gate-source "
              "swing is the fundamental's amplitude on one pair device, and the peak voltages and the output swing "
              "(half the excursion about the window's mean, a side) include the harmonics.", ""]
     folder = COMPRESSION_OUT / "spec" / "compression"
