@@ -1,0 +1,591 @@
+import argparse
+import json
+import math
+import re
+import sys
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import skrf
+from scipy.optimize import least_squares
+
+BAND = (0.1e9, 10e9)
+LIMIT_BAND = (2.0e9, 3.0e9)
+CENTRE = 2.44e9
+S_LIMIT = 0.02
+L_LIMIT = 0.02
+TNOM = 27.0
+TEMPERATURES = (-40.0, 27.0, 85.0)
+
+# the search for a self-resonance runs past the band, so a fit whose resonance lies above 10 GHz still reports it
+SEARCH_TOP = 100e9
+
+# generator terminals in port order, and the substrate node that the fit adds
+PORTS = {"skirl_la": ("a", "b"), "skirl_lt": ("dp", "dn", "vdd")}
+SUBSTRATE = "vss"
+
+DESCRIPTIONS = {
+    "skirl_la": "input coil La",
+    "skirl_lt": "tank coil Lt, centre-tapped, tap at vdd",
+}
+
+# the tank coil's Q sets the trim code and so the supply power, hence its tighter limit
+Q_LIMITS = {"skirl_la": 0.05, "skirl_lt": 0.02}
+
+DEFINITIONS = {
+    "skirl_la": "differential input impedance from a to b with both ends floating, Z11 + Z22 - Z12 - Z21",
+    "skirl_lt": "impedance a side from dp to vdd in the differential mode with the tap at vdd, 1 / (Y11 - Y12)",
+}
+
+PARAMETERS = {
+    2: ("l1", "r1", "l2", "r2", "cw", "cox_a", "rsub_a", "csub_a", "cox_b", "rsub_b", "csub_b"),
+    3: ("l1", "r1", "l2", "r2", "k", "cw", "cox_e", "rsub_e", "csub_e", "cox_t", "rsub_t", "csub_t"),
+}
+
+UNITS = {"l": "H", "r": "ohm", "c": "F", "k": ""}
+
+# bounds of the search, wide enough for any coil of the kit's generators
+BOUNDS = {"l": (1e-12, 1e-7), "r": (1e-3, 1e6), "c": (1e-17, 1e-11), "k": (0.01, 0.99)}
+
+
+class CoilFitError(Exception):
+    pass
+
+
+@dataclass
+class Check:
+    name: str
+    figure: float
+    limit: float
+    unit: str
+    where: str
+
+    @property
+    def passed(self):
+        return self.figure <= self.limit
+
+    def line(self):
+        verdict = "pass" if self.passed else "FAIL"
+        return f"{self.name} = {self.figure:.4g} {self.unit} (limit {self.limit:.4g} {self.unit}, {self.where}) {verdict}"
+
+
+def kind(name):
+    return name[0] if name != "k" else "k"
+
+
+def read(path, ports, band=BAND):
+    """EM S-parameters from a Touchstone file, checked for its port count, its order and the fit band."""
+    path = Path(path)
+    if not path.is_file():
+        raise CoilFitError(f"{path} does not exist")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            network = skrf.Network(str(path))
+    except Exception as error:
+        raise CoilFitError(f"{path} is not a readable Touchstone file: {error}") from None
+
+    if network.nports != ports:
+        raise CoilFitError(f"{path} holds {network.nports} ports, not {ports}")
+    if len(network.f) < 20:
+        raise CoilFitError(f"{path} holds {len(network.f)} frequencies, too few to fit")
+    if not np.all(np.isfinite(network.s)):
+        raise CoilFitError(f"{path} holds values that are not finite")
+    if np.any(np.diff(network.f) <= 0):
+        raise CoilFitError(f"{path} has frequencies out of order")
+    low, high = band
+    if network.f[0] > low * (1 + 1e-6) or network.f[-1] < high * (1 - 1e-6):
+        raise CoilFitError(f"{path} runs from {network.f[0] / 1e9:.3g} to {network.f[-1] / 1e9:.3g} GHz, "
+                           f"short of the fit band {low / 1e9:.3g} to {high / 1e9:.3g} GHz")
+    if not np.allclose(network.z0, network.z0.flat[0]):
+        raise CoilFitError(f"{path} has ports of unequal reference impedance")
+    inside = (network.f >= low * (1 - 1e-6)) & (network.f <= high * (1 + 1e-6))
+    return network[inside]
+
+
+def shunt(omega, cox, rsub, csub):
+    """Oxide capacitance in series with the substrate's resistance and capacitance in parallel."""
+    return 1 / (1 / (1j * omega * cox) + 1 / (1 / rsub + 1j * omega * csub))
+
+
+def series(omega, values):
+    skin = 1j * omega * values["l2"] * values["r2"] / (values["r2"] + 1j * omega * values["l2"])
+    return values["r1"] + 1j * omega * values["l1"] + skin
+
+
+def admittance(frequency, values):
+    """Port admittance matrix of the equivalent circuit, ports to vss."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    if "k" not in values:
+        winding = 1 / series(omega, values) + 1j * omega * values["cw"]
+        side_a = shunt(omega, values["cox_a"], values["rsub_a"], values["csub_a"])
+        side_b = shunt(omega, values["cox_b"], values["rsub_b"], values["csub_b"])
+        y = np.empty((len(omega), 2, 2), dtype=complex)
+        y[:, 0, 0] = side_a + winding
+        y[:, 1, 1] = side_b + winding
+        y[:, 0, 1] = y[:, 1, 0] = -winding
+        return y
+
+    # two coupled halves, each oriented from its drain to the tap, the tap a port of its own
+    # the winding runs on from dp through the tap to dn, so the halves aid in the differential mode and the
+    # mutual term is negative in this orientation
+    half = series(omega, values)
+    mutual = -1j * omega * values["k"] * values["l1"]
+    determinant = half ** 2 - mutual ** 2
+    own, cross = half / determinant, -mutual / determinant
+    incidence = np.array([[1, 0], [0, 1], [-1, -1]], dtype=float)
+    branches = np.empty((len(omega), 2, 2), dtype=complex)
+    branches[:, 0, 0] = branches[:, 1, 1] = own
+    branches[:, 0, 1] = branches[:, 1, 0] = cross
+    y = incidence @ branches @ incidence.T
+    across = 1j * omega * values["cw"]
+    y[:, 0, 0] += across
+    y[:, 1, 1] += across
+    y[:, 0, 1] -= across
+    y[:, 1, 0] -= across
+    end = shunt(omega, values["cox_e"], values["rsub_e"], values["csub_e"])
+    y[:, 0, 0] += end
+    y[:, 1, 1] += end
+    y[:, 2, 2] += shunt(omega, values["cox_t"], values["rsub_t"], values["csub_t"])
+    return y
+
+
+def s_parameters(frequency, values, z0=50.0):
+    y = admittance(frequency, values)
+    unit = np.eye(y.shape[1])
+    return (unit - z0 * y) @ np.linalg.inv(unit + z0 * y)
+
+
+def impedance(block, y):
+    """The impedance that L and Q are taken from, by the block's definition."""
+    if block == "skirl_la":
+        z = np.linalg.inv(y)
+        return z[:, 0, 0] + z[:, 1, 1] - z[:, 0, 1] - z[:, 1, 0]
+    return 1 / (y[:, 0, 0] - y[:, 0, 1])
+
+
+def network_admittance(network):
+    return skrf.network.s2y(network.s, network.z0)
+
+
+def inductance(frequency, z):
+    return z.imag / (2 * np.pi * np.asarray(frequency))
+
+
+def quality(z):
+    return z.imag / z.real
+
+
+def parallel_resistance(z):
+    return z.imag ** 2 / z.real
+
+
+def self_resonance(frequency, z):
+    """First frequency where the reactance falls through zero, or None."""
+    reactance = z.imag
+    for index in range(1, len(reactance)):
+        if reactance[index - 1] > 0 >= reactance[index]:
+            f0, f1 = frequency[index - 1], frequency[index]
+            x0, x1 = reactance[index - 1], reactance[index]
+            return f0 + (f1 - f0) * x0 / (x0 - x1)
+    return None
+
+
+def pack(values, names):
+    vector = []
+    for name in names:
+        if name == "k":
+            vector.append(math.log(values[name] / (1 - values[name])))
+        else:
+            vector.append(math.log(values[name]))
+    return np.array(vector)
+
+
+def unpack(vector, names):
+    values = {}
+    for name, x in zip(names, vector):
+        values[name] = 1 / (1 + math.exp(-x)) if name == "k" else math.exp(x)
+    return values
+
+
+def bounds(names):
+    low, high = [], []
+    for name in names:
+        lower, upper = BOUNDS[kind(name)]
+        if name == "k":
+            low.append(math.log(lower / (1 - lower)))
+            high.append(math.log(upper / (1 - upper)))
+        else:
+            low.append(math.log(lower))
+            high.append(math.log(upper))
+    return np.array(low), np.array(high)
+
+
+def residuals(values, block, network, q_limit):
+    """S differences and the L and Q errors in the limit band, each over its own limit."""
+    fitted = s_parameters(network.f, values, network.z0.flat[0])
+    difference = (fitted - network.s).ravel() / S_LIMIT
+    band = (network.f >= LIMIT_BAND[0]) & (network.f <= LIMIT_BAND[1])
+    em = impedance(block, network_admittance(network)[band])
+    model = impedance(block, admittance(network.f[band], values))
+    l_error = (inductance(network.f[band], model) / inductance(network.f[band], em) - 1) / L_LIMIT
+    q_error = (quality(model) / quality(em) - 1) / q_limit
+    scale = math.sqrt(difference.size / max(1, band.sum()))
+    return np.concatenate([difference.real, difference.imag, scale * l_error, scale * q_error])
+
+
+def starts(block, network):
+    """A fixed set of starting points read from the EM data at its ends."""
+    f = network.f
+    y = network_admittance(network)
+    z = impedance(block, y)
+    l_low = max(inductance(f[:1], z[:1])[0], 1e-11)
+    r_low = max(z[0].real, 0.05)
+    omega_top = 2 * np.pi * f[-1]
+    resonance = self_resonance(f, z)
+    if resonance is not None:
+        c_total = 1 / ((2 * np.pi * resonance) ** 2 * l_low)
+    else:
+        ratio = omega_top * l_low / max(z[-1].imag, 1e-3)
+        c_total = min(max((1 - ratio) / (omega_top ** 2 * l_low), 2e-15), 1e-12)
+
+    index = int(np.argmin(abs(f - CENTRE)))
+    shunt_cap = max(abs((y[index, 0, 0] + y[index, 0, 1]).imag) / (2 * np.pi * f[index]), 2e-15)
+
+    found = []
+    for skin_share in (0.05, 0.2):
+        for rsub in (300.0, 3000.0):
+            for winding_share in (0.5, 0.1):
+                values = {"l1": (1 - skin_share) * l_low, "r1": r_low, "l2": skin_share * l_low, "r2": 3 * r_low}
+                if "cox_a" in PARAMETERS[network.nports]:
+                    values["cw"] = winding_share * c_total
+                    for side in ("a", "b"):
+                        values[f"cox_{side}"] = 2 * shunt_cap
+                        values[f"rsub_{side}"] = rsub
+                        values[f"csub_{side}"] = shunt_cap
+                else:
+                    values["l1"] /= 1.6
+                    values["l2"] /= 1.6
+                    values["k"] = 0.6
+                    values["cw"] = winding_share * c_total / 2
+                    for side in ("e", "t"):
+                        values[f"cox_{side}"] = 2 * shunt_cap
+                        values[f"rsub_{side}"] = rsub
+                        values[f"csub_{side}"] = shunt_cap
+                found.append(values)
+    return found
+
+
+def clip(values):
+    clipped = {}
+    for name, value in values.items():
+        lower, upper = BOUNDS[kind(name)]
+        clipped[name] = min(max(value, lower * 1.001), upper * 0.999)
+    return clipped
+
+
+def fit(block, network, q_limit=None, start=None):
+    """Equivalent-circuit values that best meet the S, L and Q limits together."""
+    q_limit = q_limit or Q_LIMITS[block]
+    names = PARAMETERS[network.nports]
+    low, high = bounds(names)
+    best = None
+    for values in ([start] if start else starts(block, network)):
+        vector = pack(clip(values), names)
+        result = least_squares(lambda x: residuals(unpack(x, names), block, network, q_limit), vector,
+                               bounds=(low, high), x_scale=1.0, max_nfev=4000, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+        if best is None or result.cost < best.cost:
+            best = result
+    return unpack(best.x, names)
+
+
+def refit_resistors(block, network, values, q_limit=None):
+    """The metal resistors alone refitted to an EM run at another temperature, the rest held."""
+    q_limit = q_limit or Q_LIMITS[block]
+    names = ("r1", "r2")
+    held = {name: value for name, value in values.items() if name not in names}
+    low, high = bounds(names)
+    result = least_squares(lambda x: residuals({**held, **unpack(x, names)}, block, network, q_limit),
+                           pack(values, names), bounds=(low, high), max_nfev=2000, xtol=1e-12, ftol=1e-12)
+    return unpack(result.x, names)
+
+
+def coefficients(resistances):
+    """tc1 and tc2 about tnom through the resistances at the three temperatures."""
+    r0 = resistances[TNOM]
+    rows, targets = [], []
+    for temperature, value in resistances.items():
+        if temperature == TNOM:
+            continue
+        delta = temperature - TNOM
+        rows.append([delta, delta ** 2])
+        targets.append(value / r0 - 1)
+    if len(rows) != 2:
+        raise CoilFitError("temperature coefficients need EM runs at exactly two temperatures besides 27 C")
+    tc1, tc2 = np.linalg.solve(np.array(rows), np.array(targets))
+    return float(tc1), float(tc2)
+
+
+def at_temperature(values, tcs, temperature):
+    delta = temperature - TNOM
+    changed = dict(values)
+    for name, (tc1, tc2) in tcs.items():
+        changed[name] = values[name] * (1 + tc1 * delta + tc2 * delta ** 2)
+    return changed
+
+
+def checks(block, network, values, q_limit=None, label=""):
+    """Each limit with its figure: L and Q in the limit band, the S-parameters over the whole band."""
+    q_limit = q_limit or Q_LIMITS[block]
+    suffix = f" at {label}" if label else ""
+    f = network.f
+    band = (f >= LIMIT_BAND[0]) & (f <= LIMIT_BAND[1])
+    em = impedance(block, network_admittance(network)[band])
+    model = impedance(block, admittance(f[band], values))
+    l_error = np.max(abs(inductance(f[band], model) / inductance(f[band], em) - 1))
+    q_error = np.max(abs(quality(model) / quality(em) - 1))
+    q_sign = np.min(np.sign(quality(model)) * np.sign(quality(em)))
+    s_error = np.max(abs(s_parameters(f, values, network.z0.flat[0]) - network.s))
+    where = f"{LIMIT_BAND[0] / 1e9:.1f} to {LIMIT_BAND[1] / 1e9:.1f} GHz"
+    found = [Check(f"l_error{suffix}", 100 * l_error, 100 * L_LIMIT, "%", where),
+             Check(f"q_error{suffix}", 100 * q_error, 100 * q_limit, "%", where),
+             Check(f"s_error{suffix}", s_error, S_LIMIT, "", f"{f[0] / 1e9:.1f} to {f[-1] / 1e9:.1f} GHz")]
+    if q_sign < 0:
+        found.append(Check(f"q_sign{suffix}", 1, 0, "", "model and EM Q of opposite sign"))
+    return found
+
+
+def figures(frequency, z, point=CENTRE):
+    """L, Q and Rp at one frequency, interpolated between the nearest points."""
+    centre = np.array([np.interp(point, frequency, z.real) + 1j * np.interp(point, frequency, z.imag)])
+    return {"l_nh": inductance([point], centre)[0] * 1e9, "q": quality(centre)[0],
+            "rp_ohm": parallel_resistance(centre)[0]}
+
+
+def resonances(block, network, values):
+    em = self_resonance(network.f, impedance(block, network_admittance(network)))
+    grid = np.geomspace(BAND[0], SEARCH_TOP, 4000)
+    model = self_resonance(grid, impedance(block, admittance(grid, values)))
+    return em, model
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+GENERATED = "generated by python3 -m skirl.coilfit (make fit), not edited by hand"
+
+# the kit device's terminals in the order of its LVS deck, and the block's nets on them
+TERMINALS = {"inductor2": ("la", "lb", "sub"), "inductor3": ("la", "lc", "lb", "sub")}
+DEVICE_NETS = {"skirl_la": ("a", "b", SUBSTRATE), "skirl_lt": ("dp", "vdd", "dn", SUBSTRATE)}
+
+
+def model_path(path):
+    path = Path(path)
+    return path.with_name(f"{path.stem}_model.spice")
+
+
+def extracted_path(path):
+    path = Path(path)
+    return path.with_name(f"{path.stem}_extracted.spice")
+
+
+def header_lines(block, coil, runs, report):
+    lines = [f"* {DESCRIPTIONS[block]}, fitted to its EM S-parameters, {GENERATED}",
+             f"* generator {coil['generator']}, turns {coil['turns']}, width {coil['width']:g} um, "
+             f"space {coil['space']:g} um, inner diameter {coil['diameter']:g} um"]
+    for temperature in sorted(runs):
+        lines.append(f"* EM run at {temperature:g} C: {runs[temperature]}")
+    lines.append(f"* L = Im Z / w and Q = Im Z / Re Z from the {DEFINITIONS[block]}, Rp = Q w L")
+    lines += [f"* {line}" for line in report]
+    return lines
+
+
+SERIES = {
+    2: ["* series branch  Zs = r1 + j w l1 + j w l2 r2 / (r2 + j w l2) from la to lb, the skin effect in l2 and r2",
+        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) from the EM runs at -40, 27 and 85 C"],
+    3: ["* each half      Zs = r1 + j w l1 + j w l2 r2 / (r2 + j w l2), from la and from lb to the tap lc",
+        "* coupling       M = k l1 between the halves' l1, aiding from la through the tap to lb",
+        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) from the EM runs at -40, 27 and 85 C"],
+}
+
+SHUNTS = {
+    2: ["* winding        Yab = 1 / Zs + j w cw, from a to b",
+        "* each terminal  Ysub = 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), to vss",
+        "* Y = [[Ysub_a + Yab, -Yab], [-Yab, Ysub_b + Yab]], ports a and b to vss"],
+    3: ["* winding        j w cw from dp to dn",
+        "* each terminal  Ysub = 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), to vss, dp and dn alike"],
+}
+
+
+def resistor(name, a, b, value, tc):
+    line = f"{name} {a} {b} {number(value)}"
+    if tc is not None:
+        line += f" tc1={tc[0]:.6e} tc2={tc[1]:.6e}"
+    return line
+
+
+def device_parameters(coil):
+    return (f"w={coil['width']:g}u s={coil['space']:g}u d={coil['diameter']:g}u nr_r={coil['turns']}")
+
+
+def device_line(block, coil):
+    return f"xcoil {' '.join(DEVICE_NETS[block])} {coil['generator']} {device_parameters(coil)}"
+
+
+def model(coil, values, tcs):
+    """The kit device's series branch, the part of the fit that no extraction can hold."""
+    generator = coil["generator"]
+    lines = [f".subckt {generator} {' '.join(TERMINALS[generator])} {device_parameters(coil)}"]
+    if "k" not in values:
+        lines += [resistor("r1", "la", "n1", values["r1"], tcs.get("r1")),
+                  f"l1 n1 n2 {number(values['l1'])}",
+                  resistor("r2", "n2", "lb", values["r2"], tcs.get("r2")),
+                  f"l2 n2 lb {number(values['l2'])}"]
+    else:
+        # l1b is written from its tap end, so that a positive k aids the current from la through the tap to lb
+        for side in ("a", "b"):
+            first, second = (f"n1{side}", f"n2{side}") if side == "a" else (f"n2{side}", f"n1{side}")
+            lines += [resistor(f"r1{side}", f"l{side}", f"n1{side}", values["r1"], tcs.get("r1")),
+                      f"l1{side} {first} {second} {number(values['l1'])}",
+                      resistor(f"r2{side}", f"n2{side}", "lc", values["r2"], tcs.get("r2")),
+                      f"l2{side} n2{side} lc {number(values['l2'])}"]
+        lines.append(f"khalves l1a l1b {number(values['k'])}")
+    lines.append(f".ends {generator}")
+    return lines
+
+
+def extraction(block, coil, values):
+    """The block as drawn: the kit device and the fit's whole capacitance and substrate loss."""
+    ports = PORTS[block]
+    lines = [f".subckt {block} {' '.join(ports)} {SUBSTRATE}", device_line(block, coil)]
+    if "k" not in values:
+        a, b = ports
+        lines.append(f"cw {a} {b} {number(values['cw'])}")
+        sides = (("a", a), ("b", b))
+    else:
+        dp, dn, tap = ports
+        lines.append(f"cw {dp} {dn} {number(values['cw'])}")
+        sides = (("e", dp), ("e", dn), ("t", tap))
+    for index, (side, node) in enumerate(sides):
+        inner = f"s{node}"
+        lines += [f"cox{index} {node} {inner} {number(values[f'cox_{side}'])}",
+                  f"rsub{index} {inner} {SUBSTRATE} {number(values[f'rsub_{side}'])}",
+                  f"csub{index} {inner} {SUBSTRATE} {number(values[f'csub_{side}'])}"]
+    lines.append(f".ends {block}")
+    return lines
+
+
+def write(path, block, coil, runs, values, tcs, report):
+    """The schematic at path, the device model and the extracted netlist beside it."""
+    ports = len(PORTS[block])
+    path = Path(path)
+    name = DESCRIPTIONS[block]
+    schematic = header_lines(block, coil, runs, report) + [
+        "",
+        f"* the drawn kit device, simulated through {model_path(path).name} and {extracted_path(path).name}",
+        f".subckt {block} {' '.join(PORTS[block])} {SUBSTRATE}", device_line(block, coil), f".ends {block}"]
+    device = [f"* {coil['generator']} as drawn for the {name}, its series branch fitted to the EM runs, {GENERATED}",
+              f"* from the fit written in {path.name}", ""] + SERIES[ports] + [""] + model(coil, values, tcs)
+    extracted = [f"* {name} with the fit's capacitance and substrate loss in place of an extraction, {GENERATED}",
+                 f"* from the fit written in {path.name}; nothing of Magic's extraction is added", ""]
+    extracted += SHUNTS[ports] + [""] + extraction(block, coil, values)
+    for target, lines in ((path, schematic), (model_path(path), device), (extracted_path(path), extracted)):
+        target.write_text("\n".join(lines) + "\n")
+
+
+def header_parameters(path):
+    """The drawn parameters written in a fitted subcircuit's header."""
+    text = Path(path).read_text()
+    found = re.search(r"(?m)^\* generator (\w+), turns (\d+), width ([\d.]+) um, space ([\d.]+) um, "
+                      r"inner diameter ([\d.]+) um$", text)
+    if not found:
+        raise CoilFitError(f"{path} has no line of drawn parameters")
+    generator, turns, width, space, diameter = found.groups()
+    return {"generator": generator, "turns": int(turns), "width": float(width), "space": float(space),
+            "diameter": float(diameter)}
+
+
+def run(block, paths, coil, output):
+    """Fit at 27 C, refit the resistors at -40 and 85 C, check every limit, and write the subcircuit."""
+    ports = len(PORTS[block])
+    networks = {temperature: read(path, ports) for temperature, path in paths.items()}
+    if TNOM not in networks:
+        raise CoilFitError("the fit needs the EM run at 27 C")
+
+    values = fit(block, networks[TNOM])
+    resistances = {TNOM: {name: values[name] for name in ("r1", "r2")}}
+    for temperature, network in networks.items():
+        if temperature != TNOM:
+            resistances[temperature] = refit_resistors(block, network, values)
+    tcs = {}
+    if len(networks) == len(TEMPERATURES):
+        for name in ("r1", "r2"):
+            tcs[name] = coefficients({t: resistances[t][name] for t in networks})
+
+    report, failed = [], False
+    for temperature in sorted(networks):
+        network = networks[temperature]
+        model = at_temperature(values, tcs, temperature) if tcs else {**values, **resistances[temperature]}
+        for check in checks(block, network, model, label=f"{temperature:g} C"):
+            report.append(check.line())
+            failed |= not check.passed
+        em_z = impedance(block, network_admittance(network))
+        fit_z = impedance(block, admittance(network.f, model))
+        em, fitted = figures(network.f, em_z), figures(network.f, fit_z)
+        report.append(f"at {temperature:g} C and 2.44 GHz: EM L {em['l_nh']:.4f} nH, Q {em['q']:.3f}, "
+                      f"Rp {em['rp_ohm']:.1f} ohm; fit L {fitted['l_nh']:.4f} nH, Q {fitted['q']:.3f}, "
+                      f"Rp {fitted['rp_ohm']:.1f} ohm")
+        em_f0, fit_f0 = resonances(block, network, model)
+        em_text = f"{em_f0 / 1e9:.3f} GHz" if em_f0 else f"above {network.f[-1] / 1e9:.3g} GHz"
+        fit_text = f"{fit_f0 / 1e9:.3f} GHz" if fit_f0 else f"above {SEARCH_TOP / 1e9:.3g} GHz"
+        report.append(f"self-resonance at {temperature:g} C: EM {em_text}, fit {fit_text}")
+    for name, (tc1, tc2) in tcs.items():
+        report.append(f"{name} tc1 {tc1:.4e} /K, tc2 {tc2:.4e} /K^2 about 27 C")
+
+    for line in report:
+        print(line)
+    if failed:
+        raise CoilFitError(f"the fit of {block} misses a limit, so {output} is not written")
+    write(output, block, coil, {t: str(p) for t, p in paths.items()}, values, tcs, report)
+    return values, tcs
+
+
+def coil_parameters(text):
+    try:
+        coil = json.loads(text)
+        return {"generator": str(coil["generator"]), "turns": int(coil["turns"]), "width": float(coil["width"]),
+                "space": float(coil["space"]), "diameter": float(coil["diameter"])}
+    except (ValueError, KeyError, TypeError) as error:
+        raise CoilFitError(f"drawn parameters {text!r} are not a JSON object of generator, turns, width, "
+                           f"space and diameter: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m skirl.coilfit")
+    parser.add_argument("block", choices=sorted(PORTS))
+    parser.add_argument("--em", required=True, help="Touchstone file of the EM run at 27 C")
+    parser.add_argument("--cold", help="Touchstone file of the EM run at -40 C")
+    parser.add_argument("--hot", help="Touchstone file of the EM run at 85 C")
+    parser.add_argument("--coil", required=True, help="drawn parameters as JSON")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    paths = {TNOM: arguments.em}
+    if arguments.cold:
+        paths[-40.0] = arguments.cold
+    if arguments.hot:
+        paths[85.0] = arguments.hot
+    try:
+        if len(paths) == 2:
+            raise CoilFitError("temperature coefficients need both the -40 C and the 85 C run")
+        run(arguments.block, paths, coil_parameters(arguments.coil), arguments.out)
+    except CoilFitError as error:
+        print(f"coilfit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
