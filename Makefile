@@ -4,10 +4,12 @@ CONFIG := signoff/skirl.toml
 BLOCKS := skirl_core skirl_tank skirl_buffer
 BLOCK_GDS := $(BLOCKS:%=build/%.gds)
 GDS := $(BLOCK_GDS) build/skirl_macro.gds
+COIL_GDS := build/skirl_la.gds build/skirl_lt.gds
+RUN ?=
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules touchstone views view
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules touchstone views view coils coil-drc em
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -104,3 +106,17 @@ view: build/skirl_view.osdi
 build/skirl_view.osdi: views/skirl.va views/skirl_params.vh
 	mkdir -p build
 	openvaf views/skirl.va -o $@
+
+coils: $(COIL_GDS)
+
+# the kit's PCell loader writes its temporary files into TMPDIR, so each block has its own
+$(COIL_GDS): build/%.gds: layout/coil.py
+	mkdir -p build/tmp/$*
+	TMPDIR=build/tmp/$* $(PYTHON) -m layout.coil $* --out build
+
+coil-drc: $(COIL_GDS)
+	$(PYTHON) -m layout.coil --drc --out build
+
+# every run of skirl/em.py, or the one named by RUN, into build/em/ and runs/coils.md
+em:
+	$(PYTHON) -m skirl.em $(RUN)

@@ -1,0 +1,201 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+KIT_PYTHON = "ihp-sg13g2/libs.tech/klayout/python"
+KIT_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc"
+DECKS = ("ihp-sg13g2.drc", "rule_decks/sg13g2_maximal.drc")
+LIBRARY = "SG13_dev"
+GRID = 0.01
+TEXT = 25
+
+METALS = {"TopMetal1": 126, "TopMetal2": 134}
+
+# the generators' own terminals: pin name, metal
+TERMINALS = {
+    "inductor2": {"LA": "TopMetal1", "LB": "TopMetal1"},
+    "inductor3": {"LA": "TopMetal1", "LB": "TopMetal1", "LC": "TopMetal2"},
+}
+
+
+class CoilError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Coil:
+    generator: str
+    turns: int
+    width: float
+    space: float
+    diameter: float
+
+    @property
+    def outer(self):
+        """Outer size across flats, from the generator's own step of one turn."""
+        return round(self.diameter + 2 * self.width + 2 * (self.turns - 1) * (self.width + self.space + GRID), 3)
+
+    def parameters(self):
+        return {**asdict(self), "outer": self.outer}
+
+
+COILS = {
+    "la": Coil("inductor2", turns=2, width=8.0, space=2.1, diameter=185.0),
+    "lt_tapped": Coil("inductor3", turns=6, width=8.0, space=2.1, diameter=180.0),
+    "lt_side": Coil("inductor2", turns=5, width=8.0, space=2.1, diameter=150.0),
+}
+
+# block, its coils with their origins in um, and each label's generator terminal
+BLOCKS = {
+    "skirl_la": ((("la", (0.0, 0.0)),), {"a": (0, "LA"), "b": (0, "LB")}),
+    "skirl_lt": ((("lt_tapped", (0.0, 0.0)),), {"dp": (0, "LA"), "dn": (0, "LB"), "vdd": (0, "LC")}),
+}
+
+
+def load_kit():
+    if db.Library.library_by_name(LIBRARY) is not None:
+        return
+    if not os.environ.get("PDK_ROOT"):
+        raise CoilError("PDK_ROOT is not set, so the kit's inductor generators cannot be loaded")
+    kit = Path(os.environ["PDK_ROOT"]) / KIT_PYTHON
+    sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api" / "source" / "python")]
+    import sg13g2_pycell_lib  # noqa: F401
+    if db.Library.library_by_name(LIBRARY) is None:
+        raise CoilError(f"the kit's PCell library {LIBRARY} did not register")
+
+
+def instance(layout, coil):
+    """The generator's cell, checked against the size asked, since the generator clamps the diameter silently."""
+    cell = layout.create_cell(coil.generator, LIBRARY, {
+        "w": f"{coil.width}u", "s": f"{coil.space}u", "d": f"{coil.diameter}u", "nr_r": coil.turns})
+    if cell is None:
+        raise CoilError(f"the kit has no generator {coil.generator}")
+    winding = db.Region(cell.begin_shapes_rec(layout.layer(METALS["TopMetal2"], 0))).bbox()
+    drawn = winding.width() * layout.dbu
+    if abs(drawn - coil.outer) > GRID:
+        raise CoilError(f"{coil.generator} with {coil.turns} turns of {coil.width} um at {coil.diameter} um inside "
+                        f"is drawn {drawn:.2f} um across, not {coil.outer:.2f} um: the diameter is under the "
+                        f"generator's minimum for these turns and width")
+    return cell
+
+
+def terminals(layout, cell, generator):
+    """Centre of each generator pin on its metal, in um."""
+    found = {}
+    for name, metal in TERMINALS[generator].items():
+        pins = db.Region(cell.begin_shapes_rec(layout.layer(METALS[metal], 2)))
+        marks = db.Region(cell.begin_shapes_rec(layout.layer(27, 2)))
+        for box in (pins & marks).each():
+            centre = box.bbox().center()
+            x = centre.x * layout.dbu
+            if (name == "LA" and x < -GRID) or (name == "LB" and x > GRID) or (name == "LC" and abs(x) <= GRID):
+                found[name] = (x, centre.y * layout.dbu, metal)
+    missing = set(TERMINALS[generator]) - set(found)
+    if missing:
+        raise CoilError(f"{generator} has no pin {', '.join(sorted(missing))}")
+    return found
+
+
+def assemble(name, placed, labels):
+    """Layout of coils flattened into one top cell, with a label on metal at each terminal named in labels."""
+    load_kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+
+    pins = []
+    for coil, (x, y) in placed:
+        cell = instance(layout, coil)
+        found = terminals(layout, cell, coil.generator)
+        pins.append({key: (px + x, py + y, metal) for key, (px, py, metal) in found.items()})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    top.flatten(True)
+
+    for label, (index, terminal) in labels.items():
+        x, y, metal = pins[index][terminal]
+        top.shapes(layout.layer(METALS[metal], TEXT)).insert(db.DText(label, db.DTrans(db.DVector(x, y))))
+    return layout, top
+
+
+def draw(block):
+    placed, labels = BLOCKS[block]
+    return assemble(block, [(COILS[name], origin) for name, origin in placed], labels)
+
+
+def labels(layout, top):
+    """Each label of a layout, with its place in um and its metal."""
+    found = {}
+    for metal, number in METALS.items():
+        for shape in top.shapes(layout.layer(number, TEXT)).each():
+            text = shape.dtext
+            found[text.string] = (text.x, text.y, metal)
+    return found
+
+
+def drc(path, top, folder):
+    """Violations of the kit's main and extra KLayout decks, flat on one thread, without the density rules."""
+    kit = Path(os.environ["PDK_ROOT"]) / KIT_DRC
+    folder.mkdir(parents=True, exist_ok=True)
+    found = []
+    for deck in DECKS:
+        report = folder / f"{top}_{Path(deck).stem}.lyrdb"
+        report.unlink(missing_ok=True)
+        switches = {"input": Path(path).resolve(), "report": report.resolve(), "topcell": top, "top_cell": top,
+                    "run_mode": "flat", "thr": 1, "threads": 1, "no_recommended": "false"}
+        command = ["klayout", "-b", "-r", str(kit / deck), *(word for key, value in switches.items()
+                                                              for word in ("-rd", f"{key}={value}"))]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0 or not report.exists():
+            raise CoilError(f"{deck} did not run on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        found += [f"{deck}: {rule}" for rule in re.findall(r"<item>\s*<tags>.*?</tags>\s*<category>'?([^<']*)'?</category>",
+                                                           report.read_text(), re.S)]
+        if "<item>" in report.read_text() and not found:
+            raise CoilError(f"{report} holds items that could not be read")
+    return found
+
+
+def parameters():
+    blocks = {block: [{"name": name, "origin": list(origin), **COILS[name].parameters()} for name, origin in placed]
+              for block, (placed, _) in BLOCKS.items()}
+    return {"coils": {name: coil.parameters() for name, coil in COILS.items()}, "blocks": blocks}
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m layout.coil")
+    parser.add_argument("blocks", nargs="*", default=list(BLOCKS))
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--params", action="store_true", help="print the drawn parameters as JSON and draw nothing")
+    parser.add_argument("--drc", action="store_true", help="run the kit's DRC on the blocks' GDS in --out")
+    arguments = parser.parse_args()
+    if arguments.params:
+        print(json.dumps(parameters(), indent=2))
+        return
+    try:
+        if arguments.drc:
+            for block in arguments.blocks:
+                found = drc(Path(arguments.out) / f"{block}.gds", block, Path(arguments.out) / "drc")
+                print(f"{block}: {len(found)} DRC violations")
+                for violation in found:
+                    print(f"  {violation}")
+                if found:
+                    sys.exit(1)
+            return
+        for block in arguments.blocks:
+            layout, _ = draw(block)
+            path = Path(arguments.out) / f"{block}.gds"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            layout.write(str(path))
+            print(f"{path}: {', '.join(f'{name} {COILS[name].outer:.2f} um' for name, _ in BLOCKS[block][0])}")
+    except CoilError as error:
+        sys.exit(f"coil: {error}")
+
+
+if __name__ == "__main__":
+    main()
