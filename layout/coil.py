@@ -1,13 +1,13 @@
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 
 KIT_PYTHON = "ihp-sg13g2/libs.tech/klayout/python"
 KIT_DRC = "ihp-sg13g2/libs.tech/klayout/tech/drc"
@@ -139,6 +139,13 @@ def labels(layout, top):
     return found
 
 
+def violations(report):
+    """Rule of each item in a KLayout report database."""
+    database = rdb.ReportDatabase("")
+    database.load(str(report))
+    return [database.category_by_id(item.category_id()).name() for item in database.each_item()]
+
+
 def drc(path, top, folder):
     """Violations of the kit's main and extra KLayout decks, flat on one thread, without the density rules."""
     kit = Path(os.environ["PDK_ROOT"]) / KIT_DRC
@@ -154,10 +161,7 @@ def drc(path, top, folder):
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0 or not report.exists():
             raise CoilError(f"{deck} did not run on {path}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        found += [f"{deck}: {rule}" for rule in re.findall(r"<item>\s*<tags>.*?</tags>\s*<category>'?([^<']*)'?</category>",
-                                                           report.read_text(), re.S)]
-        if "<item>" in report.read_text() and not found:
-            raise CoilError(f"{report} holds items that could not be read")
+        found += [f"{deck}: {rule}" for rule in violations(report)]
     return found
 
 
