@@ -9,7 +9,7 @@ RUN ?=
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules touchstone views view coils coil-drc em
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost plots pending layout layout-png rules touchstone views view coils coil-drc em fit
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -120,3 +120,11 @@ coil-drc: $(COIL_GDS)
 # every run of skirl/em.py, or the one named by RUN, into build/em/ and runs/coils.md
 em:
 	$(PYTHON) -m skirl.em $(RUN)
+
+# the fits from the final volume runs of make em; the tank has no temperature runs, so it takes La's coefficients
+EM ?= build/em
+fit:
+	mkdir -p build
+	$(PYTHON) -m layout.coil --params > build/coil_params.json
+	$(PYTHON) -m skirl.coilfit skirl_la --em $(EM)/la_volume/la_volume.s2p --cold $(EM)/la_volume_cold/la_volume_cold.s2p --hot $(EM)/la_volume_hot/la_volume_hot.s2p --params build/coil_params.json --out cells/skirl_la.spice
+	$(PYTHON) -m skirl.coilfit skirl_lt --em $(EM)/lt_tapped_volume/lt_tapped_volume.s3p --tc-from cells/skirl_la_model.spice --params build/coil_params.json --out cells/skirl_lt.spice

@@ -18,6 +18,12 @@ TEXT = 25
 
 METALS = {"TopMetal1": 126, "TopMetal2": 134}
 
+# substrate tie: Activ, pSD, Cont and Metal1, placed this far west of the winding
+TIE_LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0)}
+TIE_LABEL = (8, TEXT)
+TIE_SIZE = 4.0
+TIE_DISTANCE = 30.0
+
 # the generators' own terminals: pin name, metal
 TERMINALS = {
     "inductor2": {"LA": "TopMetal1", "LB": "TopMetal1"},
@@ -124,15 +130,36 @@ def assemble(name, placed, labels):
     return layout, top
 
 
+def tie(layout, top):
+    """A ptap labelled vss beside the winding, which gives the kit device's substrate terminal a net for LVS."""
+    winding = top.dbbox()
+    x, y = winding.left - TIE_DISTANCE, winding.center().y
+    half = TIE_SIZE / 2
+    for name, (number, datatype) in TIE_LAYERS.items():
+        if name == "Cont":
+            for i in range(4):
+                for j in range(4):
+                    cx, cy = x - 1.5 + i, y - 1.5 + j
+                    top.shapes(layout.layer(number, datatype)).insert(db.DBox(cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08))
+            continue
+        grow = 0.2 if name == "pSD" else 0.0
+        top.shapes(layout.layer(number, datatype)).insert(db.DBox(x - half - grow, y - half - grow, x + half + grow,
+                                                                   y + half + grow))
+    top.shapes(layout.layer(*TIE_LABEL)).insert(db.DText("vss", db.DTrans(db.DVector(x, y))))
+
+
 def draw(block):
     placed, labels = BLOCKS[block]
-    return assemble(block, [(COILS[name], origin) for name, origin in placed], labels)
+    layout, top = assemble(block, [(COILS[name], origin) for name, origin in placed], labels)
+    # the tie is left out of the EM model, which takes its ground from SUBGND
+    tie(layout, top)
+    return layout, top
 
 
 def labels(layout, top):
     """Each label of a layout, with its place in um and its metal."""
     found = {}
-    for metal, number in METALS.items():
+    for metal, number in {**METALS, "Metal1": TIE_LABEL[0]}.items():
         for shape in top.shapes(layout.layer(number, TEXT)).each():
             text = shape.dtext
             found[text.string] = (text.x, text.y, metal)

@@ -393,11 +393,11 @@ def extracted_path(path):
 
 
 def header_lines(block, coil, runs, report):
-    lines = [f"* {DESCRIPTIONS[block]}, fitted to its EM S-parameters, {GENERATED}",
+    lines = [f"* {DESCRIPTIONS[block]}, fitted to the S-parameters named below, {GENERATED}",
              f"* generator {coil['generator']}, turns {coil['turns']}, width {coil['width']:g} um, "
              f"space {coil['space']:g} um, inner diameter {coil['diameter']:g} um"]
     for temperature in sorted(runs):
-        lines.append(f"* EM run at {temperature:g} C: {runs[temperature]}")
+        lines.append(f"* run at {temperature:g} C: {runs[temperature]}")
     lines.append(f"* L = Im Z / w and Q = Im Z / Re Z from the {DEFINITIONS[block]}, Rp = Q w L")
     lines += [f"* {line}" for line in report]
     return lines
@@ -508,27 +508,59 @@ def header_parameters(path):
             "diameter": float(diameter)}
 
 
-def run(block, paths, coil, output):
-    """Fit at 27 C, refit the resistors at -40 and 85 C, check every limit, and write the subcircuit."""
+def description(path):
+    """The file's name and the first line of its own comments, which says what run made it."""
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("!"):
+            text = line[1:].strip()
+            if text:
+                return f"{Path(path).name}, {text}"
+        elif line.strip():
+            break
+    return Path(path).name
+
+
+def borrowed_coefficients(path):
+    """tc1 and tc2 of r1 and r2 from another coil's fitted model."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"(r[12])a?\s+\S+\s+\S+\s+\S+\s+tc1=(\S+)\s+tc2=(\S+)", line)
+        if match:
+            found.setdefault(match.group(1), (float(match.group(2)), float(match.group(3))))
+    if set(found) != {"r1", "r2"}:
+        raise CoilFitError(f"{path} holds no temperature coefficients of r1 and r2")
+    return found
+
+
+def run(block, paths, coil, output, borrowed=None):
+    """Fit at 27 C, refit the resistors at -40 and 85 C, check every limit, and write the subcircuit.
+
+    Without runs at -40 and 85 C the temperature coefficients are taken from the model file named by borrowed."""
     ports = len(PORTS[block])
     networks = {temperature: read(path, ports) for temperature, path in paths.items()}
     if TNOM not in networks:
         raise CoilFitError("the fit needs the EM run at 27 C")
+    if len(networks) not in (1, len(TEMPERATURES)):
+        raise CoilFitError("temperature coefficients need both the -40 C and the 85 C run")
+    if len(networks) == 1 and borrowed is None:
+        raise CoilFitError("without runs at -40 and 85 C the temperature coefficients must come from another model")
 
     values = fit(block, networks[TNOM])
     resistances = {TNOM: {name: values[name] for name in ("r1", "r2")}}
     for temperature, network in networks.items():
         if temperature != TNOM:
             resistances[temperature] = refit_resistors(block, network, values)
-    tcs = {}
     if len(networks) == len(TEMPERATURES):
-        for name in ("r1", "r2"):
-            tcs[name] = coefficients({t: resistances[t][name] for t in networks})
+        tcs = {name: coefficients({t: resistances[t][name] for t in networks}) for name in ("r1", "r2")}
+        source = "r1 and r2 refitted to the runs at -40 and 85 C, all else held"
+    else:
+        tcs = borrowed_coefficients(borrowed)
+        source = f"no runs at -40 and 85 C, so tc1 and tc2 are those of {Path(borrowed).name}"
 
     report, failed = [], False
     for temperature in sorted(networks):
         network = networks[temperature]
-        model = at_temperature(values, tcs, temperature) if tcs else {**values, **resistances[temperature]}
+        model = at_temperature(values, tcs, temperature)
         for check in checks(block, network, model, label=f"{temperature:g} C"):
             report.append(check.line())
             failed |= not check.passed
@@ -542,6 +574,7 @@ def run(block, paths, coil, output):
         em_text = f"{em_f0 / 1e9:.3f} GHz" if em_f0 else f"above {network.f[-1] / 1e9:.3g} GHz"
         fit_text = f"{fit_f0 / 1e9:.3f} GHz" if fit_f0 else f"above {SEARCH_TOP / 1e9:.3g} GHz"
         report.append(f"self-resonance at {temperature:g} C: EM {em_text}, fit {fit_text}")
+    report.append(f"temperature coefficients: {source}")
     for name, (tc1, tc2) in tcs.items():
         report.append(f"{name} tc1 {tc1:.4e} /K, tc2 {tc2:.4e} /K^2 about 27 C")
 
@@ -549,13 +582,19 @@ def run(block, paths, coil, output):
         print(line)
     if failed:
         raise CoilFitError(f"the fit of {block} misses a limit, so {output} is not written")
-    write(output, block, coil, {t: str(p) for t, p in paths.items()}, values, tcs, report)
+    write(output, block, coil, {t: description(p) for t, p in paths.items()}, values, tcs, report)
     return values, tcs
 
 
-def coil_parameters(text):
+def coil_parameters(text, block=None):
+    """Drawn parameters from a JSON object, or the block's one coil in the document of layout.coil --params."""
     try:
         coil = json.loads(text)
+        if block is not None and "blocks" in coil:
+            placed = coil["blocks"][block]
+            if len(placed) != 1:
+                raise CoilFitError(f"{block} holds {len(placed)} coils, not one")
+            coil = placed[0]
         return {"generator": str(coil["generator"]), "turns": int(coil["turns"]), "width": float(coil["width"]),
                 "space": float(coil["space"]), "diameter": float(coil["diameter"])}
     except (ValueError, KeyError, TypeError) as error:
@@ -569,7 +608,10 @@ def main(argv=None):
     parser.add_argument("--em", required=True, help="Touchstone file of the EM run at 27 C")
     parser.add_argument("--cold", help="Touchstone file of the EM run at -40 C")
     parser.add_argument("--hot", help="Touchstone file of the EM run at 85 C")
-    parser.add_argument("--coil", required=True, help="drawn parameters as JSON")
+    parser.add_argument("--tc-from", help="model file whose temperature coefficients serve without -40 and 85 C runs")
+    drawn = parser.add_mutually_exclusive_group(required=True)
+    drawn.add_argument("--coil", help="drawn parameters as JSON")
+    drawn.add_argument("--params", help="file written by python3 -m layout.coil --params")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     paths = {TNOM: arguments.em}
@@ -578,9 +620,11 @@ def main(argv=None):
     if arguments.hot:
         paths[85.0] = arguments.hot
     try:
-        if len(paths) == 2:
-            raise CoilFitError("temperature coefficients need both the -40 C and the 85 C run")
-        run(arguments.block, paths, coil_parameters(arguments.coil), arguments.out)
+        if arguments.params:
+            coil = coil_parameters(Path(arguments.params).read_text(), arguments.block)
+        else:
+            coil = coil_parameters(arguments.coil)
+        run(arguments.block, paths, coil, arguments.out, arguments.tc_from)
     except CoilFitError as error:
         print(f"coilfit: {error}", file=sys.stderr)
         return 1
