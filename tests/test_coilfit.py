@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 
@@ -295,3 +296,48 @@ def test_subcircuit_simulates_as_the_fit(tmp_path, block, coil, values, temperat
     model = coilfit.impedance(block, coilfit.admittance(frequency, coilfit.at_temperature(values, tcs, temperature)))
     assert len(simulated) == 3
     assert simulated == pytest.approx(model, rel=1e-5)
+
+
+# drawn parameters and borrowed coefficients
+
+def test_drawn_parameters_from_the_layout_document():
+    document = {"coils": {}, "blocks": {"skirl_la": [{"name": "la", "origin": [0, 0], **COIL, "outer": 221.22}]}}
+    assert coilfit.coil_parameters(json.dumps(document), "skirl_la") == COIL
+
+
+def test_block_of_two_coils_fails():
+    document = {"blocks": {"skirl_lt": [{**TAPPED}, {**TAPPED}]}}
+    with pytest.raises(coilfit.CoilFitError, match="holds 2 coils, not one"):
+        coilfit.coil_parameters(json.dumps(document), "skirl_lt")
+
+
+def test_tank_borrows_the_coefficients_of_another_model(tmp_path):
+    tcs = {"r1": (3.7e-3, 1e-7), "r2": (2.1e-3, -2e-7)}
+    coilfit.write(tmp_path / "skirl_la.spice", "skirl_la", COIL, {27.0: "coil.s2p"}, LA, tcs, [])
+    borrowed = coilfit.borrowed_coefficients(tmp_path / "skirl_la_model.spice")
+    assert {name: pytest.approx(pair) for name, pair in tcs.items()} == borrowed
+
+    path = tmp_path / "tank.s3p"
+    data = network(three_port(LT))
+    data.comments = " synthetic tank of known values"
+    data.write_touchstone(str(path))
+    output = tmp_path / "skirl_lt.spice"
+    coilfit.run("skirl_lt", {27.0: path}, TAPPED, output, tmp_path / "skirl_la_model.spice")
+    header = output.read_text()
+    assert "* run at 27 C: tank.s3p, synthetic tank of known values" in header
+    assert "tc1 and tc2 are those of skirl_la_model.spice" in header
+    assert "tc1=3.700000e-03" in (tmp_path / "skirl_lt_model.spice").read_text()
+
+
+def test_tank_without_temperature_runs_or_borrowed_coefficients_fails(tmp_path):
+    path = tmp_path / "tank.s3p"
+    network(three_port(LT)).write_touchstone(str(path))
+    with pytest.raises(coilfit.CoilFitError, match="must come from another model"):
+        coilfit.run("skirl_lt", {27.0: path}, TAPPED, tmp_path / "skirl_lt.spice")
+
+
+def test_model_without_coefficients_cannot_lend_them(tmp_path):
+    path = tmp_path / "plain.spice"
+    path.write_text(".subckt inductor2 la lb sub\nr1 la n1 1\nl1 n1 lb 1n\n.ends inductor2\n")
+    with pytest.raises(coilfit.CoilFitError, match="holds no temperature coefficients"):
+        coilfit.borrowed_coefficients(path)
