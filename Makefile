@@ -121,10 +121,11 @@ coil-drc: $(COIL_GDS)
 em:
 	$(PYTHON) -m skirl.em $(RUN)
 
-# the fits from the final volume runs of make em; the tank has no temperature runs, so it takes La's coefficients
+# the fits from the final volume runs of make em; the tank has no temperature or sheet resistance runs, so it
+# takes La's temperature coefficients and carries them to the metal corners
 EM ?= build/em
 fit:
 	mkdir -p build
 	$(PYTHON) -m layout.coil --params > build/coil_params.json
-	$(PYTHON) -m skirl.coilfit skirl_la --em $(EM)/la_volume/la_volume.s2p --cold $(EM)/la_volume_cold/la_volume_cold.s2p --hot $(EM)/la_volume_hot/la_volume_hot.s2p --params build/coil_params.json --out cells/skirl_la.spice
+	$(PYTHON) -m skirl.coilfit skirl_la --em $(EM)/la_volume/la_volume.s2p --cold $(EM)/la_volume_cold/la_volume_cold.s2p --hot $(EM)/la_volume_hot/la_volume_hot.s2p --rs-min $(EM)/la_volume_rs_min/la_volume_rs_min.s2p --rs-max $(EM)/la_volume_rs_max/la_volume_rs_max.s2p --params build/coil_params.json --out cells/skirl_la.spice
 	$(PYTHON) -m skirl.coilfit skirl_lt --em $(EM)/lt_tapped_volume/lt_tapped_volume.s3p --tc-from cells/skirl_la_model.spice --params build/coil_params.json --out cells/skirl_lt.spice

@@ -19,6 +19,12 @@ L_LIMIT = 0.02
 TNOM = 27.0
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
+# the winding's metal, TopMetal2: sheet resistance at the minimum and maximum of the kit's process specification
+# over its target, and its temperature coefficient, which carry a fit from temperature runs to the metal corners
+METAL_CORNERS = {"min": 7.5 / 11.0, "max": 14.5 / 11.0}
+WINDING_TC = 3.8e-3
+CORNER_PARAMETER = "coil_metal"
+
 # the search for a self-resonance runs past the band, so a fit whose resonance lies above 10 GHz still reports it
 SEARCH_TOP = 100e9
 
@@ -396,8 +402,8 @@ def header_lines(block, coil, runs, report):
     lines = [f"* {DESCRIPTIONS[block]}, fitted to the S-parameters named below, {GENERATED}",
              f"* generator {coil['generator']}, turns {coil['turns']}, width {coil['width']:g} um, "
              f"space {coil['space']:g} um, inner diameter {coil['diameter']:g} um"]
-    for temperature in sorted(runs):
-        lines.append(f"* run at {temperature:g} C: {runs[temperature]}")
+    for label, text in runs.items():
+        lines.append(f"* run at {label}: {text}")
     lines.append(f"* L = Im Z / w and Q = Im Z / Re Z from the {DEFINITIONS[block]}, Rp = Q w L")
     lines += [f"* {line}" for line in report]
     return lines
@@ -405,10 +411,10 @@ def header_lines(block, coil, runs, report):
 
 SERIES = {
     2: ["* series branch  Zs = r1 + j w l1 + j w l2 r2 / (r2 + j w l2) from la to lb, the skin effect in l2 and r2",
-        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) from the EM runs at -40, 27 and 85 C"],
+        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) and the metal corner, as the fit's header says"],
     3: ["* each half      Zs = r1 + j w l1 + j w l2 r2 / (r2 + j w l2), from la and from lb to the tap lc",
         "* coupling       M = k l1 between the halves' l1, aiding from la through the tap to lb",
-        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) from the EM runs at -40, 27 and 85 C"],
+        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) and the metal corner, as the fit's header says"],
 }
 
 SHUNTS = {
@@ -420,8 +426,13 @@ SHUNTS = {
 }
 
 
-def resistor(name, a, b, value, tc):
-    line = f"{name} {a} {b} {number(value)}"
+def resistor(name, a, b, value, tc, scale=None):
+    if scale is None:
+        line = f"{name} {a} {b} {number(value)}"
+    else:
+        low, high = scale
+        choice = f"{CORNER_PARAMETER}>0?{high:.5f}:{CORNER_PARAMETER}<0?{low:.5f}:1"
+        line = f"{name} {a} {b} {{{number(value)}*({choice})}}"
     if tc is not None:
         line += f" tc1={tc[0]:.6e} tc2={tc[1]:.6e}"
     return line
@@ -435,22 +446,27 @@ def device_line(block, coil):
     return f"xcoil {' '.join(DEVICE_NETS[block])} {coil['generator']} {device_parameters(coil)}"
 
 
-def model(coil, values, tcs):
+def model(coil, values, tcs, scales=None):
     """The kit device's series branch, the part of the fit that no extraction can hold."""
     generator = coil["generator"]
-    lines = [f".subckt {generator} {' '.join(TERMINALS[generator])} {device_parameters(coil)}"]
+    scales = scales or {}
+    lines = []
+    if scales:
+        lines += [f"* {CORNER_PARAMETER} = -1, 0 or 1 selects the minimum, target or maximum metal sheet resistance",
+                  f".param {CORNER_PARAMETER} = 0", ""]
+    lines.append(f".subckt {generator} {' '.join(TERMINALS[generator])} {device_parameters(coil)}")
     if "k" not in values:
-        lines += [resistor("r1", "la", "n1", values["r1"], tcs.get("r1")),
+        lines += [resistor("r1", "la", "n1", values["r1"], tcs.get("r1"), scales.get("r1")),
                   f"l1 n1 n2 {number(values['l1'])}",
-                  resistor("r2", "n2", "lb", values["r2"], tcs.get("r2")),
+                  resistor("r2", "n2", "lb", values["r2"], tcs.get("r2"), scales.get("r2")),
                   f"l2 n2 lb {number(values['l2'])}"]
     else:
         # l1b is written from its tap end, so that a positive k aids the current from la through the tap to lb
         for side in ("a", "b"):
             first, second = (f"n1{side}", f"n2{side}") if side == "a" else (f"n2{side}", f"n1{side}")
-            lines += [resistor(f"r1{side}", f"l{side}", f"n1{side}", values["r1"], tcs.get("r1")),
+            lines += [resistor(f"r1{side}", f"l{side}", f"n1{side}", values["r1"], tcs.get("r1"), scales.get("r1")),
                       f"l1{side} {first} {second} {number(values['l1'])}",
-                      resistor(f"r2{side}", f"n2{side}", "lc", values["r2"], tcs.get("r2")),
+                      resistor(f"r2{side}", f"n2{side}", "lc", values["r2"], tcs.get("r2"), scales.get("r2")),
                       f"l2{side} n2{side} lc {number(values['l2'])}"]
         lines.append(f"khalves l1a l1b {number(values['k'])}")
     lines.append(f".ends {generator}")
@@ -478,7 +494,7 @@ def extraction(block, coil, values):
     return lines
 
 
-def write(path, block, coil, runs, values, tcs, report):
+def write(path, block, coil, runs, values, tcs, report, scales=None):
     """The schematic at path, the device model and the extracted netlist beside it."""
     ports = len(PORTS[block])
     path = Path(path)
@@ -488,7 +504,7 @@ def write(path, block, coil, runs, values, tcs, report):
         f"* the drawn kit device, simulated through {model_path(path).name} and {extracted_path(path).name}",
         f".subckt {block} {' '.join(PORTS[block])} {SUBSTRATE}", device_line(block, coil), f".ends {block}"]
     device = [f"* {coil['generator']} as drawn for the {name}, its series branch fitted to the EM runs, {GENERATED}",
-              f"* from the fit written in {path.name}", ""] + SERIES[ports] + [""] + model(coil, values, tcs)
+              f"* from the fit written in {path.name}", ""] + SERIES[ports] + [""] + model(coil, values, tcs, scales)
     extracted = [f"* {name} with the fit's capacitance and substrate loss in place of an extraction, {GENERATED}",
                  f"* from the fit written in {path.name}; nothing of Magic's extraction is added", ""]
     extracted += SHUNTS[ports] + [""] + extraction(block, coil, values)
@@ -532,7 +548,29 @@ def borrowed_coefficients(path):
     return found
 
 
-def run(block, paths, coil, output, borrowed=None):
+def equivalent_scales(tcs):
+    """r1 and r2 at the metal corners, from their temperature law at the same change of conductivity."""
+    scales = {}
+    for name, (tc1, tc2) in tcs.items():
+        pair = []
+        for corner in ("min", "max"):
+            delta = (METAL_CORNERS[corner] - 1) / WINDING_TC
+            pair.append(1 + tc1 * delta + tc2 * delta ** 2)
+        scales[name] = tuple(pair)
+    return scales
+
+
+def fitted_scales(block, corners, values):
+    """r1 and r2 refitted to the runs at the minimum and maximum sheet resistance, all else held."""
+    scales = {"r1": [], "r2": []}
+    for corner in ("min", "max"):
+        refitted = refit_resistors(block, corners[corner], values)
+        for name in scales:
+            scales[name].append(refitted[name] / values[name])
+    return {name: tuple(pair) for name, pair in scales.items()}
+
+
+def run(block, paths, coil, output, borrowed=None, corner_paths=None):
     """Fit at 27 C, refit the resistors at -40 and 85 C, check every limit, and write the subcircuit.
 
     Without runs at -40 and 85 C the temperature coefficients are taken from the model file named by borrowed."""
@@ -557,7 +595,28 @@ def run(block, paths, coil, output, borrowed=None):
         tcs = borrowed_coefficients(borrowed)
         source = f"no runs at -40 and 85 C, so tc1 and tc2 are those of {Path(borrowed).name}"
 
+    corner_paths = corner_paths or {}
+    if corner_paths and set(corner_paths) != {"min", "max"}:
+        raise CoilFitError("metal corners need both the minimum and the maximum sheet resistance run")
+    corners = {corner: read(path, ports) for corner, path in corner_paths.items()}
+    if corners:
+        scales = fitted_scales(block, corners, values)
+        corner_source = "r1 and r2 refitted to the runs at the minimum and maximum sheet resistance, all else held"
+    else:
+        scales = equivalent_scales(tcs)
+        corner_source = (f"no sheet resistance runs, so r1 and r2 follow their temperature law to the conductivity "
+                         f"of TopMetal2's minimum and maximum sheet resistance ({METAL_CORNERS['min']:.3f} and "
+                         f"{METAL_CORNERS['max']:.3f} of its target)")
+
     report, failed = [], False
+    for corner, network in corners.items():
+        scaled_values = {**values, **{name: values[name] * scales[name][corner == "max"] for name in scales}}
+        for check in checks(block, network, scaled_values, label=f"{corner} sheet resistance"):
+            report.append(check.line())
+            failed |= not check.passed
+        em = figures(network.f, impedance(block, network_admittance(network)))
+        fitted = figures(network.f, impedance(block, admittance(network.f, scaled_values)))
+        report.append(f"at {corner} sheet resistance and 2.44 GHz: EM Q {em['q']:.3f}, fit Q {fitted['q']:.3f}")
     for temperature in sorted(networks):
         network = networks[temperature]
         model = at_temperature(values, tcs, temperature)
@@ -577,12 +636,17 @@ def run(block, paths, coil, output, borrowed=None):
     report.append(f"temperature coefficients: {source}")
     for name, (tc1, tc2) in tcs.items():
         report.append(f"{name} tc1 {tc1:.4e} /K, tc2 {tc2:.4e} /K^2 about 27 C")
+    report.append(f"metal corners: {corner_source}")
+    for name, (low, high) in scales.items():
+        report.append(f"{name} times {low:.4f} at {CORNER_PARAMETER} = -1 and {high:.4f} at {CORNER_PARAMETER} = 1")
 
     for line in report:
         print(line)
     if failed:
         raise CoilFitError(f"the fit of {block} misses a limit, so {output} is not written")
-    write(output, block, coil, {t: description(p) for t, p in paths.items()}, values, tcs, report)
+    runs = {f"{t:g} C": description(p) for t, p in paths.items()}
+    runs.update({f"{corner} sheet resistance": description(p) for corner, p in corner_paths.items()})
+    write(output, block, coil, runs, values, tcs, report, scales)
     return values, tcs
 
 
@@ -608,6 +672,8 @@ def main(argv=None):
     parser.add_argument("--em", required=True, help="Touchstone file of the EM run at 27 C")
     parser.add_argument("--cold", help="Touchstone file of the EM run at -40 C")
     parser.add_argument("--hot", help="Touchstone file of the EM run at 85 C")
+    parser.add_argument("--rs-min", help="Touchstone file of the EM run at the minimum metal sheet resistance")
+    parser.add_argument("--rs-max", help="Touchstone file of the EM run at the maximum metal sheet resistance")
     parser.add_argument("--tc-from", help="model file whose temperature coefficients serve without -40 and 85 C runs")
     drawn = parser.add_mutually_exclusive_group(required=True)
     drawn.add_argument("--coil", help="drawn parameters as JSON")
@@ -624,7 +690,8 @@ def main(argv=None):
             coil = coil_parameters(Path(arguments.params).read_text(), arguments.block)
         else:
             coil = coil_parameters(arguments.coil)
-        run(arguments.block, paths, coil, arguments.out, arguments.tc_from)
+        corners = {corner: path for corner, path in (("min", arguments.rs_min), ("max", arguments.rs_max)) if path}
+        run(arguments.block, paths, coil, arguments.out, arguments.tc_from, corners)
     except CoilFitError as error:
         print(f"coilfit: {error}", file=sys.stderr)
         return 1

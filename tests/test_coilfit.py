@@ -270,21 +270,23 @@ def test_command_needs_both_temperatures(tmp_path, capsys):
 
 # the written subcircuit in ngspice
 
-@pytest.mark.parametrize("block, coil, values, temperature", [("skirl_la", COIL, LA, 85.0),
-                                                              ("skirl_lt", TAPPED, LT, -40.0)])
-def test_subcircuit_simulates_as_the_fit(tmp_path, block, coil, values, temperature):
+@pytest.mark.parametrize("block, coil, values, temperature, metal", [("skirl_la", COIL, LA, 85.0, 1),
+                                                                     ("skirl_la", COIL, LA, 27.0, 0),
+                                                                     ("skirl_lt", TAPPED, LT, -40.0, -1)])
+def test_subcircuit_simulates_as_the_fit(tmp_path, block, coil, values, temperature, metal):
     program = shutil.which("ngspice")
     if program is None:
         pytest.fail("ngspice is not on PATH")
     tcs = {"r1": (3.5e-3, 1e-6), "r2": (2.5e-3, -1e-6)}
-    coilfit.write(tmp_path / "coil.spice", block, coil, {27.0: "coil.s2p"}, values, tcs, [])
+    scales = {"r1": (0.7, 1.3), "r2": (0.8, 1.15)}
+    coilfit.write(tmp_path / "coil.spice", block, coil, {"27 C": "coil.s2p"}, values, tcs, [], scales)
     if block == "skirl_la":
         instance, drive, probe, scale = "xdut a b 0 skirl_la", "iin b a dc 0 ac 1", "v(a,b)", 1.0
     else:
         instance, drive, probe, scale = "xdut dp dn 0 0 skirl_lt", "iin dn dp dc 0 ac 1", "v(dp,dn)", 0.5
     deck = "\n".join(["* coil check", ".include coil_model.spice", ".include coil_extracted.spice", instance, drive,
                       "rfloat a 0 1e12", f".temp {temperature:g}", ".control", "set num_threads=1",
-                      "ac lin 3 1e9 3e9", f"print {probe}", ".endc", ".end", ""])
+                      "ac lin 3 1e9 3e9", f"print {probe}", ".endc", f".param coil_metal = {metal}", ".end", ""])
     (tmp_path / "check.sp").write_text(deck)
     done = subprocess.run([program, "-b", "check.sp"], cwd=tmp_path, env=quiet_environment(tmp_path),
                           capture_output=True, text=True, timeout=60)
@@ -293,7 +295,8 @@ def test_subcircuit_simulates_as_the_fit(tmp_path, block, coil, values, temperat
     simulated = np.array([float(row[2].rstrip(",")) + 1j * float(row[3]) for row in rows]) * scale
 
     frequency = np.array([1e9, 2e9, 3e9])
-    model = coilfit.impedance(block, coilfit.admittance(frequency, coilfit.at_temperature(values, tcs, temperature)))
+    cornered = {**values, **{name: values[name] * {-1: low, 0: 1, 1: high}[metal] for name, (low, high) in scales.items()}}
+    model = coilfit.impedance(block, coilfit.admittance(frequency, coilfit.at_temperature(cornered, tcs, temperature)))
     assert len(simulated) == 3
     assert simulated == pytest.approx(model, rel=1e-5)
 
@@ -313,7 +316,7 @@ def test_block_of_two_coils_fails():
 
 def test_tank_borrows_the_coefficients_of_another_model(tmp_path):
     tcs = {"r1": (3.7e-3, 1e-7), "r2": (2.1e-3, -2e-7)}
-    coilfit.write(tmp_path / "skirl_la.spice", "skirl_la", COIL, {27.0: "coil.s2p"}, LA, tcs, [])
+    coilfit.write(tmp_path / "skirl_la.spice", "skirl_la", COIL, {"27 C": "coil.s2p"}, LA, tcs, [])
     borrowed = coilfit.borrowed_coefficients(tmp_path / "skirl_la_model.spice")
     assert {name: pytest.approx(pair) for name, pair in tcs.items()} == borrowed
 
@@ -341,3 +344,30 @@ def test_model_without_coefficients_cannot_lend_them(tmp_path):
     path.write_text(".subckt inductor2 la lb sub\nr1 la n1 1\nl1 n1 lb 1n\n.ends inductor2\n")
     with pytest.raises(coilfit.CoilFitError, match="holds no temperature coefficients"):
         coilfit.borrowed_coefficients(path)
+
+
+# metal corners
+
+def test_corner_scales_from_the_temperature_law():
+    scales = coilfit.equivalent_scales({"r1": (3.8e-3, 0.0), "r2": (1.9e-3, 0.0)})
+    assert scales["r1"] == pytest.approx((7.5 / 11, 14.5 / 11))
+    assert scales["r2"] == pytest.approx((1 - 0.5 * (1 - 7.5 / 11), 1 + 0.5 * (14.5 / 11 - 1)))
+
+
+def test_corner_scales_refitted_from_sheet_resistance_runs(tmp_path, capsys):
+    runs = write_runs(tmp_path)
+    corners = {"min": touchstone(tmp_path, scaled(LA, 0.7, ("r1",)), "min.s2p"),
+               "max": touchstone(tmp_path, scaled(LA, 1.3, ("r1", "r2")), "max.s2p")}
+    output = tmp_path / "skirl_la.spice"
+    coilfit.run("skirl_la", runs, COIL, output, corner_paths=corners)
+    model = (tmp_path / "skirl_la_model.spice").read_text()
+    assert "r1 la n1 {0.9*(coil_metal>0?1.30000:coil_metal<0?0.70000:1)}" in model
+    assert "r2 n2 lb {4*(coil_metal>0?1.30000:coil_metal<0?1.00000:1)}" in model
+    assert "s_error at max sheet resistance = " in capsys.readouterr().out
+    assert "* run at min sheet resistance: min.s2p" in output.read_text()
+
+
+def test_one_metal_corner_alone_fails(tmp_path):
+    corners = {"max": touchstone(tmp_path, scaled(LA, 1.3, ("r1", "r2")), "max.s2p")}
+    with pytest.raises(coilfit.CoilFitError, match="both the minimum and the maximum"):
+        coilfit.run("skirl_la", write_runs(tmp_path), COIL, tmp_path / "skirl_la.spice", corner_paths=corners)
