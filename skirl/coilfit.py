@@ -573,7 +573,8 @@ def fitted_scales(block, corners, values):
 def run(block, paths, coil, output, borrowed=None, corner_paths=None):
     """Fit at 27 C, refit the resistors at -40 and 85 C, check every limit, and write the subcircuit.
 
-    Without runs at -40 and 85 C the temperature coefficients are taken from the model file named by borrowed."""
+    Without runs at -40 and 85 C the temperature coefficients are taken from the model file named by borrowed,
+    or with borrowed = "metal" from the winding metal's own coefficient."""
     ports = len(PORTS[block])
     networks = {temperature: read(path, ports) for temperature, path in paths.items()}
     if TNOM not in networks:
@@ -591,6 +592,11 @@ def run(block, paths, coil, output, borrowed=None, corner_paths=None):
     if len(networks) == len(TEMPERATURES):
         tcs = {name: coefficients({t: resistances[t][name] for t in networks}) for name in ("r1", "r2")}
         source = "r1 and r2 refitted to the runs at -40 and 85 C, all else held"
+    elif borrowed == "metal":
+        # r1 carries the metal's resistivity, r2 the skin effect, whose resistance goes as its square root
+        tcs = {"r1": (WINDING_TC, 0.0), "r2": (WINDING_TC / 2, 0.0)}
+        source = (f"no runs at -40 and 85 C, so r1 takes TopMetal2's coefficient {WINDING_TC:g} /K and r2, "
+                  f"the skin effect, half of it")
     else:
         tcs = borrowed_coefficients(borrowed)
         source = f"no runs at -40 and 85 C, so tc1 and tc2 are those of {Path(borrowed).name}"
@@ -674,7 +680,8 @@ def main(argv=None):
     parser.add_argument("--hot", help="Touchstone file of the EM run at 85 C")
     parser.add_argument("--rs-min", help="Touchstone file of the EM run at the minimum metal sheet resistance")
     parser.add_argument("--rs-max", help="Touchstone file of the EM run at the maximum metal sheet resistance")
-    parser.add_argument("--tc-from", help="model file whose temperature coefficients serve without -40 and 85 C runs")
+    parser.add_argument("--tc-from", help="model file whose temperature coefficients serve without -40 and 85 C runs, "
+                                             "or metal for the winding metal's own")
     drawn = parser.add_mutually_exclusive_group(required=True)
     drawn.add_argument("--coil", help="drawn parameters as JSON")
     drawn.add_argument("--params", help="file written by python3 -m layout.coil --params")

@@ -371,3 +371,10 @@ def test_one_metal_corner_alone_fails(tmp_path):
     corners = {"max": touchstone(tmp_path, scaled(LA, 1.3, ("r1", "r2")), "max.s2p")}
     with pytest.raises(coilfit.CoilFitError, match="both the minimum and the maximum"):
         coilfit.run("skirl_la", write_runs(tmp_path), COIL, tmp_path / "skirl_la.spice", corner_paths=corners)
+
+
+def test_coefficients_of_the_winding_metal(tmp_path):
+    output = tmp_path / "skirl_la.spice"
+    values, tcs = coilfit.run("skirl_la", {27.0: touchstone(tmp_path)}, COIL, output, "metal")
+    assert tcs == {"r1": (coilfit.WINDING_TC, 0.0), "r2": (coilfit.WINDING_TC / 2, 0.0)}
+    assert "r1 takes TopMetal2's coefficient 0.0038 /K" in output.read_text()
