@@ -47,7 +47,7 @@ class Coil:
 
 
 COILS = {
-    "la": Coil("inductor2", turns=2, width=8.0, space=2.1, diameter=185.0),
+    "la": Coil("inductor2", turns=2, width=8.0, space=2.1, diameter=174.0),
     "lt_tapped": Coil("inductor3", turns=6, width=8.0, space=2.1, diameter=180.0),
     "lt_side": Coil("inductor2", turns=5, width=8.0, space=2.1, diameter=150.0),
 }
