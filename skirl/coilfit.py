@@ -50,6 +50,9 @@ PARAMETERS = {
     3: ("l1", "r1", "l2", "r2", "k", "cw", "cox_e", "rsub_e", "csub_e", "cox_t", "rsub_t", "csub_t"),
 }
 
+COARSE_STEP = 3
+COARSE_POINTS = 300
+
 UNITS = {"l": "H", "r": "ohm", "c": "F", "k": ""}
 
 # bounds of the search, wide enough for any coil of the kit's generators
@@ -297,14 +300,19 @@ def fit(block, network, q_limit=None, start=None):
     q_limit = q_limit or Q_LIMITS[block]
     names = PARAMETERS[network.nports]
     low, high = bounds(names)
+
+    def solve(data, vector, evaluations):
+        return least_squares(lambda x: residuals(unpack(x, names), block, data, q_limit), vector, bounds=(low, high),
+                             x_scale=1.0, max_nfev=evaluations, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+
+    # the starts are searched on every third point and the best is finished on all of them
+    coarse = network[::COARSE_STEP] if len(network.f) > COARSE_POINTS else network
     best = None
     for values in ([start] if start else starts(block, network)):
-        vector = pack(clip(values), names)
-        result = least_squares(lambda x: residuals(unpack(x, names), block, network, q_limit), vector,
-                               bounds=(low, high), x_scale=1.0, max_nfev=4000, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+        result = solve(coarse, pack(clip(values), names), 2000)
         if best is None or result.cost < best.cost:
             best = result
-    return unpack(best.x, names)
+    return unpack(solve(network, best.x, 4000).x, names)
 
 
 def refit_resistors(block, network, values, q_limit=None):
