@@ -47,15 +47,21 @@ class Coil:
 
 
 COILS = {
-    "la": Coil("inductor2", turns=2, width=8.0, space=2.1, diameter=174.0),
+    "la": Coil("inductor2", turns=2, width=8.0, space=2.1, diameter=171.0),
     "lt_tapped": Coil("inductor3", turns=6, width=8.0, space=2.1, diameter=180.0),
     "lt_side": Coil("inductor2", turns=5, width=8.0, space=2.1, diameter=150.0),
 }
 
-# block, its coils with their origins in um, and each label's generator terminal
+# edge-to-edge gap between the two halves of a tank drawn as two coils
+HALF_GAP = 100.0
+
+# block, its coils with their origins in um and whether each is mirrored about its y axis, and its labels
+# with the coil and generator terminal under each
 BLOCKS = {
-    "skirl_la": ((("la", (0.0, 0.0)),), {"a": (0, "LA"), "b": (0, "LB")}),
-    "skirl_lt": ((("lt_tapped", (0.0, 0.0)),), {"dp": (0, "LA"), "dn": (0, "LB"), "vdd": (0, "LC")}),
+    "skirl_la": ((("la", (0.0, 0.0), False),), (("a", 0, "LA"), ("b", 0, "LB"))),
+    "skirl_lt": ((("lt_side", (-(COILS["lt_side"].outer + HALF_GAP) / 2, 0.0), False),
+                  ("lt_side", ((COILS["lt_side"].outer + HALF_GAP) / 2, 0.0), True)),
+                 (("dp", 0, "LA"), ("vdd", 0, "LB"), ("dn", 1, "LA"), ("vdd", 1, "LB"))),
 }
 
 
@@ -111,14 +117,15 @@ def assemble(name, placed, labels):
     top = layout.create_cell(name)
 
     pins = []
-    for coil, (x, y) in placed:
+    for coil, (x, y), mirror in placed:
         cell = instance(layout, coil)
         found = terminals(layout, cell, coil.generator)
-        pins.append({key: (px + x, py + y, metal) for key, (px, py, metal) in found.items()})
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        sign = -1 if mirror else 1
+        pins.append({key: (sign * px + x, py + y, metal) for key, (px, py, metal) in found.items()})
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))))
     top.flatten(True)
 
-    for label, (index, terminal) in labels.items():
+    for label, index, terminal in labels:
         x, y, metal = pins[index][terminal]
         top.shapes(layout.layer(METALS[metal], TEXT)).insert(db.DText(label, db.DTrans(db.DVector(x, y))))
     return layout, top
@@ -126,7 +133,7 @@ def assemble(name, placed, labels):
 
 def draw(block):
     placed, labels = BLOCKS[block]
-    return assemble(block, [(COILS[name], origin) for name, origin in placed], labels)
+    return assemble(block, [(COILS[name], origin, mirror) for name, origin, mirror in placed], labels)
 
 
 def labels(layout, top):
@@ -166,7 +173,8 @@ def drc(path, top, folder):
 
 
 def parameters():
-    blocks = {block: [{"name": name, "origin": list(origin), **COILS[name].parameters()} for name, origin in placed]
+    blocks = {block: [{"name": name, "origin": list(origin), "mirror": mirror, **COILS[name].parameters()}
+                      for name, origin, mirror in placed]
               for block, (placed, _) in BLOCKS.items()}
     return {"coils": {name: coil.parameters() for name, coil in COILS.items()}, "blocks": blocks}
 
@@ -196,7 +204,7 @@ def main():
             path = Path(arguments.out) / f"{block}.gds"
             path.parent.mkdir(parents=True, exist_ok=True)
             layout.write(str(path))
-            print(f"{path}: {', '.join(f'{name} {COILS[name].outer:.2f} um' for name, _ in BLOCKS[block][0])}")
+            print(f"{path}: {', '.join(f'{name} {COILS[name].outer:.2f} um' for name, *_ in BLOCKS[block][0])}")
     except CoilError as error:
         sys.exit(f"coil: {error}")
 

@@ -92,17 +92,17 @@ def final(form, conductor="solve_inside", **settings):
 
 RUNS = {
     "la_d185_surface": sizing("la", diameter=185.0),
+    "la_d174_volume": sizing("la", "solve_inside", diameter=174.0),
     "la_surface": final("la", "surface"),
     "la_volume": final("la"),
-    "la_volume_fine": final("la", cell=2.5),
+    "la_volume_fine": final("la", cell=3.5),
     "la_volume_cold": final("la", temperature=-40.0),
     "la_volume_hot": final("la", temperature=85.0),
     "la_volume_rs_min": final("la", resistance="min"),
     "la_volume_rs_max": final("la", resistance="max"),
-    "lt_tapped_surface": final("lt_tapped", "surface"),
-    "lt_side_surface": final("lt_side", "surface"),
-    "lt_tapped_volume": final("lt_tapped"),
-    "lt_side_volume": final("lt_side"),
+    "lt_tapped_surface": sizing("lt_tapped"),
+    "lt_side_surface": sizing("lt_side"),
+    "lt_side_n4w12_volume": sizing("lt_side", "solve_inside", turns=4, width=12.0, diameter=188.0),
 }
 
 
@@ -134,8 +134,8 @@ def model_layout(run, path):
     import klayout.db as db
 
     use, ports = FORMS[run.form]
-    labels = {label: (0, terminal) for label, terminal in ports}
-    layout, top = coils.assemble("coil", [(run.coil, (0.0, 0.0))], labels)
+    labels = [(label, 0, terminal) for label, terminal in ports]
+    layout, top = coils.assemble("coil", [(run.coil, (0.0, 0.0), False)], labels)
     points = coils.labels(layout, top)
 
     half = run.coil.width / 2
@@ -350,7 +350,7 @@ def figures(run, frequency, matrix):
         result["l_error"] = inductance / LA_TARGET - 1
         return result
 
-    result["rp_ohm"] = quality * omega * inductance
+    result["rp_ohm"] = 1 / (1 / centre).real
     result["l_error"] = inductance / LT_TARGET - 1
     # capacitance a side that keeps the tank on 2.44 GHz, positive when Ct must grow
     result["ct_shift_ff"] = (1 / inductance - 1 / LT_TARGET) / omega ** 2 * 1e15
@@ -439,7 +439,7 @@ def post(name):
 
 def block_of(form):
     for block, (placed, _) in coils.BLOCKS.items():
-        if any(name == form for name, _ in placed):
+        if any(name == form for name, *_ in placed):
             return block
     return None
 
