@@ -9,8 +9,8 @@ TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 LABELS = {TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
 
-# the winding's own terminals of each block, which one piece of metal must join
-TERMINALS = {"skirl_la": ("a", "b"), "skirl_lt": ("dp", "dn", "vdd")}
+# the terminals that each winding of a block joins
+WINDINGS = {"skirl_la": (("a", "b"),), "skirl_lt": (("dp", "vdd"), ("dn", "vdd"))}
 
 
 class WindingError(Exception):
@@ -43,37 +43,37 @@ def nets(path, cell):
             net = extractor.probe_net(metals[name], db.DPoint(text.x, text.y))
             if net is None:
                 raise WindingError(f"label {text.string} at ({text.x:g}, {text.y:g}) sits on no {name}")
-            found[text.string] = net.cluster_id
+            found.setdefault(net.cluster_id, set()).add(text.string)
     return found
 
 
 def check(path, cell):
+    """Each winding's terminals on one piece of metal; a label such as vdd may sit on several windings."""
     found = nets(path, cell)
-    terminals = TERMINALS[cell]
-    missing = [name for name in terminals if name not in found]
-    if missing:
-        raise WindingError(f"{cell} has no label {', '.join(missing)} on its winding metals")
-    groups = {}
-    for name in terminals:
-        groups.setdefault(found[name], []).append(name)
-    if len(groups) > 1:
-        pieces = "; ".join(" ".join(names) for names in groups.values())
-        raise WindingError(f"{cell}: the winding is open between its terminals, which lie on {len(groups)} "
-                           f"separate pieces of metal ({pieces})")
-    return terminals
+    labelled = set().union(*found.values()) if found else set()
+    for terminals in WINDINGS[cell]:
+        missing = [name for name in terminals if name not in labelled]
+        if missing:
+            raise WindingError(f"{cell} has no label {', '.join(missing)} on its winding metals")
+        if not any(set(terminals) <= names for names in found.values()):
+            pieces = "; ".join(" ".join(sorted(names & set(terminals))) for names in found.values()
+                               if names & set(terminals))
+            raise WindingError(f"{cell}: the winding from {terminals[0]} to {terminals[1]} is open between its "
+                               f"terminals, which lie on separate pieces of metal ({pieces})")
+    return [terminal for terminals in WINDINGS[cell] for terminal in terminals]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m layout.winding")
     parser.add_argument("gds")
-    parser.add_argument("--cell", required=True, choices=sorted(TERMINALS))
+    parser.add_argument("--cell", required=True, choices=sorted(WINDINGS))
     arguments = parser.parse_args(argv)
     try:
         terminals = check(arguments.gds, arguments.cell)
     except WindingError as error:
         print(f"winding: {error}", file=sys.stderr)
         return 1
-    print(f"{arguments.cell}: {', '.join(terminals)} joined by the winding")
+    print(f"{arguments.cell}: {', '.join(terminals)} joined by their windings")
     return 0
 
 

@@ -28,13 +28,17 @@ CORNER_PARAMETER = "coil_metal"
 # the search for a self-resonance runs past the band, so a fit whose resonance lies above 10 GHz still reports it
 SEARCH_TOP = 100e9
 
-# generator terminals in port order, and the substrate node that the fit adds
-PORTS = {"skirl_la": ("a", "b"), "skirl_lt": ("dp", "dn", "vdd")}
+# ports of the EM run that each fit takes, in order, and the substrate node that the fit adds
+PORTS = {"skirl_la": ("a", "b"), "skirl_lt": ("d", "vdd")}
 SUBSTRATE = "vss"
+
+# each block's ports, and its fitted windings drawn from one net to another
+BLOCK_PORTS = {"skirl_la": ("a", "b"), "skirl_lt": ("dp", "dn", "vdd")}
+WINDINGS = {"skirl_la": (("xcoil", "a", "b"),), "skirl_lt": (("xhalfp", "dp", "vdd"), ("xhalfn", "dn", "vdd"))}
 
 DESCRIPTIONS = {
     "skirl_la": "input coil La",
-    "skirl_lt": "tank coil Lt, centre-tapped, tap at vdd",
+    "skirl_lt": "tank coil Lt, two halves from dp and dn to vdd",
 }
 
 # the tank coil's Q sets the trim code and so the supply power, hence its tighter limit
@@ -42,21 +46,16 @@ Q_LIMITS = {"skirl_la": 0.05, "skirl_lt": 0.02}
 
 DEFINITIONS = {
     "skirl_la": "differential input impedance from a to b with both ends floating, Z11 + Z22 - Z12 - Z21",
-    "skirl_lt": "impedance a side from dp to vdd in the differential mode with the tap at vdd, 1 / (Y11 - Y12)",
+    "skirl_lt": "impedance of one half from d with vdd grounded, 1 / Y11",
 }
 
-PARAMETERS = {
-    2: ("l1", "r1", "l2", "r2", "cw", "cox_a", "rsub_a", "csub_a", "cox_b", "rsub_b", "csub_b"),
-    3: ("l1", "r1", "l2", "r2", "k", "cw", "cox_e", "rsub_e", "csub_e", "cox_t", "rsub_t", "csub_t"),
-}
+PARAMETERS = ("l1", "r1", "l2", "r2", "cw", "cox_a", "rsub_a", "csub_a", "cox_b", "rsub_b", "csub_b")
 
 COARSE_STEP = 3
 COARSE_POINTS = 300
 
-UNITS = {"l": "H", "r": "ohm", "c": "F", "k": ""}
-
 # bounds of the search, wide enough for any coil of the kit's generators
-BOUNDS = {"l": (1e-12, 1e-7), "r": (1e-3, 1e6), "c": (1e-17, 1e-11), "k": (0.01, 0.99)}
+BOUNDS = {"l": (1e-12, 1e-7), "r": (1e-3, 1e6), "c": (1e-17, 1e-11)}
 
 
 class CoilFitError(Exception):
@@ -78,10 +77,6 @@ class Check:
     def line(self):
         verdict = "pass" if self.passed else "FAIL"
         return f"{self.name} = {self.figure:.4g} {self.unit} (limit {self.limit:.4g} {self.unit}, {self.where}) {verdict}"
-
-
-def kind(name):
-    return name[0] if name != "k" else "k"
 
 
 def read(path, ports, band=BAND):
@@ -127,37 +122,13 @@ def series(omega, values):
 def admittance(frequency, values):
     """Port admittance matrix of the equivalent circuit, ports to vss."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    if "k" not in values:
-        winding = 1 / series(omega, values) + 1j * omega * values["cw"]
-        side_a = shunt(omega, values["cox_a"], values["rsub_a"], values["csub_a"])
-        side_b = shunt(omega, values["cox_b"], values["rsub_b"], values["csub_b"])
-        y = np.empty((len(omega), 2, 2), dtype=complex)
-        y[:, 0, 0] = side_a + winding
-        y[:, 1, 1] = side_b + winding
-        y[:, 0, 1] = y[:, 1, 0] = -winding
-        return y
-
-    # two coupled halves, each oriented from its drain to the tap, the tap a port of its own
-    # the winding runs on from dp through the tap to dn, so the halves aid in the differential mode and the
-    # mutual term is negative in this orientation
-    half = series(omega, values)
-    mutual = -1j * omega * values["k"] * values["l1"]
-    determinant = half ** 2 - mutual ** 2
-    own, cross = half / determinant, -mutual / determinant
-    incidence = np.array([[1, 0], [0, 1], [-1, -1]], dtype=float)
-    branches = np.empty((len(omega), 2, 2), dtype=complex)
-    branches[:, 0, 0] = branches[:, 1, 1] = own
-    branches[:, 0, 1] = branches[:, 1, 0] = cross
-    y = incidence @ branches @ incidence.T
-    across = 1j * omega * values["cw"]
-    y[:, 0, 0] += across
-    y[:, 1, 1] += across
-    y[:, 0, 1] -= across
-    y[:, 1, 0] -= across
-    end = shunt(omega, values["cox_e"], values["rsub_e"], values["csub_e"])
-    y[:, 0, 0] += end
-    y[:, 1, 1] += end
-    y[:, 2, 2] += shunt(omega, values["cox_t"], values["rsub_t"], values["csub_t"])
+    winding = 1 / series(omega, values) + 1j * omega * values["cw"]
+    side_a = shunt(omega, values["cox_a"], values["rsub_a"], values["csub_a"])
+    side_b = shunt(omega, values["cox_b"], values["rsub_b"], values["csub_b"])
+    y = np.empty((len(omega), 2, 2), dtype=complex)
+    y[:, 0, 0] = side_a + winding
+    y[:, 1, 1] = side_b + winding
+    y[:, 0, 1] = y[:, 1, 0] = -winding
     return y
 
 
@@ -172,7 +143,7 @@ def impedance(block, y):
     if block == "skirl_la":
         z = np.linalg.inv(y)
         return z[:, 0, 0] + z[:, 1, 1] - z[:, 0, 1] - z[:, 1, 0]
-    return 1 / (y[:, 0, 0] - y[:, 0, 1])
+    return 1 / y[:, 0, 0]
 
 
 def network_admittance(network):
@@ -203,32 +174,16 @@ def self_resonance(frequency, z):
 
 
 def pack(values, names):
-    vector = []
-    for name in names:
-        if name == "k":
-            vector.append(math.log(values[name] / (1 - values[name])))
-        else:
-            vector.append(math.log(values[name]))
-    return np.array(vector)
+    return np.array([math.log(values[name]) for name in names])
 
 
 def unpack(vector, names):
-    values = {}
-    for name, x in zip(names, vector):
-        values[name] = 1 / (1 + math.exp(-x)) if name == "k" else math.exp(x)
-    return values
+    return {name: math.exp(x) for name, x in zip(names, vector)}
 
 
 def bounds(names):
-    low, high = [], []
-    for name in names:
-        lower, upper = BOUNDS[kind(name)]
-        if name == "k":
-            low.append(math.log(lower / (1 - lower)))
-            high.append(math.log(upper / (1 - upper)))
-        else:
-            low.append(math.log(lower))
-            high.append(math.log(upper))
+    low = [math.log(BOUNDS[name[0]][0]) for name in names]
+    high = [math.log(BOUNDS[name[0]][1]) for name in names]
     return np.array(low), np.array(high)
 
 
@@ -267,22 +222,12 @@ def starts(block, network):
     for skin_share in (0.05, 0.2):
         for rsub in (300.0, 3000.0):
             for winding_share in (0.5, 0.1):
-                values = {"l1": (1 - skin_share) * l_low, "r1": r_low, "l2": skin_share * l_low, "r2": 3 * r_low}
-                if "cox_a" in PARAMETERS[network.nports]:
-                    values["cw"] = winding_share * c_total
-                    for side in ("a", "b"):
-                        values[f"cox_{side}"] = 2 * shunt_cap
-                        values[f"rsub_{side}"] = rsub
-                        values[f"csub_{side}"] = shunt_cap
-                else:
-                    values["l1"] /= 1.6
-                    values["l2"] /= 1.6
-                    values["k"] = 0.6
-                    values["cw"] = winding_share * c_total / 2
-                    for side in ("e", "t"):
-                        values[f"cox_{side}"] = 2 * shunt_cap
-                        values[f"rsub_{side}"] = rsub
-                        values[f"csub_{side}"] = shunt_cap
+                values = {"l1": (1 - skin_share) * l_low, "r1": r_low, "l2": skin_share * l_low, "r2": 3 * r_low,
+                          "cw": winding_share * c_total}
+                for side in ("a", "b"):
+                    values[f"cox_{side}"] = 2 * shunt_cap
+                    values[f"rsub_{side}"] = rsub
+                    values[f"csub_{side}"] = shunt_cap
                 found.append(values)
     return found
 
@@ -290,7 +235,7 @@ def starts(block, network):
 def clip(values):
     clipped = {}
     for name, value in values.items():
-        lower, upper = BOUNDS[kind(name)]
+        lower, upper = BOUNDS[name[0]]
         clipped[name] = min(max(value, lower * 1.001), upper * 0.999)
     return clipped
 
@@ -298,7 +243,7 @@ def clip(values):
 def fit(block, network, q_limit=None, start=None):
     """Equivalent-circuit values that best meet the S, L and Q limits together."""
     q_limit = q_limit or Q_LIMITS[block]
-    names = PARAMETERS[network.nports]
+    names = PARAMETERS
     low, high = bounds(names)
 
     def solve(data, vector, evaluations):
@@ -392,8 +337,7 @@ def number(value):
 GENERATED = "generated by python3 -m skirl.coilfit (make fit), not edited by hand"
 
 # the kit device's terminals in the order of its LVS deck, and the block's nets on them
-TERMINALS = {"inductor2": ("la", "lb", "sub"), "inductor3": ("la", "lc", "lb", "sub")}
-DEVICE_NETS = {"skirl_la": ("a", "b", SUBSTRATE), "skirl_lt": ("dp", "vdd", "dn", SUBSTRATE)}
+TERMINALS = {"inductor2": ("la", "lb", "sub")}
 
 
 def model_path(path):
@@ -417,21 +361,12 @@ def header_lines(block, coil, runs, report):
     return lines
 
 
-SERIES = {
-    2: ["* series branch  Zs = r1 + j w l1 + j w l2 r2 / (r2 + j w l2) from la to lb, the skin effect in l2 and r2",
-        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) and the metal corner, as the fit's header says"],
-    3: ["* each half      Zs = r1 + j w l1 + j w l2 r2 / (r2 + j w l2), from la and from lb to the tap lc",
-        "* coupling       M = k l1 between the halves' l1, aiding from la through the tap to lb",
-        "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) and the metal corner, as the fit's header says"],
-}
+SERIES = ["* series branch  Zs = r1 + j w l1 + j w l2 r2 / (r2 + j w l2) from la to lb, the skin effect in l2 and r2",
+          "* r1 and r2 follow r (1 + tc1 (T - 27) + tc2 (T - 27)^2) and the metal corner, as the fit's header says"]
 
-SHUNTS = {
-    2: ["* winding        Yab = 1 / Zs + j w cw, from a to b",
-        "* each terminal  Ysub = 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), to vss",
-        "* Y = [[Ysub_a + Yab, -Yab], [-Yab, Ysub_b + Yab]], ports a and b to vss"],
-    3: ["* winding        j w cw from dp to dn",
-        "* each terminal  Ysub = 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), to vss, dp and dn alike"],
-}
+SHUNTS = ["* winding        Yab = 1 / Zs + j w cw, from a to b",
+          "* each terminal  Ysub = 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), to vss",
+          "* Y = [[Ysub_a + Yab, -Yab], [-Yab, Ysub_b + Yab]], ports a and b to vss"]
 
 
 def resistor(name, a, b, value, tc, scale=None):
@@ -450,8 +385,9 @@ def device_parameters(coil):
     return (f"w={coil['width']:g}u s={coil['space']:g}u d={coil['diameter']:g}u nr_r={coil['turns']}")
 
 
-def device_line(block, coil):
-    return f"xcoil {' '.join(DEVICE_NETS[block])} {coil['generator']} {device_parameters(coil)}"
+def device_lines(block, coil):
+    return [f"{name} {a} {b} {SUBSTRATE} {coil['generator']} {device_parameters(coil)}"
+            for name, a, b in WINDINGS[block]]
 
 
 def model(coil, values, tcs, scales=None):
@@ -462,60 +398,44 @@ def model(coil, values, tcs, scales=None):
     if scales:
         lines += [f"* {CORNER_PARAMETER} = -1, 0 or 1 selects the minimum, target or maximum metal sheet resistance",
                   f".param {CORNER_PARAMETER} = 0", ""]
-    lines.append(f".subckt {generator} {' '.join(TERMINALS[generator])} {device_parameters(coil)}")
-    if "k" not in values:
-        lines += [resistor("r1", "la", "n1", values["r1"], tcs.get("r1"), scales.get("r1")),
-                  f"l1 n1 n2 {number(values['l1'])}",
-                  resistor("r2", "n2", "lb", values["r2"], tcs.get("r2"), scales.get("r2")),
-                  f"l2 n2 lb {number(values['l2'])}"]
-    else:
-        # l1b is written from its tap end, so that a positive k aids the current from la through the tap to lb
-        for side in ("a", "b"):
-            first, second = (f"n1{side}", f"n2{side}") if side == "a" else (f"n2{side}", f"n1{side}")
-            lines += [resistor(f"r1{side}", f"l{side}", f"n1{side}", values["r1"], tcs.get("r1"), scales.get("r1")),
-                      f"l1{side} {first} {second} {number(values['l1'])}",
-                      resistor(f"r2{side}", f"n2{side}", "lc", values["r2"], tcs.get("r2"), scales.get("r2")),
-                      f"l2{side} n2{side} lc {number(values['l2'])}"]
-        lines.append(f"khalves l1a l1b {number(values['k'])}")
-    lines.append(f".ends {generator}")
+    lines += [f".subckt {generator} {' '.join(TERMINALS[generator])} {device_parameters(coil)}",
+              resistor("r1", "la", "n1", values["r1"], tcs.get("r1"), scales.get("r1")),
+              f"l1 n1 n2 {number(values['l1'])}",
+              resistor("r2", "n2", "lb", values["r2"], tcs.get("r2"), scales.get("r2")),
+              f"l2 n2 lb {number(values['l2'])}",
+              f".ends {generator}"]
     return lines
 
 
 def extraction(block, coil, values):
     """The block as drawn: the kit device and the fit's whole capacitance and substrate loss."""
-    ports = PORTS[block]
-    lines = [f".subckt {block} {' '.join(ports)} {SUBSTRATE}", device_line(block, coil)]
-    if "k" not in values:
-        a, b = ports
-        lines.append(f"cw {a} {b} {number(values['cw'])}")
-        sides = (("a", a), ("b", b))
-    else:
-        dp, dn, tap = ports
-        lines.append(f"cw {dp} {dn} {number(values['cw'])}")
-        sides = (("e", dp), ("e", dn), ("t", tap))
-    for index, (side, node) in enumerate(sides):
-        inner = f"s{node}"
-        lines += [f"cox{index} {node} {inner} {number(values[f'cox_{side}'])}",
-                  f"rsub{index} {inner} {SUBSTRATE} {number(values[f'rsub_{side}'])}",
-                  f"csub{index} {inner} {SUBSTRATE} {number(values[f'csub_{side}'])}"]
+    lines = [f".subckt {block} {' '.join(BLOCK_PORTS[block])} {SUBSTRATE}"] + device_lines(block, coil)
+    index = 0
+    for winding, (_, a, b) in enumerate(WINDINGS[block]):
+        lines.append(f"cw{winding} {a} {b} {number(values['cw'])}")
+        for side, node in (("a", a), ("b", b)):
+            inner = f"s{index}"
+            lines += [f"cox{index} {node} {inner} {number(values[f'cox_{side}'])}",
+                      f"rsub{index} {inner} {SUBSTRATE} {number(values[f'rsub_{side}'])}",
+                      f"csub{index} {inner} {SUBSTRATE} {number(values[f'csub_{side}'])}"]
+            index += 1
     lines.append(f".ends {block}")
     return lines
 
 
 def write(path, block, coil, runs, values, tcs, report, scales=None):
     """The schematic at path, the device model and the extracted netlist beside it."""
-    ports = len(PORTS[block])
     path = Path(path)
     name = DESCRIPTIONS[block]
     schematic = header_lines(block, coil, runs, report) + [
         "",
-        f"* the drawn kit device, simulated through {model_path(path).name} and {extracted_path(path).name}",
-        f".subckt {block} {' '.join(PORTS[block])} {SUBSTRATE}", device_line(block, coil), f".ends {block}"]
+        f"* the drawn kit devices, simulated through {model_path(path).name} and {extracted_path(path).name}",
+        f".subckt {block} {' '.join(BLOCK_PORTS[block])} {SUBSTRATE}", *device_lines(block, coil), f".ends {block}"]
     device = [f"* {coil['generator']} as drawn for the {name}, its series branch fitted to the EM runs, {GENERATED}",
-              f"* from the fit written in {path.name}", ""] + SERIES[ports] + [""] + model(coil, values, tcs, scales)
+              f"* from the fit written in {path.name}", ""] + SERIES + [""] + model(coil, values, tcs, scales)
     extracted = [f"* {name} with the fit's capacitance and substrate loss in place of an extraction, {GENERATED}",
                  f"* from the fit written in {path.name}; nothing of Magic's extraction is added", ""]
-    extracted += SHUNTS[ports] + [""] + extraction(block, coil, values)
+    extracted += SHUNTS + [""] + extraction(block, coil, values)
     for target, lines in ((path, schematic), (model_path(path), device), (extracted_path(path), extracted)):
         target.write_text("\n".join(lines) + "\n")
 
@@ -670,8 +590,11 @@ def coil_parameters(text, block=None):
         coil = json.loads(text)
         if block is not None and "blocks" in coil:
             placed = coil["blocks"][block]
-            if len(placed) != 1:
-                raise CoilFitError(f"{block} holds {len(placed)} coils, not one")
+            drawn = {tuple(entry[key] for key in ("generator", "turns", "width", "space", "diameter"))
+                     for entry in placed}
+            if len(placed) != len(WINDINGS[block]) or len(drawn) != 1:
+                raise CoilFitError(f"{block} holds {len(placed)} coils of {len(drawn)} kinds, not "
+                                   f"{len(WINDINGS[block])} of one")
             coil = placed[0]
         return {"generator": str(coil["generator"]), "turns": int(coil["turns"]), "width": float(coil["width"]),
                 "space": float(coil["space"]), "diameter": float(coil["diameter"])}

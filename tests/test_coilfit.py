@@ -14,11 +14,11 @@ FREQUENCY = skrf.Frequency(0.1, 10, 199, unit="GHz")
 LA = {"l1": 1.35e-9, "r1": 0.9, "l2": 0.15e-9, "r2": 4.0, "cw": 12e-15, "cox_a": 40e-15, "rsub_a": 800.0,
       "csub_a": 15e-15, "cox_b": 45e-15, "rsub_b": 900.0, "csub_b": 18e-15}
 
-LT = {"l1": 3.9e-9, "r1": 3.2, "l2": 0.5e-9, "r2": 14.0, "k": 0.6, "cw": 35e-15, "cox_e": 70e-15, "rsub_e": 600.0,
-      "csub_e": 25e-15, "cox_t": 40e-15, "rsub_t": 900.0, "csub_t": 12e-15}
+LT = {"l1": 6.2e-9, "r1": 3.6, "l2": 0.6e-9, "r2": 20.0, "cw": 30e-15, "cox_a": 80e-15, "rsub_a": 1500.0,
+      "csub_a": 25e-15, "cox_b": 70e-15, "rsub_b": 1200.0, "csub_b": 20e-15}
 
 COIL = {"generator": "inductor2", "turns": 2, "width": 8.0, "space": 2.1, "diameter": 185.0}
-TAPPED = {"generator": "inductor3", "turns": 6, "width": 8.0, "space": 2.1, "diameter": 180.0}
+HALF = {"generator": "inductor2", "turns": 5, "width": 8.0, "space": 2.1, "diameter": 150.0}
 
 
 # the circuit's own nodal analysis, written apart from the fit's formulas
@@ -58,31 +58,6 @@ def two_port(values, frequency=FREQUENCY.f):
     return reduce(y, [0, 1])
 
 
-def three_port(values, frequency=FREQUENCY.f):
-    omega = 2 * np.pi * frequency
-    # nodes dp, dn, tap, after each r1, after each l1, substrate under dp, dn and the tap
-    y = np.zeros((len(omega), 10, 10), complex)
-    for end, first, second in ((0, 3, 5), (1, 4, 6)):
-        stamp(y, end, first, 1 / values["r1"])
-        stamp(y, second, 2, 1 / values["r2"] + 1 / (1j * omega * values["l2"]))
-    # coupled inductors from their inverse inductance matrix, the winding running dp, tap, dn
-    mutual = values["k"] * values["l1"]
-    inverse = np.linalg.inv(np.array([[values["l1"], -mutual], [-mutual, values["l1"]]]))
-    branches = ((3, 5), (4, 6))
-    for i, (a, b) in enumerate(branches):
-        for j, (c, d) in enumerate(branches):
-            term = inverse[i, j] / (1j * omega)
-            y[:, a, c] += term
-            y[:, b, d] += term
-            y[:, a, d] -= term
-            y[:, b, c] -= term
-    stamp(y, 0, 1, 1j * omega * values["cw"])
-    shunts(y, omega, 0, 7, values["cox_e"], values["rsub_e"], values["csub_e"])
-    shunts(y, omega, 1, 8, values["cox_e"], values["rsub_e"], values["csub_e"])
-    shunts(y, omega, 2, 9, values["cox_t"], values["rsub_t"], values["csub_t"])
-    return reduce(y, [0, 1, 2])
-
-
 def network(y, frequency=FREQUENCY):
     return skrf.Network(frequency=frequency, s=skrf.network.y2s(y, 50.0), z0=50)
 
@@ -93,21 +68,21 @@ def scaled(values, factor, names):
 
 # fit of known networks
 
-@pytest.mark.parametrize("block, values, build", [("skirl_la", LA, two_port), ("skirl_lt", LT, three_port)])
-def test_known_network_fits_back(block, values, build):
-    fitted = coilfit.fit(block, network(build(values)))
+@pytest.mark.parametrize("block, values", [("skirl_la", LA), ("skirl_lt", LT)])
+def test_known_network_fits_back(block, values):
+    fitted = coilfit.fit(block, network(two_port(values)))
     for name, value in values.items():
         assert fitted[name] == pytest.approx(value, rel=1e-4), name
 
 
 def test_fit_formulas_agree_with_nodal_analysis():
     assert np.allclose(coilfit.admittance(FREQUENCY.f, LA), two_port(LA), rtol=1e-10, atol=1e-15)
-    assert np.allclose(coilfit.admittance(FREQUENCY.f, LT), three_port(LT), rtol=1e-10, atol=1e-15)
 
 
-def test_tank_halves_aid_in_the_differential_mode():
-    z = coilfit.impedance("skirl_lt", three_port(LT, np.array([0.1e9])))
-    assert coilfit.inductance([0.1e9], z)[0] == pytest.approx((LT["l1"] * (1 + LT["k"]) + LT["l2"]), rel=0.01)
+def test_tank_half_is_seen_from_d_with_vdd_grounded():
+    z = coilfit.impedance("skirl_lt", two_port(LT, np.array([0.1e9])))
+    assert coilfit.inductance([0.1e9], z)[0] == pytest.approx(LT["l1"] + LT["l2"], rel=0.01)
+    assert z[0].real == pytest.approx(LT["r1"], rel=0.05)
 
 
 # limit checks
@@ -118,7 +93,7 @@ def failed(block, data, values):
 
 def test_true_values_pass_every_limit():
     assert failed("skirl_la", network(two_port(LA)), LA) == set()
-    assert failed("skirl_lt", network(three_port(LT)), LT) == set()
+    assert failed("skirl_lt", network(two_port(LT)), LT) == set()
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -132,15 +107,9 @@ def test_wrong_sign_of_the_loss_fails():
     assert {"q_error", "q_sign"} <= failed("skirl_la", network(two_port(LA)), wrong)
 
 
-def test_wrong_sign_of_the_coupling_fails():
-    data = network(three_port(LT))
-    assert "l_error" in failed("skirl_lt", data, {**LT, "k": -LT["k"]})
-
-
 def test_q_limit_is_tighter_for_the_tank():
-    data = network(three_port(LT))
-    # the substrate takes part of the loss, so 15 % more metal resistance costs about 3 % of Q
-    lossy = scaled(LT, 1.15, ("r1", "r2"))
+    data = network(two_port(LT))
+    lossy = scaled(LT, 1.1, ("r1", "r2"))
     assert "q_error" in failed("skirl_lt", data, lossy)
     assert "q_error" not in {check.name for check in coilfit.checks("skirl_lt", data, lossy, q_limit=0.05)
                              if not check.passed}
@@ -272,7 +241,7 @@ def test_command_needs_both_temperatures(tmp_path, capsys):
 
 @pytest.mark.parametrize("block, coil, values, temperature, metal", [("skirl_la", COIL, LA, 85.0, 1),
                                                                      ("skirl_la", COIL, LA, 27.0, 0),
-                                                                     ("skirl_lt", TAPPED, LT, -40.0, -1)])
+                                                                     ("skirl_lt", HALF, LT, -40.0, -1)])
 def test_subcircuit_simulates_as_the_fit(tmp_path, block, coil, values, temperature, metal):
     program = shutil.which("ngspice")
     if program is None:
@@ -308,9 +277,9 @@ def test_drawn_parameters_from_the_layout_document():
     assert coilfit.coil_parameters(json.dumps(document), "skirl_la") == COIL
 
 
-def test_block_of_two_coils_fails():
-    document = {"blocks": {"skirl_lt": [{**TAPPED}, {**TAPPED}]}}
-    with pytest.raises(coilfit.CoilFitError, match="holds 2 coils, not one"):
+def test_tank_halves_of_two_kinds_fail():
+    document = {"blocks": {"skirl_lt": [{**HALF}, {**HALF, "turns": 4}]}}
+    with pytest.raises(coilfit.CoilFitError, match="holds 2 coils of 2 kinds, not 2 of one"):
         coilfit.coil_parameters(json.dumps(document), "skirl_lt")
 
 
@@ -320,23 +289,23 @@ def test_tank_borrows_the_coefficients_of_another_model(tmp_path):
     borrowed = coilfit.borrowed_coefficients(tmp_path / "skirl_la_model.spice")
     assert {name: pytest.approx(pair) for name, pair in tcs.items()} == borrowed
 
-    path = tmp_path / "tank.s3p"
-    data = network(three_port(LT))
-    data.comments = " synthetic tank of known values"
+    path = tmp_path / "tank.s2p"
+    data = network(two_port(LT))
+    data.comments = " synthetic tank half of known values"
     data.write_touchstone(str(path))
     output = tmp_path / "skirl_lt.spice"
-    coilfit.run("skirl_lt", {27.0: path}, TAPPED, output, tmp_path / "skirl_la_model.spice")
+    coilfit.run("skirl_lt", {27.0: path}, HALF, output, tmp_path / "skirl_la_model.spice")
     header = output.read_text()
-    assert "* run at 27 C: tank.s3p, synthetic tank of known values" in header
+    assert "* run at 27 C: tank.s2p, synthetic tank half of known values" in header
     assert "tc1 and tc2 are those of skirl_la_model.spice" in header
     assert "tc1=3.700000e-03" in (tmp_path / "skirl_lt_model.spice").read_text()
 
 
 def test_tank_without_temperature_runs_or_borrowed_coefficients_fails(tmp_path):
-    path = tmp_path / "tank.s3p"
-    network(three_port(LT)).write_touchstone(str(path))
+    path = tmp_path / "tank.s2p"
+    network(two_port(LT)).write_touchstone(str(path))
     with pytest.raises(coilfit.CoilFitError, match="must come from another model"):
-        coilfit.run("skirl_lt", {27.0: path}, TAPPED, tmp_path / "skirl_lt.spice")
+        coilfit.run("skirl_lt", {27.0: path}, HALF, tmp_path / "skirl_lt.spice")
 
 
 def test_model_without_coefficients_cannot_lend_them(tmp_path):

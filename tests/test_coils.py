@@ -35,9 +35,10 @@ def test_fit_header_holds_the_drawn_parameters(tmp_path, block):
     done = run_module(tmp_path, "layout.coil", "--params")
     assert done.returncode == 0, done.stdout + done.stderr
     placed = json.loads(done.stdout)["blocks"][block]
-    assert len(placed) == 1
-    drawn = {key: placed[0][key] for key in ("generator", "turns", "width", "space", "diameter")}
-    assert coilfit.header_parameters(ROOT / "cells" / f"{block}.spice") == drawn
+    assert len(placed) == len(coilfit.WINDINGS[block])
+    fitted = coilfit.header_parameters(ROOT / "cells" / f"{block}.spice")
+    for coil in placed:
+        assert {key: coil[key] for key in ("generator", "turns", "width", "space", "diameter")} == fitted
 
 
 def test_header_without_drawn_parameters_fails(tmp_path):
@@ -51,7 +52,8 @@ def test_header_without_drawn_parameters_fails(tmp_path):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_drawn_winding_is_closed(drawn, block):
-    assert winding.check(drawn / f"{block}.gds", block) == winding.TERMINALS[block]
+    terminals = [name for pair in winding.WINDINGS[block] for name in pair]
+    assert winding.check(drawn / f"{block}.gds", block) == terminals
 
 
 def edited(drawn, tmp_path, block, change):
