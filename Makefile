@@ -4,10 +4,12 @@ CONFIG := signoff/skirl.toml
 BLOCKS := skirl_core skirl_tank skirl_buffer
 BLOCK_GDS := $(BLOCKS:%=build/%.gds)
 GDS := $(BLOCK_GDS) build/skirl_macro.gds
+COIL_GDS := build/skirl_la.gds build/skirl_lt.gds
+RUN ?=
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost supply-pins plots pending layout layout-png rules touchstone views view
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost supply-pins plots pending layout layout-png rules touchstone views view coils coil-drc em fit
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -107,3 +109,26 @@ view: build/skirl_view.osdi
 build/skirl_view.osdi: views/skirl.va views/skirl_params.vh
 	mkdir -p build
 	openvaf views/skirl.va -o $@
+
+coils: $(COIL_GDS)
+
+# the kit's PCell loader writes its temporary files into TMPDIR, so each block has its own
+$(COIL_GDS): build/%.gds: layout/coil.py
+	mkdir -p build/tmp/$*
+	TMPDIR=build/tmp/$* $(PYTHON) -m layout.coil $* --out build
+
+coil-drc: $(COIL_GDS)
+	$(PYTHON) -m layout.coil --drc --out build
+
+# every run of skirl/em.py, or the one named by RUN, into build/em/ and runs/coils.md
+em:
+	$(PYTHON) -m skirl.em $(RUN)
+
+# the fits from the final volume runs of make em; the tank has no temperature or sheet resistance runs, so it
+# takes La's temperature coefficients and carries them to the metal corners
+EM ?= build/em
+fit:
+	mkdir -p build
+	$(PYTHON) -m layout.coil --params > build/coil_params.json
+	$(PYTHON) -m skirl.coilfit skirl_la --em $(EM)/la_volume/la_volume.s2p --cold $(EM)/la_volume_cold/la_volume_cold.s2p --hot $(EM)/la_volume_hot/la_volume_hot.s2p --rs-min $(EM)/la_volume_rs_min/la_volume_rs_min.s2p --rs-max $(EM)/la_volume_rs_max/la_volume_rs_max.s2p --params build/coil_params.json --out cells/skirl_la.spice
+	$(PYTHON) -m skirl.coilfit skirl_lt --em $(EM)/lt_side_volume/lt_side_volume.s2p --tc-from cells/skirl_la_model.spice --params build/coil_params.json --out cells/skirl_lt.spice
