@@ -274,12 +274,12 @@ def model_conditions(records):
 def compression(records):
     path = records / "compression.md"
     columns = ["input (dBm)", "gain (dB)", "drain gain (dB)", "gate-source swing (V)", "peak V_DS (V)",
-               "peak V_DG (V)", "output swing (V)"]
+               "peak V_DG (V)", "output swing (V)", "gain change over the last window (dB)"]
     figure = new_figure("Compression at typ, both modes, extracted macro", source(path))
     gain_axes = figure.add_axes((0.11, 0.14, 0.76, 0.74))
     swing_axes = gain_axes.twinx()
     for heading, style in (("Normal mode", "-"), ("Low-gain mode", "--")):
-        level, gain, _, _, _, _, output = columns_of(table(path, columns, heading), path)
+        level, gain, _, _, _, _, output, _ = columns_of(table(path, columns, heading), path)
         rising(level, path)
         label = heading.split()[0].lower()
         gain_axes.plot(level, gain, style, color="tab:blue", label=f"gain, {label}")

@@ -577,7 +577,8 @@ def compression(path, corner="typ"):
     # the bench's low-gain rows make signoff run the deck in both modes
     command = ["signoff", "sim", CONFIG, "compression", "--corner", corner, "--out", str(COMPRESSION_OUT)]
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
+    # a missed row also ends the command with 1, and the record still shows its figures
+    if done.returncode not in (0, 1) or "not measured" in done.stdout or "Not a sign-off" not in done.stdout:
         raise RecordError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
     lines = [*heading(f"Compression at {corner}"),
              f"{netlist_words()}, from `{' '.join(command)}` "
