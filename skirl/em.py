@@ -457,9 +457,11 @@ def announce(name, run, touchstone):
     with open(READY, "a+") as ready:
         fcntl.flock(ready, fcntl.LOCK_EX)
         ready.seek(0)
-        if drawn not in ready.read().splitlines():
+        lines = ready.read().splitlines()
+        if drawn not in lines:
             ready.write(drawn + "\n")
-        ready.write(f"{name} {touchstone.resolve()}\n")
+        if f"{name} {touchstone.resolve()}" not in lines:
+            ready.write(f"{name} {touchstone.resolve()}\n")
 
 
 # record
@@ -517,13 +519,21 @@ def write_record(path=RECORD):
 
     tank = {name: result for name, result in done.items() if result["use"] != "series"}
     if tank:
-        lines += ["", "The tank coils at 2.44 GHz, a side:", "",
-                  "| Run | L (nH) | L against 7 nH | Ct shift (fF) | Rp (ohm) | L common mode (nH) | k | "
-                  "Common-mode resonance (GHz) |", "|---|---|---|---|---|---|---|---|"]
+        block = coils.BLOCKS["skirl_lt"][0]
+        lines += ["", "The tank coils at 2.44 GHz, a side with vdd grounded. A run of one inductor2 holds one half of a "
+                  "tank drawn as two, so its common mode is its differential mode (k = 0 between halves that are "
+                  f"{coils.HALF_GAP:g} um apart). The footprint is the square around each coil, twice for two halves. "
+                  f"The block skirl_lt is drawn as {len(block)} {coils.COILS[block[0][0]].generator} "
+                  f"({block[0][0]} in `layout/coil.py`).", "",
+                  "| Run | L (nH) | L against 7 nH | Ct shift (fF) | Q | Rp (ohm) | SRF (GHz) | Footprint (mm2) | "
+                  "L common mode (nH) | k | Common-mode resonance (GHz) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
         for name, result in tank.items():
+            halves = 1 if result["use"] == "tapped" else 2
+            footprint = halves * result["coil"]["outer"] ** 2 / 1e6
+            srf = number(result["srf_ghz"]) if result["srf_ghz"] else f"> {result['settings']['fstop'] / 1e9:g}"
             lines.append(f"| {name} | {result['l_nh']:.4g} | {result['l_error'] * 100:+.1f} % | "
-                         f"{result['ct_shift_ff']:+.1f} | {result['rp_ohm']:.0f} | {result['l_cm_nh']:.3g} | "
-                         f"{result['k']:.2f} | {result['f_cm_ghz']:.2f} |")
+                         f"{result['ct_shift_ff']:+.1f} | {result['q']:.3g} | {result['rp_ohm']:.0f} | {srf} | "
+                         f"{footprint:.3f} | {result['l_cm_nh']:.3g} | {result['k']:.2f} | {result['f_cm_ghz']:.2f} |")
 
     missing = [name for name in RUNS if name not in done]
     if missing:
