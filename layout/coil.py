@@ -49,7 +49,7 @@ class Coil:
 COILS = {
     "la": Coil("inductor2", turns=2, width=8.0, space=2.1, diameter=171.0),
     "lt_tapped": Coil("inductor3", turns=6, width=8.0, space=2.1, diameter=180.0),
-    "lt_side": Coil("inductor2", turns=5, width=8.0, space=2.1, diameter=150.0),
+    "lt_side": Coil("inductor2", turns=4, width=12.0, space=2.1, diameter=191.0),
 }
 
 # edge-to-edge gap between the two halves of a tank drawn as two coils

@@ -101,8 +101,13 @@ RUNS = {
     "la_volume_rs_min": final("la", resistance="min"),
     "la_volume_rs_max": final("la", resistance="max"),
     "lt_tapped_surface": sizing("lt_tapped"),
-    "lt_side_surface": sizing("lt_side"),
-    "lt_side_n4w12_volume": sizing("lt_side", "solve_inside", turns=4, width=12.0, diameter=188.0),
+    "lt_side_surface": sizing("lt_side", turns=5, width=8.0, diameter=150.0),
+    "lt_side_n4w12_volume": sizing("lt_side", "solve_inside", diameter=188.0),
+    "lt_volume": final("lt_side"),
+    "lt_surface": final("lt_side", "surface"),
+    "lt_volume_fine": final("lt_side", cell=3.5),
+    "lt_volume_cold": final("lt_side", temperature=-40.0),
+    "lt_volume_hot": final("lt_side", temperature=85.0),
 }
 
 
