@@ -24,8 +24,9 @@ PROCESSES = 3
 PORT_IMPEDANCE = 50.0
 NOMINAL_TEMPERATURE = 27.0
 
-# sheet resistance temperature coefficients (TC1RS*) of the kit's process specification, rev. 1.2, per kelvin;
-# it gives none for vias, so each via takes the value of the metal under it
+# sheet resistance temperature coefficients per kelvin, as taken for the kit's process specification, rev. 1.2,
+# whose PDF holds no plain text here, so they are not confirmed against it; the kit's ITF and PCell data give none.
+# vias take the value of the metal under them
 METAL_TC = {"Metal1": 3.4e-3, "Metal2": 3.5e-3, "Metal3": 3.5e-3, "Metal4": 3.5e-3, "Metal5": 3.5e-3,
             "TopMetal1": 3.7e-3, "TopMetal2": 3.8e-3}
 VIA_BASE = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3", "Via4": "Metal4", "TopVia1": "Metal5",
@@ -494,11 +495,12 @@ def write_record(path=RECORD):
               f"and solved by Palace on {PROCESSES} processes with second-order elements, absorbing boundaries "
               "and its adaptive sweep. "
               "Each terminal has a via port from a SUBGND patch, and each port sheet's own inductance is taken out. "
-              "Conductivities follow the sheet resistance temperature coefficients of the kit's process specification "
-              "(rev. 1.2) from 27 C: 3800 ppm/K for TopMetal2 and 3700 ppm/K for TopMetal1 and TopVia2. "
-              "The specification gives the top metals' thickness at its target only, so their corners are taken as "
-              "its sheet resistance limits (TopMetal2 7.5 to 14.5 mohm, TopMetal1 15 to 21 mohm, TopVia2 0.5 to "
-              "2.2 ohm a via against 11, 18 and 1.1) in the runs marked rs_min and rs_max.",
+              "Conductivities follow sheet resistance temperature coefficients from 27 C of 3800 ppm/K for TopMetal2 "
+              "and 3700 ppm/K for TopMetal1 and TopVia2, as taken for the kit's process specification (rev. 1.2). "
+              "Its PDF holds no plain text on this machine, so these and the sheet resistance limits below were not "
+              "confirmed against it; the kit's ITF file gives the targets (11 and 18 mohm, 1.1 ohm a via) and no "
+              "coefficients. The top metals' corners are taken as sheet resistance limits (TopMetal2 7.5 to 14.5 "
+              "mohm, TopMetal1 15 to 21 mohm, TopVia2 0.5 to 2.2 ohm a via) in the runs marked rs_min and rs_max.",
               "",
               "La is read from the differential impedance of its two ports, since both ends float. "
               "A tank coil is read a side with vdd grounded: port 1's impedance with port 2 shorted for one "
