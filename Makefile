@@ -9,7 +9,7 @@ RUN ?=
 
 .DELETE_ON_ERROR:
 
-.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost supply-pins plots pending layout layout-png rules touchstone views view coils coil-drc em fit
+.PHONY: setup test signoff lef sweep table mismatch supply crossings twotone-extracted compression curves model-sweep trimmed current physical layout-cost supply-pins plots pending layout layout-png rules touchstone views view coils coil-drc em fit coil-curves
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -132,3 +132,7 @@ fit:
 	$(PYTHON) -m layout.coil --params > build/coil_params.json
 	$(PYTHON) -m skirl.coilfit skirl_la --em $(EM)/la_volume/la_volume.s2p --cold $(EM)/la_volume_cold/la_volume_cold.s2p --hot $(EM)/la_volume_hot/la_volume_hot.s2p --rs-min $(EM)/la_volume_rs_min/la_volume_rs_min.s2p --rs-max $(EM)/la_volume_rs_max/la_volume_rs_max.s2p --params build/coil_params.json --out cells/skirl_la.spice
 	$(PYTHON) -m skirl.coilfit skirl_lt --em $(EM)/lt_side_volume/lt_side_volume.s2p --tc-from cells/skirl_la_model.spice --params build/coil_params.json --out cells/skirl_lt.spice
+
+# the coils' L and Q against frequency from the EM runs and the fits, the record that the datasheet's plot reads
+coil-curves:
+	$(PYTHON) -m skirl.coilcurves --em $(EM)

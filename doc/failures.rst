@@ -131,3 +131,15 @@ Compression read before the bias settled
 ----------------------------------------
 The compression deck stepped the tone every 25 ns and read each level over its last 10 ns. A strong tone moves the bias with a time constant near 30 ns, so each reading lagged its own level: at slow_cold in the low-gain mode a step from -30 to -8 dBm read the gain 0.58 dB down after 25 ns and 1.5 dB down once settled after about 75 ns, and the deck gave the mode's 1 dB point as -8.31 dBm where the settled gain crosses near -9.7 dBm (scratch runs of the settle at slow_cold, extracted macro). The 10 ns windows held 24.4 cycles of the tone, which left a ripple of about 0.05 dB on each reading. The deck now holds four levels about the mode's 1 dB point for 100 ns each and 0 dBm for 150 ns, reads each over its last 25 whole cycles, and prints the gain's change from the 25 cycles before, which the rows lowgain_settle and normal_settle hold at 0.05 dB.
 
+Centre-tapped tank coil resonating at 3.4 GHz
+---------------------------------------------
+The first tank coil was the kit's inductor3 of 6 turns, 8 um wide with 2.1 um space and 180 um inside, with its tap at vdd. Neighbouring turns belong to opposite halves, so about 175 fF sits between the halves: the coil resonated at 3.4 GHz and read 12.1 nH a side at 2.44 GHz, and its halves coupled with k = 0.92, which left the drains' common mode only 0.50 nH (EM run lt_tapped_surface, runs/coils.md). The tank is now two inductor2 halves of 4 turns, 12 um wide and 191 um inside, mirrored about their vdd pins 100 um apart, which resonate at 5.87 GHz and leave the common mode the differential mode's 7.0 nH.
+
+Tank coil sized on a surface run
+--------------------------------
+The surface conductor model reads Q about 24 % above the volume model on these coils (La: 10.4 against 8.40, runs la_surface and la_volume). A tank half of 5 turns, 8 um wide, gave Rp 1412 ohm on a surface run, and turns of that width give Q near 10 at 7 nH with volume conductors, under the 1.12 kohm that the power aim needs. The tank was sized again on volume runs, where 12 um turns give Q 11.0 and Rp 1191 ohm (run lt_volume).
+
+Input coil's Q under the lumped coil's
+--------------------------------------
+The drawn La (inductor2, 2 turns, 8 um, 171 um inside, about 207 um across) has Q 8.40 at 2.44 GHz and 27 C in its volume EM run, 7.23 at 85 C and 6.50 at the top metal's maximum sheet resistance, against the lumped coil's 10 at every corner (runs/coils.md). The footprint of about 200 um allows two turns of 8 um. The lumped top level keeps its Q 10, which the specification names. Not mended here: the extra series loss at the input, about 0.4 ohm a side, is judged by the rows of the macro on its drawn coils.
+

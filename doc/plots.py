@@ -293,6 +293,35 @@ def compression(records):
     return figure
 
 
+def coils(records):
+    path = records / "coil_curves.md"
+    columns = ["frequency (GHz)", "EM L (nH)", "EM Q", "fit L (nH)", "fit Q"]
+    figure = new_figure("Coils, volume EM run and fitted subcircuit, 27 C", source(path))
+    for index, heading in enumerate(("La", "Lt, a side")):
+        frequency, em_l, em_q, fit_l, fit_q = columns_of(table(path, columns, heading), path)
+        rising(frequency, path)
+        inductance_axes = figure.add_axes((0.09 + 0.49 * index, 0.14, 0.28, 0.72))
+        quality_axes = inductance_axes.twinx()
+        inductance_axes.plot(frequency, em_l, "o", markersize=3, color="tab:blue", label="L, EM")
+        inductance_axes.plot(frequency, fit_l, "-", color="tab:blue", label="L, fit")
+        quality_axes.plot(frequency, em_q, "s", markersize=3, color="tab:red", label="Q, EM")
+        quality_axes.plot(frequency, fit_q, "-", color="tab:red", label="Q, fit")
+        # past a self-resonance L and Q swing through zero, so the axes keep to the coil's own range
+        if min(em_l) < 0:
+            inductance_axes.set_ylim(0, 2.5 * em_l[0])
+            quality_axes.set_ylim(-5, 1.3 * max(em_q))
+        inductance_axes.set_title(heading, fontsize=9)
+        inductance_axes.set_xlabel("frequency (GHz)")
+        inductance_axes.set_ylabel("L (nH)", color="tab:blue")
+        quality_axes.set_ylabel("Q", color="tab:red")
+        inductance_axes.axvline(2.44, color="grey", linewidth=0.5)
+        inductance_axes.grid(alpha=0.3)
+        if index == 0:
+            inductance_axes.legend(fontsize=6, loc="upper left")
+            quality_axes.legend(fontsize=6, loc="lower right")
+    return figure
+
+
 FIGURES = {
     "gain_s11.png": gain_and_s11,
     "gain_code.png": gain_against_code,
@@ -301,6 +330,7 @@ FIGURES = {
     "trimmed_gain.png": trimmed_gain,
     "model_conditions.png": model_conditions,
     "compression.png": compression,
+    "coils.png": coils,
 }
 
 

@@ -7,9 +7,10 @@ import pytest
 
 from conftest import ROOT, quiet_environment
 
-RECORDS = ("curves.md", "code_sweep.md", "twotone_extracted.md", "trimmed_gain.md", "model_sweep.md", "compression.md")
+RECORDS = ("curves.md", "code_sweep.md", "twotone_extracted.md", "trimmed_gain.md", "model_sweep.md", "compression.md",
+           "coil_curves.md")
 PICTURES = ("gain_s11.png", "gain_code.png", "noise_figure.png", "twotone.png", "trimmed_gain.png",
-            "model_conditions.png", "compression.png")
+            "model_conditions.png", "compression.png", "coils.png")
 
 
 @pytest.fixture
