@@ -51,6 +51,11 @@ DEFINITIONS = {
 
 PARAMETERS = ("l1", "r1", "l2", "r2", "cw", "cox_a", "rsub_a", "csub_a", "cox_b", "rsub_b", "csub_b")
 
+# the tank half's winding capacitance runs through lw and rw, the next resonance of the winding as a line, which
+# a lossless cw misses above the self-resonance by 0.048 in S at 10 GHz
+WINDING_PATH = ("rw", "lw")
+BLOCK_PARAMETERS = {"skirl_la": PARAMETERS, "skirl_lt": PARAMETERS + WINDING_PATH}
+
 COARSE_STEP = 3
 COARSE_POINTS = 300
 
@@ -119,10 +124,17 @@ def series(omega, values):
     return values["r1"] + 1j * omega * values["l1"] + skin
 
 
+def capacitance_path(omega, values):
+    """Admittance of the winding capacitance, through lw and rw where the fit has them."""
+    if "lw" not in values:
+        return 1j * omega * values["cw"]
+    return 1 / (values["rw"] + 1j * omega * values["lw"] + 1 / (1j * omega * values["cw"]))
+
+
 def admittance(frequency, values):
     """Port admittance matrix of the equivalent circuit, ports to vss."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    winding = 1 / series(omega, values) + 1j * omega * values["cw"]
+    winding = 1 / series(omega, values) + capacitance_path(omega, values)
     side_a = shunt(omega, values["cox_a"], values["rsub_a"], values["csub_a"])
     side_b = shunt(omega, values["cox_b"], values["rsub_b"], values["csub_b"])
     y = np.empty((len(omega), 2, 2), dtype=complex)
@@ -232,6 +244,52 @@ def starts(block, network):
     return found
 
 
+def fit_log(function, values, names):
+    vector = np.log([values[name] for name in names])
+    result = least_squares(lambda x: function(dict(zip(names, np.exp(x)))), vector, max_nfev=4000, xtol=1e-14,
+                           ftol=1e-14)
+    return {name: float(x) for name, x in zip(names, np.exp(result.x))}
+
+
+def decomposed_start(network):
+    """A start from the two-port's pi parts, each end's shunt and the winding fitted apart.
+
+    The whole fit from the generic starts ends in a false minimum with one terminal's oxide at the bound, while the
+    EM's pi shunts are nearly equal, so each part is fitted to its own share of the admittance first."""
+    f = network.f
+    omega = 2 * np.pi * f
+    y = network_admittance(network)
+    through = -y[:, 0, 1]
+    found = {}
+    for side, column in (("a", 0), ("b", 1)):
+        target = y[:, column, column] + y[:, 0, 1]
+        cox = target[0].imag / omega[0]
+        high = target[-1].imag / omega[-1]
+        csub = high * cox / max(cox - high, 1e-3 * cox)
+        rsub = (cox + csub) ** 2 / (cox ** 2 * max(target[-1].real, 1e-9))
+
+        def error(values):
+            difference = shunt(omega, values["cox"], values["rsub"], values["csub"]) / target - 1
+            return np.concatenate([difference.real, difference.imag])
+
+        fitted = fit_log(error, clip({"cox": cox, "rsub": rsub, "csub": csub}), ("cox", "rsub", "csub"))
+        found.update({f"{name}_{side}": value for name, value in fitted.items()})
+
+    z = 1 / through
+    l_low = z[0].imag / omega[0]
+    resonance = self_resonance(f, z) or f[-1]
+    start = {"l1": 0.95 * l_low, "r1": max(z[0].real, 0.05), "l2": 0.05 * l_low, "r2": 3 * max(z[0].real, 0.05),
+             "cw": 1 / ((2 * np.pi * resonance) ** 2 * l_low), "rw": max(z[0].real, 0.05), "lw": 0.05 * l_low}
+
+    def error(values):
+        model = 1 / (1 / series(omega, values) + capacitance_path(omega, values))
+        difference = (model - z) / (50 + abs(z))
+        return np.concatenate([difference.real, difference.imag])
+
+    found.update(fit_log(error, start, ("l1", "r1", "l2", "r2", "cw") + WINDING_PATH))
+    return found
+
+
 def clip(values):
     clipped = {}
     for name, value in values.items():
@@ -243,7 +301,7 @@ def clip(values):
 def fit(block, network, q_limit=None, start=None):
     """Equivalent-circuit values that best meet the S, L and Q limits together."""
     q_limit = q_limit or Q_LIMITS[block]
-    names = PARAMETERS
+    names = BLOCK_PARAMETERS[block]
     low, high = bounds(names)
 
     def solve(data, vector, evaluations):
@@ -253,7 +311,13 @@ def fit(block, network, q_limit=None, start=None):
     # the starts are searched on every third point and the best is finished on all of them
     coarse = network[::COARSE_STEP] if len(network.f) > COARSE_POINTS else network
     best = None
-    for values in ([start] if start else starts(block, network)):
+    if start:
+        candidates = [start]
+    elif "lw" in names:
+        candidates = [decomposed_start(network)]
+    else:
+        candidates = starts(block, network)
+    for values in candidates:
         result = solve(coarse, pack(clip(values), names), 2000)
         if best is None or result.cost < best.cost:
             best = result
@@ -368,6 +432,12 @@ SHUNTS = ["* winding        Yab = 1 / Zs + j w cw, from a to b",
           "* each terminal  Ysub = 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), to vss",
           "* Y = [[Ysub_a + Yab, -Yab], [-Yab, Ysub_b + Yab]], ports a and b to vss"]
 
+SHUNTS_WITH_PATH = ["* winding        Yab = 1 / Zs + 1 / (rw + j w lw + 1 / (j w cw)), from a to b",
+                    "*                cw carries the turn-to-turn current through lw and rw, the winding's next",
+                    "*                resonance as a line, which sets S above the self-resonance; rw has no",
+                    "*                temperature coefficient",
+                    *SHUNTS[1:]]
+
 
 def resistor(name, a, b, value, tc, scale=None):
     if scale is None:
@@ -412,7 +482,12 @@ def extraction(block, coil, values):
     lines = [f".subckt {block} {' '.join(BLOCK_PORTS[block])} {SUBSTRATE}"] + device_lines(block, coil)
     index = 0
     for winding, (_, a, b) in enumerate(WINDINGS[block]):
-        lines.append(f"cw{winding} {a} {b} {number(values['cw'])}")
+        if "lw" in values:
+            lines += [f"cw{winding} {a} w{winding} {number(values['cw'])}",
+                      f"lw{winding} w{winding} v{winding} {number(values['lw'])}",
+                      f"rw{winding} v{winding} {b} {number(values['rw'])}"]
+        else:
+            lines.append(f"cw{winding} {a} {b} {number(values['cw'])}")
         for side, node in (("a", a), ("b", b)):
             inner = f"s{index}"
             lines += [f"cox{index} {node} {inner} {number(values[f'cox_{side}'])}",
@@ -435,7 +510,7 @@ def write(path, block, coil, runs, values, tcs, report, scales=None):
               f"* from the fit written in {path.name}", ""] + SERIES + [""] + model(coil, values, tcs, scales)
     extracted = [f"* {name} with the fit's capacitance and substrate loss in place of an extraction, {GENERATED}",
                  f"* from the fit written in {path.name}; nothing of Magic's extraction is added", ""]
-    extracted += SHUNTS + [""] + extraction(block, coil, values)
+    extracted += (SHUNTS_WITH_PATH if "lw" in values else SHUNTS) + [""] + extraction(block, coil, values)
     for target, lines in ((path, schematic), (model_path(path), device), (extracted_path(path), extracted)):
         target.write_text("\n".join(lines) + "\n")
 

@@ -14,8 +14,8 @@ FREQUENCY = skrf.Frequency(0.1, 10, 199, unit="GHz")
 LA = {"l1": 1.35e-9, "r1": 0.9, "l2": 0.15e-9, "r2": 4.0, "cw": 12e-15, "cox_a": 40e-15, "rsub_a": 800.0,
       "csub_a": 15e-15, "cox_b": 45e-15, "rsub_b": 900.0, "csub_b": 18e-15}
 
-LT = {"l1": 6.2e-9, "r1": 3.6, "l2": 0.6e-9, "r2": 20.0, "cw": 30e-15, "cox_a": 80e-15, "rsub_a": 1500.0,
-      "csub_a": 25e-15, "cox_b": 70e-15, "rsub_b": 1200.0, "csub_b": 20e-15}
+LT = {"l1": 6.2e-9, "r1": 3.6, "l2": 0.6e-9, "r2": 20.0, "cw": 100e-15, "cox_a": 80e-15, "rsub_a": 1500.0,
+      "csub_a": 25e-15, "cox_b": 70e-15, "rsub_b": 1200.0, "csub_b": 20e-15, "rw": 6.0, "lw": 0.4e-9}
 
 COIL = {"generator": "inductor2", "turns": 2, "width": 8.0, "space": 2.1, "diameter": 185.0}
 HALF = {"generator": "inductor2", "turns": 5, "width": 8.0, "space": 2.1, "diameter": 150.0}
@@ -47,12 +47,19 @@ def shunts(y, omega, node, inner, cox, rsub, csub):
 
 def two_port(values, frequency=FREQUENCY.f):
     omega = 2 * np.pi * frequency
-    # nodes a, b, after r1, after l1, substrate under a and under b
-    y = np.zeros((len(omega), 6, 6), complex)
+    # nodes a, b, after r1, after l1, substrate under a and under b, after cw, after lw
+    path = "lw" in values
+    nodes = 8 if path else 6
+    y = np.zeros((len(omega), nodes, nodes), complex)
     stamp(y, 0, 2, 1 / values["r1"])
     stamp(y, 2, 3, 1 / (1j * omega * values["l1"]))
     stamp(y, 3, 1, 1 / values["r2"] + 1 / (1j * omega * values["l2"]))
-    stamp(y, 0, 1, 1j * omega * values["cw"])
+    if path:
+        stamp(y, 0, 6, 1j * omega * values["cw"])
+        stamp(y, 6, 7, 1 / (1j * omega * values["lw"]))
+        stamp(y, 7, 1, 1 / values["rw"])
+    else:
+        stamp(y, 0, 1, 1j * omega * values["cw"])
     shunts(y, omega, 0, 4, values["cox_a"], values["rsub_a"], values["csub_a"])
     shunts(y, omega, 1, 5, values["cox_b"], values["rsub_b"], values["csub_b"])
     return reduce(y, [0, 1])
@@ -75,8 +82,16 @@ def test_known_network_fits_back(block, values):
         assert fitted[name] == pytest.approx(value, rel=1e-4), name
 
 
-def test_fit_formulas_agree_with_nodal_analysis():
-    assert np.allclose(coilfit.admittance(FREQUENCY.f, LA), two_port(LA), rtol=1e-10, atol=1e-15)
+@pytest.mark.parametrize("values", [LA, LT])
+def test_fit_formulas_agree_with_nodal_analysis(values):
+    assert np.allclose(coilfit.admittance(FREQUENCY.f, values), two_port(values), rtol=1e-10, atol=1e-15)
+
+
+def test_tank_half_needs_its_winding_path_above_the_self_resonance():
+    data = network(two_port(LT))
+    lossless = {name: value for name, value in LT.items() if name not in coilfit.WINDING_PATH}
+    assert "s_error" in failed("skirl_lt", data, lossless)
+    assert coilfit.self_resonance(data.f, coilfit.impedance("skirl_lt", two_port(LT))) < 10e9
 
 
 def test_tank_half_is_seen_from_d_with_vdd_grounded():
@@ -255,7 +270,7 @@ def test_subcircuit_simulates_as_the_fit(tmp_path, block, coil, values, temperat
         instance, drive, probe, scale = "xdut dp dn 0 0 skirl_lt", "iin dn dp dc 0 ac 1", "v(dp,dn)", 0.5
     deck = "\n".join(["* coil check", ".include coil_model.spice", ".include coil_extracted.spice", instance, drive,
                       "rfloat a 0 1e12", f".temp {temperature:g}", ".control", "set num_threads=1",
-                      "ac lin 3 1e9 3e9", f"print {probe}", ".endc", f".param coil_metal = {metal}", ".end", ""])
+                      "ac lin 3 1e9 9e9", f"print {probe}", ".endc", f".param coil_metal = {metal}", ".end", ""])
     (tmp_path / "check.sp").write_text(deck)
     done = subprocess.run([program, "-b", "check.sp"], cwd=tmp_path, env=quiet_environment(tmp_path),
                           capture_output=True, text=True, timeout=60)
@@ -263,7 +278,7 @@ def test_subcircuit_simulates_as_the_fit(tmp_path, block, coil, values, temperat
     rows = [line.split() for line in done.stdout.splitlines() if line[:1].isdigit() and "e+09" in line]
     simulated = np.array([float(row[2].rstrip(",")) + 1j * float(row[3]) for row in rows]) * scale
 
-    frequency = np.array([1e9, 2e9, 3e9])
+    frequency = np.array([1e9, 5e9, 9e9])
     cornered = {**values, **{name: values[name] * {-1: low, 0: 1, 1: high}[metal] for name, (low, high) in scales.items()}}
     model = coilfit.impedance(block, coilfit.admittance(frequency, coilfit.at_temperature(cornered, tcs, temperature)))
     assert len(simulated) == 3
@@ -299,6 +314,10 @@ def test_tank_borrows_the_coefficients_of_another_model(tmp_path):
     assert "* run at 27 C: tank.s2p, synthetic tank half of known values" in header
     assert "tc1 and tc2 are those of skirl_la_model.spice" in header
     assert "tc1=3.700000e-03" in (tmp_path / "skirl_lt_model.spice").read_text()
+    extracted = (tmp_path / "skirl_lt_extracted.spice").read_text()
+    assert "* winding        Yab = 1 / Zs + 1 / (rw + j w lw + 1 / (j w cw)), from a to b" in extracted
+    for line in ("cw0 dp w0 ", "lw0 w0 v0 ", "rw0 v0 vdd ", "cw1 dn w1 ", "lw1 w1 v1 ", "rw1 v1 vdd "):
+        assert line in extracted
 
 
 def test_tank_without_temperature_runs_or_borrowed_coefficients_fails(tmp_path):
