@@ -432,10 +432,13 @@ SHUNTS = ["* winding        Yab = 1 / Zs + j w cw, from a to b",
           "* each terminal  Ysub = 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), to vss",
           "* Y = [[Ysub_a + Yab, -Yab], [-Yab, Ysub_b + Yab]], ports a and b to vss"]
 
-SHUNTS_WITH_PATH = ["* winding        Yab = 1 / Zs + 1 / (rw + j w lw + 1 / (j w cw)), from a to b",
-                    "*                cw carries the turn-to-turn current through lw and rw, the winding's next",
-                    "*                resonance as a line, which sets S above the self-resonance; rw has no",
-                    "*                temperature coefficient",
+# the sign-off takes no inductor in an extracted netlist, so a winding path lives in the device model
+WINDING = ["* winding        Yab = 1 / Zs + 1 / (rw + j w lw + 1 / (j w cw)) from la to lb, in this model",
+           "* cw carries the turn-to-turn current through lw and rw, the winding's next resonance as a line,",
+           "* which sets S above the self-resonance; rw has no temperature coefficient"]
+
+SHUNTS_WITH_PATH = ["* winding        Yab = 1 / Zs + 1 / (rw + j w lw + 1 / (j w cw)), from a to b, all of it in the",
+                    "*                device model",
                     *SHUNTS[1:]]
 
 
@@ -472,9 +475,12 @@ def model(coil, values, tcs, scales=None):
               resistor("r1", "la", "n1", values["r1"], tcs.get("r1"), scales.get("r1")),
               f"l1 n1 n2 {number(values['l1'])}",
               resistor("r2", "n2", "lb", values["r2"], tcs.get("r2"), scales.get("r2")),
-              f"l2 n2 lb {number(values['l2'])}",
-              f".ends {generator}"]
-    return lines
+              f"l2 n2 lb {number(values['l2'])}"]
+    if "lw" in values:
+        lines += [f"cw la w1 {number(values['cw'])}",
+                  f"lw w1 w2 {number(values['lw'])}",
+                  f"rw w2 lb {number(values['rw'])}"]
+    return lines + [f".ends {generator}"]
 
 
 def extraction(block, coil, values):
@@ -482,11 +488,7 @@ def extraction(block, coil, values):
     lines = [f".subckt {block} {' '.join(BLOCK_PORTS[block])} {SUBSTRATE}"] + device_lines(block, coil)
     index = 0
     for winding, (_, a, b) in enumerate(WINDINGS[block]):
-        if "lw" in values:
-            lines += [f"cw{winding} {a} w{winding} {number(values['cw'])}",
-                      f"lw{winding} w{winding} v{winding} {number(values['lw'])}",
-                      f"rw{winding} v{winding} {b} {number(values['rw'])}"]
-        else:
+        if "lw" not in values:
             lines.append(f"cw{winding} {a} {b} {number(values['cw'])}")
         for side, node in (("a", a), ("b", b)):
             inner = f"s{index}"
@@ -506,8 +508,10 @@ def write(path, block, coil, runs, values, tcs, report, scales=None):
         "",
         f"* the drawn kit devices, simulated through {model_path(path).name} and {extracted_path(path).name}",
         f".subckt {block} {' '.join(BLOCK_PORTS[block])} {SUBSTRATE}", *device_lines(block, coil), f".ends {block}"]
-    device = [f"* {coil['generator']} as drawn for the {name}, its series branch fitted to the EM runs, {GENERATED}",
-              f"* from the fit written in {path.name}", ""] + SERIES + [""] + model(coil, values, tcs, scales)
+    fitted = "winding" if "lw" in values else "series branch"
+    device = [f"* {coil['generator']} as drawn for the {name}, its {fitted} fitted to the EM runs, {GENERATED}",
+              f"* from the fit written in {path.name}", ""] + SERIES + (WINDING if "lw" in values else []) + [""]
+    device += model(coil, values, tcs, scales)
     extracted = [f"* {name} with the fit's capacitance and substrate loss in place of an extraction, {GENERATED}",
                  f"* from the fit written in {path.name}; nothing of Magic's extraction is added", ""]
     extracted += (SHUNTS_WITH_PATH if "lw" in values else SHUNTS) + [""] + extraction(block, coil, values)

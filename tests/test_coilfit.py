@@ -314,10 +314,14 @@ def test_tank_borrows_the_coefficients_of_another_model(tmp_path):
     assert "* run at 27 C: tank.s2p, synthetic tank half of known values" in header
     assert "tc1 and tc2 are those of skirl_la_model.spice" in header
     assert "tc1=3.700000e-03" in (tmp_path / "skirl_lt_model.spice").read_text()
-    extracted = (tmp_path / "skirl_lt_extracted.spice").read_text()
-    assert "* winding        Yab = 1 / Zs + 1 / (rw + j w lw + 1 / (j w cw)), from a to b" in extracted
-    for line in ("cw0 dp w0 ", "lw0 w0 v0 ", "rw0 v0 vdd ", "cw1 dn w1 ", "lw1 w1 v1 ", "rw1 v1 vdd "):
-        assert line in extracted
+    device = (tmp_path / "skirl_lt_model.spice").read_text()
+    assert "* winding        Yab = 1 / Zs + 1 / (rw + j w lw + 1 / (j w cw)) from la to lb, in this model" in device
+    for line in ("cw la w1 ", "lw w1 w2 ", "rw w2 lb "):
+        assert line in device
+    extracted = (tmp_path / "skirl_lt_extracted.spice").read_text().splitlines()
+    elements = [line.split()[0] for line in extracted if line and line[0] not in "*."]
+    assert {name[0] for name in elements} == {"x", "c", "r"}
+    assert not [name for name in elements if name.startswith("cw")]
 
 
 def test_tank_without_temperature_runs_or_borrowed_coefficients_fails(tmp_path):
