@@ -130,7 +130,7 @@ EM ?= build/em
 fit:
 	mkdir -p build
 	$(PYTHON) -m layout.coil --params > build/coil_params.json
-	$(PYTHON) -m skirl.coilfit skirl_la --em $(EM)/la_volume/la_volume.s2p --cold $(EM)/la_volume_cold/la_volume_cold.s2p --hot $(EM)/la_volume_hot/la_volume_hot.s2p --rs-min $(EM)/la_volume_rs_min/la_volume_rs_min.s2p --rs-max $(EM)/la_volume_rs_max/la_volume_rs_max.s2p --params build/coil_params.json --out cells/skirl_la.spice
+	$(PYTHON) -m skirl.coilfit skirl_la --em $(EM)/la_volume/la_volume.s2p --cold $(EM)/la_volume_cold/la_volume_cold.s2p --hot $(EM)/la_volume_hot/la_volume_hot.s2p --params build/coil_params.json --out cells/skirl_la.spice
 	$(PYTHON) -m skirl.coilfit skirl_lt --em $(EM)/lt_volume/lt_volume.s2p --tc-from cells/skirl_la_model.spice --params build/coil_params.json --out cells/skirl_lt.spice
 
 # the coils' L and Q against frequency from the EM runs and the fits, the record that the datasheet's plot reads
