@@ -347,7 +347,7 @@ def main(argv=None):
             print(f"plots: {name}: {error}", file=sys.stderr)
             return 1
         path = arguments.output / name
-        figure.savefig(path, dpi=DPI, metadata={"Software": None})
+        figure.savefig(path, dpi=DPI, metadata={"Software": None}, pil_kwargs={"optimize": True})
         plt.close(figure)
         size = path.stat().st_size
         if size > MOST_BYTES:
