@@ -45,9 +45,11 @@ build/skirl_macro.lef: build/skirl_macro.gds layout/skirl_macro_lef.tcl
 	! grep -i -B2 -A2 "^error" build/skirl_macro_lef.log
 	test -s $@
 
-layout-png: $(GDS)
+layout-png: $(GDS) $(COIL_GDS)
 	$(PYTHON) layout/plot.py build/skirl_core.gds doc/skirl_core_layout.png
 	$(PYTHON) layout/plot.py build/skirl_macro.gds doc/skirl_macro_layout.png --width 560 --height 900
+	$(PYTHON) layout/plot.py build/skirl_la.gds doc/skirl_la_layout.png --width 330 --height 330
+	$(PYTHON) layout/plot.py build/skirl_lt.gds doc/skirl_lt_layout.png --width 700 --height 330
 
 rules: $(GDS)
 	for cell in $(BLOCKS) skirl_macro; do $(PYTHON) -m layout.rules build/$$cell.gds --cell $$cell || exit 1; done

@@ -22,8 +22,10 @@ view.max_hier()
 view.zoom_fit()
 
 # markers and implants hide the wiring
-hidden = {(14, 0), (7, 0), (111, 0), (28, 0), (128, 0), (52, 0), (189, 4), (8, 25), (10, 25), (30, 25), (67, 25), (126, 25)}
+hidden = {(14, 0), (7, 0), (111, 0), (28, 0), (128, 0), (52, 0), (189, 4), (8, 25), (10, 25), (30, 25), (67, 25), (126, 25),
+          (27, 0), (46, 21), (148, 0), (63, 0)}
+# and the coils' fill blockages, which cover their windings
 for layer in view.each_layer():
-    if (layer.source_layer, layer.source_datatype) in hidden:
+    if (layer.source_layer, layer.source_datatype) in hidden or layer.source_datatype == 23:
         layer.visible = False
 view.save_image(args.png, args.width, args.height)
