@@ -143,3 +143,11 @@ Input coil's Q under the lumped coil's
 --------------------------------------
 The drawn La (inductor2, 2 turns, 8 um, 171 um inside, about 207 um across) has Q 8.40 at 2.44 GHz and 27 C in its volume EM run, 7.23 at 85 C and 6.50 at the top metal's maximum sheet resistance, against the lumped coil's 10 at every corner (runs/coils.md). The footprint of about 200 um allows two turns of 8 um. The lumped top level keeps its Q 10, which the specification names. Not mended here: the extra series loss at the input, about 0.4 ohm a side, is judged by the rows of the macro on its drawn coils.
 
+Tank coil fit off past its self-resonance
+-----------------------------------------
+A fit of one tank half with a single section and a lossless winding capacitor met L and Q from 2.0 to 3.0 GHz but missed the S-parameters by 0.048 against 0.02, worst near 10 GHz, above the half's self-resonance near 5.9 GHz (sizing run lt_side_n4w12_volume). Above that resonance the winding's effective capacitance climbs and its loss grows faster than the square of frequency, and the fit had also settled in a false minimum with one end's oxide capacitance at its bound. The winding capacitor now runs through its own series lw and rw (the winding's next resonance, near 24 GHz), and the fit starts from the EM two-port split into its parts: 0.0021 in S on the final run lt_volume.
+
+Tank coil's Q at slow_hot
+-------------------------
+The tank half's Q is 10.98 at 27 C (lt_volume) and 8.46 in the coil deck at slow_hot, where 85 C and the top metal's maximum sheet resistance raise the series resistance about 1.6 times. The tank was drawn for its parallel resistance at typ, which sets the power aim (C2), and the coil rows hold Q at typ. Not mended here: the gain and NF at slow_hot with the drawn tank are for the rows of the macro on its drawn coils to judge.
+
