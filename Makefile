@@ -17,8 +17,8 @@ setup:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout lef rules view
-	for config in $(BLOCKS) skirl_macro; do signoff run signoff/$$config.toml || exit 1; done
+signoff: layout lef rules view coils
+	for config in skirl_la skirl_lt $(BLOCKS) skirl_macro; do signoff run signoff/$$config.toml || exit 1; done
 	signoff run $(CONFIG)
 
 pending:

@@ -28,6 +28,8 @@ A pin lowgain at vdd selects the low-gain mode for strong signals: a PMOS switch
                                                   [Lt]  [Lt] to vdd, outside the macro
 ```
 
+The coils of `skirl` are the specification's lumped coils of Q 10. The four coils are also drawn, from the kit's inductor generators, as two blocks of their own (`skirl_la`, used for each La, and `skirl_lt`, the two tank halves), each modelled from its EM runs and signed off on its own (see Coils). The macro is not yet placed with them.
+
 ## Pins
 
 | Pin | Direction | Use | Description |
@@ -89,6 +91,21 @@ A capacitance-only extraction leaves out the leads' resistance. `python3 -m layo
 The pair is drawn as interleaved two-finger units between shorted dummies, with its drains on metal4 over the top of the fingers and its sources on metal3 over the bottom. The replica sits beside the pair in the same orientation. The reference diode, the DAC legs and the side branch's leg are 41 units of 1/1 um in one common-centroid group, the pmos mirror is a common-centroid row of 8 um fingers in one n-well with the side branch's pmos, and R1 and the replica resistor are built from one rsil unit of 0.5 x 31 um. The tank block holds its capacitors at its outer corners and its damping strips on the axis, mirrored, with the shunt's strips above the capacitors and the switch and its NAND on the axis. The R1 footers lie in a row of their own under R1, and pwrdnb runs round the east side of the core and the tank to the buffer's footer. The buffer draws each follower as eight two-finger units and each sink as two, both sides interleaved between dummies. Every N+ area lies within 13.7 um of a substrate tie (`make rules`).
 
 The schematics are written in the drawn units, so that LVS compares device for device. Each block has a configuration of its own (`signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml`, `signoff/skirl_macro.toml`) with DRC, LVS, the capacitance-only extraction and one gain row, the macro's also with the LEF check, and `signoff/skirl.toml` simulates the macro's extraction in every bench of the whole macro.
+
+## Coils
+
+Each coil block is drawn by `layout/coil.py` from the kit's PCells (`make coils`, into build/), which it calls from KLayout's Python with the kit's pycell API on the path, with its pins labelled on TopMetal1 and a substrate tie labelled vss for the kit device's substrate terminal. `make coil-drc` runs the kit's two DRC decks on both.
+
+| Block | Generator | Turns | Width, space (um) | Inside, across (um) | L at 2.44 GHz (nH) | Q at 2.44 GHz | Self-resonance (GHz) |
+|---|---|---|---|---|---|---|---|
+| skirl_la | inductor2 | 2 | 8, 2.1 | 171, 207.22 | 1.499 | 8.40 | above 10 |
+| skirl_lt, two halves 100 um apart | inductor2, mirrored about vdd | 4 | 12, 2.1 | 191, 299.66 | 7.017 a side | 10.98 | 5.87 |
+
+The figures are those of the volume EM runs la_volume and lt_volume. `skirl/em.py` (`make em`, or `make em RUN=name`) builds each run with gds2palace on the kit's EM stackup SG13G2_FEM_200um and solves it with Palace on three processes, each in its own HOME and TMPDIR, and records its settings, unknowns, time, memory, L, Q, parallel resistance and self-resonance in runs/coils.md. The final runs use volume conductors with 400 um of margin and 800 um of air. La's runs with 5 and 3.5 um cells agree within 0.3 % in L and 1.0 % in Q, its surface run reads Q 24 % high, and runs at the conductivities of -40 and 85 C give its resistors their temperature coefficients. The tank has one volume run so far, with no second cell size, no surface run beside it and no runs at -40 and 85 C; its fit takes La's coefficients. A centre-tapped inductor3 tank was run first and resonated at 3.4 GHz (doc/failures.rst), so the tank is two uncoupled halves, whose common mode sees the same 7 nH as its differential mode.
+
+`skirl/coilfit.py` (`make fit`) fits an equivalent circuit to each EM two-port from 0.1 to 10 GHz: the winding's series L and R with a skin-effect branch, the winding capacitance (for the tank half through its own series L and R), and at each terminal an oxide capacitance to a substrate R and C. It writes the block's schematic (the kit's inductor2 device), a model of that device with the series path, and the block's extracted netlist with the capacitances and substrate loss, each generated and saying so. The fits hold L within 2 % and Q within 5 % (La) or 2 % (tank) from 2.0 to 3.0 GHz and the S-parameters within 0.02: La within 0.11 % in L, 0.18 % in Q and 0.0012 in S at 27 C, the tank half within 0.025 %, 0.073 % and 0.0021. The fit's capacitances are the coil's whole capacitance, and nothing of Magic's extraction is added to them. The parameter coil_metal takes the resistors to the top metal's minimum or maximum sheet resistance, which the coil configurations set at fast_cold and slow_hot. `make coil-curves` records L and Q against frequency from the EM runs and the fits (runs/coil_curves.md), which the datasheet plots.
+
+Magic extracts no inductance, so `signoff/skirl_la.toml` and `signoff/skirl_lt.toml` sign each coil off on its fitted netlist: DRC, LVS with the kit's KLayout deck, the extraction check, one planted fault and its rows from `benches/coil_la.sp` and `benches/coil_lt.sp`. The kit's LVS deck recognises a coil from its marker and pins and matches an open winding, so `layout/winding.py` follows the metal from terminal to terminal and catches each coil's planted open underpass. The sign-off's LVS of the tank fails on its two vdd pins although they are listed as joined by the level above; that item and the fault judged on it are in the pending list with a reason that starts 'tool:', and `tests/test_coil_lvs.py` runs the kit's LVS deck on both coils with the halves' vdd joined in its place. CI does not rerun the EM, whose final runs take 12.7 (La) and 27 minutes (tank) on three processes: `tests/test_coils.py` holds each drawn coil's parameters to those in its fit's header.
 
 ## Results
 
@@ -186,7 +203,7 @@ Set up a fresh machine and run the tests:
 
 The tests read back a Touchstone file, so `make touchstone` (which builds the layout first) comes before them.
 
-`make signoff` builds every layout and the LEF, measures them with `make rules`, compiles the Verilog-A view, and runs the configurations of the core, the tank block, the buffer and the macro (DRC, LVS, extraction, each block's own gain row, and the macro's LEF check) and then `signoff/skirl.toml` (every row of the specification, with the extracted macro). `.ci/run` builds the layouts and the LEF, writes the Touchstone files, runs the tests, prints the pending list, measures the layouts, compiles the Verilog-A view, and fails unless all five configurations end SIGNOFF PASS or SIGNOFF OPEN.
+`make signoff` builds every layout and the LEF, measures them with `make rules`, compiles the Verilog-A view, and runs the configurations of the two coil blocks, the core, the tank block, the buffer and the macro (DRC, LVS, extraction, each block's own rows, and the macro's LEF check) and then `signoff/skirl.toml` (every row of the specification, with the extracted macro). `.ci/run` builds the layouts and the LEF, draws the coils, writes the Touchstone files, runs the tests, prints the pending list, measures the layouts, compiles the Verilog-A view, and fails unless all seven configurations end SIGNOFF PASS or SIGNOFF OPEN. `make setup` also installs Palace (palace-solver) and gds2palace, pinned in requirements.txt, for `make em`.
 
 Records that CI does not make are kept under `runs/`, each with the command that made it. The line under each record's title names the date, the commit (and whether the tree held uncommitted changes), the kit's revision and the versions of ngspice, Magic, Netgen, KLayout and signoff, each asked of the tool itself. A record is not written when any of them cannot be read.
 
@@ -208,6 +225,9 @@ Records that CI does not make are kept under `runs/`, each with the command that
 | `make current` | supply current at every code and corner, from the operating point of the current bench (runs/supply_current.md) |
 | `make physical` | verdict, DRC count, LVS counts, area, wiring and the capacitance of each RF net of the core, tank, buffer and macro, from the last whole sign-off run of each, and the lead resistances of the macro's GDS (runs/physical.md) |
 | `make supply-pins` | the resistance from each supply port, alone and with the other, to each block's supply, and its drop at 3.2 mA (runs/supply_pins.md) |
+| `make em` | the coils' EM runs, each with its settings, mesh, time, memory and figures (runs/coils.md), 13 to 40 minutes a run on three processes |
+| `make fit` | the coils' fitted subcircuits in cells/ from the EM runs under build/em (or EM=folder) |
+| `make coil-curves` | L and Q of each coil against frequency from its EM run and its fit (runs/coil_curves.md) |
 | `make layout-cost` | the key figures at the corners where they are judged, on the schematics and on the extraction, with their difference (runs/layout_cost.md) |
 | `make plots` | draws the curves of these records as PNG files into doc/ with `doc/plots.py`, and fails on a missing or unreadable record |
 
@@ -219,11 +239,11 @@ The measurement code in `skirl/` (raw-file reading, two-tone intercept, noise fi
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block, the macro of the drawn blocks, and the top level with the coils |
+| cells/ | one subcircuit a block, the macro of the drawn blocks, the top level with the lumped coils, and the coil blocks with their generated models and extracted netlists |
 | benches/ | ngspice decks, the shared fixture, the trim step |
-| skirl/ | measurement code, the trim procedure, the model, the code sweep, the records and the results table, the views' generator and benches, the Touchstone writer |
-| layout/ | the Magic scripts of the core, the tank block, the buffer and the macro, their shared helpers, the LEF script, the plot script, the rule measurement, the lead resistance and the supply resistance |
-| signoff/ | the locked limits copies, the five configurations, the pending list |
+| skirl/ | measurement code, the trim procedure, the model, the code sweep, the records and the results table, the views' generator and benches, the Touchstone writer, the coils' EM runs, fit and curves |
+| layout/ | the Magic scripts of the core, the tank block, the buffer and the macro, their shared helpers, the LEF script, the plot script, the rule measurement, the lead resistance and the supply resistance, the coil drawing script and the winding check |
+| signoff/ | the locked limits copies, the seven configurations, the pending list |
 | tests/ | pytest cases, `tests/cases/` for inputs written here, `tests/faults/` for planted patches |
 | doc/ | datasheet, design review table, design failure notes, the layout pictures, the plot script and its pictures |
 | views/ | the Verilog-A view, the SystemVerilog pin model and their generated parameter file |
