@@ -1870,7 +1870,7 @@ The specification's top level and every figure above use lumped coils of Q 10. T
      - 5.87 GHz
    * - Q at -40 and 85 C (EM runs)
      - 10.35 and 7.23
-     - not run
+     - 12.6 and 9.93 (lt_volume_cold, lt_volume_hot), not yet in the fit
    * - Q at slow_hot and fast_cold (coil deck on the fit)
      - 5.77 and 13.31
      - 8.46 and 16.29
