@@ -143,7 +143,7 @@ Electrical characteristics
 
 Every figure below is taken at the code that the trim procedure chooses for that process corner at 27 C and 1.20 V, with the code then held at the corner's own supply and temperature. The corners are typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, resistors, capacitors and bipolars wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is specified at slow_hot and the power at typ only. A range is the spread over 20 fixed-seed mismatch draws.
 
-The figures come from the whole runs of ``signoff/skirl.toml`` and of the four drawn configurations at commit 28b977a, made on 2026-12-25 by ``.ci/run`` on a fresh clone with an empty HOME, whose verdicts were SIGNOFF PASS for the four drawn configurations and SIGNOFF OPEN for ``signoff/skirl.toml``, where 53 of 54 spec items passed and the other is listed in the pending list (the README names the kit and tool versions). Every figure of the whole macro is a transistor simulation of the macro's extraction (capacitance only) with the coils, the lead resistors and the outside wire estimates of the top level, which the sign-off calls "schematic" because the coils have no layout. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction. "model" is the Python model on block benches of the blocks' extractions.
+The figures come from the whole runs of ``signoff/skirl.toml`` and of the six configurations of the drawn blocks and coils at commit 48185c4, made on 2026-12-25 by ``.ci/run`` on a fresh clone with an empty HOME, whose verdicts were SIGNOFF PASS for the core, tank block, buffer, macro and La, SIGNOFF OPEN for the tank coil (its LVS and one fault, listed with 'tool:' reasons) and SIGNOFF OPEN for ``signoff/skirl.toml``, where 57 of 58 spec items passed and the other, lowgain_output_step, is listed in the pending list (the README names the kit and tool versions). Every figure of the whole macro is a transistor simulation of the macro's extraction (capacitance only) with the coils, the lead resistors and the outside wire estimates of the top level, which the sign-off calls "schematic" because the coils have no layout. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction. "model" is the Python model on block benches of the blocks' extractions.
 
 The first table gives each row of the specification with its limit, the project's own goal on the same figure, the typical figure and the worst over the corners (``python3 -m skirl.results --characteristics``).
 
@@ -160,7 +160,7 @@ The first table gives each row of the specification with its limit, the project'
      - ≥ 12
      - ≥ 0 and ≤ 4
      - 14.43
-     - 13.64
+     - 13.63
      - dB
    * - s11
      - ≤ -8
@@ -207,8 +207,8 @@ The first table gives each row of the specification with its limit, the project'
    * - power
      - ≤ 6
      - ≤ 3.3 and ≤ 4.5
-     - 3.285
-     - 3.285
+     - 3.286
+     - 3.286
      - mW
    * - function_typ
      - ≥ 12
@@ -225,8 +225,8 @@ The first table gives each row of the specification with its limit, the project'
    * - model_gain
      - ≤ 0.5
      -
-     - 0.03198
-     - 0.1499
+     - 0.03168
+     - 0.15
      - dB
    * - p1db
      - ≥ -26 (stretch)
@@ -252,7 +252,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - ≥ 12
      - dB
      - 14.43
-     - 13.64
+     - 13.63
      - 14.13
      - 14.44
      - schematic, skirl_macro extracted
@@ -260,7 +260,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - ≤ -8
      - dB
      - -20.09
-     - -28.49
+     - -28.48
      - -17.33
      - -13.85
      - schematic, skirl_macro extracted
@@ -278,7 +278,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - -4.361
      - -4.643
      - -3.484
-     - -3.453
+     - -3.454
      - schematic, skirl_macro extracted
    * - iip3_typ
      - ≥ -12 (stretch)
@@ -301,7 +301,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - dB
      - 14.19 to 14.45
      - 13.56 to 13.73
-     - 14.02 to 14.26
+     - 14.02 to 14.25
      - 14.32 to 14.47
      - schematic, skirl_macro extracted
    * - untrimmed_gain
@@ -310,12 +310,12 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - 14.46 to 14.84
      - 13.67 to 14.04
      - 14.15 to 14.58
-     - 14.01 to 14.43
+     - 14.01 to 14.44
      - schematic, skirl_macro extracted
    * - power
      - ≤ 6
      - mW
-     - 3.285
+     - 3.286
      -
      -
      -
@@ -339,10 +339,10 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - model_gain
      - ≤ 0.5
      - dB
-     - 0.03198
-     - 0.1362
-     - 0.09054
-     - 0.1499
+     - 0.03168
+     - 0.1369
+     - 0.09104
+     - 0.15
      - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
    * - p1db
      - ≥ -26 (stretch)
@@ -427,10 +427,10 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - cm_decay
      - ≤ 1
      - mV
-     - 0.2394
-     - 0.2265
-     - 0.1942
-     - 0.1992
+     - 0.2402
+     - 0.2273
+     - 0.1948
+     - 0.1999
      - schematic, skirl_macro extracted
    * - trim_step
      - ≥ 0.05
@@ -443,15 +443,23 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - model_iip3
      - ≤ 2
      - dB
-     - 0.05142
-     - 0.1143
-     - 0.05079
-     - 0.1908
+     - 0.05119
+     - 0.1149
+     - 0.05116
+     - 0.191
+     - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
+   * - fitted_iip3
+     - ≤ 1.5
+     - dB
+     - 0.05119
+     - 0.1149
+     - 0.05117
+     - 0.191
      - model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted
    * - power_aim
      - ≤ 3.3
      - mW
-     - 3.285
+     - 3.286
      -
      -
      -
@@ -477,14 +485,14 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - dB
      - 14.19 to 14.45
      - 13.56 to 13.73
-     - 14.02 to 14.26
+     - 14.02 to 14.25
      - 14.32 to 14.47
      - schematic, skirl_macro extracted
    * - s11_margin
      - ≤ -12
      - dB
      - -20.09
-     - -28.49
+     - -28.48
      - -17.33
      - -13.85
      - schematic, skirl_macro extracted
@@ -510,7 +518,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - -4.361
      - -4.643
      - -3.484
-     - -3.453
+     - -3.454
      - schematic, skirl_macro extracted
    * - mu_margin
      - ≥ 1.5
@@ -523,15 +531,15 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - pd_current
      - ≤ 1
      - uA
-     - 0.01235
-     - 0.01951
-     - 0.004439
+     - 0.01234
+     - 0.01942
+     - 0.004441
      - 0.01783
      - schematic, skirl_macro extracted
    * - wake_time
      - ≤ 500
      - ns
-     - 125.8
+     - 127.8
      - 149.8
      - 139.8
      - 91.84
@@ -539,7 +547,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - wake_aim
      - ≤ 200 (stretch)
      - ns
-     - 125.8
+     - 127.8
      - 149.8
      - 139.8
      - 91.84
@@ -555,50 +563,50 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - view_gain
      - ≤ 0.5
      - dB
-     - 0.0414
-     - 0.1666
-     - 0.1123
-     - 0.1978
+     - 0.0411
+     - 0.1673
+     - 0.1128
+     - 0.1979
      - schematic, skirl_macro extracted
    * - view_band_low
      - ≤ 1
      - dB
-     - 0.1015
-     - 0.1107
-     - 0.0639
-     - 0.2277
+     - 0.1014
+     - 0.1112
+     - 0.0643
+     - 0.2279
      - schematic, skirl_macro extracted
    * - view_band_high
      - ≤ 1
      - dB
-     - 0.0154
-     - 0.2092
-     - 0.1506
-     - 0.161
+     - 0.0159
+     - 0.21
+     - 0.1512
+     - 0.1609
      - schematic, skirl_macro extracted
    * - view_s11
      - ≤ 3
      - dB
-     - 0.2289
-     - 0.0954
-     - 0.0398
-     - 0.0292
+     - 0.2301
+     - 0.098
+     - 0.0404
+     - 0.0295
      - schematic, skirl_macro extracted
    * - view_nf
      - ≤ 0.5
      - dB
      - 0.1704
-     - 0.2309
-     - 0.1869
-     - 0.1175
+     - 0.2311
+     - 0.187
+     - 0.1176
      - schematic, skirl_macro extracted
    * - view_iip3
-     - ≤ 2
+     - ≤ 0.5
      - dB
-     - 0.1363
-     - 0.03716
-     - 0.06991
-     - 0.2087
+     - 0.08492
+     - 0.1514
+     - 0.1207
+     - 0.01798
      - schematic, skirl_macro extracted
    * - view_supply
      - ≤ 5
@@ -612,8 +620,8 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - ≤ 5
      - %
      - 0
-     - 0
-     - 0
+     - 0.0003927
+     - 0.01275
      - 0
      - schematic, skirl_macro extracted
    * - pin_model
@@ -629,7 +637,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - dB
      - 2.209
      - 3.484
-     - 2.781
+     - 2.78
      - 0.7105
      - schematic, skirl_macro extracted
    * - lowgain_trimmed
@@ -675,18 +683,34 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - lowgain_p1db
      - ≥ -10.5
      - dBm
-     - -7.372
-     - -8.158
-     - -8.313
-     - -5.894
+     - -8.472
+     - -9.375
+     - -9.675
+     - -6.78
+     - schematic, skirl_macro extracted
+   * - lowgain_settle
+     - ≤ 0.05
+     - dB
+     - 0.003499
+     - 0.009084
+     - 0.008055
+     - 0.002226
+     - schematic, skirl_macro extracted
+   * - normal_settle
+     - ≤ 0.05
+     - dB
+     - 0.0026
+     - 0.01084
+     - 0.002722
+     - 0.003924
      - schematic, skirl_macro extracted
    * - lowgain_p1db_aim
      - ≥ -6 (stretch)
      - dBm
-     - -7.372
-     - -8.158
-     - -8.313
-     - -5.894
+     - -8.472
+     - -9.375
+     - -9.675
+     - -6.78
      - schematic, skirl_macro extracted
    * - lowgain_iip3
      - ≥ -3.5
@@ -699,26 +723,34 @@ The second table gives every row at each corner. Rows whose name is not a row of
    * - lowgain_output
      - ≤ 0.25
      - V
+     - 0.2208
+     - 0.234
      - 0.238
-     - 0.253
-     - 0.2624
-     - 0.2093
+     - 0.1992
+     - schematic, skirl_macro extracted
+   * - lowgain_output_step
+     - ≤ 0.25
+     - V
+     - 0.2844
+     - 0.2974
+     - 0.3154
+     - 0.2597
      - schematic, skirl_macro extracted
    * - lowgain_stress
      - ≤ 1.45
      - V
-     - 0.9724
-     - 0.8012
-     - 0.9045
-     - 1.162
+     - 0.9848
+     - 0.8103
+     - 0.9213
+     - 1.171
      - schematic, skirl_macro extracted
    * - normal_stress
      - ≤ 1.45 (stretch)
      - V
-     - 1.355
-     - 1.187
-     - 1.235
-     - 1.492
+     - 1.37
+     - 1.198
+     - 1.219
+     - 1.478
      - schematic, skirl_macro extracted
    * - mode_to_low
      - ≤ 100
@@ -748,24 +780,24 @@ The second table gives every row at each corner. Rows whose name is not a row of
      - ≤ 0.5
      - dB
      - 0.138
-     - 0.09653
-     - 0.1103
+     - 0.09647
+     - 0.1102
      - 0.1594
      - schematic, skirl_macro extracted
    * - view_lowgain_s11
      - ≤ 3
      - dB
-     - 0.0139
+     - 0.0138
      - 0.0701
-     - 0.0079
+     - 0.0078
      - 0.0025
      - schematic, skirl_macro extracted
    * - view_lowgain_nf
      - ≤ 0.5
      - dB
      - 0.351
-     - 0.391
-     - 0.4051
+     - 0.3911
+     - 0.4052
      - 0.3048
      - schematic, skirl_macro extracted
 
@@ -817,7 +849,7 @@ With lowgain at vdd a differential shunt across the drains lowers the load from 
 
 rsil rises by 3100 ppm/K, so the shunt raises the load at hot, where the mode's noise figure is held, and lowers it in the cold, where the pair's gm/Id and the output swing on a strong input are largest. The mode's gain therefore runs from 0.71 dB at fast_cold to 3.48 dB at slow_hot. In the normal mode the off switch hangs about 20 fF behind each shunt resistor on each drain, and the tank capacitors were cut from 17.6 to 17.0 um for it, so the trim codes are those of the design before the mode. The switch's p+ terminals follow the drains through the resistors while its n-well sits at vdd, so in the normal mode its junctions clamp the drains once they rise about 0.5 V over vdd, near -9 dBm at typ. That lowers the normal mode's peak drain-to-source voltage at 0 dBm from 1.58 to 1.33 V at typ and from 1.82 to 1.53 V at fast_cold, and its input 1 dB point by 0.2 dB at typ and 0.35 dB at fast_cold (compression bench on the schematic, with the switch and without it at the commit before the mode), so the well stays at vdd. The normal mode's rows at -30 dBm and below do not see the clamp.
 
-The shunt acts after the pair, so the pair's own compression is not moved, and the mode's input 1 dB point is set by the pair and its source node near -8 dBm rather than by the buffer.
+The shunt acts after the pair, so the pair's own compression is not moved, and the mode's input 1 dB point is set by the pair and its source node near -9 dBm at typ rather than by the buffer. A strong tone moves the bias with a time constant near 30 ns, which lowers the gain further over about 75 ns, so the compression deck holds each of its four levels about the mode's 1 dB point for 100 ns and 0 dBm for 150 ns and reads each settled (rows lowgain_settle and normal_settle hold the gain's change over the last 25 cycles at 0.05 dB).
 
 The figures below come from the whole run above (extracted macro), each bench run with lowgain at vdd through 10 kohm in the fixture after the normal mode's trim step. The output swing is half the excursion of each output about its mean over the window, harmonics included, and the stress is the pair's largest drain-to-source or drain-to-gate voltage, both at 0 dBm.
 
@@ -831,13 +863,15 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - slow_hot
      - slow_cold
      - fast_cold
+     - source
    * - lowgain_gain
      - ≥ 0 and ≤ 4
      - dB
      - 2.209
      - 3.484
-     - 2.781
+     - 2.78
      - 0.7105
+     - schematic, skirl_macro extracted
    * - lowgain_trimmed
      - ≥ 0 and ≤ 4
      - dB
@@ -845,6 +879,7 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - 3.373 to 3.586
      - 2.629 to 2.909
      - 0.5454 to 0.7701
+     - schematic, skirl_macro extracted
    * - lowgain_s11
      - ≤ -10
      - dB
@@ -852,6 +887,7 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - -23.78
      - -16.45
      - -12.15
+     - schematic, skirl_macro extracted
    * - lowgain_mu
      - ≥ 1.5
      -
@@ -859,6 +895,7 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - 1.562
      - 1.689
      - 1.659
+     - schematic, skirl_macro extracted
    * - lowgain_mu_cm
      - ≥ 1.5
      -
@@ -866,6 +903,7 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - 1.585
      - 1.72
      - 1.681
+     - schematic, skirl_macro extracted
    * - lowgain_nf
      - ≤ 12
      - dB
@@ -873,20 +911,39 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - 10.81
      -
      -
+     - schematic, skirl_macro extracted
    * - lowgain_p1db
      - ≥ -10.5
      - dBm
-     - -7.372
-     - -8.158
-     - -8.313
-     - -5.894
+     - -8.472
+     - -9.375
+     - -9.675
+     - -6.78
+     - schematic, skirl_macro extracted
+   * - lowgain_settle
+     - ≤ 0.05
+     - dB
+     - 0.003499
+     - 0.009084
+     - 0.008055
+     - 0.002226
+     - schematic, skirl_macro extracted
+   * - normal_settle
+     - ≤ 0.05
+     - dB
+     - 0.0026
+     - 0.01084
+     - 0.002722
+     - 0.003924
+     - schematic, skirl_macro extracted
    * - lowgain_p1db_aim
      - ≥ -6 (stretch)
      - dBm
-     - -7.372
-     - -8.158
-     - -8.313
-     - -5.894
+     - -8.472
+     - -9.375
+     - -9.675
+     - -6.78
+     - schematic, skirl_macro extracted
    * - lowgain_iip3
      - ≥ -3.5
      - dBm
@@ -894,27 +951,39 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - 3.193
      - 2.059
      - 3.132
+     - schematic, skirl_macro extracted
    * - lowgain_output
      - ≤ 0.25
      - V
+     - 0.2208
+     - 0.234
      - 0.238
-     - 0.253
-     - 0.2624
-     - 0.2093
+     - 0.1992
+     - schematic, skirl_macro extracted
+   * - lowgain_output_step
+     - ≤ 0.25
+     - V
+     - 0.2844
+     - 0.2974
+     - 0.3154
+     - 0.2597
+     - schematic, skirl_macro extracted
    * - lowgain_stress
      - ≤ 1.45
      - V
-     - 0.9724
-     - 0.8012
-     - 0.9045
-     - 1.162
+     - 0.9848
+     - 0.8103
+     - 0.9213
+     - 1.171
+     - schematic, skirl_macro extracted
    * - normal_stress
      - ≤ 1.45 (stretch)
      - V
-     - 1.355
-     - 1.187
-     - 1.235
-     - 1.492
+     - 1.37
+     - 1.198
+     - 1.219
+     - 1.478
+     - schematic, skirl_macro extracted
    * - mode_to_low
      - ≤ 100
      - ns
@@ -922,6 +991,7 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - 11.84
      - 11.84
      - 11.84
+     - schematic, skirl_macro extracted
    * - mode_to_normal
      - ≤ 100
      - ns
@@ -929,6 +999,7 @@ The figures below come from the whole run above (extracted macro), each bench ru
      - 11.84
      - 11.84
      - 11.84
+     - schematic, skirl_macro extracted
    * - lowgain_power
      - ≤ 1
      -
@@ -936,31 +1007,35 @@ The figures below come from the whole run above (extracted macro), each bench ru
      -
      -
      -
+     - schematic, skirl_macro extracted
    * - view_lowgain_gain
      - ≤ 0.5
      - dB
      - 0.138
-     - 0.09653
-     - 0.1103
+     - 0.09647
+     - 0.1102
      - 0.1594
+     - schematic, skirl_macro extracted
    * - view_lowgain_s11
      - ≤ 3
      - dB
-     - 0.0139
+     - 0.0138
      - 0.0701
-     - 0.0079
+     - 0.0078
      - 0.0025
+     - schematic, skirl_macro extracted
    * - view_lowgain_nf
      - ≤ 0.5
      - dB
      - 0.351
-     - 0.391
-     - 0.4051
+     - 0.3911
+     - 0.4052
      - 0.3048
+     - schematic, skirl_macro extracted
 
-The row lowgain_output is missed at slow_cold (0.262 V) and slow_hot (0.253 V) and listed in the pending list with three attempts (runs/lowgain_output.md). The shunt scales the gain at every corner alike, so the window between the 0 dB floor of the gain at fast_cold and the 0.25 V bound on the output at slow_cold is narrower than the mode's spread of gain over the corners. The lowgain pin changes the mode within one window of the mode deck in either direction (11.8 ns from the edge to a window within 0.5 dB and 10 mV of the settled values, benches/mode.sp, a -40 dBm tone), because the switch moves no bias node. The supply power is the same in both modes to the mode deck's resolution (row lowgain_power).
+The settled output swing at 0 dBm (row lowgain_output) is met at every corner. In the first 25-cycle windows after the tone steps from -6 to 0 dBm, before the bias has followed, the output swings 0.260 to 0.315 V (row lowgain_output_step), which misses at every corner and is listed in the pending list (runs/lowgain_output.md). The shunt scales the gain at every corner alike, so the window between the 0 dB floor of the gain at fast_cold and the 0.25 V bound on the output at slow_cold is narrower than the mode's spread of gain over the corners. The lowgain pin changes the mode within one window of the mode deck in either direction (11.8 ns from the edge to a window within 0.5 dB and 10 mV of the settled values, benches/mode.sp, a -40 dBm tone), because the switch moves no bias node. The supply power is the same in both modes to the mode deck's resolution (row lowgain_power).
 
-In the normal mode the peak drain-to-source and drain-to-gate voltages at 0 dBm are 1.19 to 1.49 V over the corners (row normal_stress, a stretch at 1.45 V, missed at fast_cold), against the 1.45 V that the mode holds. The normal mode's input 1 dB point in the compression deck is -14.07 to -12.34 dBm, set by the buffer.
+In the normal mode the peak drain-to-source and drain-to-gate voltages at 0 dBm are 1.20 to 1.48 V over the corners (row normal_stress, a stretch at 1.45 V, missed at fast_cold), against the 1.45 V that the mode holds. The normal mode's input 1 dB point in the compression deck is -14.32 to -12.43 dBm, set by the buffer.
 
 .. figure:: compression.png
 
@@ -1166,7 +1241,7 @@ The same bench simulates the whole macro at the trimmed code and runs the two-to
    * - gain, transistors
      - dB
      - 14.43
-     - 13.64
+     - 13.63
      - 14.13
      - 14.44
    * - gain, model
@@ -1178,7 +1253,7 @@ The same bench simulates the whole macro at the trimmed code and runs the two-to
    * - difference
      - dB
      - 0.032
-     - 0.136
+     - 0.137
      - 0.091
      - 0.150
    * - trim code
@@ -1616,11 +1691,16 @@ The command bench view places the view and the extracted macro in the gain fixtu
      - 5.77 / 5.53 (0.23)
      - 4.67 / 4.49 (0.19)
      - 4.70 / 4.58 (0.12)
-   * - IIP3, stronger product (dBm)
-     - -4.36 / -4.23 (0.14)
-     - -4.64 / -4.61 (0.037)
-     - -3.48 / -3.41 (0.07)
-     - -3.45 / -3.24 (0.21)
+   * - IIP3, stronger product (dBm), parameter file / view (difference)
+     - -4.31 / -4.23 (0.085)
+     - -4.76 / -4.61 (0.15)
+     - -3.54 / -3.41 (0.12)
+     - -3.26 / -3.24 (0.018)
+   * - IIP3 of the macro's two-tone in the model bench (dBm), and the parameter file's difference from it
+     - -4.36 (0.051)
+     - -4.64 (0.11)
+     - -3.48 (0.051)
+     - -3.45 (0.19)
    * - supply current (mA)
      - 2.7389 / 2.7389 (0 %)
      - 2.5460 / 2.5460 (0 %)
@@ -1830,7 +1910,7 @@ Planted faults
 
 The sign-off plants six faults in the macro's configurations and two in the coils', each a patch in tests/faults/ applied to a copy of the project. The figures are those of the faulty copies in the whole run above.
 
-- The cross-coupling capacitors wired to their own side's gate, in the schematic and the layout. The gain falls to -5.7 to -4.6 dB over the four corners and the gain row fails.
+- The cross-coupling capacitors wired to their own side's gate, in the schematic and the layout. The gain falls to -19.4 to -16.8 dB over the four corners and the gain row fails.
 - The 4-unit leg of the trim DAC built with two units, in the schematic and the layout. Codes 4 and 12 then carry less current than codes 3 and 11, the model's least gain step between codes falls to -0.26 to -0.21 dB, and the row trim_step fails. The model still follows the transistors within 0.01 dB, because it reads the faulty core.
 - A missing substrate tie in the core's layout, which LVS catches.
 - A missing via between the buffer's follower drain rail on Metal3 and its vdd pin on Metal4, which LVS of the buffer catches (``signoff run signoff/skirl_buffer.toml``).

@@ -56,7 +56,7 @@ With pwrdn at vdd the macro draws 0.004 to 0.020 uA from vdd at the four corners
 
 ## Low-gain mode
 
-With lowgain at vdd the gain at 2.44 GHz is 0.71 to 3.48 dB over the corners, so the step from the normal mode is 10.2 to 13.7 dB, and the match, the stability and the supply power are kept. The shunt resistors are rsil, whose rise with temperature raises the mode's gain at hot, where its noise figure is held (10.81 dB at slow_hot against the project's 12 dB), and lowers it in the cold, where the output swings most. The mode's input 1 dB point is -8.31 to -5.89 dBm and its IIP3 2.06 to 3.19 dBm, set by the pair and its source node, which the shunt does not relieve. At 0 dBm the pair's largest drain-to-source or drain-to-gate voltage is 0.80 to 1.16 V against the project's 1.45 V, and the output swings 0.209 to 0.262 V peak a side against its 0.25 V, which slow_cold and slow_hot miss: that row is listed in `signoff/pending` with three attempts in runs/lowgain_output.md. The mode changes within 11.8 ns either way (benches/mode.sp). In the normal mode the off switch's junctions clamp the drains on a strong input, so the pair's peak voltage at 0 dBm is 1.19 to 1.49 V (a stretch row at 1.45 V), against 1.58 V at typ without the switch on the schematics. `make compression` records the compression deck at typ in both modes (runs/compression.md), and the datasheet gives the mode's figures and curves.
+With lowgain at vdd the gain at 2.44 GHz is 0.71 to 3.48 dB over the corners, so the step from the normal mode is 10.2 to 13.7 dB, and the match, the stability and the supply power are kept. The shunt resistors are rsil, whose rise with temperature raises the mode's gain at hot, where its noise figure is held (10.81 dB at slow_hot against the project's 12 dB), and lowers it in the cold, where the output swings most. A strong tone moves the bias with a time constant near 30 ns, which lowers the gain further over about 75 ns, so the compression deck holds each level until the gain has settled. The mode's input 1 dB point is -9.68 to -6.78 dBm and its IIP3 2.06 to 3.19 dBm, set by the pair and its source node, which the shunt does not relieve. At 0 dBm the pair's largest drain-to-source or drain-to-gate voltage is 0.81 to 1.17 V against the project's 1.45 V, and the settled output swings 0.199 to 0.238 V peak a side against its 0.25 V. In the first tens of nanoseconds after a step from -6 to 0 dBm, before the bias follows, the output swings 0.260 to 0.315 V, which misses at every corner and is listed in `signoff/pending` (runs/lowgain_output.md). The mode changes within 11.8 ns either way (benches/mode.sp). In the normal mode the off switch's junctions clamp the drains on a strong input, so the pair's peak voltage at 0 dBm is 1.20 to 1.48 V (a stretch row at 1.45 V), against 1.58 V at typ without the switch on the schematics. `make compression` records the compression deck at typ in both modes (runs/compression.md), and the datasheet gives the mode's figures and curves.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its source, the trim procedure step by step, the supply current by code, the power-down figures, the pins' layers and places, the macro's area and the main curves.
 
@@ -74,7 +74,7 @@ Three views are made for a receiver's own design work, and the datasheet's secti
 
 Both the Verilog-A view and the pin model include `views/skirl_params.vh`, which `make views` generates from the model bench at the four corners in both modes and which is committed. The command bench view compares the Verilog-A view with the extracted macro in the gain fixture at each corner (AC and noise), holds the view's own two-tone intercept within 0.5 dB of the parameter file's (row view_iip3, which with fitted_iip3 keeps the view within 2 dB of the macro's two-tone), and the command bench pins runs the pin model in Icarus against the parameter file.
 
-In the whole run named under Results (the Verilog-A view against the extracted macro, at the code that the transistors' trim step chose), the view's gain lies 0.04 to 0.20 dB from the transistors' at 2.44 GHz and 0.02 to 0.23 dB at 2.40 and 2.48 GHz, its worst S11 0.03 to 0.23 dB, its NF 0.12 to 0.23 dB and its IIP3 0.04 to 0.21 dB. In the low-gain mode its gain lies 0.10 to 0.16 dB, its S11 0.003 to 0.07 dB and its NF 0.30 to 0.41 dB from the transistors'. The supply currents agree exactly, because the view's table holds the same operating points of the macro in the same fixture. The pin model differed from the parameter file in none of its 416 cases. The typical Touchstone file of each mode reads back its differential S11 at 2.44 GHz within 0.001 dB of the sparam bench's figure from the same run (`tests/test_touchstone.py`).
+In the whole run named under Results (the Verilog-A view against the extracted macro, at the code that the transistors' trim step chose), the view's gain lies 0.04 to 0.20 dB from the transistors' at 2.44 GHz and 0.02 to 0.23 dB at 2.40 and 2.48 GHz, its worst S11 0.03 to 0.23 dB, its NF 0.12 to 0.23 dB, and its IIP3 lies 0.02 to 0.15 dB from the parameter file's, which lies 0.05 to 0.19 dB from the macro's own two-tone. In the low-gain mode its gain lies 0.10 to 0.16 dB, its S11 0.003 to 0.07 dB and its NF 0.30 to 0.41 dB from the transistors'. The supply currents agree exactly and the power-down currents within 0.013 %, because the view's table holds the same operating points of the macro in the same fixture. The pin model differed from the parameter file in none of its 416 cases. The typical Touchstone file of each mode reads back its differential S11 at 2.44 GHz within 0.001 dB of the sparam bench's figure from the same run (`tests/test_touchstone.py`).
 
 ## Layout
 
@@ -109,24 +109,24 @@ Magic extracts no inductance, so `signoff/skirl_la.toml` and `signoff/skirl_lt.t
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/skirl.toml` of commit 28b977a, made on 2026-12-25 by `.ci/run` on a fresh clone with an empty HOME (layout, LEF, Touchstone files, tests, rules and the Verilog-A view before it), whose last line was SIGNOFF OPEN: 53 of 54 spec items passed, the other is the row of the pending list, and 4 of 4 planted faults were caught. `.ci/run` exited 0, and its 463 pytest cases passed. The runs of `signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml` and `signoff/skirl_macro.toml` of the same clone ended SIGNOFF PASS. They were made with the kit ihp-sg13g2 (which states no revision; its model and rule files hash to 04ef5895236b), ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (Python module 0.30.12) and signoff 1.6c. After that commit only the README, the datasheet, the failure notes, the records runs/physical.md, runs/view_s11.md and runs/lowgain_output.md, and the run named in `skirl/merit.py` changed.
+The figures below come from one whole `signoff run signoff/skirl.toml` of commit 48185c4, made on 2026-12-25 by `.ci/run` on a fresh clone with an empty HOME (layout, LEF, coils, Touchstone files, tests, rules and the Verilog-A view before it), whose last line was SIGNOFF OPEN: 57 of 58 spec items passed, the other is lowgain_output_step, a row of the pending list, and 4 of 4 planted faults were caught. `.ci/run` exited 0, and its 538 pytest cases passed. Of the other configurations of the same clone, `signoff/skirl_la.toml`, `signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml` and `signoff/skirl_macro.toml` ended SIGNOFF PASS and `signoff/skirl_lt.toml` SIGNOFF OPEN, with its LVS and the fault judged on it open for the reasons in the pending list. They were made with the kit ihp-sg13g2 (which states no revision; its model and rule files hash to 04ef5895236b), ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (Python module 0.30.12) and signoff 1.6c. The whole `.ci/run` took 348.6 CPU minutes (20914 s of user and system time, `/usr/bin/time -v`) and 68.5 minutes of wall time on 8 cores, while two EM runs of the tank coil ran beside it at the lowest priority for about 50 minutes. After that commit only the README, the datasheet, the design review, the records runs/coils.md and runs/lowgain_output.md, and the text of the pending list's rows changed.
 
 Every bench that holds the whole macro simulates the macro's capacitance-only extraction, with the coils, the lead resistors and the outside wire estimates of the top level. The sign-off's own tables call these figures "schematic", because the coils have no layout, so the netlist column names the extraction. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction, and the rows model_gain, model_iip3, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the blocks' extractions. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks. Stretch rows gate nothing.
 
 | row | limit | unit | typ | slow_hot | slow_cold | fast_cold | netlist |
 |---|---|---|---|---|---|---|---|
-| gain | ≥ 12 | dB | 14.43 | 13.64 | 14.13 | 14.44 | schematic, skirl_macro extracted |
-| s11 | ≤ -8 | dB | -20.09 | -28.49 | -17.33 | -13.85 | schematic, skirl_macro extracted |
+| gain | ≥ 12 | dB | 14.43 | 13.63 | 14.13 | 14.44 | schematic, skirl_macro extracted |
+| s11 | ≤ -8 | dB | -20.09 | -28.48 | -17.33 | -13.85 | schematic, skirl_macro extracted |
 | nf | ≤ 6.5 | dB |  | 5.766 |  |  | schematic, skirl_macro extracted |
-| iip3 | ≥ -16 | dBm | -4.361 | -4.643 | -3.484 | -3.453 | schematic, skirl_macro extracted |
+| iip3 | ≥ -16 | dBm | -4.361 | -4.643 | -3.484 | -3.454 | schematic, skirl_macro extracted |
 | iip3_typ | ≥ -12 (stretch) | dBm | -4.361 |  |  |  | schematic, skirl_macro extracted |
 | mu | ≥ 1 |  | 1.597 | 1.56 | 1.684 | 1.644 | schematic, skirl_macro extracted |
-| trimmed_gain | ≥ 13 and ≤ 15 | dB | 14.19 to 14.45 | 13.56 to 13.73 | 14.02 to 14.26 | 14.32 to 14.47 | schematic, skirl_macro extracted |
-| untrimmed_gain | none (stretch) | dB | 14.46 to 14.84 | 13.67 to 14.04 | 14.15 to 14.58 | 14.01 to 14.43 | schematic, skirl_macro extracted |
-| power | ≤ 6 | mW | 3.285 |  |  |  | schematic, skirl_macro extracted |
+| trimmed_gain | ≥ 13 and ≤ 15 | dB | 14.19 to 14.45 | 13.56 to 13.73 | 14.02 to 14.25 | 14.32 to 14.47 | schematic, skirl_macro extracted |
+| untrimmed_gain | none (stretch) | dB | 14.46 to 14.84 | 13.67 to 14.04 | 14.15 to 14.58 | 14.01 to 14.44 | schematic, skirl_macro extracted |
+| power | ≤ 6 | mW | 3.286 |  |  |  | schematic, skirl_macro extracted |
 | function_typ | ≥ 12 | dB | 14.41 |  |  |  | schematic, skirl_macro extracted |
 | function | ≥ 12 | dB | 14.41 | 13.56 | 14.08 | 14.45 | schematic, skirl_macro extracted |
-| model_gain | ≤ 0.5 | dB | 0.03198 | 0.1362 | 0.09054 | 0.1499 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
+| model_gain | ≤ 0.5 | dB | 0.03168 | 0.1369 | 0.09104 | 0.15 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
 | p1db | ≥ -26 (stretch) | dBm | -13.22 | -13.62 | -12 | -12.12 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
 | vb_margin | ≥ 0.2 | V | 0.4236 | 0.205 | 0.2979 | 0.6449 | schematic, skirl_macro extracted |
 | mu_cm | ≥ 1.5 |  | 1.627 | 1.585 | 1.72 | 1.681 | schematic, skirl_macro extracted |
@@ -137,49 +137,53 @@ Every bench that holds the whole macro simulates the macro's capacitance-only ex
 | code_noise | none (stretch) |  | 7 | 7 | 7 | 10 | schematic, skirl_macro extracted |
 | code_twotone | none (stretch) |  | 7 | 7 | 7 | 10 | schematic, skirl_macro extracted |
 | code_tone | none (stretch) |  | 7 | 7 | 7 | 10 | schematic, skirl_macro extracted |
-| cm_decay | ≤ 1 | mV | 0.2394 | 0.2265 | 0.1942 | 0.1992 | schematic, skirl_macro extracted |
+| cm_decay | ≤ 1 | mV | 0.2402 | 0.2273 | 0.1948 | 0.1999 | schematic, skirl_macro extracted |
 | trim_step | ≥ 0.05 | dB | 0.1141 | 0.1117 | 0.1129 | 0.102 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
-| model_iip3 | ≤ 2 | dB | 0.05142 | 0.1143 | 0.05079 | 0.1908 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
-| power_aim | ≤ 3.3 | mW | 3.285 |  |  |  | schematic, skirl_macro extracted |
+| model_iip3 | ≤ 2 | dB | 0.05119 | 0.1149 | 0.05116 | 0.191 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
+| fitted_iip3 | ≤ 1.5 | dB | 0.05119 | 0.1149 | 0.05117 | 0.191 | model, blocks schematic, skirl_core and skirl_tank and skirl_buffer and skirl_macro extracted |
+| power_aim | ≤ 3.3 | mW | 3.286 |  |  |  | schematic, skirl_macro extracted |
 | power_fast | ≤ 4.5 | mW |  |  |  | 4.191 | schematic, skirl_macro extracted |
 | nf_margin | ≤ 5.8 | dB |  | 5.766 |  |  | schematic, skirl_macro extracted |
-| trimmed_margin | ≥ 13.4 and ≤ 14.6 | dB | 14.19 to 14.45 | 13.56 to 13.73 | 14.02 to 14.26 | 14.32 to 14.47 | schematic, skirl_macro extracted |
-| s11_margin | ≤ -12 | dB | -20.09 | -28.49 | -17.33 | -13.85 | schematic, skirl_macro extracted |
+| trimmed_margin | ≥ 13.4 and ≤ 14.6 | dB | 14.19 to 14.45 | 13.56 to 13.73 | 14.02 to 14.25 | 14.32 to 14.47 | schematic, skirl_macro extracted |
+| s11_margin | ≤ -12 | dB | -20.09 | -28.48 | -17.33 | -13.85 | schematic, skirl_macro extracted |
 | band_low | ≥ 13 | dB | 14.48 | 14 | 14.41 | 14.29 | schematic, skirl_macro extracted |
 | band_high | ≥ 13 | dB | 14.26 | 13.17 | 13.77 | 14.51 | schematic, skirl_macro extracted |
-| iip3_margin | ≥ -6 | dBm | -4.361 | -4.643 | -3.484 | -3.453 | schematic, skirl_macro extracted |
+| iip3_margin | ≥ -6 | dBm | -4.361 | -4.643 | -3.484 | -3.454 | schematic, skirl_macro extracted |
 | mu_margin | ≥ 1.5 |  | 1.597 | 1.56 | 1.684 | 1.644 | schematic, skirl_macro extracted |
-| pd_current | ≤ 1 | uA | 0.01235 | 0.01951 | 0.004439 | 0.01783 | schematic, skirl_macro extracted |
-| wake_time | ≤ 500 | ns | 125.8 | 149.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
-| wake_aim | ≤ 200 (stretch) | ns | 125.8 | 149.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
+| pd_current | ≤ 1 | uA | 0.01234 | 0.01942 | 0.004441 | 0.01783 | schematic, skirl_macro extracted |
+| wake_time | ≤ 500 | ns | 127.8 | 149.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
+| wake_aim | ≤ 200 (stretch) | ns | 127.8 | 149.8 | 139.8 | 91.84 | schematic, skirl_macro extracted |
 | pd_iref | ≥ 0 | V | 0.007038 | 0.009837 | 0.008347 | 0.005627 | schematic, skirl_macro extracted |
-| view_gain | ≤ 0.5 | dB | 0.0414 | 0.1666 | 0.1123 | 0.1978 | schematic, skirl_macro extracted |
-| view_band_low | ≤ 1 | dB | 0.1015 | 0.1107 | 0.0639 | 0.2277 | schematic, skirl_macro extracted |
-| view_band_high | ≤ 1 | dB | 0.0154 | 0.2092 | 0.1506 | 0.161 | schematic, skirl_macro extracted |
-| view_s11 | ≤ 3 | dB | 0.2289 | 0.0954 | 0.0398 | 0.0292 | schematic, skirl_macro extracted |
-| view_nf | ≤ 0.5 | dB | 0.1704 | 0.2309 | 0.1869 | 0.1175 | schematic, skirl_macro extracted |
-| view_iip3 | ≤ 2 | dB | 0.1363 | 0.03716 | 0.06991 | 0.2087 | schematic, skirl_macro extracted |
+| view_gain | ≤ 0.5 | dB | 0.0411 | 0.1673 | 0.1128 | 0.1979 | schematic, skirl_macro extracted |
+| view_band_low | ≤ 1 | dB | 0.1014 | 0.1112 | 0.0643 | 0.2279 | schematic, skirl_macro extracted |
+| view_band_high | ≤ 1 | dB | 0.0159 | 0.21 | 0.1512 | 0.1609 | schematic, skirl_macro extracted |
+| view_s11 | ≤ 3 | dB | 0.2301 | 0.098 | 0.0404 | 0.0295 | schematic, skirl_macro extracted |
+| view_nf | ≤ 0.5 | dB | 0.1704 | 0.2311 | 0.187 | 0.1176 | schematic, skirl_macro extracted |
+| view_iip3 | ≤ 0.5 | dB | 0.08492 | 0.1514 | 0.1207 | 0.01798 | schematic, skirl_macro extracted |
 | view_supply | ≤ 5 | % | 0 | 0 | 0 | 0 | schematic, skirl_macro extracted |
-| view_pd | ≤ 5 | % | 0 | 0 | 0 | 0 | schematic, skirl_macro extracted |
+| view_pd | ≤ 5 | % | 0 | 0.0003927 | 0.01275 | 0 | schematic, skirl_macro extracted |
 | pin_model | ≤ 0 |  | 0 | 0 | 0 | 0 | configured |
-| lowgain_gain | ≥ 0 and ≤ 4 | dB | 2.209 | 3.484 | 2.781 | 0.7105 | schematic, skirl_macro extracted |
+| lowgain_gain | ≥ 0 and ≤ 4 | dB | 2.209 | 3.484 | 2.78 | 0.7105 | schematic, skirl_macro extracted |
 | lowgain_trimmed | ≥ 0 and ≤ 4 | dB | 1.919 to 2.261 | 3.373 to 3.586 | 2.629 to 2.909 | 0.5454 to 0.7701 | schematic, skirl_macro extracted |
 | lowgain_s11 | ≤ -10 | dB | -17.51 | -23.78 | -16.45 | -12.15 | schematic, skirl_macro extracted |
 | lowgain_mu | ≥ 1.5 |  | 1.602 | 1.562 | 1.689 | 1.659 | schematic, skirl_macro extracted |
 | lowgain_mu_cm | ≥ 1.5 |  | 1.627 | 1.585 | 1.72 | 1.681 | schematic, skirl_macro extracted |
 | lowgain_nf | ≤ 12 | dB |  | 10.81 |  |  | schematic, skirl_macro extracted |
-| lowgain_p1db | ≥ -10.5 | dBm | -7.372 | -8.158 | -8.313 | -5.894 | schematic, skirl_macro extracted |
-| lowgain_p1db_aim | ≥ -6 (stretch) | dBm | -7.372 | -8.158 | -8.313 | -5.894 | schematic, skirl_macro extracted |
+| lowgain_p1db | ≥ -10.5 | dBm | -8.472 | -9.375 | -9.675 | -6.78 | schematic, skirl_macro extracted |
+| lowgain_settle | ≤ 0.05 | dB | 0.003499 | 0.009084 | 0.008055 | 0.002226 | schematic, skirl_macro extracted |
+| normal_settle | ≤ 0.05 | dB | 0.0026 | 0.01084 | 0.002722 | 0.003924 | schematic, skirl_macro extracted |
+| lowgain_p1db_aim | ≥ -6 (stretch) | dBm | -8.472 | -9.375 | -9.675 | -6.78 | schematic, skirl_macro extracted |
 | lowgain_iip3 | ≥ -3.5 | dBm | 2.857 | 3.193 | 2.059 | 3.132 | schematic, skirl_macro extracted |
-| lowgain_output | ≤ 0.25 | V | 0.238 | 0.253 | 0.2624 | 0.2093 | schematic, skirl_macro extracted |
-| lowgain_stress | ≤ 1.45 | V | 0.9724 | 0.8012 | 0.9045 | 1.162 | schematic, skirl_macro extracted |
-| normal_stress | ≤ 1.45 (stretch) | V | 1.355 | 1.187 | 1.235 | 1.492 | schematic, skirl_macro extracted |
+| lowgain_output | ≤ 0.25 | V | 0.2208 | 0.234 | 0.238 | 0.1992 | schematic, skirl_macro extracted |
+| lowgain_output_step | ≤ 0.25 | V | 0.2844 | 0.2974 | 0.3154 | 0.2597 | schematic, skirl_macro extracted |
+| lowgain_stress | ≤ 1.45 | V | 0.9848 | 0.8103 | 0.9213 | 1.171 | schematic, skirl_macro extracted |
+| normal_stress | ≤ 1.45 (stretch) | V | 1.37 | 1.198 | 1.219 | 1.478 | schematic, skirl_macro extracted |
 | mode_to_low | ≤ 100 | ns | 11.84 | 11.84 | 11.84 | 11.84 | schematic, skirl_macro extracted |
 | mode_to_normal | ≤ 100 | ns | 11.84 | 11.84 | 11.84 | 11.84 | schematic, skirl_macro extracted |
 | lowgain_power | ≤ 1 |  | 1 |  |  |  | schematic, skirl_macro extracted |
-| view_lowgain_gain | ≤ 0.5 | dB | 0.138 | 0.09653 | 0.1103 | 0.1594 | schematic, skirl_macro extracted |
-| view_lowgain_s11 | ≤ 3 | dB | 0.0139 | 0.0701 | 0.0079 | 0.0025 | schematic, skirl_macro extracted |
-| view_lowgain_nf | ≤ 0.5 | dB | 0.351 | 0.391 | 0.4051 | 0.3048 | schematic, skirl_macro extracted |
+| view_lowgain_gain | ≤ 0.5 | dB | 0.138 | 0.09647 | 0.1102 | 0.1594 | schematic, skirl_macro extracted |
+| view_lowgain_s11 | ≤ 3 | dB | 0.0138 | 0.0701 | 0.0078 | 0.0025 | schematic, skirl_macro extracted |
+| view_lowgain_nf | ≤ 0.5 | dB | 0.351 | 0.3911 | 0.4052 | 0.3048 | schematic, skirl_macro extracted |
 
 Corners: typ (tt, 1.20 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). The noise figure is taken at slow_hot and the supply power at typ only, as the specification asks.
 
@@ -187,7 +191,17 @@ Each drawn block's configuration found no DRC violation and an LVS match (core 8
 
 The records under `runs/` name their commit, the kit and the tools. runs/compression.md, runs/lowgain_output.md, runs/powerdown_leakage.md and runs/powerdown_step.md were made on the circuits of this run or on the attempts toward them. The others (supply, mismatch, code sweep, crossings, two-tone, curves, model sweep, trimmed gain, supply current and layout cost) come from earlier commits, before the low-gain shunt and the footers, and were not renewed for this run, so their figures describe the design before them: there the gain moved 2.20 dB/V with the code held (runs/supply.md), 300 mismatch draws at slow_hot trimmed to 13.47 to 13.81 dB (runs/mismatch_slow_hot.md), and the extraction moved the trimmed gain by -0.11 to +0.14 dB against the schematics and read the NF at slow_hot 0.29 dB lower (runs/layout_cost.md, the cause not traced). Drawing the tank and buffer first moved the tank, so Ct was cut from 18.6 to 17.6 um, and the low-gain switch's off capacitance moved it again, so Ct is now 17.0 um, which keeps the codes at 7 at typ, slow_hot and slow_cold and 10 at fast_cold with the footers (one code above the design before them at typ and fast_cold, since the footers lower the pair current by about 0.8 %).
 
-Open items are in `signoff/pending`, which CI prints. It holds one row: the low-gain mode's output swing at 0 dBm at slow_cold and slow_hot (0.262 and 0.253 V against 0.25 V, three attempts in runs/lowgain_output.md). The view's S11 difference at slow_hot, 3.04 dB against 3 dB in a whole run of the same circuits before the view's input was refitted, is 0.10 dB in the run named above, since the view's input now fits the whole macro's own input impedance (runs/view_s11.md).
+The coil configurations' rows in the same run, each from the coil's deck on its fitted netlist:
+
+| row | limit | unit | typ | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| la_inductance | ≥ 1.47 and ≤ 1.53 | nH | 1.499 | 1.506 | 1.480 |
+| la_quality | ≥ 8 (typ only) |  | 8.411 |  |  |
+| lt_inductance | ≥ 6.89 and ≤ 7.11 | nH | 7.017 | 7.079 | 6.948 |
+| lt_quality | ≥ 9 (typ only) |  | 10.98 |  |  |
+| lt_rp | ≥ 1120 (typ only) | ohm | 1181 |  |  |
+
+Open items are in `signoff/pending`, which CI prints. It holds four rows: the low-gain mode's output swing in the first windows after a step to 0 dBm (0.260 to 0.315 V against 0.25 V, runs/lowgain_output.md), the sign-off's LVS of the tank coil's joined vdd and the tank fault judged on it (reasons that start 'tool:'), and the tank coil's EM runs that are not made or not yet in its fit.
 
 ## Sign-off and tests
 

@@ -11,3 +11,8 @@ The project row lowgain_output holds the output swing a side at 0 dBm in the low
 | 3 | rsil 1 x 9 um a side | drawn macro extracted | 2.42 dB | 0.255 V | 0.16 dB | the output is still over 0.25 V while the fast_cold gain is 0.16 dB from its floor, so no shorter shunt can meet both |
 
 Attempt 2 is kept, because it leaves the fast_cold gain 0.60 dB inside its floor for the mismatch draws and the NF at slow_hot (10.81 dB) further inside 12 dB. The mode's gain spread over the corners (0.6 to 3.5 dB) comes from the pair's gm/Id and the kit's resistor and switch corners. A narrower spread needs a shunt with a larger share of resistance against the switch's, since the switch's on-resistance follows the process corner, which means a wider switch and a larger off capacitance on the drains in the normal mode, or a step in the gate boost as the plan names for the compression stretch. Neither was tried. In the whole run that the README records (commit 28b977a, attempt 2) the row reads 0.238 V at typ, 0.253 V at slow_hot, 0.262 V at slow_cold and 0.209 V at fast_cold, so slow_hot misses too, by 3 mV. The row stays in the pending list with its best figure.
+
+## Settled and stepped readings
+
+The compression deck now holds each level until the bias has followed it (100 ns, 0 dBm 150 ns) and reads the settled swing, so the row lowgain_output was split. In the whole run of `signoff/skirl.toml` at commit 48185c4 (attempt 2's circuit, extracted macro) the settled swing at 0 dBm (row lowgain_output) is 0.221 V at typ, 0.234 V at slow_hot, 0.238 V at slow_cold and 0.199 V at fast_cold, met, since the bias that a strong tone moves lowers the mode's gain over about 75 ns. In the first 25-cycle windows after the tone steps from -6 to 0 dBm, before the bias has followed, the swing is 0.284, 0.297, 0.315 and 0.260 V (row lowgain_output_step), missed at every corner. A signal that arrives at 0 dBm from a weaker level swings the output over 0.25 V for some tens of nanoseconds. The row lowgain_output_step stays in the pending list with these figures.
+
