@@ -1958,7 +1958,7 @@ The specification's top level and every figure above use lumped coils of Q 10. T
      - 0.11 %, 0.18 %, 0.0012
      - 0.025 %, 0.073 %, 0.0021
 
-Each run is built by gds2palace on the kit's EM stackup SG13G2_FEM_200um and solved by Palace with volume conductors, second-order elements and 5 um cells, with 400 um of margin to the side and 800 um of air, from 0.1 to 10 GHz. La with 3.5 um cells moved L by +0.3 % and Q by +1.0 %, and a surface-conductor run read Q 24 % high. La's runs took 12.7 to 15.3 minutes and 3.4 to 4.9 GB on three processes, the tank's 27 minutes and 7.3 GB (runs/coils.md, where the metals' temperature coefficients and sheet resistance limits are said to be unconfirmed against the process specification). The Q at slow_hot is the fit at 85 C with the top metal's maximum sheet resistance, which the kit's corners do not carry and the parameter coil_metal sets.
+Each run is built by gds2palace on the kit's EM stackup SG13G2_FEM_200um and solved by Palace with volume conductors, second-order elements and 5 um cells, with 400 um of margin to the side and 800 um of air, from 0.1 to 10 GHz. La with 3.5 um cells moved L by +0.3 % and Q by +1.0 %, and a surface-conductor run read Q 24 % high. The tank half with 3.5 um cells moved L by -0.7 % and Q by +2.9 % (Rp from 1191 to 1212 ohm), so the 5 um run behind the fit reads its Q about 3 % low, and its surface run read Q 12 % high. La's runs took 12.7 to 15.3 minutes and 3.4 to 4.9 GB on three processes, the tank's 27 minutes and 7.3 GB (runs/coils.md, where the metals' temperature coefficients and sheet resistance limits are said to be unconfirmed against the process specification). The Q at slow_hot is the fit at 85 C with the top metal's maximum sheet resistance, which the kit's corners do not carry and the parameter coil_metal sets.
 
 .. figure:: coils.png
 

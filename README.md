@@ -101,7 +101,7 @@ Each coil block is drawn by `layout/coil.py` from the kit's PCells (`make coils`
 | skirl_la | inductor2 | 2 | 8, 2.1 | 171, 207.22 | 1.499 | 8.40 | above 10 |
 | skirl_lt, two halves 100 um apart | inductor2, mirrored about vdd | 4 | 12, 2.1 | 191, 299.66 | 7.017 a side | 10.98 | 5.87 |
 
-The figures are those of the volume EM runs la_volume and lt_volume. `skirl/em.py` (`make em`, or `make em RUN=name`) builds each run with gds2palace on the kit's EM stackup SG13G2_FEM_200um and solves it with Palace on three processes, each in its own HOME and TMPDIR, and records its settings, unknowns, time, memory, L, Q, parallel resistance and self-resonance in runs/coils.md. The final runs use volume conductors with 400 um of margin and 800 um of air. La's runs with 5 and 3.5 um cells agree within 0.3 % in L and 1.0 % in Q, its surface run reads Q 24 % high, and runs at the conductivities of -40 and 85 C give its resistors their temperature coefficients. The tank has no second cell size and no surface run beside its volume run yet. Its fit takes La's temperature coefficients; its own runs at -40 and 85 C (Q 12.6 and 9.93) came after the fit and refit its resistors to smaller coefficients within every fit limit, so the committed tank model reads its loss at 85 C higher than the EM does (listed in `signoff/pending`). A centre-tapped inductor3 tank was run first and resonated at 3.4 GHz (doc/failures.rst), so the tank is two uncoupled halves, whose common mode sees the same 7 nH as its differential mode.
+The figures are those of the volume EM runs la_volume and lt_volume. `skirl/em.py` (`make em`, or `make em RUN=name`) builds each run with gds2palace on the kit's EM stackup SG13G2_FEM_200um and solves it with Palace on three processes, each in its own HOME and TMPDIR, and records its settings, unknowns, time, memory, L, Q, parallel resistance and self-resonance in runs/coils.md. The final runs use volume conductors with 400 um of margin and 800 um of air. La's runs with 5 and 3.5 um cells agree within 0.3 % in L and 1.0 % in Q, its surface run reads Q 24 % high, and runs at the conductivities of -40 and 85 C give its resistors their temperature coefficients. The tank's runs with 5 and 3.5 um cells differ by -0.7 % in L and +2.9 % in Q (Rp 1191 and 1212 ohm), more than its fit's 2 % on Q, so the 5 um run that the fit follows reads the tank's Q about 3 % low, and its surface run reads Q 12 % high. These two runs came after the whole run named under Results. Its fit takes La's temperature coefficients; its own runs at -40 and 85 C (Q 12.6 and 9.93) came after the fit and refit its resistors to smaller coefficients within every fit limit, so the committed tank model reads its loss at 85 C higher than the EM does (listed in `signoff/pending`). A centre-tapped inductor3 tank was run first and resonated at 3.4 GHz (doc/failures.rst), so the tank is two uncoupled halves, whose common mode sees the same 7 nH as its differential mode.
 
 `skirl/coilfit.py` (`make fit`) fits an equivalent circuit to each EM two-port from 0.1 to 10 GHz: the winding's series L and R with a skin-effect branch, the winding capacitance (for the tank half through its own series L and R), and at each terminal an oxide capacitance to a substrate R and C. It writes the block's schematic (the kit's inductor2 device), a model of that device with the series path, and the block's extracted netlist with the capacitances and substrate loss, each generated and saying so. The fits hold L within 2 % and Q within 5 % (La) or 2 % (tank) from 2.0 to 3.0 GHz and the S-parameters within 0.02: La within 0.11 % in L, 0.18 % in Q and 0.0012 in S at 27 C, the tank half within 0.025 %, 0.073 % and 0.0021. The fit's capacitances are the coil's whole capacitance, and nothing of Magic's extraction is added to them. The parameter coil_metal takes the resistors to the top metal's minimum or maximum sheet resistance, which the coil configurations set at fast_cold and slow_hot. `make coil-curves` records L and Q against frequency from the EM runs and the fits (runs/coil_curves.md), which the datasheet plots.
 
@@ -201,7 +201,7 @@ The coil configurations' rows in the same run, each from the coil's deck on its 
 | lt_quality | ≥ 9 (typ only) |  | 10.98 |  |  |
 | lt_rp | ≥ 1120 (typ only) | ohm | 1181 |  |  |
 
-Open items are in `signoff/pending`, which CI prints. It holds four rows: the low-gain mode's output swing in the first windows after a step to 0 dBm (0.260 to 0.315 V against 0.25 V, runs/lowgain_output.md), the sign-off's LVS of the tank coil's joined vdd and the tank fault judged on it (reasons that start 'tool:'), and the tank coil's EM runs that are not made or not yet in its fit.
+Open items are in `signoff/pending`, which CI prints. It holds four rows: the low-gain mode's output swing in the first windows after a step to 0 dBm (0.260 to 0.315 V against 0.25 V, runs/lowgain_output.md), the sign-off's LVS of the tank coil's joined vdd and the tank fault judged on it (reasons that start 'tool:'), and the tank coil's EM runs that are not yet in its fit.
 
 ## Sign-off and tests
 
