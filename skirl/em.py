@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from layout import coil as coils
+from skirl.coilfit import self_resonance
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "em"
@@ -328,17 +329,6 @@ def at(frequency, values, point):
     return complex(np.interp(point, frequency, values.real) + 1j * np.interp(point, frequency, values.imag))
 
 
-def resonance(frequency, values):
-    """First frequency where the reactance turns from inductive to capacitive."""
-    reactance = values.imag
-    for index in range(1, len(frequency)):
-        if reactance[index - 1] > 0 >= reactance[index]:
-            f0, f1 = frequency[index - 1], frequency[index]
-            x0, x1 = reactance[index - 1], reactance[index]
-            return float(f0 + (f1 - f0) * x0 / (x0 - x1))
-    return None
-
-
 def figures(run, frequency, matrix):
     use, _ = FORMS[run.form]
     z = impedance(matrix)
@@ -350,7 +340,7 @@ def figures(run, frequency, matrix):
     result = {"use": use, "l_nh": inductance * 1e9, "q": quality, "srf_ghz": None,
               "q_peak": float(np.max(seen.imag / seen.real)),
               "f_q_peak_ghz": float(frequency[np.argmax(seen.imag / seen.real)] / 1e9)}
-    srf = resonance(frequency, seen)
+    srf = self_resonance(frequency, seen)
     result["srf_ghz"] = srf / 1e9 if srf else None
     if use == "series":
         result["l_error"] = inductance / LA_TARGET - 1

@@ -838,11 +838,10 @@ def figures(blocks, code, macro):
 
 
 def fitted_intercept(corner, lowgain):
-    """The two-tone intercept of the view's parameter file for this corner and mode."""
     try:
-        return float(views.read_params(views.OUTPUT.read_text())[f"SKIRL_VA_IIP3_DBM_{views.table_index(corner, lowgain)}"])
-    except (OSError, views.ViewError, KeyError, ValueError) as error:
-        raise ModelError(f"{views.OUTPUT.name} gives no intercept for {corner!r}: {error}") from None
+        return views.fitted_intercept(corner, lowgain)
+    except views.ViewError as error:
+        raise ModelError(str(error)) from None
 
 
 def corner_temperature():

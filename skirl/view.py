@@ -12,9 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from skirl import band, rawfile, spice, twotone
+from skirl import band, rawfile, spice, twotone, views
 from skirl.trim import PORT_CURRENT, TrimError, bench_environment, gain_mode
-from skirl.views import ViewError, read_params, table_index
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "skirl_view.osdi"
@@ -208,13 +207,10 @@ def stale(target, sources):
 
 
 def fitted_intercept(corner, lowgain):
-    """The two-tone intercept that the parameter file's table for this corner and mode was fitted to."""
     try:
-        params = read_params(PARAMS.read_text())
-        name = f"SKIRL_VA_IIP3_DBM_{table_index(corner, lowgain)}"
-        return float(params[name])
-    except (OSError, ViewError, KeyError, ValueError) as error:
-        raise ViewBenchError(f"{PARAMS.name} gives no intercept for {corner}: {error}") from None
+        return views.fitted_intercept(corner, lowgain, PARAMS)
+    except views.ViewError as error:
+        raise ViewBenchError(str(error)) from None
 
 
 def measure(folder, header, netlist, corner, lowgain=0):

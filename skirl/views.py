@@ -51,6 +51,14 @@ def table_index(corner, lowgain=0):
     return TABLES.index((corner, MODES[1 if lowgain else 0]))
 
 
+def fitted_intercept(corner, lowgain=0, path=OUTPUT):
+    """The two-tone intercept that the parameter file's table for this corner and mode was fitted to."""
+    try:
+        return float(read_params(Path(path).read_text())[f"SKIRL_VA_IIP3_DBM_{table_index(corner, lowgain)}"])
+    except (OSError, KeyError, ValueError) as error:
+        raise ViewError(f"{Path(path).name} gives no intercept for {corner!r}: {error}") from None
+
+
 def run_name(corner, mode):
     return f"views_{corner}" if mode == "normal" else f"views_{corner}_{mode}"
 

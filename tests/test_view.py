@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import CASES
-from skirl import view
+from skirl import view, views
 
 NAMES = [name for name, _ in view.QUANTITIES]
 
@@ -39,10 +39,10 @@ def test_differences_do_not_depend_on_the_order():
 
 def test_fitted_intercept_of_each_table():
     # the view is held to the intercept of its own table, read from the committed parameter file
-    params = view.read_params(view.PARAMS.read_text())
+    params = views.read_params(view.PARAMS.read_text())
     for corner in view.CORNERS:
         for lowgain in (0, 1):
-            name = f"SKIRL_VA_IIP3_DBM_{view.table_index(corner, lowgain)}"
+            name = f"SKIRL_VA_IIP3_DBM_{views.table_index(corner, lowgain)}"
             assert view.fitted_intercept(corner, lowgain) == float(params[name])
 
 

@@ -109,7 +109,7 @@ Magic extracts no inductance, so `signoff/skirl_la.toml` and `signoff/skirl_lt.t
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/skirl.toml` of commit 48185c4, made on 2026-12-25 by `.ci/run` on a fresh clone with an empty HOME (layout, LEF, coils, Touchstone files, tests, rules and the Verilog-A view before it), whose last line was SIGNOFF OPEN: 57 of 58 spec items passed, the other is lowgain_output_step, a row of the pending list, and 4 of 4 planted faults were caught. `.ci/run` exited 0, and its 538 pytest cases passed. Of the other configurations of the same clone, `signoff/skirl_la.toml`, `signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml` and `signoff/skirl_macro.toml` ended SIGNOFF PASS and `signoff/skirl_lt.toml` SIGNOFF OPEN, with its LVS and the fault judged on it open for the reasons in the pending list. They were made with the kit ihp-sg13g2 (which states no revision; its model and rule files hash to 04ef5895236b), ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (Python module 0.30.12) and signoff 1.6c. The whole `.ci/run` took 348.6 CPU minutes (20914 s of user and system time, `/usr/bin/time -v`) and 68.5 minutes of wall time on 8 cores, while two EM runs of the tank coil ran beside it at the lowest priority for about 50 minutes. After that commit only the README, the datasheet, the design review, the records runs/coils.md and runs/lowgain_output.md, and the text of the pending list's rows changed.
+The figures below come from one whole `signoff run signoff/skirl.toml` of commit 48185c4, made on 2026-12-25 by `.ci/run` on a fresh clone with an empty HOME (layout, LEF, coils, Touchstone files, tests, rules and the Verilog-A view before it), whose last line was SIGNOFF OPEN: 57 of 58 spec items passed, the other is lowgain_output_step, a row of the pending list, and 4 of 4 planted faults were caught. `.ci/run` exited 0, and its 538 pytest cases passed. Of the other configurations of the same clone, `signoff/skirl_la.toml`, `signoff/skirl_core.toml`, `signoff/skirl_tank.toml`, `signoff/skirl_buffer.toml` and `signoff/skirl_macro.toml` ended SIGNOFF PASS and `signoff/skirl_lt.toml` SIGNOFF OPEN, with its LVS and the fault judged on it open for the reasons in the pending list. They were made with the kit ihp-sg13g2 (which states no revision; its model and rule files hash to 04ef5895236b), ngspice 45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (Python module 0.30.12) and signoff 1.6c. The whole `.ci/run` took 348.6 CPU minutes (20914 s of user and system time, `/usr/bin/time -v`) and 68.5 minutes of wall time on 8 cores, while two EM runs of the tank coil ran beside it at the lowest priority for about 50 minutes. After that commit the README, the datasheet, the design review, the records runs/coils.md and runs/lowgain_output.md and the text of the pending list's rows changed, and two pieces of code were merged into one place each (the parameter file's intercept, read by the model and view benches, now in `skirl/views.py`, and the EM record's self-resonance, now the fit's own function); after that the view and model benches at typ and the EM record gave the same figures as before, and the tests passed, but `.ci/run` was not run again.
 
 Every bench that holds the whole macro simulates the macro's capacitance-only extraction, with the coils, the lead resistors and the outside wire estimates of the top level. The sign-off's own tables call these figures "schematic", because the coils have no layout, so the netlist column names the extraction. The buffer row comes from a block bench of the core, tank and buffer, each from its own extraction, and the rows model_gain, model_iip3, p1db and trim_step come from the model bench, whose model takes its parameters from block benches of the blocks' extractions. The table was made from that run's values by `python3 -m skirl.results`. A range is the spread over the 20 mismatch draws. Rows whose description starts with "project" are the project's own checks. Stretch rows gate nothing.
 
@@ -191,7 +191,7 @@ Each drawn block's configuration found no DRC violation and an LVS match (core 8
 
 The records under `runs/` name their commit, the kit and the tools. runs/compression.md, runs/lowgain_output.md, runs/powerdown_leakage.md and runs/powerdown_step.md were made on the circuits of this run or on the attempts toward them. The others (supply, mismatch, code sweep, crossings, two-tone, curves, model sweep, trimmed gain, supply current and layout cost) come from earlier commits, before the low-gain shunt and the footers, and were not renewed for this run, so their figures describe the design before them: there the gain moved 2.20 dB/V with the code held (runs/supply.md), 300 mismatch draws at slow_hot trimmed to 13.47 to 13.81 dB (runs/mismatch_slow_hot.md), and the extraction moved the trimmed gain by -0.11 to +0.14 dB against the schematics and read the NF at slow_hot 0.29 dB lower (runs/layout_cost.md, the cause not traced). Drawing the tank and buffer first moved the tank, so Ct was cut from 18.6 to 17.6 um, and the low-gain switch's off capacitance moved it again, so Ct is now 17.0 um, which keeps the codes at 7 at typ, slow_hot and slow_cold and 10 at fast_cold with the footers (one code above the design before them at typ and fast_cold, since the footers lower the pair current by about 0.8 %).
 
-The coil configurations' rows in the same run, each from the coil's deck on its fitted netlist:
+The coil configurations' rows in the same run, each from the coil's deck on the fit's extracted netlist (the fit's capacitances and substrate loss with the fitted device model), which the sign-off names layout; nothing of Magic's extraction is in it:
 
 | row | limit | unit | typ | slow_hot | fast_cold |
 |---|---|---|---|---|---|
