@@ -23,7 +23,7 @@ The macro skirl_macro is the drawn layout of the core, the tank's capacitors and
    * - sp, sn
      - inout
      - RF
-     - source node of each side, at about 0.18 V DC (typ), through La to an AC-coupled 50 ohm source
+     - source node of each side, at about 0.18 V DC (typ), through La to a 50 ohm source, which must be AC-coupled (100 pF a side in every figure)
      - TopMetal2
      - sp on the east edge, y 74.0 to 81.8; sn on the west edge, y 83.9 to 95.5
    * - dp, dn
@@ -127,7 +127,7 @@ Operating conditions
      - 20
      -
      - uA
-   * - Source impedance, differential, AC-coupled
+   * - Source impedance, differential, AC-coupled through 100 pF at each input
      -
      - 100
      -
@@ -804,7 +804,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
 Power-down
 ----------
 
-With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC cascode gate and the buffer sinks' bias vbuf to vss, and pull the pmos mirror's gates to vdd. Every bias node then sits at a rail, the pair and the buffer sinks are off, and the reference, if it stays on, flows into the clamp. NMOS footers then open under each side's R1 (300 um at l = 0.13 um, about 2.7 ohm at slow_hot) and under the buffer sinks' joined sources (38 um), so the source nodes rise and the pair's and the sinks' gate-source voltages go negative, which stacks the leaking devices. The footers sit at nodes that are AC grounds for the differential signal or in series with R1, they are not copied into the replica (the pair current falls by about 0.8 %, which the trim takes up), and a switch of a 76th of the buffer footer's width sits under the buffer reference diode so that the mirror ratio holds. The RF rows with pwrdn at vss are those of the electrical characteristics above, footers included. The figures below come from benches/powerdown.sp in the whole run above (extracted macro), with the reference model (20 uA, 1 Mohm and 1 pF) fed from a supply of its own, so that the vdd current is the macro's own. The wake-up is timed from pwrdn falling (a 1 ns edge through 10 kohm) until a -40 dBm tone at 2.44 GHz lies within 0.5 dB of its gain 500 ns later and the output common mode within 10 mV of its level then, in every later window of 24 periods. The wake-up run starts from power-down entered with the supply ramp, which leaves every bias node at the rail that its switch sets.
+With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC cascode gate and the buffer sinks' bias vbuf to vss, and pull the pmos mirror's gates to vdd. Every bias node then sits at a rail, the pair and the buffer sinks are off, and the reference, if it stays on, flows into the clamp. NMOS footers then open under each side's R1 (300 um at l = 0.13 um, about 2.7 ohm at slow_hot) and under the buffer sinks' joined sources (38 um), so the source nodes rise and the pair's and the sinks' gate-source voltages go negative, which stacks the leaking devices. The footers sit at nodes that are AC grounds for the differential signal or in series with R1, they are not copied into the replica (the pair current falls by about 0.8 %, which the trim takes up), and a switch of a 76th of the buffer footer's width sits under the buffer reference diode so that the mirror ratio holds. The RF rows with pwrdn at vss are those of the electrical characteristics above, footers included. The figures below come from benches/powerdown.sp in the whole run above (extracted macro), with the reference model (20 uA, 1 Mohm and 1 pF) fed from a supply of its own, so that the vdd current is the macro's own. The wake-up is timed from pwrdn falling (a 1 ns edge through 10 kohm) until a -40 dBm tone at 2.44 GHz lies within 0.5 dB of its gain 500 ns later and the output common mode within 10 mV of its level then, in every later window of 24 periods. The wake-up run starts from power-down entered with the supply ramp, which leaves every bias node at the rail that its switch sets. The wake-up times hold with the 100 pF DC blocks of every bench. A larger block holds the source nodes near their power-down level for longer after pwrdn falls, so the pair runs hot and the wake-up lengthens with the block's time constant, and with 1.5 nF blocks the wake-up at slow_hot, read against the gain and level 1.5 us after pwrdn falls, misses the project's 500 ns row.
 
 .. list-table::
    :header-rows: 1
@@ -1175,7 +1175,7 @@ The gain is trimmed once, at production test, and the code is stored in the rece
 4. Choose the code whose predicted gain is nearest 14.35 dB, the lowest code on a tie.
 5. Store that code. The part runs at it at every supply and temperature.
 
-The aim lies 0.35 dB above 14 dB, in the middle of the drift of the gain with the code held from the tester's conditions, which is -0.69 dB at slow_hot, -0.14 dB at slow_cold and +0.03 dB at fast_cold at code 8 (runs/code_sweep.md). The offsets D(c) are the model's gain against code at typical, 27 C and 1.20 V, relative to code 8, and are generated into ``benches/trim.inc`` by ``make table``. The same file is read by every bench and by ``skirl/trim.py``.
+The aim lies 0.35 dB above 14 dB, in the middle of the drift of the gain with the code held from the tester's conditions, which is -0.68 dB at slow_hot, -0.19 dB at slow_cold and +0.04 dB at fast_cold at code 8 (extracted macro, no mismatch, runs/code_sweep.md). The offsets D(c) are the model's gain against code at typical, 27 C and 1.20 V, relative to code 8, and are generated into ``benches/trim.inc`` by ``make table``. The same file is read by every bench and by ``skirl/trim.py``.
 
 .. list-table::
    :header-rows: 1
@@ -1183,37 +1183,37 @@ The aim lies 0.35 dB above 14 dB, in the middle of the drift of the gain with th
    * - code c
      - D(c) (dB)
    * - 0
-     - -1.737
+     - -1.702
    * - 1
-     - -1.458
+     - -1.428
    * - 2
-     - -1.205
+     - -1.179
    * - 3
-     - -0.969
+     - -0.948
    * - 4
-     - -0.746
+     - -0.730
    * - 5
-     - -0.540
+     - -0.529
    * - 6
-     - -0.350
+     - -0.342
    * - 7
-     - -0.173
+     - -0.169
    * - 8
      - 0.000
    * - 9
-     - 0.159
+     - 0.156
    * - 10
-     - 0.309
+     - 0.301
    * - 11
-     - 0.451
+     - 0.441
    * - 12
-     - 0.585
+     - 0.571
    * - 13
-     - 0.712
+     - 0.695
    * - 14
-     - 0.835
+     - 0.814
    * - 15
-     - 0.950
+     - 0.926
 
 Model
 -----
