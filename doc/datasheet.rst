@@ -804,7 +804,7 @@ The second table gives every row at each corner. Rows whose name is not a row of
 Power-down
 ----------
 
-With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC cascode gate and the buffer sinks' bias vbuf to vss, and pull the pmos mirror's gates to vdd. Every bias node then sits at a rail, the pair and the buffer sinks are off, and the reference, if it stays on, flows into the clamp. NMOS footers then open under each side's R1 (300 um at l = 0.13 um, about 2.7 ohm at slow_hot) and under the buffer sinks' joined sources (38 um), so the source nodes rise and the pair's and the sinks' gate-source voltages go negative, which stacks the leaking devices. The footers sit at nodes that are AC grounds for the differential signal or in series with R1, they are not copied into the replica (the pair current falls by about 0.8 %, which the trim takes up), and a switch of a 76th of the buffer footer's width sits under the buffer reference diode so that the mirror ratio holds. The RF rows with pwrdn at vss are those of the electrical characteristics above, footers included. The figures below come from benches/powerdown.sp in the whole run above (extracted macro), with the reference model (20 uA, 1 Mohm and 1 pF) fed from a supply of its own, so that the vdd current is the macro's own. The wake-up is timed from pwrdn falling (a 1 ns edge through 10 kohm) until a -40 dBm tone at 2.44 GHz lies within 0.5 dB of its gain 500 ns later and the output common mode within 10 mV of its level then, in every later window of 24 periods. The wake-up run starts from power-down entered with the supply ramp, which leaves every bias node at the rail that its switch sets. The wake-up times hold with the 100 pF DC blocks of every bench. A larger block holds the source nodes near their power-down level for longer after pwrdn falls, so the pair runs hot and the wake-up lengthens with the block's time constant, and with 1.5 nF blocks the wake-up at slow_hot, read against the gain and level 1.5 us after pwrdn falls, misses the project's 500 ns row.
+With pwrdn at vdd, switches in the core clamp iref to vss, pull vb, the DAC cascode gate and the buffer sinks' bias vbuf to vss, and pull the pmos mirror's gates to vdd. Every bias node then sits at a rail, the pair and the buffer sinks are off, and the reference, if it stays on, flows into the clamp. NMOS footers then open under each side's R1 (300 um at l = 0.13 um, about 2.7 ohm at slow_hot) and under the buffer sinks' joined sources (38 um), so the source nodes rise and the pair's and the sinks' gate-source voltages go negative, which stacks the leaking devices. The footers sit at nodes that are AC grounds for the differential signal or in series with R1, they are not copied into the replica (the pair current falls by about 0.8 %, which the trim takes up), and a switch of a 76th of the buffer footer's width sits under the buffer reference diode so that the mirror ratio holds. The RF rows with pwrdn at vss are those of the electrical characteristics above, footers included. The figures below come from benches/powerdown.sp in the whole run above (extracted macro), with the reference model (20 uA, 1 Mohm and 1 pF) fed from a supply of its own, so that the vdd current is the macro's own. The wake-up is timed from pwrdn falling (a 1 ns edge through 10 kohm) until a -40 dBm tone at 2.44 GHz lies within 0.5 dB of its gain 500 ns later and the output common mode within 10 mV of its level then, in every later window of 24 periods. The wake-up run starts from power-down entered with the supply ramp, which leaves every bias node at the rail that its switch sets. The wake-up times hold with the 100 pF DC blocks of every bench. A larger block holds the source nodes near their power-down level for longer after pwrdn falls, so the pair runs hot and the wake-up lengthens with the block's time constant, and with 1.5 nF blocks the wake-up at slow_hot, read against the gain and level 1.5 us after pwrdn falls, misses the project's 500 ns row (a copy of the powerdown deck, extracted macro, Design review, row I6).
 
 .. list-table::
    :header-rows: 1

@@ -52,7 +52,7 @@ The code is chosen once, at production test, at 27 C and 1.20 V. The tester read
 
 ## Power-down
 
-With pwrdn at vdd the macro draws 0.004 to 0.020 uA from vdd at the four corners, read 2 us after pwrdn rises with the reference still on from a supply of its own, and the iref pin sits 6 to 10 mV above vss. After pwrdn falls, a -40 dBm tone is within 0.5 dB of its settled gain and the outputs within 10 mV of their settled level in 92 to 150 ns (benches/powerdown.sp, whole run below, extracted macro). These times hold with the 100 pF DC blocks of every bench. A larger block holds the source nodes near their power-down level for longer after pwrdn falls, so the pair runs hot and the wake-up lengthens with the block's time constant, and with 1.5 nF blocks the wake-up at slow_hot, read against the gain and level 1.5 us after pwrdn falls, misses the project's 500 ns row. The wake-up run starts from power-down entered with the supply ramp, where the switches hold every bias node at a rail. At the leakage crossings of ff and 85 C the footers bring the current from 1.91 uA to 0.28 uA at 1.32 V and 0.24 uA at 1.08 V (extracted macro, runs/powerdown_leakage.md, attempts 4 and 5), under the 1 uA held at the corners.
+With pwrdn at vdd the macro draws 0.004 to 0.020 uA from vdd at the four corners, read 2 us after pwrdn rises with the reference still on from a supply of its own, and the iref pin sits 6 to 10 mV above vss. After pwrdn falls, a -40 dBm tone is within 0.5 dB of its settled gain and the outputs within 10 mV of their settled level in 92 to 150 ns (benches/powerdown.sp, whole run below, extracted macro). These times hold with the 100 pF DC blocks of every bench. A larger block holds the source nodes near their power-down level for longer after pwrdn falls, so the pair runs hot and the wake-up lengthens with the block's time constant, and with 1.5 nF blocks the wake-up at slow_hot, read against the gain and level 1.5 us after pwrdn falls, misses the project's 500 ns row (a copy of the powerdown deck, extracted macro, Design review, row I6). The wake-up run starts from power-down entered with the supply ramp, where the switches hold every bias node at a rail. At the leakage crossings of ff and 85 C the footers bring the current from 1.91 uA to 0.28 uA at 1.32 V and 0.24 uA at 1.08 V (extracted macro, runs/powerdown_leakage.md, attempts 4 and 5), under the 1 uA held at the corners.
 
 ## Low-gain mode
 
